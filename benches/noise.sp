@@ -1,0 +1,61 @@
+FARNA input-referred noise at the tank node
+.include ../spice/farna_top.spice
+.include board.inc
+.param vdd=1.8
+
+* SUPPLY
+vsupply vdd 0 {vdd}
+
+* NORMAL MODE WITH COIL
+iref1 vdd iref1 100u
+xcoil tankp emf farna_coil
+vemf emf tankn dc 0 ac 1
+vgnd1 gnd_drive1 0 {vdd}
+rgnd1 gnd_drive1 tone_gnd1 1k
+rshort1 short_on1 0 1k
+rtone1 tone_on1 0 1k
+rmon1 mon_on1 0 1k
+xtester1 tone1 tone_drive1 farna_tester
+vtone1 tone_drive1 0 0
+vatest1 atest1 0 0.4
+xdut tankp tankn outp outn tone1 atest1 iref1 rst_n1 clk1 step1 short_on1 tone_on1 tone_gnd1 mon_on1 vdd 0 farna_top
+xloadp outp farna_load
+xloadn outn farna_load
+
+* NOISE MODE WITHOUT COIL
+* as the tester reads it, with a 1 A probe across the tank for the switch resistance
+iref2 vdd iref2 100u
+iprobe tankp2 tankn2 dc 0 ac 1
+vgnd2 gnd_drive2 0 {vdd}
+rgnd2 gnd_drive2 tone_gnd2 1k
+vshort2 short_drive2 0 {vdd}
+rshort2 short_drive2 short_on2 1k
+rtone2 tone_on2 0 1k
+rmon2 mon_on2 0 1k
+xtester2 tone2 tone_drive2 farna_tester
+vtone2 tone_drive2 0 0
+vatest2 atest2 0 0.4
+xdut2 tankp2 tankn2 outp2 outn2 tone2 atest2 iref2 rst_n2 clk2 step2 short_on2 tone_on2 tone_gnd2 mon_on2 vdd 0 farna_top
+xloadp2 outp2 farna_load
+xloadn2 outn2 farna_load
+
+.control
+ac lin 1 1meg 1meg
+let short_ron_ohm = mag(v(tankp2)-v(tankn2))
+print short_ron_ohm
+
+ac lin 1 500meg 500meg
+let gain = mag((v(outp)-v(outn))/(v(tankp)-v(tankn)))
+set gain_value = "$&gain"
+
+* per-device summary on, to show that the poly load resistors make noise
+noise v(outp,outn) vemf lin 1 500meg 500meg 1
+let irn_nv = onoise_spectrum / $gain_value * 1e9
+let load_resistor_nv = onoise_r.xdut.xcore.xrl1.rbody / $gain_value * 1e9
+print irn_nv load_resistor_nv
+
+noise v(outp2,outn2) vemf lin 1 500meg 500meg
+let irn_shorted_nv = onoise_spectrum / $gain_value * 1e9
+print irn_shorted_nv
+.endc
+.end

@@ -1,0 +1,27 @@
+.subckt farna_seq_dig clk rst_n step short_on tone_on tone_gnd mon_on vdd
+
+* INPUT BRIDGES
+* Inputs are divided by v(vdd), so the 0.3 and 0.7 thresholds track the supply.
+bclk_rel   clk_rel   0 v = v(clk) / max(v(vdd), 0.1)
+brst_rel   rst_n_rel 0 v = v(rst_n) / max(v(vdd), 0.1)
+bstep_rel  step_rel  0 v = v(step) / max(v(vdd), 0.1)
+ain [clk_rel rst_n_rel step_rel] [clk_d rst_n_d step_d] seq_in
+.model seq_in adc_bridge in_low=0.3 in_high=0.7 rise_delay=1p fall_delay=1p
+
+* SEQUENCER
+aseq [clk_d rst_n_d step_d] [short_d tone_d gnd_d mon_d st2_d st1_d st0_d] seq_rtl
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/farna_seq_cosim.vvp"] delay=1p
+
+* OUTPUT BRIDGES
+aout [short_d tone_d gnd_d mon_d st2_d st1_d st0_d]
++ [short_rel tone_rel gnd_rel mon_rel st2_rel st1_rel st0_rel] seq_out
+.model seq_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p
+bshort short_on 0 v = v(short_rel) * v(vdd)
+btone  tone_on  0 v = v(tone_rel) * v(vdd)
+bgnd   tone_gnd 0 v = v(gnd_rel) * v(vdd)
+bmon   mon_on   0 v = v(mon_rel) * v(vdd)
+bst0   st0      0 v = v(st0_rel) * v(vdd)
+bst1   st1      0 v = v(st1_rel) * v(vdd)
+bst2   st2      0 v = v(st2_rel) * v(vdd)
+
+.ends farna_seq_dig

@@ -1,0 +1,22 @@
+.include farna_core.spice
+.include farna_buffer.spice
+.include farna_tank.spice
+.include farna_short.spice
+.include farna_inject.spice
+.include farna_bias.spice
+
+.subckt farna_top tankp tankn outp outn tone atest iref rst_n clk step short_on tone_on tone_gnd mon_on vdd vss
+xtank tankp tankn vss farna_tank
+xshort tankp tankn short_on vdd vss farna_short
+xinject tone tankp tankn tone_on tone_gnd vdd vss farna_inject
+* the CM sense wire leaves the core so that the loop can be probed without a break
+xcore tankp tankn lnap lnan cmmid cmmid vbn vbp nbias ncmfb vcm vdd vss farna_core
+xbufp lnap outp vbuf nbuf vdd vss farna_buffer
+xbufn lnan outn vbuf nbuf vdd vss farna_buffer
+xbias iref mon_on atest rst_n clk step nbias vbn vbp vcm vbuf nbuf ncmfb vdd vss farna_bias
+
+* WIRE LOADS
+* tank routing to the core and switches, estimate
+cwtp tankp vss 50f
+cwtn tankn vss 50f
+.ends farna_top
