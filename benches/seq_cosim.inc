@@ -9,8 +9,13 @@ ain [clk_rel rst_n_rel step_rel] [clk_d rst_n_d step_d] seq_in
 .model seq_in adc_bridge in_low=0.3 in_high=0.7 rise_delay=1p fall_delay=1p
 
 * SEQUENCER
+* d_cosim maps the first node of each list to the top bit of the vector port.
 aseq [clk_d rst_n_d step_d] [short_d tone_d gnd_d mon_d st2_d st1_d st0_d] seq_rtl
-.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/farna_seq_cosim.vvp"] delay=1p
+* Icarus runs once in an ngspice process, so a deck holds one instance and
+* one analysis (no op or ac ahead of tran, no reset). ngspice folds sim_args
+* to lower case. For a hand run, replace $ROOT with the project path if it has
+* no capitals, or run from a folder holding a link named $root to the project.
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/farna_seq_cosim.vvp"] delay=5p
 
 * OUTPUT BRIDGES
 aout [short_d tone_d gnd_d mon_d st2_d st1_d st0_d]

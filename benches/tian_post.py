@@ -21,8 +21,8 @@ def read_wrdata(path):
         fail(f"cannot read {path}: {error}")
     if table.shape[0] < 2 or table.shape[1] != 6:
         fail(f"{path} needs at least two rows of six columns, frequency, v(cmmid), frequency, i(vtian)")
-    if np.isnan(table).any():
-        fail(f"{path} contains NaN values")
+    if not np.isfinite(table).all():
+        fail(f"{path} contains NaN or infinite values")
     frequency = table[:, 0]
     if not np.array_equal(frequency, table[:, 3]) or (frequency <= 0).any() or (np.diff(frequency) <= 0).any():
         fail(f"{path} has no single rising frequency scale")

@@ -11,13 +11,17 @@ module farna_seq_cosim (
   logic step_held;
 
   // INPUT HYSTERESIS
-  // adc_bridge reports x between its two thresholds. A held x would give a
-  // second posedge on clk (0 to x, then x to 1), so each input keeps its last
-  // known level instead, which makes the bridge act as a Schmitt trigger.
-  always @(inputs) begin
+  // adc_bridge reports x between its two thresholds. Passing x on would give
+  // clk two posedges per cycle (0 to x, then x to 1), so each input keeps its
+  // last known level instead and the bridge behaves as a Schmitt trigger.
+  // The loop samples once at time zero because the first input values are
+  // written before any wait on inputs has started, and the x to 0 change on
+  // rst_n_held then resets the sequencer at once.
+  always begin
     if (inputs[2] !== 1'bx) clk_held   = inputs[2];
     if (inputs[1] !== 1'bx) rst_n_held = inputs[1];
     if (inputs[0] !== 1'bx) step_held  = inputs[0];
+    @(inputs);
   end
 
   farna_seq sequencer (

@@ -26,29 +26,34 @@ tran 0.1n 2.8u
 * OUTPUT WORD CHECKS
 * Each check reads {short_on, tone_on, tone_gnd, mon_on, state} as a 7-bit
 * word: NORMAL 16, NOISE 81, LOOPBACK 34, BIASMON 27, GAP 4.
-compose when values 90n 390n 630n 790n 1190n 1590n 1990n 2390n 2404n 2700n
-compose want values 16 16 4 81 34 27 16 81 16 16
+compose when values 2n 90n 390n 630n 790n 1190n 1590n 1990n 2390n 2404n 2700n
+compose want values 16 16 16 4 81 34 27 16 81 16 16
 let failures = 0
 let index = 0
 while index < length(when)
+  let moment = when[index]
+  let expected = want[index]
   let word = 0
   let weight = 64
   foreach node short_on tone_on tone_gnd mon_on xseq.st2 xseq.st1 xseq.st0
-    meas tran level find v($node) at=$&when[$&index]
+    meas tran level find v($node) at=$&moment
     if level > 0.9
       let word = word + weight
     end
     let weight = weight / 2
   end
-  if word = want[index]
-    echo PASS at $&when[$&index] s word $&word
+  if word = expected
+    echo PASS at $&moment s word $&word
   else
-    echo FAIL at $&when[$&index] s word $&word expected $&want[$&index]
+    echo FAIL at $&moment s word $&word expected $&expected
     let failures = failures + 1
   end
   let index = index + 1
 end
 echo smoke failures $&failures
+if failures > 0
+  quit 1
+end
 .endc
 
 .end

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked
+concrete cases by hand and reported only faults they could show. A second reading of the plan
+and the specification added three cases (R1 to R3). The table keeps each finding, its severity,
+what was done and the test or run that covers it now. "Pending" means the part that would carry
+the check is not built yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - CM loop has the mirror pole and a high-impedance output CM node, under 15 deg of margin
+       at ff_cold without compensation
+     - serious
+     - Miller capacitor Cm (about 1.4 pF) from the PMOS tail gate to the R_L midpoint. The
+       midpoint is in fact loaded by the pairs' output resistance, so the loop gain is about
+       27 dB rather than an integrator's.
+     - ``cmfb_pm`` and ``cm_overshoot`` (cmfb bench) at every corner, ``startup``
+   * - A loop broken at the PMOS tail gate hides the mirror pole
+     - serious
+     - Tian double injection in the wire from the midpoint to the CMFB sense gate, with no DC
+       break. The wire leaves farna_core as two ports (``mid``, ``sense``) that farna_top joins,
+       so the probe sits at the parent level. The closed-loop step is taken through the same
+       probe source.
+     - cmfb bench, ``pm_deg`` and ``overshoot_pct``; tests/test_tian_post.py
+   * - Follower body effect costs 1.4 dB at ss, 105 C, low passives
+     - serious
+     - Each follower in its own p-well in a deep n-well, body tied to source, with the
+       pw2dn and ps2dn diodes in the schematic.
+     - ``gain_band`` at every corner; the crossing runs before the corners close (not run yet)
+   * - Shorting TG at vdd/2 is off at ss_cold
+     - serious
+     - Tank tied to vss by 20 kohm res_high_po, inj tied to vss, atest forced at 0.4 V.
+     - ``irn_shorted`` at every corner; ``short_ron_ohm`` printed by the noise bench
+   * - PMOS half of the stack does not fit at ss_cold
+     - serious
+     - pfet_01v8_lvt pair (L 0.35 um) with its n-well on the common source, replica
+       branches setting each tail near 0.22 V, lvt PMOS tail.
+     - ``headroom`` (least tail and pair drain-source voltage) at every corner
+   * - Gain spread misses at ss, 105 C, low passives
+     - serious
+     - None within the specified bias scheme, which cannot make gm track R_L. The crossing is
+       to be run outside CI before the corners close and its figure recorded.
+     - not run yet; listed in ``signoff/pending`` under ``crossings``
+   * - Asynchronous reset from LOOPBACK breaks break-before-make
+     - serious
+     - Gate interlock in farna_inject: the series gate needs the shunt gate sensed off, the
+       shunt needs the series gate low, and the shunt wins when both are asked for.
+     - ``reset_overlap``, ``reset_from_loopback`` and ``reset_series_on`` (reset bench, sequencer
+       in ngspice); the logic bench case is pending
+   * - Held or asynchronous step skips states
+     - serious
+     - Two-flop synchronizer and rising-edge detector, one state a press.
+     - ``make seq-test`` (step held 20 cycles); logic bench pending
+   * - Input coupling loss understated
+     - minor
+     - Cc of 8 pF on every gate. With the Miller load the loss is about 0.9 dB on the NMOS
+       gates and 0.7 dB on the PMOS gates at tt.
+     - ac bench
+   * - ss_cold, not ff_cold, is the high-gain corner
+     - minor
+     - Budget only. ff_cold comes out highest in simulation (+1.1 dB) with ss_cold at +0.9 dB.
+     - ``gain_spread_db`` goal
+   * - Floating digital inputs in the application
+     - minor
+     - 100 kohm res_high_po pull-downs on rst_n, clk and step in farna_bias.
+     - ``chain_open`` and ``chain_open_mode`` (chain with the test pins open)
+   * - state[1:0] cannot show GAP
+     - minor
+     - state[2:0], 4 in GAP.
+     - ``make seq-test``
+   * - Gate resistance and load noise
+     - minor
+     - Coil resistor and loads are noiseless in the benches. The gate-resistance hand
+       estimate (about 0.16 nV/rtHz) is outside the models and goes in the datasheet.
+     - noise bench; datasheet pending
+   * - lvt CMFB pair needs a long channel
+     - minor
+     - nfet_01v8_lvt pair with L of 1 um.
+     - ``headroom``; CMFB tail margin is not printed yet
+   * - CI time
+     - minor
+     - Corners and samples run side by side. The chain takes about 1 minute a corner here.
+     - CI wall time
+   * - Tank detunes with the MIM corner
+     - minor
+     - Rows are tank-referred. The trimmed tuning bank is later work.
+     - none
+   * - R1. Tone injection or the bias monitor can be dead while every row passes, because
+       delta_db is a ratio of tank and load voltages
+     - serious
+     - Rows on the tone pin itself: tone-to-load gain in LOOPBACK with a lower and an upper
+       limit, its leakage in NORMAL, and the atest current at 0.4 V in BIASMON and in NORMAL.
+     - ``tone_gain``, ``tone_leak``, ``monitor_on``, ``monitor_off`` (loopback bench)
+   * - R2. Releasing reset with step high moves the sequencer out of NORMAL
+     - serious
+     - Synchronizer and edge-detect flops reset to 1, so a low must be sampled before an edge
+       counts.
+     - ``make seq-test`` (release with step high and with step low); logic bench pending
+   * - R3. Loopback and model agreement rows bound one sign only
+     - serious
+     - ``delta_db`` is the absolute difference. ``gain_error_db`` must be the absolute
+       difference too when the model bench is built.
+     - loopback bench; model bench pending
