@@ -28,7 +28,7 @@ main: setup all
 	$(PYTHON) doc/plot_chain.py build/signoff/farna.sim.chain/spec/chain/tt/chain_wave.txt doc/chain_tt.png
 
 # TESTS
-test: setup all seq-test pytest pending signoff
+test: setup all seq-test seq-smoke pytest pending signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -53,7 +53,7 @@ make test    # builds, runs the tests and signs off; .ci/run calls this
 
 The tools must be on the machine: ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, GNU make, Python 3 with venv, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run that ends in `SIGNOFF PASS` is signed off. Today the run ends in `SIGNOFF OPEN`, because the parts listed in `signoff/pending` are not built.
 
-`signoff sim signoff/farna.toml BENCH --corner tt` runs one bench at one corner while designing.
+`signoff sim signoff/farna.toml BENCH --corner tt` runs one bench at one corner while designing. The decks in `tests/blocks/` check single blocks by hand with plain ngspice. They were run at tt, ss 105 C and ff -40 C while the blocks were sized, and CI does not run them.
 
 ## Benches
 
