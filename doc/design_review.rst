@@ -19,8 +19,8 @@ the check is not built yet and stands in ``signoff/pending``.
        at ff_cold without compensation
      - serious
      - Miller capacitor Cm (about 1.4 pF) from the PMOS tail gate to the R_L midpoint. The
-       midpoint is in fact loaded by the pairs' output resistance, so the loop gain is about
-       27 dB rather than an integrator's.
+       midpoint is in fact loaded by the pairs' output resistance, so the loop is not an
+       integrator (the cmfb bench reads 27 dB of loop gain at tt).
      - ``cmfb_pm`` and ``cm_overshoot`` (cmfb bench) at every corner, ``startup``
    * - A loop broken at the PMOS tail gate hides the mirror pole
      - serious
@@ -60,12 +60,12 @@ the check is not built yet and stands in ``signoff/pending``.
      - ``make seq-test`` (step held 20 cycles); logic bench pending
    * - Input coupling loss understated
      - minor
-     - Cc of 8 pF on every gate. With the Miller load the loss is about 0.9 dB on the NMOS
-       gates and 0.7 dB on the PMOS gates at tt.
+     - Cc of 8 pF on every gate, sized in hand runs of the core alone with its Miller load.
      - ac bench
    * - ss_cold, not ff_cold, is the high-gain corner
      - minor
-     - Budget only. ff_cold comes out highest in simulation (+1.1 dB) with ss_cold at +0.9 dB.
+     - Budget only. In ``signoff run`` ff_cold comes out highest (+1.1 dB) with ss_cold at
+       +0.9 dB.
      - ``gain_spread_db`` goal
    * - Floating digital inputs in the application
      - minor
@@ -86,7 +86,8 @@ the check is not built yet and stands in ``signoff/pending``.
      - ``headroom``; CMFB tail margin is not printed yet
    * - CI time
      - minor
-     - Corners and samples run side by side. The chain takes about 1 minute a corner here.
+     - Corners and samples run side by side. ``signoff sim`` of the chain takes about
+       1 minute at tt, and a whole ``.ci/run`` took about 3 minutes on 8 cores.
      - CI wall time
    * - Tank detunes with the MIM corner
      - minor

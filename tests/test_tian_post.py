@@ -1,16 +1,15 @@
 import math
 import os
-import re
 import subprocess
-import sys
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+import postscript
+
+ROOT = postscript.ROOT
 SCRIPT = ROOT / "benches" / "tian_post.py"
-CASES = ROOT / "tests" / "cases"
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+CASES = postscript.CASES
+assert_rejected = postscript.assert_rejected
 
 # DECK VALUES
 GM = 10e-3
@@ -22,23 +21,8 @@ ROUT = 1e3
 RIN = 3e3
 
 
-def run_post(*arguments, env=None, command=None):
-    result = subprocess.run(
-        command or [sys.executable, str(SCRIPT), *arguments],
-        cwd=ROOT, env=env, capture_output=True, text=True, timeout=120,
-    )
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return result, figures
-
-
-def assert_rejected(result, figures):
-    assert result.returncode != 0
-    assert result.stderr.lstrip().startswith("Error:")
-    assert figures == {}
+def run_post(*arguments, **options):
+    return postscript.run(SCRIPT, *arguments, **options)
 
 
 def simulate(deck, folder):

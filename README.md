@@ -38,6 +38,10 @@ Every figure is from the schematic (estimated wire loads, junction areas on ever
 | Start-up to a settled output common mode | at most 10 us | 2.4 us | 3.2 us (ss_hot) |
 | Whole chain, damped 500 MHz tone | at least 12 dB | 15.7 dB | 13.8 dB (ss_hot) |
 
+![Damped tone at the tank and the loads](doc/chain_tt.png)
+
+The plot is made by `make main` (chain bench at tt, schematic) through `doc/plot_chain.py`.
+
 The project's own rows (shorted-input noise, core headroom, CM step, tone path, bias monitor, reset in LOOPBACK, the application case with the test pins open) are listed with their figures in `build/signoff/farna/spec/table.md` after a run. The real-number model, the logic bench, the OpenROAD flow and the drawn core are not built yet. They stand in `signoff/pending`, which `make test` prints.
 
 ## Running it
@@ -72,6 +76,7 @@ The tools must be on the machine: ngspice 45 with XSPICE and its Icarus co-simul
 
 - farna_core has two more ports, `mid` (the R_L midpoint) and `sense` (the CMFB sense gate). farna_top joins them. The wire between them is where the cmfb bench places its probe, so the loop is measured with no DC break and no source inside the core.
 - The PMOS tail is pfet_01v8_lvt, like the PMOS pair, and the NMOS pair uses L of 0.25 um. doc/failures.md gives the reasons.
+- The chain gain at tt is 15.7 dB against the 17.8 dB of the budget. The lvt PMOS pair's own output resistance (gm/gds near 10) holds the core gain near 22 dB, and the followers lose about 6 dB into 50 ohm.
 
 ## Repository
 

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix that went in.
+Each entry is a failure met while designing, with its cause and the fix that went in. The first five were seen in hand runs of farna_core and farna_bias alone at tt, with the tank nodes driven by ideal sources and 0.3 pF on each output.
 
 ## Output common mode stuck at 0.34 V
 
