@@ -76,7 +76,7 @@ The tools must be on the machine: ngspice 45 with XSPICE and its Icarus co-simul
 
 - farna_core has two more ports, `mid` (the R_L midpoint) and `sense` (the CMFB sense gate). farna_top joins them. The wire between them is where the cmfb bench places its probe, so the loop is measured with no DC break and no source inside the core.
 - The PMOS tail is pfet_01v8_lvt, like the PMOS pair, and the NMOS pair uses L of 0.25 um. doc/failures.md gives the reasons.
-- The chain gain at tt is 15.7 dB against the 17.8 dB of the budget. The lvt PMOS pair's own output resistance (gm/gds near 10) holds the core gain near 22 dB, and the followers lose about 6 dB into 50 ohm.
+- The chain gain at tt is 15.7 dB against the 17.8 dB of the budget. The lvt PMOS pair's own output resistance (gm/gds near 10) holds the core gain near 22 dB, and the followers lose about 6 dB into 50 ohm (hand runs of the core and of the buffer alone at tt).
 
 ## Repository
 
