@@ -82,6 +82,5 @@ let tone_gain_db = db((v(outp2)-v(outn2))/v(tone2))
 let tone_tank_db = db((v(tankp2)-v(tankn2))/v(tone2))
 let tone_leak_db = db((v(outp3)-v(outn3))/v(tone3))
 print normal loop delta_db tone_gain_db tone_tank_db tone_leak_db
-
 .endc
 .end

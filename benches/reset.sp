@@ -12,7 +12,7 @@ vclk clk_drive 0 pulse(0 {vdd} 5n 0.5n 0.5n 4.5n 10n)
 rclk clk_drive clk 1k
 vrst rst_drive 0 pwl(0 0 20n 0 20.5n {vdd} 400n {vdd} 400.5n 0)
 rrst rst_drive rst_n 1k
-vstep step_drive 0 pulse(0 {vdd} 100n 0.5n 0.5n 50n 150n)
+vstep step_drive 0 pwl(0 0 100n 0 100.5n {vdd} 150n {vdd} 150.5n 0 250n 0 250.5n {vdd} 300n {vdd} 300.5n 0)
 rstep step_drive step 1k
 
 xseq clk rst_n step short_on tone_on tone_gnd mon_on vdd farna_seq_dig

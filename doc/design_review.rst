@@ -18,7 +18,7 @@ the check is not built yet and stands in ``signoff/pending``.
    * - CM loop has the mirror pole and a high-impedance output CM node, under 15 deg of margin
        at ff_cold without compensation
      - serious
-     - Miller capacitor Cm (about 1.4 pF) from the PMOS tail gate to the R_L midpoint. The
+     - Miller capacitor Cm (1.46 pF) from the PMOS tail gate to the R_L midpoint. The
        midpoint is in fact loaded by the pairs' output resistance, so the loop is not an
        integrator (the cmfb bench reads 27 dB of loop gain at tt).
      - ``cmfb_pm`` and ``cm_overshoot`` (cmfb bench) at every corner, ``startup``
