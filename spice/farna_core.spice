@@ -1,11 +1,11 @@
 .subckt farna_core inp inn outp outn mid sense vbn vbp nbias ncmfb vcm vdd vss
 
 * INPUT COUPLING
-* Cc about 15 times the gate load with Miller, bottom plate (c1) on the tank side
-xccnp inp gnp sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=10
-xccnn inn gnn sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=10
-xccpp inp gpp sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=10
-xccpn inn gpn sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=10
+* Cc about 15 times the gate load with Miller; top plate first, so the metal3 bottom plate is on the tank side
+xccnp gnp inp sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=10
+xccnn gnn inn sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=10
+xccpp gpp inp sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=10
+xccpn gpn inn sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=10
 
 * GATE BIAS
 * 20 kohm keeps the bias noise far below the pairs at 500 MHz
@@ -21,8 +21,9 @@ xmn2 outp gnn sn vss sky130_fd_pr__nfet_01v8 w=200 l=0.25 nf=100 ad=29 as=29 pd=
 
 * PMOS PAIR
 * lvt so that vbp stays above 0.25 V at ss, -40 C; n-well on the common source
-xmp1 outn gpp sp sp sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=150 ad=44 as=44 pd=450 ps=450
-xmp2 outp gpn sp sp sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=150 ad=44 as=44 pd=450 ps=450
+* 148 fingers, so that each device splits into four common-centroid units of 37
+xmp1 outn gpp sp sp sky130_fd_pr__pfet_01v8_lvt w=296 l=0.35 nf=148 ad=43.5 as=43.5 pd=444 ps=444
+xmp2 outp gpn sp sp sky130_fd_pr__pfet_01v8_lvt w=296 l=0.35 nf=148 ad=43.5 as=43.5 pd=444 ps=444
 
 * LOAD
 * R_L of about 1 kohm, comparable to the PMOS pair's own output resistance
