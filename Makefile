@@ -27,6 +27,31 @@ main: setup all
 	signoff sim signoff/farna.toml chain --corner tt
 	$(PYTHON) doc/plot_chain.py build/signoff/farna.sim.chain/spec/chain/tt/chain_wave.txt doc/chain_tt.png
 
+# CROSSINGS
+# the short benches at tt and at the crossing corners, run by hand and outside CI
+CROSSING_CONFIG := signoff/crossings/farna_crossings.toml
+CROSSING_BENCHES := ac noise s22 loopback cmfb startup
+CROSSING_CORNERS := tt:27 ss_hot_low:105 ff_hot_high:105 ss_cold_low:-40 ff_cold_high:-40
+CROSSING_RUNS := build/crossings
+
+.PHONY: crossings
+
+# Every bench runs at its own corner's temperature, set with --at because the locked noise row asks for 105 C.
+# The corners run one after another, each with at most three ngspice runs at once, and a miss does not stop
+# the loop: doc/crossings.py judges the figures and fails on any that is missing.
+crossings: setup
+	@mkdir -p $(CROSSING_RUNS)
+	@for pair in $(CROSSING_CORNERS); do \
+		corner=$${pair%%:*}; temp=$${pair#*:}; \
+		echo "signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $$corner --at temp=$$temp"; \
+		signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $$corner --at temp=$$temp \
+			--samples 0 -j 3 --out $(CROSSING_RUNS)/$$corner 2>&1 | tee $(CROSSING_RUNS)/$$corner.log; \
+	done
+	$(PYTHON) doc/crossings.py --config $(CROSSING_CONFIG) --runs $(CROSSING_RUNS) \
+		--reference $(firstword $(subst :, ,$(firstword $(CROSSING_CORNERS)))) \
+		--corners $(foreach pair,$(wordlist 2,99,$(CROSSING_CORNERS)),$(firstword $(subst :, ,$(pair)))) \
+		--benches $(CROSSING_BENCHES) --output doc/crossings.md
+
 # TESTS
 test: setup all seq-test seq-smoke pytest pending signoff
 

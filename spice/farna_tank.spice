@@ -1,5 +1,6 @@
 .subckt farna_tank tankp tankn vss
-* Every unit is 27.05 x 27.05 um (1.48 pF), ten units give 14.8 pF
+* Every unit is 27.05 x 27.05 um (1.48 pF). Eight units across the tank and four
+* from each node to vss add up to the 14.8 pF of ten units across it.
 .param unit = 27.05
 
 * TUNING CAPACITOR, TOP PLATE ON TANKP
@@ -7,14 +8,25 @@ xcp1 tankp tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xcp2 tankp tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xcp3 tankp tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xcp4 tankp tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xcp5 tankp tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 
 * TUNING CAPACITOR, TOP PLATE ON TANKN
 xcn1 tankn tankp sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xcn2 tankn tankp sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xcn3 tankn tankp sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xcn4 tankn tankp sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xcn5 tankn tankp sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+
+* COMMON-MODE CAPACITORS
+* The tone enters on tankp alone. These hold tankn near vss in LOOPBACK, so the
+* tank's common mode stays near its differential voltage and the pairs' mismatch
+* cannot turn it into a gain error.
+xcgp1 tankp vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xcgp2 tankp vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xcgp3 tankp vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xcgp4 tankp vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xcgn1 tankn vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xcgn2 tankn vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xcgn3 tankn vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xcgn4 tankn vss sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 
 * DC TIES
 * 20 kohm to hold the tank at 0 V, far above the tank impedance at 500 MHz

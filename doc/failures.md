@@ -33,3 +33,9 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - Seen: loopback bench with op, ac and tran in one deck. ngspice printed "This VVP simulation has already run and can not be reused" and the sequencer's ports vanished.
 - Cause: the Icarus co-simulation runs once for each ngspice process, and two instances in one netlist crash ngspice.
 - Fix: every deck that holds the sequencer runs one transient only. The reset case moved to benches/reset.sp, and the application case with the test pins open to benches/chain_open.sp.
+
+## Loopback error near 1 dB over mismatch
+
+- Seen: loopback bench over 16 fixed-seed mismatch samples at tt (`signoff sim signoff/farna.toml loopback --corner tt --samples 16`). The bench compared two instances, one in NORMAL and one in LOOPBACK, and read up to 1.20 dB. With one instance stepped through the modes it still read 0.98 dB.
+- Cause: two instances draw two mismatch samples, which no tester sees. The rest is the tank's common mode in LOOPBACK. The tone enters on tankp alone and the 14.8 pF tank carries tankn along with it, so the common mode was about 20 times the differential voltage, and the pairs' mismatch turned it into a gain error.
+- Fix: the loopback bench runs every mode on one instance, switching the coil out with a resistor. farna_tank has four 1.48 pF units from each node to vss and eight across the tank, the same 14.8 pF differential. The same run reads at most 0.072 dB.
