@@ -20,9 +20,9 @@ xmdc ncmfb ncmfb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=5 ad=1.5 as=1.5 p
 xmdf nbuf nbuf vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.6 as=0.6 pd=6 ps=6
 
 * NMOS PAIR REPLICA
-* 1/25 of a pair device, source at 100 uA times 2.2 kohm, which sets the tail's drain-source voltage
+* 1/25 of a pair device, source at 100 uA times 2.5 kohm, which sets the tail's drain-source voltage
 xmrn vbn vbn rsn vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=4 ad=1.2 as=1.2 pd=12 ps=12
-xrrn rsn vss vss sky130_fd_pr__res_high_po w=2.85 l=19
+xrrn rsn vss vss sky130_fd_pr__res_high_po w=2.85 l=22
 
 * PMOS PAIR REPLICA
 * 1/25 of a pair device, the same way from vdd
