@@ -9,9 +9,10 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all setup main test pytest signoff pending clean
 
-all: seq
+all: seq layout
 
 include flow/seq.mk
+include layout/layout.mk
 
 # PYTHON PACKAGES
 setup: $(VENV)/installed

@@ -49,11 +49,4 @@ xmct cs ncmfb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=10 ad=3 as=3 pd=30 p
 * Miller Cm splits the mirror pole from the output CM pole
 xcm pg mid sky130_fd_pr__cap_mim_m3_1 w=27 l=27 m=1
 
-* WIRE LOADS
-* estimates until the core is drawn
-cwop outp vss 30f
-cwon outn vss 30f
-cwsn sn vss 20f
-cwsp sp vss 20f
-cwpg pg vss 20f
 .ends farna_core

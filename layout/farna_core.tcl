@@ -1,0 +1,420 @@
+file mkdir build/layout
+cd build/layout
+snap internal
+cellname rename (UNNAMED) farna_core
+
+# HELPERS
+# Coordinates are in um and rounded to the 5 nm grid.
+proc c {v} { return [format %.3fum [expr {round($v * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [c [expr {min($x1, $x2)}]] [c [expr {min($y1, $y2)}]] [c [expr {max($x1, $x2)}]] [c [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc via {kind x y} {
+    set half [dict get {mcon 0.085 via1 0.13 via2 0.14 via3 0.16} $kind]
+    box values [c [expr {$x - $half}]] [c [expr {$y - $half}]] [c [expr {$x + $half}]] [c [expr {$y + $half}]]
+    sky130::${kind}_draw
+}
+
+# vias from metal a up to metal b
+proc stack {a b x y} {
+    foreach kind [lrange {via1 via2 via3} [expr {$a - 1}] [expr {$b - 2}]] { via $kind $x $y }
+    if {$a < 3 && $b > 3} { rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}] }
+}
+
+proc pin {name layer x y} {
+    rect $layer [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    box values [c $x] [c $y] [c $x] [c $y]
+    label $name FreeSans 0 0 0 0 c $layer
+    port make
+}
+
+# name an inner net for probes
+proc name {net layer x y} {
+    box values [c $x] [c $y] [c $x] [c $y]
+    label $net FreeSans 0 0 0 0 c $layer
+}
+
+# place a generated device centred on x y
+set count 0
+proc gen {device x y args} {
+    global count
+    set name i[incr count]
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
+    select cell $name
+    lassign [box values] x0 y0 x1 y1
+    move to [c [expr {$x - ($x1 - $x0) / 400.0}]] [c [expr {$y - ($y1 - $y0) / 400.0}]]
+    select clear
+}
+
+# MOS unit of 2 um fingers with both gate ends strapped
+# Below 0.26 um the generator contacts each gate at one end only, so a poly bar
+# joins every gate end and the contacts on it.
+proc mos {model x y nf l} {
+    gen $model $x $y w 2 l $l nf $nf guard 0
+    set pitch [expr {$l + 0.29}]
+    set pad [expr {max(0.145, $l / 2.0 - 0.02)}]
+    set g0 [expr {$x - ($nf - 1) * $pitch / 2.0}]
+    set g1 [expr {$x + ($nf - 1) * $pitch / 2.0}]
+    foreach s {1 -1} {
+        if {$l < 0.26} {
+            rect poly [expr {$g0 - 0.165}] [expr {$y + $s * 1.11}] [expr {$g1 + 0.165}] [expr {$y + $s * 1.44}]
+            rect li [expr {$g0 - 0.165}] [expr {$y + $s * 1.19}] [expr {$g1 + 0.165}] [expr {$y + $s * 1.36}]
+        }
+        rect m1 [expr {$g0 - $pad}] [expr {$y + $s * 1.205}] [expr {$g1 + $pad}] [expr {$y + $s * 1.39}]
+    }
+    return [list $x $y $nf $pitch]
+}
+
+proc strip {dev k} {
+    lassign $dev x y nf pitch
+    return [expr {$x + ($k - $nf / 2.0) * $pitch}]
+}
+
+proc edge {dev side} {
+    lassign $dev x y nf pitch
+    return [expr {$x + $side * ($nf * $pitch / 2.0 + 0.145)}]
+}
+
+# source or drain strips of one parity onto a metal2 track
+proc sd {dev parity ty} {
+    lassign $dev x y nf
+    for {set k $parity} {$k <= $nf} {incr k 2} { via via1 [strip $dev $k] $ty }
+}
+
+# gate bar extended to xe, and an end strap there if tall
+proc bar {dev xe {strap 1}} {
+    lassign $dev x y
+    foreach s {1 -1} { rect m1 [expr {$x}] [expr {$y + $s * 1.205}] $xe [expr {$y + $s * 1.39}] }
+    if {$strap} { rect m1 [expr {$xe - 0.1}] [expr {$y - 1.39}] [expr {$xe + 0.1}] [expr {$y + 1.39}] }
+}
+
+# both gate bars tied in the gap on one side
+proc tie {dev side} { bar $dev [expr {[edge $dev $side] + $side * 0.4}] }
+
+# dummy: every terminal shorted under metal1, then tied to xe
+proc dummy {dev xe} {
+    lassign $dev x y nf
+    rect m1 [expr {[strip $dev 0] - 0.115}] [expr {$y - 1.44}] [expr {[strip $dev $nf] + 0.115}] [expr {$y + 1.44}]
+    rect m1 $x [expr {$y - 0.3}] $xe [expr {$y + 0.3}]
+}
+
+# a row of units centred on x0 with 0.8 um between diffusions
+proc row {x0 y model l units} {
+    set total -0.8
+    foreach nf $units { set total [expr {$total + $nf * ($l + 0.29) + 0.29 + 0.8}] }
+    set x [expr {$x0 - $total / 2.0}]
+    set devs {}
+    foreach nf $units {
+        set width [expr {$nf * ($l + 0.29) + 0.29}]
+        lappend devs [mos $model [expr {$x + $width / 2.0}] $y $nf $l]
+        set x [expr {$x + $width + 0.8}]
+    }
+    return $devs
+}
+
+proc track {x1 x2 ty} { rect m2 $x1 [expr {$ty - 0.225}] $x2 [expr {$ty + 0.225}] }
+
+# gate stub from a bar at yb to a metal2 line at yl
+proc stub {x yb yl} {
+    rect m1 [expr {$x - 0.15}] $yb [expr {$x + 0.15}] $yl
+    via via1 $x $yl
+}
+
+proc ring {x1 y1 x2 y2 type} {
+    lassign [dict get {p {psd psc} n {nsd nsc}} $type] diff cont
+    foreach {a b d e} [list $x1 $y1 $x2 $y1 $x1 $y2 $x2 $y2 $x1 $y1 $x1 $y2 $x2 $y1 $x2 $y2] {
+        rect $diff [expr {$a - 0.145}] [expr {$b - 0.145}] [expr {$d + 0.145}] [expr {$e + 0.145}]
+        rect li [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$d + 0.085}] [expr {$e + 0.085}]
+        rect m1 [expr {$a - 0.17}] [expr {$b - 0.17}] [expr {$d + 0.17}] [expr {$e + 0.17}]
+        if {$b == $e} {
+            set box [list [expr {$a + 0.3}] [expr {$b - 0.085}] [expr {$d - 0.3}] [expr {$e + 0.085}]]
+        } else {
+            set box [list [expr {$a - 0.085}] [expr {$b + 0.3}] [expr {$d + 0.085}] [expr {$e - 0.3}]]
+        }
+        rect $cont {*}$box
+        rect mcon {*}$box
+    }
+    if {$type eq "n"} { rect nwell [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}] }
+}
+
+# DIMENSIONS
+set xbus 55.5                                  ;# outn and outp buses
+set nt_y {2.0 5.4 8.8 12.2 15.6}              ;# NMOS tail rows
+set np_y {26.4 21.6}                           ;# NMOS pair rows
+set rl_y 37.5                                  ;# load resistors
+set pp_y {54.0 49.2}                           ;# PMOS pair rows
+set pt_y {71.2 67.8 64.4 61.0}                 ;# PMOS tail rows, diode in the first
+set straps {-40 -24 -8 8 24 40}                ;# sn and sp straps
+set x_stack 68.5                               ;# gate lines rise to the coupling caps
+set x_caps 70.5                                ;# inner edge of the coupling caps
+set cm_x -14.27                                ;# Miller cap, its right margin over mid
+set cm_y 88.7
+set cmfb_y {81.7 77.5}                         ;# CMFB pair, CMFB tail
+set cmfb_x 25.0
+
+# NMOS TAIL
+set ring_x 35.5
+foreach y $nt_y {
+    set dev [lindex [row 0 $y nfet_01v8 0.25 {125}] 0]
+    sd $dev 0 [expr {$y + 0.575}]
+    sd $dev 1 [expr {$y - 0.575}]
+    track [edge $dev -1] [edge $dev 1] [expr {$y + 0.575}]
+    track -$ring_x $ring_x [expr {$y - 0.575}]
+    foreach s {-1 1} { via via1 [expr {$s * $ring_x}] [expr {$y - 0.575}] }
+    set x_strap [expr {[edge $dev 1] + 0.6}]
+    bar $dev -$x_strap 0
+    bar $dev $x_strap 0
+}
+foreach s {-1 1} {
+    rect m1 [expr {$s * $x_strap - 0.15}] [expr {[lindex $nt_y 0] - 1.39}] [expr {$s * $x_strap + 0.15}] [expr {[lindex $nt_y end] + 1.39}]
+}
+ring -$ring_x 0 $ring_x 17.6 p
+set y [expr {[lindex $nt_y 0] + 1.7}]
+via via1 -$x_strap $y
+rect m2 -$x_strap [expr {$y - 0.2}] -38 [expr {$y + 0.2}]
+pin nbias metal2 -38 $y
+
+# INPUT PAIRS
+# Rows ABBA over BAAB, A driving outn; one gate line per device in the channel
+proc pair {rows model l nf ring_x ring_y1 ring_y2 ring_type} {
+    global xbus x_stack
+    set y1 [lindex $rows 0]
+    set y2 [lindex $rows 1]
+    set line_a [expr {$y1 - 2.0}]
+    set line_b [expr {$y2 + 2.0}]
+    foreach y $rows kinds {{D A B B A D} {D B A A B D}} s {-1 1} {
+        set devs [row 0 $y $model $l [list 2 $nf $nf $nf $nf 2]]
+        foreach dev $devs kind $kinds {
+            lassign $dev x
+            switch $kind {
+                D { dummy $dev [expr {$x < 0 ? -$ring_x : $ring_x}] }
+                A { sd $dev 0 [expr {$y + 0.725}] }
+                B { sd $dev 0 [expr {$y - 0.725}] }
+            }
+            if {$kind eq "D"} continue
+            sd $dev 1 $y
+            tie $dev -1
+            set line [expr {$kind eq "A" ? $line_a : $line_b}]
+            stub [expr {$x - $s * 2.0}] [expr {$y + $s * 1.3}] $line
+        }
+        set inner [expr {-[edge [lindex $devs 1] -1]}]
+        track -$xbus $inner [expr {$y + 0.725}]
+        track -$inner $xbus [expr {$y - 0.725}]
+        via via2 -$xbus [expr {$y + 0.725}]
+        via via2 $xbus [expr {$y - 0.725}]
+    }
+    rect m2 -$x_stack [expr {$line_a - 0.2}] [expr {$inner - 2.3}] [expr {$line_a + 0.2}]
+    rect m2 [expr {2.3 - $inner}] [expr {$line_b - 0.2}] $x_stack [expr {$line_b + 0.2}]
+    ring -$ring_x $ring_y1 $ring_x $ring_y2 $ring_type
+    return $inner
+}
+
+set inner [pair $np_y nfet_01v8 0.25 25 32.3 19.4 28.6 p]
+foreach y $np_y { track -$inner $inner $y }
+set inner [pair $pp_y pfet_01v8_lvt 0.35 37 52.8 47.0 56.2 n]
+foreach y $pp_y {
+    track -52.8 52.8 $y
+    foreach s {-1 1} { via via1 [expr {$s * 52.8}] $y }
+}
+foreach s {-1 1} { rect m3 [expr {$s * $xbus - 0.5}] [expr {[lindex $np_y 1] - 1.0}] [expr {$s * $xbus + 0.5}] [expr {[lindex $pp_y 0] + 1.0}] }
+pin outn metal3 -$xbus $rl_y
+pin outp metal3 $xbus $rl_y
+
+# LOAD RESISTORS
+# dummy, R_L to outn, R_L to outp, dummy
+foreach x {-6.525 -2.175 2.175 6.525} { gen res_high_po_2p85 $x $rl_y l 8.1 guard 0 }
+foreach s {-1 1} {
+    set x [expr {$s * 6.525}]
+    rect m1 [expr {$x - 1.405}] [expr {$rl_y - 6.07}] [expr {$x + 1.405}] [expr {$rl_y + 6.07}]
+    rect m1 $x [expr {$rl_y - 0.3}] [expr {$s * 9.2}] [expr {$rl_y + 0.3}]
+    set x [expr {$s * 2.175}]
+    via via1 $x [expr {$rl_y - 5.05}]
+    rect m2 $x [expr {$rl_y - 5.25}] [expr {$s * $xbus}] [expr {$rl_y - 4.85}]
+    via via2 [expr {$s * $xbus}] [expr {$rl_y - 5.05}]
+}
+rect m1 -3.58 [expr {$rl_y + 4.025}] 3.58 [expr {$rl_y + 6.07}]
+stack 1 3 0 [expr {$rl_y + 5.05}]
+ring -9.2 [expr {$rl_y - 7.33}] 9.2 [expr {$rl_y + 7.33}] p
+
+# PMOS TAIL
+# diode at the right end of the first row
+set ring_x 53.0
+foreach y $pt_y {
+    if {$y == [lindex $pt_y 0]} {
+        lassign [row 0 $y pfet_01v8_lvt 0.35 {150 7}] dev diode
+        sd $diode 0 [expr {$y + 0.575}]
+        sd $diode 1 [expr {$y - 0.575}]
+        set x_strap [expr {[edge $diode 1] + 0.6}]
+        track [edge $diode -1] $x_strap [expr {$y - 0.575}]
+        via via1 $x_strap [expr {$y - 0.575}]
+        set x_tail [lindex $dev 0]
+    } else {
+        set dev [mos pfet_01v8_lvt $x_tail $y 150 0.35]
+    }
+    sd $dev 0 [expr {$y + 0.575}]
+    sd $dev 1 [expr {$y - 0.575}]
+    track -$ring_x $ring_x [expr {$y + 0.575}]
+    track [edge $dev -1] [edge $dev 1] [expr {$y - 0.575}]
+    foreach s {-1 1} { via via1 [expr {$s * $ring_x}] [expr {$y + 0.575}] }
+    bar $dev -$x_strap 0
+    bar $dev $x_strap 0
+}
+foreach s {-1 1} {
+    rect m1 [expr {$s * $x_strap - 0.15}] [expr {[lindex $pt_y end] - 1.39}] [expr {$s * $x_strap + 0.15}] [expr {[lindex $pt_y 0] + 1.39}]
+}
+ring -$ring_x 59.0 $ring_x 73.2 n
+
+# SOURCE STRAPS
+foreach x $straps {
+    if {abs($x) < 30} {
+        rect m3 [expr {$x - 0.4}] [expr {[lindex $nt_y 0] + 0.2}] [expr {$x + 0.4}] [expr {[lindex $np_y 0] + 0.4}]
+        foreach y $nt_y { via via2 $x [expr {$y + 0.575}] }
+        foreach y $np_y { via via2 $x $y }
+    }
+    rect m3 [expr {$x - 0.4}] [expr {[lindex $pp_y 1] - 0.4}] [expr {$x + 0.4}] [expr {[lindex $pt_y 0] - 0.2}]
+    foreach y $pp_y { via via2 $x $y }
+    foreach y $pt_y { via via2 $x [expr {$y - 0.575}] }
+}
+
+# CMFB
+lassign $cmfb_y y1 y2
+set devs [row $cmfb_x $y1 nfet_01v8_lvt 1 {1 5 5 5 5 1}]
+foreach dev $devs kind {D A B B A D} {
+    lassign $dev x
+    if {$kind eq "D"} {
+        dummy $dev [expr {$x < $cmfb_x ? $cmfb_x - 18.26 : $cmfb_x + 18.26}]
+        continue
+    }
+    sd $dev 0 [expr {$kind eq "A" ? $y1 + 0.725 : $y1 - 0.725}]
+    sd $dev 1 $y1
+    tie $dev -1
+    stub $x [expr {$y1 + 1.3}] [expr {$kind eq "A" ? $y1 + 2.0 : $y1 + 2.8}]
+}
+set left [edge [lindex $devs 1] -1]
+set right [edge [lindex $devs 4] 1]
+track 5.0 $right [expr {$y1 + 0.725}]
+track $left 47.0 [expr {$y1 - 0.725}]
+track $left $right $y1
+rect m2 2.0 [expr {$y1 + 1.8}] $right [expr {$y1 + 2.2}]
+rect m2 2.0 [expr {$y1 + 2.6}] $right [expr {$y1 + 3.0}]
+pin vcm metal2 2.0 [expr {$y1 + 2.0}]
+pin sense metal2 2.0 [expr {$y1 + 2.8}]
+set dev [mos nfet_01v8 $cmfb_x $y2 10 0.5]
+sd $dev 1 [expr {$y2 + 0.575}]
+sd $dev 0 [expr {$y2 - 0.575}]
+track [edge $dev -1] [edge $dev 1] [expr {$y2 + 0.575}]
+track [expr {$cmfb_x - 18.26}] [expr {$cmfb_x + 18.26}] [expr {$y2 - 0.575}]
+foreach s {-1 1} {
+    tie $dev $s
+    via via1 [expr {$cmfb_x + $s * 18.26}] [expr {$y2 - 0.575}]
+    set x [expr {$cmfb_x + $s * 2.0}]
+    rect m3 [expr {$x - 0.4}] [expr {$y2 + 0.2}] [expr {$x + 0.4}] [expr {$y1 + 0.4}]
+    via via2 $x [expr {$y2 + 0.575}]
+    via via2 $x $y1
+}
+set x [expr {[edge $dev 1] + 0.4}]
+via via1 $x $y2
+rect m2 $x [expr {$y2 - 0.2}] 45.0 [expr {$y2 + 0.2}]
+via via2 45.0 $y2
+rect m3 45.0 [expr {$y2 - 0.3}] 50.0 [expr {$y2 + 0.3}]
+pin ncmfb metal3 50.0 $y2
+ring [expr {$cmfb_x - 18.26}] 75.5 [expr {$cmfb_x + 18.26}] [expr {$y1 + 3.8}] p
+
+# pg: diode and tail gates, CMFB drain, Miller cap
+via via1 $x_strap 72.45
+rect m2 [expr {$x_strap - 0.2}] 72.3 [expr {$x_strap + 0.2}] 74.3
+stack 2 4 $x_strap 74.3
+rect m2 4.8 74.3 5.2 [expr {$y1 + 0.725}]
+stack 2 4 5.0 74.3
+rect m4 [expr {$cm_x - 6}] 74.0 $x_strap 74.6
+rect m4 [expr {$cm_x - 6}] 74.0 [expr {$cm_x + 6}] 75.8
+
+# vdd from the CMFB
+rect m2 46.8 73.2 47.2 [expr {$y1 - 0.5}]
+via via1 47.0 73.2
+
+# MILLER CAP
+# mid narrows to enter the bottom plate through its wide margin (capm.11)
+gen cap_mim_m3_1 $cm_x $cm_y w 27 l 27
+rect m3 -0.4 [expr {$rl_y + 5.05}] 0.4 73.5
+rect m3 -0.16 73.0 0.16 75.2
+pin mid metal3 0 60.0
+
+# GATE BIAS AND COUPLING CAPS
+# one side for each input: bias resistors beside the pairs, MIM arrays outside
+proc side {s line_n line_p} {
+    global rl_y x_stack x_caps
+    set xr [lmap k {0 1 2 3} {expr {$s * (59.0 + $k * 2.19)}}]
+    foreach x $xr { gen res_high_po_0p69 $x $rl_y l 42 guard 0 }
+    set top [expr {$rl_y + 22.0}]
+    set bottom [expr {$rl_y - 22.0}]
+    foreach k {0 3} {
+        set x [lindex $xr $k]
+        rect m1 [expr {$x - 0.295}] [expr {$rl_y - 23.05}] [expr {$x + 0.295}] [expr {$rl_y + 23.05}]
+        rect m1 $x [expr {$rl_y - 0.3}] [expr {$s * ($k ? 67.1 : 57.5)}] [expr {$rl_y + 0.3}]
+    }
+    lassign [lrange $xr 1 2] xn xp
+    via via1 $xn $bottom
+    rect m2 [expr {$xn - 0.2}] $bottom [expr {$xn + 0.2}] $line_n
+    via via1 $xp $top
+    rect m2 [expr {$xp - 0.2}] $line_p [expr {$xp + 0.2}] $top
+    stack 1 4 $xn $top
+    stack 1 4 $xp $bottom
+    ring [expr {min($s * 57.5, $s * 67.1)}] [expr {$rl_y - 24.4}] [expr {max($s * 57.5, $s * 67.1)}] [expr {$rl_y + 24.4}] p
+    rect m1 [expr {$s * 35.5}] 13.6 [expr {$s * 57.5}] 14.4
+
+    # coupling caps: rows 0 and 1 feed the NMOS pair, rows 2 and 3 the PMOS pair
+    # Plates are joined only in the wide right margin of each unit, because Magic
+    # wants any other metal3 edge 1.34 um clear of the cap (capm.11).
+    set xs [lmap k {0 1 2 3 4} {expr {$s * ($x_caps + 10.93 + $k * 21.86)}}]
+    foreach r {0 1 2 3} {
+        set y [expr {10.2 + 22.4 * $r}]
+        foreach x $xs {
+            gen cap_mim_m3_1 $x $y w 20 l 20
+            if {$r < 3} { rect m3 [expr {$x + 10.61}] [expr {$y + 10.0}] [expr {$x + 10.93}] [expr {$y + 12.4}] }
+            set rise [expr {$r % 2 ? -1 : 1}]
+            rect m4 [expr {$x - 5}] $y [expr {$x + 5}] [expr {$y + $rise * 11.7}]
+        }
+    }
+    foreach line [list $line_n $line_p] bus {21.4 66.2} {
+        stack 2 4 [expr {$s * $x_stack}] $line
+        rect m4 [expr {$s * ($x_stack + 0.5)}] $line [expr {$s * ($x_stack - 0.5)}] $bus
+        rect m4 [expr {$s * ($x_stack + 0.5)}] [expr {$bus - 0.5}] [expr {[lindex $xs end] - $s * 5}] [expr {$bus + 0.5}]
+    }
+    set x [expr {$s < 0 ? -$x_caps : [lindex $xs end] + 10.93}]
+    rect m3 $x 9.7 [expr {$x + 1.3}] 10.7
+    return [expr {$x + 0.9}]
+}
+pin inp metal3 [side -1 24.4 52.0] 10.2
+pin inn metal3 [side 1 23.6 51.2] 10.2
+rect m4 -61.19 59.0 61.19 60.0
+rect m4 -63.38 15.0 63.38 16.0
+pin vbn metal4 0 59.5
+pin vbp metal4 0 15.5
+
+# INNER NETS
+name sn metal3 -8.0 18.0
+name sp metal3 -8.0 58.0
+name cs metal2 $cmfb_x [lindex $cmfb_y 0]
+name pg metal4 $cm_x 74.9
+
+# SUPPLIES
+# substrate rings joined on metal1; the CMFB ring reaches the right bias ring
+foreach s {-1 1} {
+    rect m1 [expr {$s * 29.5}] 17.6 [expr {$s * 30.5}] 19.4
+    rect m1 [expr {$s * 7.0}] 28.6 [expr {$s * 8.0}] 30.17
+}
+rect m1 [expr {$cmfb_x + 18.26}] 79.5 60.5 80.5
+rect m1 59.5 61.9 60.5 80.5
+pin vdd metal1 -30 73.2
+pin vss metal1 0 0
+
+# SAVE
+select top cell
+writeall force
+gds write farna_core.gds
+quit -noprompt
