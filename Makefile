@@ -30,7 +30,7 @@ main: setup all
 
 # CROSSINGS
 # the short benches at tt and at the crossing corners, run by hand and outside CI
-CROSSING_CONFIG := signoff/crossings/farna_crossings.toml
+CROSSING_CONFIG := signoff/farna.toml
 CROSSING_BENCHES := ac noise s22 loopback cmfb startup
 CROSSING_CORNERS := tt:27 ss_hot_low:105 ff_hot_high:105 ss_cold_low:-40 ff_cold_high:-40
 CROSSING_RUNS := build/crossings

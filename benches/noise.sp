@@ -48,11 +48,11 @@ ac lin 1 500meg 500meg
 let gain = mag((v(outp)-v(outn))/(v(tankp)-v(tankn)))
 set gain_value = "$&gain"
 
-* per-device summary on, to show that the poly load resistors make noise
+* per-device summary on, to show that the poly resistors make noise
 noise v(outp,outn) vemf lin 1 500meg 500meg 1
 let irn_nv = onoise_spectrum / $gain_value * 1e9
-let load_resistor_nv = onoise_r.xdut.xcore.xrl1.rbody / $gain_value * 1e9
-print irn_nv load_resistor_nv
+let tie_resistor_nv = onoise_r.xdut.xtank.xtiep.rbody / $gain_value * 1e9
+print irn_nv tie_resistor_nv
 
 noise v(outp2,outn2) vemf lin 1 500meg 500meg
 let irn_shorted_nv = onoise_spectrum / $gain_value * 1e9

@@ -240,8 +240,10 @@ def write(output, crossings, reference, figures, measured, netlists, core, bound
         "",
         "# Crossing corners",
         "",
-        "The short benches of the front end are run once, outside CI, at the corners where the specification's ranges of "
+        "The short benches of the front end are run at the corners where the specification's ranges of "
         "process, temperature, supply and passives cross beyond the four locked corners. "
+        "These corners are also project corners of the sign-off configuration, so CI judges every row there, "
+        "and this table adds the noise at each crossing's own temperature and the spread of every crossing. "
         "The typical corner is run with them as the reference for the gain spread.",
         "",
         "| Corner | Process | Temp (C) | VDD (V) | Resistors | Capacitors |",
@@ -309,7 +311,7 @@ def write(output, crossings, reference, figures, measured, netlists, core, bound
 
 def main():
     parser = argparse.ArgumentParser(description="Write the table of the crossing runs.")
-    parser.add_argument("--config", default="signoff/crossings/farna_crossings.toml")
+    parser.add_argument("--config", default="signoff/farna.toml")
     parser.add_argument("--runs", default="build/crossings")
     parser.add_argument("--reference", default="tt")
     parser.add_argument("--corners", nargs="+", default=["ss_hot_low", "ff_hot_high", "ss_cold_low", "ff_cold_high"])

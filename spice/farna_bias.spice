@@ -31,11 +31,11 @@ xmrp vbp vbp rsp rsp sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=6 ad=1.7 as=1.7 
 xmsp vbp iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.2 as=1.2 pd=12 ps=12
 
 * DIVIDERS
-* vcm at half the supply, vbuf near 0.78 of it
+* vcm at half the supply, vbuf near 0.86 of it, which keeps the follower's sink saturated at 1.62 V
 xrcm1 vdd vcm vss sky130_fd_pr__res_high_po w=0.69 l=90
 xrcm2 vcm vss vss sky130_fd_pr__res_high_po w=0.69 l=90
-xrbf1 vdd vbuf vss sky130_fd_pr__res_high_po w=0.69 l=40
-xrbf2 vbuf vss vss sky130_fd_pr__res_high_po w=0.69 l=144
+xrbf1 vdd vbuf vss sky130_fd_pr__res_high_po w=0.69 l=25
+xrbf2 vbuf vss vss sky130_fd_pr__res_high_po w=0.69 l=159
 
 * DECOUPLING
 xcdcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2

@@ -2,9 +2,9 @@
 * Every MOS: ceil((nf+1)/2) diffusion strips of 0.29 um x W/nf per side, ad = as, pd = ps
 
 * INPUT COUPLING
-* 1.0 pF, about 320 ohm at 500 MHz into a bootstrapped gate, bottom plate on the gate
-xcb in gate sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-* 40 kohm, 4 MHz high-pass with xcb and little noise next to the 600 ohm source
+* 1.5 pF, about 210 ohm at 500 MHz into a bootstrapped gate, bottom plate on the gate
+xcb in gate sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+* 40 kohm, 2.7 MHz high-pass with xcb and little noise next to the core's output
 xrb vbuf gate vss sky130_fd_pr__res_high_po w=0.35 l=39.2
 
 * FOLLOWER IN ITS OWN P-WELL

@@ -221,9 +221,9 @@ def test_unknown_corner(tmp_path):
 # PROJECT CONFIGURATION
 
 def test_crossing_corners_of_project():
-    with open(ROOT / "signoff" / "crossings" / "farna_crossings.toml", "rb") as stream:
+    with open(ROOT / "signoff" / "farna.toml", "rb") as stream:
         config = tomllib.load(stream)
-    assert config["include"] == "signoff/farna.toml"
+    assert config["include"] == "signoff/farna.limits.toml"
     corners = {corner["name"]: corner for corner in config["corner"]}
     assert {name: (corner["process"], corner["temp"], corner["vdd"], corner["res"], corner["cap"])
             for name, corner in corners.items()} == {
