@@ -39,3 +39,51 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - Seen: loopback bench over 16 fixed-seed mismatch samples at tt (`signoff sim signoff/farna.toml loopback --corner tt --samples 16`). The bench compared two instances, one in NORMAL and one in LOOPBACK, and read up to 1.20 dB. With one instance stepped through the modes it still read 0.98 dB.
 - Cause: two instances draw two mismatch samples, which no tester sees. The rest is the tank's common mode in LOOPBACK. The tone enters on tankp alone and the 14.8 pF tank carries tankn along with it, so the common mode was about 20 times the differential voltage, and the pairs' mismatch turned it into a gain error.
 - Fix: the loopback bench runs every mode on one instance, switching the coil out with a resistor. farna_tank has four 1.48 pF units from each node to vss and eight across the tank, the same 14.8 pF differential. The same run reads at most 0.072 dB.
+
+## Tail headroom of 0.160 V at ss, -40 C, low passives
+
+- Seen: startup bench at the crossing ss, 1.62 V, -40 C, low res and cap (`make crossings`, schematic). The NMOS tail had 0.160 V against the project's 0.15 V, before any CMFB offset from mismatch.
+- Cause: the NMOS replica sets the tail's drain-source voltage as 100 uA through a res_high_po, and the low res corner takes 14% off it.
+- Fix: the replica resistor went from 2.2 to 2.5 kohm. The same run reads 0.182 V, and the crossing is now a project corner, so the headroom row is judged there in CI.
+
+## Chain bench over 6 minutes on the extracted core
+
+- Seen: `signoff sim signoff/farna.toml chain --corner tt` on the first extraction stopped at its 6 minute limit, where the schematic took 30 s.
+- Cause: Magic extracts every finger of a multi-finger MOS as a device of its own, so the core became 1,776 BSIM4 instances.
+- Fix: the project's own extraction (`make layout`) runs Magic with the same capacitance threshold and merges the fingers that share every net, model, length and width into one device with w summed and nf counted, as the schematic has them (layout/merge_fingers.tcl). signoff checks it against the schematic and against Magic's own wiring capacitance. The chain now takes 36 s at tt, and the gain at tt agrees with the finger-level netlist within 0.05 dB.
+
+## Wire loads under the estimate
+
+- Seen: the first extraction has about 191 fF on each core output against the 30 fF estimate, 433 fF on sn and 673 fF on sp against 20 fF.
+- Cause: the outputs run beside the sp and sn straps over the 2 um fingers, which the estimate left out.
+- Fix: none in the layout. The extraction replaced the estimates in every bench, which cost about 0.8 dB of gain at every corner. Magic also counts the metal4-to-metal3 area over each MIM as wiring (about 382 fF on each Cc), which adds about 5% to Cc in simulation.
+
+## Load resistor noise probe lost in the extraction
+
+- Seen: the noise bench failed on the extracted core with "vector onoise_r.xdut.xcore.xrl1.rbody is not available".
+- Cause: extracted devices are renumbered, so R_L has no schematic name in the netlist that is simulated.
+- Fix: the row that shows poly resistors make noise now reads one 20 kohm tank tie in farna_tank, which stays a schematic block (`tie_noise`).
+
+## Gain spread at the hot crossings
+
+The gain falls at 105 C because gm falls at a fixed reference current, in the pairs and in the followers. On the first extracted core the crossing ss, 105 C, low passives read -2.46 dB against tt, and ss_hot_low's lowest in-band gain was 12.37 dB. Each attempt below was run with `signoff sim` at tt and the four crossings.
+
+- Attempt 1, buffer bias. vbuf moved from 0.78 to 0.86 of the supply, so that the followers' sinks stay saturated at 1.62 V and 105 C, and Cb grew from 1.0 to 1.5 pF. Schematic spread -2.43 to -2.28 dB at ss_hot_low, with 0.4 dB more gain everywhere. Kept. A bias at 0.92 of the supply stalled the cmfb step transient of two mismatch samples at 2 ps a step, so 0.86 was taken.
+- Attempt 2, follower in stronger inversion (80/0.18 instead of 160/0.25) with attempt 1. On the schematic ss_hot_low read -2.31 dB, but ff, 105 C, 1.62 V, high passives fell from -2.19 to -2.45 dB. Rejected.
+- Attempt 3, R_L doubled (res_high_po 1.41 um wide) with attempt 2. ss_hot_low read -2.21 dB on the extracted core, but ff_hot_high read -2.55 dB, a miss, because the PMOS pair's output resistance then sets the gain and it falls at 105 C on the ff corner. Rejected.
+- Also tried: 25% more core current collapsed the gain at ss_hot_low (PMOS tail out of headroom at 1.62 V), and 33% more follower current raised the gain but not the spread.
+
+With attempt 1 the extracted core reads -2.30 dB at ss_hot_low, -2.02 at ff_hot_high and +2.13 at ff_cold_high (`signoff run signoff/farna.toml`, crossing_spread_db 2.30). That is within plus or minus 2.5 dB, but the 0.20 dB of room is under two sigma of the gain's mismatch at tt (0.144 dB), so the item stays in signoff/pending. A bias that makes gm follow temperature would remove it, which the specified bench reference through mirrors cannot do.
+
+## Layout
+
+Each was met while drawing farna_core with layout/farna_core.tcl and checked with `signoff run signoff/farna_core.toml`.
+
+- Devices off position. `magic::gencell` puts a cell's lower-left corner at the box, not its centre, so a wrapper moves each instance onto its centre point.
+- Gates contacted at one end only. Below L of 0.26 um the generator alternates the gate contacts between top and bottom, so poly, local-interconnect and metal1 bars along both ends of every unit join all gate ends.
+- capm.11 at a strap between stacked MIM units. Magic wants any metal3 edge other than the plate's own 1.34 um clear of the cap, so the plates are joined only in each unit's wide right margin, and mid enters the Miller cap's bottom plate through that margin.
+- met3.6 minimum area at metal2-to-metal4 via stacks, mended with a 0.6 um metal3 pad in the stack.
+- licon.7, li.5 and met1.4 at the corners of one guard ring, whose corners were given right to left. The corner coordinates are sorted before drawing.
+- 256 metal1 spacing errors in the PMOS pair from a sign error that took the gate stubs across the source and drain strips.
+- outp and outn missing from the first extraction until their labels were placed on the metal3 buses.
+- LVS refused the schematic's wire-load capacitors as ideal elements. They left farna_core.spice once the extraction carried the real loads.
