@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases by hand and reported only faults they could show. A second reading of the plan
-and the specification added three cases (R1 to R3). The table keeps each finding, its severity,
+and the specification added three cases (R1 to R3), and the mismatch and crossing runs on the
+drawn core added three more (R4 to R6). The table keeps each finding, its severity,
 what was done and the test or run that covers it now. "Pending" means the part that would carry
 the check is not built yet and stands in ``signoff/pending``.
 
@@ -21,7 +22,8 @@ the check is not built yet and stands in ``signoff/pending``.
      - Miller capacitor Cm (1.46 pF) from the PMOS tail gate to the R_L midpoint. The
        midpoint is in fact loaded by the pairs' output resistance, so the loop is not an
        integrator (the cmfb bench reads 27 dB of loop gain at tt).
-     - ``cmfb_pm`` and ``cm_overshoot`` (cmfb bench) at every corner, ``startup``
+     - ``cmfb_pm`` and ``cm_overshoot`` (cmfb bench) at every corner, ``cmfb_pm_mismatch``,
+       ``core_cmfb_pm`` on the drawn core alone (signoff/farna_core.toml), ``startup``
    * - A loop broken at the PMOS tail gate hides the mirror pole
      - serious
      - Tian double injection in the wire from the midpoint to the CMFB sense gate, with no DC
@@ -33,7 +35,8 @@ the check is not built yet and stands in ``signoff/pending``.
      - serious
      - Each follower in its own p-well in a deep n-well, body tied to source, with the
        pw2dn and ps2dn diodes in the schematic.
-     - ``gain_band`` at every corner; the crossing runs before the corners close (not run yet)
+     - ``gain_band`` at the four locked corners and the four crossings, which are project
+       corners of signoff/farna.toml; ``make crossings`` (doc/crossings.md)
    * - Shorting TG at vdd/2 is off at ss_cold
      - serious
      - Tank tied to vss by 20 kohm res_high_po, inj tied to vss, atest forced at 0.4 V.
@@ -42,12 +45,17 @@ the check is not built yet and stands in ``signoff/pending``.
      - serious
      - pfet_01v8_lvt pair (L 0.35 um) with its n-well on the common source, replica
        branches setting each tail near 0.22 V, lvt PMOS tail.
-     - ``headroom`` (least tail and pair drain-source voltage) at every corner
+     - ``headroom`` (least tail and pair drain-source voltage) at every corner and crossing,
+       ``headroom_mismatch``
    * - Gain spread misses at ss, 105 C, low passives
      - serious
-     - None within the specified bias scheme, which cannot make gm track R_L. The crossing is
-       to be run outside CI before the corners close and its figure recorded.
-     - not run yet; listed in ``signoff/pending`` under ``crossings``
+     - None within the specified bias scheme, which cannot make gm track temperature. The
+       crossings were run on the extracted core and kept as project corners. A higher follower
+       bias and a larger Cb took the worst crossing from -2.46 to -2.30 dB (ss, 105 C, low
+       passives). Two other attempts are recorded in doc/failures.md. The 0.20 dB of room is
+       under two sigma of the gain's mismatch, so the item stands in ``signoff/pending``.
+     - ``crossing_spread_db`` goal (at most 2.5 dB) in every ``signoff run``; doc/crossings.md;
+       ``crossing_spread`` in ``signoff/pending``
    * - Asynchronous reset from LOOPBACK breaks break-before-make
      - serious
      - Gate interlock in farna_inject: the series gate needs the shunt gate sensed off, the
@@ -86,8 +94,9 @@ the check is not built yet and stands in ``signoff/pending``.
      - ``headroom``; CMFB tail margin is not printed yet
    * - CI time
      - minor
-     - Corners and samples run side by side. ``signoff sim`` of the chain takes about
-       1 minute at tt, and a whole ``.ci/run`` took about 3 minutes on 8 cores.
+     - Corners and samples run side by side. With the extracted core, whose parallel fingers
+       are merged into one device each, ``signoff sim`` of the chain takes 36 s at tt, and
+       ``signoff run signoff/farna.toml`` takes about 2 minutes on 8 cores at eight corners.
      - CI wall time
    * - Tank detunes with the MIM corner
      - minor
@@ -109,3 +118,22 @@ the check is not built yet and stands in ``signoff/pending``.
      - ``delta_db`` is the absolute difference. ``gain_error_db`` must be the absolute
        difference too when the model bench is built.
      - loopback bench; model bench pending
+   * - R4. The loopback row reads about 1e-12 dB on the symmetric schematic, so nothing can make
+       it fail, and the bench compared two instances, which a mismatch run would give two samples
+     - serious
+     - The loopback bench steps one instance through the modes, with the coil switched out by a
+       resistor. Over 16 mismatch samples the tank's common mode in LOOPBACK, about 20 times its
+       differential voltage because the tone enters on tankp alone, gave 0.98 dB. farna_tank now
+       has four units from each node to vss and eight across, the same 14.8 pF differential.
+     - ``loopback`` at every corner, ``loopback_mismatch`` (16 samples at tt)
+   * - R5. The NMOS tail keeps 0.160 V at ss, -40 C, 1.62 V, low passives, which mismatch in
+       the CMFB can take under 0.15 V
+     - serious
+     - NMOS replica resistor from 2.2 to 2.5 kohm (0.182 V there).
+     - ``headroom`` at ss_cold_low, ``headroom_mismatch``
+   * - R6. A circuit slip in the common-mode loop or a unit of a common-centroid pair wired to
+       the wrong device could pass unseen
+     - minor
+     - Planted faults: Cm returned to vdd in the schematic and the layout alike, and one pair
+       unit marked B where the pattern has A.
+     - ``miller_to_vdd`` caught by ``cmfb_pm``; ``pair_unit_swapped`` caught by ``lvs``

@@ -2,7 +2,7 @@
 
 FARNA is a 450 to 550 MHz differential low-noise receive front end for a portable high-field NMR spectroscopy chip on SKY130 (sky130A). The receive coil and an on-chip MIM capacitor form a parallel tank with a passive gain near its Q of 5.5. A complementary current-reuse LNA amplifies the tank voltage. Its NMOS and PMOS input pairs are stacked on one 5 mA current and AC-coupled from the tank, with their drains tied, and two series res_high_po resistors across the outputs set the gain. A CMFB amplifier senses their midpoint and steers the PMOS tail. A source follower on each side drives an AC-coupled 50 ohm cable. For production testers, which have no coil, a small sequencer can short the input for a noise test, inject a tone through a capacitive attenuator, and route a copy of the bias current to a test pin.
 
-Every block is transistors from the sky130A PDK. The core is not drawn yet, so every figure below comes from the schematic with estimated wire loads.
+Every block is transistors from the sky130A PDK. farna_core, the LNA with its CMFB, is drawn in Magic and every bench simulates its extraction. The other blocks are simulated from their schematics.
 
 ## Block diagram
 
@@ -21,28 +21,37 @@ Every block is transistors from the sky130A PDK. The core is not drawn yet, so e
 
 ## Results
 
-Every figure is from the schematic (estimated wire loads, junction areas on every MOS), made by `signoff run signoff/farna.toml`, which `make test` runs. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ss_hot (ss, 1.62 V, 105 C, high R and C) and ff_cold (ff, 1.98 V, -40 C, low R and C). Noise is simulated at 105 C at each process corner.
+Every figure below comes from `signoff run signoff/farna.toml`, which `make test` runs, with farna_core simulated from its extraction (capacitance only) and the other blocks from their schematics. The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ss_hot (ss, 1.62 V, 105 C, high R and C) and ff_cold (ff, 1.98 V, -40 C, low R and C). The project adds the four crossings of the specification's ranges as corners, so every row is judged there too: ss_hot_low (ss, 1.62 V, 105 C, low), ff_hot_high (ff, 1.62 V, 105 C, high), ss_cold_low (ss, 1.62 V, -40 C, low) and ff_cold_high (ff, 1.98 V, -40 C, high). Noise is simulated at 105 C at each process corner.
 
-| Figure | Limit | tt | Worst corner |
-|---|---|---|---|
-| Gain, tank to 50 ohm loads, lowest over 450 to 550 MHz | at least 12 dB | 15.7 dB | 13.9 dB (ss_hot) |
-| Gain spread at 500 MHz against tt | within 2.5 dB | | 1.76 dB (ss_hot) |
-| Gain flatness over the band (stretch) | 0.5 dB | 0.12 dB | 0.15 dB (ss_hot) |
-| Lowest gain over 16 mismatch samples at tt | at least 12 dB | 15.4 dB | |
-| Input-referred noise at 500 MHz, 105 C | at most 2.3 nV/rtHz | 1.46 | 1.55 (ff_cold) |
-| Input-referred noise at 500 MHz, 27 C (stretch) | at most 1.5 nV/rtHz | 1.22 | |
-| Output S22, worst side | at most -10 dB | -27.2 dB | -18.9 dB (ff_cold) |
-| Loopback against normal gain | at most 1 dB | 0.00 dB | 0.00 dB |
-| CMFB phase margin | at least 55 deg | 80 deg | 76 deg (ff_cold) |
-| Supply power | at most 32 mW | 20.5 mW | |
-| Start-up to a settled output common mode | at most 10 us | 2.4 us | 3.2 us (ss_hot) |
-| Whole chain, damped 500 MHz tone | at least 12 dB | 15.7 dB | 13.8 dB (ss_hot) |
+| Figure | Limit | tt | Worst locked corner | Worst crossing |
+|---|---|---|---|---|
+| Gain, tank to 50 ohm loads, lowest over 450 to 550 MHz | at least 12 dB | 15.24 dB | 13.44 dB (ss_hot) | 12.92 dB (ss_hot_low) |
+| Gain spread at 500 MHz against tt | within 2.5 dB | | 1.78 dB (ss_hot) | 2.30 dB (ss_hot_low) |
+| Gain flatness over the band (stretch) | 0.5 dB | 0.22 dB | 0.25 dB (ss_hot) | 0.24 dB (ss_hot_low) |
+| Lowest gain over 16 mismatch samples at tt | at least 12 dB | 15.01 dB | | |
+| Input-referred noise at 500 MHz, 105 C | at most 2.3 nV/rtHz | 1.43 | 1.52 (ff_cold) | |
+| Input-referred noise at 500 MHz, 27 C (stretch) | at most 1.5 nV/rtHz | 1.18 | | |
+| Output S22, worst side | at most -10 dB | -21.2 dB | -15.8 dB (ff_cold) | -13.8 dB (ff_cold_high) |
+| Output S22 over 16 mismatch samples at tt | at most -10 dB | -19.9 dB | | |
+| Loopback against normal gain | at most 1 dB | 0.005 dB | 0.008 dB (ss_hot) | 0.005 dB (ff_hot_high) |
+| Loopback over 16 mismatch samples at tt | at most 1 dB | 0.065 dB | | |
+| CMFB phase margin | at least 55 deg | 87.1 deg | 84.6 deg (ff_cold) | 85.4 deg (ff_cold_high) |
+| CMFB phase margin, drawn core alone | at least 55 deg | 86.9 deg | 84.6 deg (ff_cold) | |
+| Supply power | at most 32 mW | 20.8 mW | | |
+| Start-up to a settled output common mode | at most 10 us | 2.6 us | 3.5 us (ss_hot) | 3.2 us (ff_hot_high) |
+| Whole chain, damped 500 MHz tone | at least 12 dB | 15.70 dB | 13.98 dB (ss_hot) | 13.46 dB (ss_hot_low) |
+
+The drawn core alone is judged by `signoff run signoff/farna_core.toml`: zero DRC errors in Magic and KLayout, an LVS match, 37,064 um2, and the CMFB margin on the core with its bias and the followers' input load (the row above). Both runs end in `SIGNOFF PASS` for the core and `SIGNOFF OPEN` for the front end, because the parts listed in `signoff/pending` are not built. One of them is `crossing_spread`: the spread at ss_hot_low holds, but its 0.20 dB of room is under two sigma of the gain's mismatch (doc/failures.md records three attempts).
 
 ![Damped tone at the tank and the loads](doc/chain_tt.png)
 
-The plot is made by `make main` (chain bench at tt, schematic) through `doc/plot_chain.py`.
+The plot is made by `make main` (chain bench at tt, extracted core) through `doc/plot_chain.py`.
 
-The project's own rows (shorted-input noise, core headroom, CM step, tone path, bias monitor, reset in LOOPBACK, the application case with the test pins open) are listed with their figures in `build/signoff/farna/spec/table.md` after a run. The real-number model, the logic bench, the OpenROAD flow and the drawn core are not built yet. They stand in `signoff/pending`, which `make test` prints.
+![farna_core layout](doc/farna_core_layout.png)
+
+The layout is drawn by `layout/farna_core.tcl` and pictured by `make layout-png`. The NMOS and PMOS input pairs are four units each, in ABBA over BAAB with dummies at both row ends, the PMOS pair sits in its own n-well on its common source, R_L and the CMFB pair are interdigitated with dummies, and the coupling MIM arrays flank the pairs they feed.
+
+The crossing table with every figure of the short benches at each crossing's own temperature is `doc/crossings.md`, written by `make crossings`. The project's own rows (shorted-input noise, core headroom, CM step, tone path, bias monitor, reset in LOOPBACK, the application case with the test pins open, the mismatch rows) are listed with their figures in `build/signoff/farna/spec/table.md` after a run. The real-number model, the logic bench and the OpenROAD flow are not built yet and stand in `signoff/pending`, which `make test` prints.
 
 ## Running it
 
@@ -53,11 +62,11 @@ make main    # the whole chain at tt; writes doc/chain_tt.png
 make test    # builds, runs the tests and signs off; .ci/run calls this
 ```
 
-`make` alone builds the sequencer's co-simulation image. Both commands install the Python packages they need (numpy, scikit-rf, matplotlib, pytest) into `build/venv` from `requirements.txt`.
+`make` alone builds the sequencer's co-simulation image, the core's layout (`build/layout/farna_core.gds` and `.mag`) and the extracted netlist that the benches simulate (`build/layout/farna_core.spice`). Both commands install the Python packages they need (numpy, scikit-rf, matplotlib, pytest) into `build/venv` from `requirements.txt`.
 
-The tools must be on the machine: ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, GNU make, Python 3 with venv, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run that ends in `SIGNOFF PASS` is signed off. Today the run ends in `SIGNOFF OPEN`, because the parts listed in `signoff/pending` are not built.
+The tools must be on the machine: ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, Magic with tclsh, Netgen and KLayout (for the layout and its checks), GNU make, Python 3 with venv, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run that ends in `SIGNOFF PASS` is signed off. Today signoff/farna_core.toml ends in `SIGNOFF PASS` and signoff/farna.toml in `SIGNOFF OPEN`, because the parts listed in `signoff/pending` are not built.
 
-`signoff sim signoff/farna.toml BENCH --corner tt` runs one bench at one corner while designing. The decks in `tests/blocks/` check single blocks by hand with plain ngspice. They were run at tt, ss 105 C and ff -40 C while the blocks were sized, and CI does not run them.
+`signoff sim signoff/farna.toml BENCH --corner tt` runs one bench at one corner while designing. `make crossings` runs the short benches at tt and the four crossings and writes doc/crossings.md; it takes about 1.5 minutes on 8 cores. The decks in `tests/blocks/` check single blocks by hand with plain ngspice. They were run at tt, ss 105 C and ff -40 C while the blocks were sized, and CI does not run them.
 
 ## Benches
 
@@ -66,18 +75,22 @@ The tools must be on the machine: ngspice 45 with XSPICE and its Icarus co-simul
 | ac | gain over 400 to 600 MHz with the coil in place, flatness |
 | noise | input-referred noise at 500 MHz, the shorted-input noise a tester reads, switch on-resistance |
 | s22 | S-parameters of both outputs, written as Touchstone, worst side from `benches/s22_post.py` |
-| loopback | loopback against normal gain, tone path in LOOPBACK and NORMAL, atest current |
+| loopback | one instance stepped through the modes: loopback against normal gain, tone path in LOOPBACK and NORMAL, atest current |
 | reset | the sequencer in ngspice steps to LOOPBACK, then rst_n falls; overlap of the tone switches |
 | cmfb | Tian double injection in the sense wire, margin from `benches/tian_post.py`, closed-loop step |
 | startup | supply ramp, settling, idle power and the least drain-source voltage in the core |
 | chain, chain_open | damped tone through the coil with the sequencer in ngspice, and with the test pins open |
+| core_cmfb | Tian probe on the drawn core alone with farna_bias and both followers (signoff/farna_core.toml) |
 
 ## Changes from the plan
 
 - farna_core has two more ports, `mid` (the R_L midpoint) and `sense` (the CMFB sense gate). farna_top joins them. The wire between them is where the cmfb bench places its probe, so the loop is measured with no DC break and no source inside the core.
 - The PMOS tail is pfet_01v8_lvt, like the PMOS pair, and the NMOS pair uses L of 0.25 um. doc/failures.md gives the reasons.
-- The chain gain at tt is 15.7 dB against the 17.8 dB of the budget. The lvt PMOS pair's own output resistance (gm/gds near 10) holds the core gain near 22 dB, and the followers lose about 6 dB into 50 ohm (hand runs of the core and of the buffer alone at tt).
+- The chain gain at tt is 15.7 dB on the extracted core against the 17.8 dB of the budget. The lvt PMOS pair's own output resistance (gm/gds near 10) holds the core gain near 22 dB, the followers lose about 6 dB into 50 ohm (hand runs of the core and of the buffer alone at tt), and the drawn wiring costs about 0.8 dB (doc/failures.md).
+- farna_tank has four units from each tank node to vss and eight across the tank, the same 14.8 pF differential. In LOOPBACK the tone enters on tankp alone, and without them the tank's common mode turned the pairs' mismatch into a gain error near 1 dB.
+- The followers' gate bias vbuf is 0.86 of the supply and Cb is 1.5 pF, which lifts the gain at the hot corners. The PMOS pair is 296 um wide (148 fingers), so that each device splits into four equal units.
+- The benches simulate the project's own extraction of farna_core (`make layout`): Magic's netlist with the parallel fingers of each device merged into one device with nf, as in the schematic. signoff checks it against the schematic and against Magic's wiring capacitance.
 
 ## Repository
 
-`spice/` holds one block a file, `benches/` the ngspice decks and their post scripts, `rtl/` the sequencer, `flow/seq.mk` its build, `signoff/` the sign-off configuration with its locked limits and the pending list, `tests/` the measurement tests and their cases, and `doc/` the design review table, the failure notes and the plot script.
+`spice/` holds one block a file, `benches/` the ngspice decks and their post scripts, `rtl/` the sequencer, `flow/seq.mk` its build, `layout/` the Magic script of farna_core, its extraction and the finger merge, `signoff/` the two sign-off configurations with their locked limits and the pending list, `tests/` the measurement tests, their cases and the planted faults (`tests/faults/`), and `doc/` the design review table, the failure notes, the crossing table and its generator, and the plot script.
