@@ -34,6 +34,12 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - Cause: the Icarus co-simulation runs once for each ngspice process, and two instances in one netlist crash ngspice.
 - Fix: every deck that holds the sequencer runs one transient only. The reset case moved to benches/reset.sp, and the application case with the test pins open to benches/chain_open.sp.
 
+## MIM plates the wrong way round in the schematic
+
+- Seen: reading farna_core.spice before drawing it. The comment put the Cc bottom plate on the tank side, but each Cc listed the tank node first, and the kit's cap_mim_m3_1 takes its top plate first, as Magic extracts it.
+- Cause: the plate order of the device was taken to be bottom first.
+- Fix: the Cc instances list the gate node first, so the metal3 bottom plate and its parasitic sit on the tank, where tuning absorbs them, and the layout and LVS agree with the schematic.
+
 ## Loopback error near 1 dB over mismatch
 
 - Seen: loopback bench over 16 fixed-seed mismatch samples at tt (`signoff sim signoff/farna.toml loopback --corner tt --samples 16`). The bench compared two instances, one in NORMAL and one in LOOPBACK, and read up to 1.20 dB. With one instance stepped through the modes it still read 0.98 dB.
@@ -54,9 +60,9 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 ## Wire loads under the estimate
 
-- Seen: the first extraction has about 191 fF on each core output against the 30 fF estimate, 433 fF on sn and 673 fF on sp against 20 fF.
+- Seen: the extracted netlist (build/layout/farna_core.spice from `make layout`) has about 181 fF on each core output against the 30 fF estimate, 431 fF on sn, 659 fF on sp and 327 fF on pg against 20 fF each.
 - Cause: the outputs run beside the sp and sn straps over the 2 um fingers, which the estimate left out.
-- Fix: none in the layout. The extraction replaced the estimates in every bench, which cost about 0.8 dB of gain at every corner. Magic also counts the metal4-to-metal3 area over each MIM as wiring (about 382 fF on each Cc), which adds about 5% to Cc in simulation.
+- Fix: none in the layout. The extraction replaced the estimates in every bench. `signoff sim signoff/farna.toml ac --corner tt` read 15.86 dB with the estimates and 15.07 dB on the extraction, 0.8 dB less. Magic also counts the metal4-to-metal3 area over each MIM as wiring (about 382 fF beside each Cc), which adds about 5% to Cc in simulation.
 
 ## Load resistor noise probe lost in the extraction
 
