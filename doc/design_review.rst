@@ -51,7 +51,7 @@ the check is not built yet and stands in ``signoff/pending``.
      - serious
      - None within the specified bias scheme, which cannot make gm track temperature. The
        crossings were run on the extracted core and kept as project corners. A higher follower
-       bias and a larger Cb took the worst crossing from -2.46 to -2.30 dB (ss, 105 C, low
+       bias and a larger Cb took the worst crossing from -2.46 to -2.30 dB (`make crossings`, ss, 105 C, low
        passives). Two other attempts are recorded in doc/failures.md. The 0.20 dB of room is
        under two sigma of the gain's mismatch, so the item stands in ``signoff/pending``.
      - ``crossing_spread_db`` goal (at most 2.5 dB) in every ``signoff run``; doc/crossings.md;
