@@ -13,6 +13,7 @@ all: seq layout
 
 include flow/seq.mk
 include layout/layout.mk
+include model/model.mk
 
 # PYTHON PACKAGES
 setup: $(VENV)/installed

@@ -401,6 +401,8 @@ name sn metal3 -8.0 18.0
 name sp metal3 -8.0 58.0
 name cs metal2 $cmfb_x [lindex $cmfb_y 0]
 name pg metal4 $cm_x 74.9
+foreach net {gnp gpp} y [list [lindex $np_y 0] [lindex $pp_y 0]] { name $net metal2 -60.0 [expr {$y - 2.0}] }
+foreach net {gnn gpn} y [list [lindex $np_y 1] [lindex $pp_y 1]] { name $net metal2 60.0 [expr {$y + 2.0}] }
 
 # SUPPLIES
 # substrate rings joined on metal1; the CMFB ring reaches the right bias ring

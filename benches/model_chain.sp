@@ -1,0 +1,37 @@
+FARNA model bench, whole chain on transistors
+.include header.spice
+.include cells.spice
+.include farna_top_wiring.spice
+.include board.inc
+
+vsupply vdd 0 {vdd}
+iref vdd iref 100u
+
+* COIL
+xcoil tankp emf farna_coil
+vemf emf tankn dc 0 ac 1
+
+* MODE PINS
+* NORMAL: only tone_gnd high, driven through 1 kohm as from the sequencer
+vmode_gnd gnd_drive 0 {vdd}
+rmode_gnd gnd_drive tone_gnd 1k
+rmode_short short_on 0 1k
+rmode_tone tone_on 0 1k
+rmode_mon mon_on 0 1k
+
+* TESTER PINS
+xtester tone tone_drive farna_tester
+vtone tone_drive 0 0
+vatest atest 0 0.4
+
+xdut tankp tankn outp outn tone atest iref rst_n clk step short_on tone_on tone_gnd mon_on vdd 0 farna_top
+xloadp outp farna_load
+xloadn outn farna_load
+
+.control
+save tankp tankn outp outn
+ac lin 1 500meg 500meg
+let chain_gain500_db = db((v(outp)-v(outn))/(v(tankp)-v(tankn)))
+print chain_gain500_db
+.endc
+.end
