@@ -12,6 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: seq layout
 
 include flow/seq.mk
+include flow/flow.mk
 include layout/layout.mk
 include model/model.mk
 

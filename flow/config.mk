@@ -1,0 +1,18 @@
+export DESIGN_NAME = farna_seq
+export PLATFORM = sky130hd
+
+FARNA_ROOT := $(abspath $(dir $(DESIGN_CONFIG))..)
+export VERILOG_FILES = $(FARNA_ROOT)/rtl/farna_seq.sv
+export SDC_FILE = $(FARNA_ROOT)/flow/farna_seq.sdc
+
+# CORNERS
+FARNA_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(FARNA_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(FARNA_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# FLOORPLAN
+export DIE_AREA = 0 0 60 60
+export CORE_AREA = 5 5 55 55
+export PLACE_DENSITY = 0.35

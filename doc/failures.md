@@ -93,3 +93,7 @@ Each was met while drawing farna_core with layout/farna_core.tcl and checked wit
 - 256 metal1 spacing errors in the PMOS pair from a sign error that took the gate stubs across the source and drain strips.
 - outp and outn missing from the first extraction until their labels were placed on the metal3 buses.
 - LVS refused the schematic's wire-load capacitors as ideal elements. They left farna_core.spice once the extraction carried the real loads.
+
+## Sequencer flow
+
+- rst_n had no input delay, so check_setup flagged it and OpenSTA timed its bounded paths from time zero instead of from 2 ns after the clock edge, where the tester releases it. rst_n now has the same input delays as step under its 5 ns bound, and the worst setup slack at ss_100C_1v60 went from 4.31 to 2.31 ns (hand OpenSTA run on the routed 6_final.odb).
