@@ -15,6 +15,7 @@ include flow/seq.mk
 include flow/flow.mk
 include layout/layout.mk
 include model/model.mk
+include tb/logic.mk
 
 # PYTHON PACKAGES
 setup: $(VENV)/installed
@@ -55,8 +56,17 @@ crossings: setup
 		--corners $(foreach pair,$(wordlist 2,99,$(CROSSING_CORNERS)),$(firstword $(subst :, ,$(pair)))) \
 		--benches $(CROSSING_BENCHES) --output doc/crossings.md
 
+# DATASHEET
+# made from the runs that `make signoff` leaves in build/signoff, with the model's long record
+.PHONY: datasheet
+
+datasheet: setup model-record
+	$(PYTHON) doc/plots.py --run build/signoff/farna --output doc
+	$(PYTHON) doc/plot_chain.py build/signoff/farna/spec/chain/tt/chain_wave.txt doc/chain_tt.png
+	$(PYTHON) doc/datasheet.py
+
 # TESTS
-test: setup all seq-test seq-smoke pytest pending signoff
+test: setup all seq-test seq-smoke pytest pending signoff datasheet
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -37,5 +37,8 @@ meas ac gain_min_db min gain from=450meg to=550meg
 meas ac gain_max_db max gain from=450meg to=550meg
 let flatness_db = (gain_max_db - gain_min_db)/2
 print flatness_db
+
+* gain curve for the datasheet
+wrdata ac_gain.txt gain
 .endc
 .end

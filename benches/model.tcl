@@ -188,7 +188,7 @@ proc run {} {
         lappend options -P model_sweep.$name=$value
     }
     set channel [open parameters.txt w]
-    puts $channel $parameters
+    dict for {name value} $parameters { puts $channel $name=$value }
     close $channel
     exec iverilog -g2012 -o model_sweep.vvp {*}$options \
         [file join $root model farna_model.sv] [file join $root benches model_sweep.sv] >& iverilog.log

@@ -54,8 +54,19 @@ let irn_nv = onoise_spectrum / $gain_value * 1e9
 let tie_resistor_nv = onoise_r.xdut.xtank.xtiep.rbody / $gain_value * 1e9
 print irn_nv tie_resistor_nv
 
+* contributors for the datasheet, each device's total and parts
+print all > noise_contributors.txt
+
 noise v(outp2,outn2) vemf lin 1 500meg 500meg
 let irn_shorted_nv = onoise_spectrum / $gain_value * 1e9
 print irn_shorted_nv
+
+* input-referred noise against frequency for the datasheet
+ac lin 21 400meg 600meg
+let gain_curve = mag((v(outp)-v(outn))/(v(tankp)-v(tankn)))
+wrdata noise_gain.txt gain_curve
+noise v(outp,outn) vemf lin 21 400meg 600meg
+setplot previous
+wrdata noise_output.txt onoise_spectrum
 .endc
 .end

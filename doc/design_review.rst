@@ -3,10 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases by hand and reported only faults they could show. A second reading of the plan
-and the specification added three cases (R1 to R3), and the mismatch and crossing runs on the
-drawn core added three more (R4 to R6). The table keeps each finding, its severity,
-what was done and the test or run that covers it now. "Pending" means the part that would carry
-the check is not built yet and stands in ``signoff/pending``.
+and the specification added three cases (R1 to R3), the mismatch and crossing runs on the
+drawn core three more (R4 to R6), and the model and logic work one more (R7). The table keeps
+each finding, its severity, what was done and the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -61,11 +60,12 @@ the check is not built yet and stands in ``signoff/pending``.
      - Gate interlock in farna_inject: the series gate needs the shunt gate sensed off, the
        shunt needs the series gate low, and the shunt wins when both are asked for.
      - ``reset_overlap``, ``reset_from_loopback`` and ``reset_series_on`` (reset bench, sequencer
-       in ngspice); the logic bench case is pending
+       in ngspice, enables through the kit's buf_2 cells); reset in LOOPBACK in the logic bench
+       (``logic_bench``)
    * - Held or asynchronous step skips states
      - serious
      - Two-flop synchronizer and rising-edge detector, one state a press.
-     - ``make seq-test`` (step held 20 cycles); logic bench pending
+     - ``make seq-test`` and ``logic_bench`` (step held 20 cycles)
    * - Input coupling loss understated
      - minor
      - Cc of 8 pF on every gate, sized in hand runs of the core alone with its Miller load.
@@ -87,7 +87,7 @@ the check is not built yet and stands in ``signoff/pending``.
      - minor
      - Coil resistor and loads are noiseless in the benches. The gate-resistance hand
        estimate (about 0.16 nV/rtHz) is outside the models and goes in the datasheet.
-     - noise bench; datasheet pending
+     - noise bench; the noise contributors section of doc/datasheet.md
    * - lvt CMFB pair needs a long channel
      - minor
      - nfet_01v8_lvt pair with L of 1 um.
@@ -112,12 +112,14 @@ the check is not built yet and stands in ``signoff/pending``.
      - serious
      - Synchronizer and edge-detect flops reset to 1, so a low must be sampled before an edge
        counts.
-     - ``make seq-test`` (release with step high and with step low); logic bench pending
+     - ``make seq-test`` and ``logic_bench`` (release with step high and with step low); the
+       planted fault ``step_sync_reset_low`` is caught by ``logic_bench``
    * - R3. Loopback and model agreement rows bound one sign only
      - serious
      - ``delta_db`` is the absolute difference. ``gain_error_db`` must be the absolute
-       difference too when the model bench is built.
-     - loopback bench; model bench pending
+       difference too, and the model bench prints it so.
+     - loopback bench; ``model_agreement`` (model bench) at every corner, with both signs in
+       tests/test_model_bench.py
    * - R4. The loopback row reads about 1e-12 dB on the symmetric schematic, so nothing can make
        it fail, and the bench compared two instances, which a mismatch run would give two samples
      - serious
@@ -137,3 +139,11 @@ the check is not built yet and stands in ``signoff/pending``.
      - Planted faults: Cm returned to vdd in the schematic and the layout alike, and one pair
        unit marked B where the pattern has A.
      - ``miller_to_vdd`` caught by ``cmfb_pm``; ``pair_unit_swapped`` caught by ``lvs``
+   * - R7. A slip that costs gain in a schematic block, or a sequencer slip, could leave the
+       model and the logic bench passing
+     - minor
+     - The model takes its parameters from block runs at each corner, so a circuit change
+       moves it. Planted faults: the follower's width short of a digit, and the step
+       synchronizer flops resetting low.
+     - ``follower_width_digit`` caught by ``gain_model``; ``step_sync_reset_low`` caught by
+       ``logic_bench``

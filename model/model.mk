@@ -5,3 +5,21 @@ MODEL_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 # the model bench, run by signoff at each corner
 model-signoff:
 	tclsh $(MODEL_ROOT)/benches/model.tcl run
+
+# LONG RECORD
+# A damped tone with noise, 41 us at 16 GS/s, through the model with the model
+# bench's parameters at tt. Far too long for the transistors, so it runs here.
+MODEL_RECORD := $(MODEL_ROOT)/build/model_record
+MODEL_TT := $(MODEL_RECORD)/sim/spec/model/tt/model
+
+.PHONY: model-record
+
+model-record: setup
+	rm -rf $(MODEL_RECORD) && mkdir -p $(MODEL_RECORD)
+	signoff sim signoff/farna.toml model --corner tt --out $(MODEL_RECORD)/sim
+	iverilog -g2012 -o $(MODEL_RECORD)/record.vvp $$(sed 's/^/-Pmodel_record./' $(MODEL_TT)/parameters.txt) \
+		$(MODEL_ROOT)/model/farna_model.sv $(MODEL_ROOT)/benches/model_record.sv
+	cd $(MODEL_RECORD) && vvp -n record.vvp > record_sim.log
+	$(PYTHON) $(MODEL_ROOT)/doc/model_record.py $(MODEL_RECORD)/model_record.txt \
+		--plot $(MODEL_ROOT)/doc/model_record.png > $(MODEL_RECORD)/record.log
+	cat $(MODEL_RECORD)/record.log

@@ -1,0 +1,108 @@
+// Reset test of the sequencer and the front end model, counting unknown outputs.
+`timescale 1ns / 1fs
+
+module farna_reset_tb;
+
+  localparam real CLOCK_NS = 10.0;
+  localparam real PI = 3.14159265358979;
+  localparam int  RESET_CYCLES = 4;
+  localparam int  RUN_CYCLES = 40;
+
+  logic       clk = 1'b0;
+  logic       sample_clk = 1'b0;
+  logic       rst_n;
+  logic       step;
+  logic       short_on;
+  logic       tone_on;
+  logic       tone_gnd;
+  logic       mon_on;
+  logic [2:0] state;
+  real        tank;
+  real        tone;
+  real        out;
+  real        atest_ua;
+
+  int unknowns = 0;
+  int checks = 0;
+
+  farna_seq sequencer (
+    .clk, .rst_n, .step, .short_on, .tone_on, .tone_gnd, .mon_on, .state
+  );
+
+  farna_model model (
+    .clk(sample_clk), .short_on, .tone_on, .tone_gnd, .mon_on,
+    .tank, .tone, .out, .atest_ua
+  );
+
+  // CLOCKS AND SIGNALS
+  always #(CLOCK_NS / 2.0) clk = ~clk;
+  always #(model.SAMPLE_S * 0.5e9) sample_clk = ~sample_clk;
+
+  always @(negedge sample_clk) begin
+    tank = 1.0e-3 * $sin(2.0 * PI * 500.0e6 * $realtime * 1.0e-9);
+    tone = 0.1 * $sin(2.0 * PI * 500.0e6 * $realtime * 1.0e-9);
+  end
+
+  // UNKNOWN COUNT
+  // Every X or Z bit counts once at every check, and a real output counts
+  // when it is NaN.
+  function automatic bit is_nan(input real value);
+    logic [63:0] bits;
+    bits = $realtobits(value);
+    return bits[62:52] == 11'h7ff && bits[51:0] != 52'd0;
+  endfunction
+
+  task automatic check(input string label);
+    logic [6:0] bits;
+    int count;
+    bits = {short_on, tone_on, tone_gnd, mon_on, state};
+    count = 0;
+    foreach (bits[i])
+      if ($isunknown(bits[i]))
+        count++;
+    if (is_nan(out))
+      count++;
+    if (is_nan(atest_ua))
+      count++;
+    checks++;
+    if (count > 0) begin
+      unknowns += count;
+      $display("FAIL %t: %0d unknown outputs %s (seq %b, out %g, atest_ua %g)",
+               $realtime, count, label, bits, out, atest_ua);
+    end
+  endtask
+
+  initial begin
+    $timeformat(-9, 3, " ns", 0);
+    rst_n = 1'b0;
+    step = 1'b0;
+    tank = 0.0;
+    tone = 0.0;
+
+    // In reset
+    #0.5;
+    check("with reset asserted");
+    repeat (RESET_CYCLES) begin
+      @(negedge clk);
+      check("with reset asserted");
+    end
+
+    // After release, through every state
+    #2.2;
+    rst_n = 1'b1;
+    #0.5;
+    check("at reset release");
+    for (int cycle = 0; cycle < RUN_CYCLES; cycle++) begin
+      @(posedge clk);
+      #3.0;
+      step = cycle >= 10 && cycle % 6 < 3;
+      @(negedge clk);
+      check("after reset release");
+    end
+
+    $display("reset checks %0d", checks);
+    $display("reset_unknowns = %0d", unknowns);
+    $finish;
+  end
+
+endmodule

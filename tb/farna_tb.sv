@@ -1,0 +1,395 @@
+// Self-checking testbench of the sequencer driving the real-number front end model.
+`timescale 1ns / 1fs
+
+module farna_tb;
+
+  localparam real CLOCK_NS = 10.0;
+  localparam real STEP_SKEW_NS = 3.0;     // step moves this long after a clk edge
+  localparam real PI = 3.14159265358979;
+  localparam real SIGNAL_HZ = 500.0e6;
+  localparam real TANK_V = 1.0e-3;        // tank sine amplitude
+  localparam real TONE_V = 0.1;           // tester tone amplitude
+  localparam real GAIN_TOLERANCE = 0.03;
+  localparam real NOISE_TOLERANCE = 0.10;
+  localparam real RESIDUAL_MARGIN = 1.2;
+  localparam real FLOOR_SIGMAS = 6.0;
+  localparam int  SETTLE_CYCLES = 20;
+  localparam int  SIGNAL_PERIODS = 400;   // 800 ns at 500 MHz
+  localparam int  NOISE_PERIODS = 2000;
+  localparam int  WATCHDOG_CYCLES = 3000;
+
+  localparam logic [2:0] NORMAL   = 3'd0;
+  localparam logic [2:0] NOISE    = 3'd1;
+  localparam logic [2:0] LOOPBACK = 3'd2;
+  localparam logic [2:0] BIASMON  = 3'd3;
+  localparam logic [2:0] GAP      = 3'd4;
+
+  logic       clk = 1'b0;
+  logic       sample_clk = 1'b0;
+  logic       rst_n;
+  logic       step = 1'b0;
+  logic       short_on;
+  logic       tone_on;
+  logic       tone_gnd;
+  logic       mon_on;
+  logic [2:0] state;
+  real        tank = 0.0;
+  real        tone = 0.0;
+  real        out;
+  real        atest_ua;
+
+  int  failures = 0;
+  int  presses = 0;               // step rising edges since reset
+  int  entries = 0;               // stable states entered since reset
+  bit  tank_drive = 1'b1;
+  bit  tone_drive = 1'b1;
+  bit  reset_seen = 1'b1;         // no enable history to compare against
+  logic [2:0] previous = NORMAL;
+  logic [2:0] last_stable = NORMAL;
+  logic [3:0] previous_enables = 4'b0010;
+  longint sample = 0;
+
+  farna_seq sequencer (
+    .clk, .rst_n, .step, .short_on, .tone_on, .tone_gnd, .mon_on, .state
+  );
+
+  farna_model model (
+    .clk(sample_clk), .short_on, .tone_on, .tone_gnd, .mon_on,
+    .tank, .tone, .out, .atest_ua
+  );
+
+  // CLOCKS
+  always #(CLOCK_NS / 2.0) clk = ~clk;
+  always #(model.SAMPLE_S * 0.5e9) sample_clk = ~sample_clk;
+
+  // TANK AND TONE
+  // Both sines are computed from the sample count and not from the time, to
+  // keep their phase exact whatever the rounding of the sample clock period.
+  function automatic real phase_of(input longint index);
+    real cycles;
+    cycles = real'(index) * SIGNAL_HZ * model.SAMPLE_S;
+    return 2.0 * PI * (cycles - $floor(cycles));
+  endfunction
+
+  always @(negedge sample_clk) begin
+    sample <= sample + 1;
+    tank <= tank_drive ? TANK_V * $sin(phase_of(sample)) : 0.0;
+    tone <= tone_drive ? TONE_V * $sin(phase_of(sample) + 1.0) : 0.0;
+  end
+
+  // EXPECTED RESPONSE
+  function automatic real high_pass(input real frequency, input real corner);
+    return frequency / $sqrt(frequency * frequency + corner * corner);
+  endfunction
+
+  function automatic real chain_gain(input real frequency);
+    real pole;
+    pole = 1.0 / $sqrt(1.0 + (frequency / model.CORE_POLE_HZ) ** 2);
+    return model.TANK_COUPLING * high_pass(frequency, model.INPUT_HP_HZ)
+         * model.CORE_GAIN * pole
+         * high_pass(frequency, model.BUFFER_HP_HZ) * model.BUFFER_GAIN
+         * model.LOAD_OHM / (model.LOAD_OHM + model.BUFFER_ROUT_OHM)
+         * high_pass(frequency, model.OUTPUT_HP_HZ);
+  endfunction
+
+  // White noise over the Nyquist band, shaped by the chain
+  function automatic real output_noise_rms();
+    localparam int POINTS = 8000;
+    real nyquist, width, frequency, power;
+    nyquist = 0.5 / model.SAMPLE_S;
+    width = nyquist / POINTS;
+    power = 0.0;
+    for (int i = 0; i < POINTS; i++) begin
+      frequency = (i + 0.5) * width;
+      power += chain_gain(frequency) ** 2 * width;
+    end
+    return model.NOISE_NV * 1.0e-9 * $sqrt(power);
+  endfunction
+
+  // Amplitude noise of the I/Q estimate from the output noise density at the signal
+  function automatic real estimate_floor(input int periods);
+    return model.NOISE_NV * 1.0e-9 * chain_gain(SIGNAL_HZ) * $sqrt(SIGNAL_HZ / periods);
+  endfunction
+
+  // I/Q ESTIMATE
+  typedef struct {
+    int  count;
+    real sum;
+    real square;
+    real in_phase;
+    real quadrature;
+  } sums_t;
+
+  function automatic sums_t accumulate(input sums_t sums, input real value, input longint index);
+    sums.count++;
+    sums.sum += value;
+    sums.square += value * value;
+    sums.in_phase += value * $cos(phase_of(index));
+    sums.quadrature += value * $sin(phase_of(index));
+    return sums;
+  endfunction
+
+  function automatic real amplitude_of(input sums_t sums);
+    return 2.0 / sums.count * $sqrt(sums.in_phase ** 2 + sums.quadrature ** 2);
+  endfunction
+
+  // RMS left after the mean and the coherent sine are taken out
+  function automatic real residue_rms_of(input sums_t sums);
+    real mean, power;
+    mean = sums.sum / sums.count;
+    power = sums.square / sums.count - mean * mean - amplitude_of(sums) ** 2 / 2.0;
+    return power > 0.0 ? $sqrt(power) : 0.0;
+  endfunction
+
+  function automatic int samples_in(input int periods);
+    return int'($rtoi(periods / (SIGNAL_HZ * model.SAMPLE_S) + 0.5));
+  endfunction
+
+  task automatic measure(input int periods, output sums_t sums);
+    int bad;
+    sums = '{0, 0.0, 0.0, 0.0, 0.0};
+    bad = 0;
+    repeat (samples_in(periods)) begin
+      @(posedge sample_clk);
+      if (!finite(out))
+        bad++;
+      sums = accumulate(sums, out, sample);
+    end
+    if (bad > 0)
+      fail($sformatf("out not finite in %0d samples", bad));
+  endtask
+
+  // CHECKS
+  // NaN and infinity are found from the bits, because x != x is folded to false
+  // when the bench is verilated.
+  function automatic bit finite(input real value);
+    logic [63:0] bits;
+    bits = $realtobits(value);
+    return bits[62:52] != 11'h7ff;
+  endfunction
+
+  task automatic fail(input string message);
+    failures++;
+    $display("FAIL %t: %s (state %0d, short %b tone %b gnd %b mon %b)",
+             $realtime, message, state, short_on, tone_on, tone_gnd, mon_on);
+  endtask
+
+  function automatic logic [3:0] enables_of(input logic [2:0] value);
+    case (value)
+      NORMAL:   return 4'b0010;
+      NOISE:    return 4'b1010;
+      LOOPBACK: return 4'b0100;
+      BIASMON:  return 4'b0011;
+      GAP:      return 4'b0000;
+      default:  return 4'bxxxx;
+    endcase
+  endfunction
+
+  task automatic check_outputs;
+    logic [3:0] enables;
+    real monitor;
+    enables = {short_on, tone_on, tone_gnd, mon_on};
+    monitor = state == BIASMON ? model.MONITOR_UA : 0.0;
+    if ($isunknown({state, enables}))
+      fail("unknown output");
+    else if (state > GAP)
+      fail("illegal state");
+    else if (enables !== enables_of(state))
+      fail("enables do not match state");
+    if (tone_on && tone_gnd)
+      fail("tone_on and tone_gnd high together");
+    if (!finite(atest_ua) || atest_ua < monitor - 1.0e-6 || atest_ua > monitor + 1.0e-6)
+      fail($sformatf("atest_ua %g, expected %g", atest_ua, monitor));
+  endtask
+
+  task automatic check_near(input string label, input real measured, input real expected,
+                            input real tolerance);
+    $display("%s: %.4g V at out, expected %.4g V", label, measured, expected);
+    if (!finite(measured) || measured < expected * (1.0 - tolerance)
+        || measured > expected * (1.0 + tolerance))
+      fail($sformatf("%s: %g V, expected %g V within %.0f%%", label, measured, expected,
+                     100.0 * tolerance));
+  endtask
+
+  task automatic check_below(input string label, input real measured, input real bound);
+    $display("%s: %.4g V at out, bound %.4g V", label, measured, bound);
+    if (!finite(measured) || !(measured < bound))
+      fail($sformatf("%s: %g V, bound %g V", label, measured, bound));
+  endtask
+
+  // Break-before-make is judged once a cycle. A rising enable must follow a
+  // full cycle with every enable low. Changes made by rst_n are exempt.
+  always @(negedge clk) begin
+    logic [3:0] enables;
+    enables = {short_on, tone_on, tone_gnd, mon_on};
+    check_outputs();
+    if (rst_n && !reset_seen) begin
+      if ((enables & ~previous_enables) != 4'b0000 && previous_enables != 4'b0000)
+        fail($sformatf("enables %b rise from %b", enables, previous_enables));
+      if (state != previous) begin
+        if (previous != GAP && state != GAP)
+          fail($sformatf("change %0d to %0d without GAP", previous, state));
+        if (previous == GAP) begin
+          entries++;
+          if (state != ((last_stable + 3'd1) & 3'd3))
+            fail($sformatf("GAP left to %0d after %0d", state, last_stable));
+        end
+      end
+      if (previous == GAP && state == GAP)
+        fail("GAP longer than one cycle");
+    end
+    if (!rst_n && state !== NORMAL)
+      fail("state not NORMAL in reset");
+    if (state != GAP)
+      last_stable = state;
+    previous = state;
+    previous_enables = enables;
+    reset_seen = !rst_n;
+  end
+
+  always @(negedge rst_n) reset_seen = 1'b1;
+
+  always @(tone_on, tone_gnd)
+    if (rst_n && tone_on && tone_gnd)
+      fail("tone_on and tone_gnd high together");
+
+  // TESTER ACTIONS
+  task automatic press(input int high_cycles, input int low_cycles);
+    @(posedge clk);
+    #(STEP_SKEW_NS);
+    step = 1'b1;
+    presses++;
+    repeat (high_cycles) @(posedge clk);
+    #(STEP_SKEW_NS);
+    step = 1'b0;
+    repeat (low_cycles) @(posedge clk);
+  endtask
+
+  task automatic reset_pulse(input real offset, input int cycles);
+    @(posedge clk);
+    #(offset);
+    rst_n = 1'b0;
+    #0.1;
+    if (state !== NORMAL || {short_on, tone_on, tone_gnd, mon_on} !== enables_of(NORMAL))
+      fail("reset did not land in NORMAL at once");
+    presses = 0;
+    entries = 0;
+    last_stable = NORMAL;
+    repeat (cycles) @(posedge clk);
+    #(offset);
+    rst_n = 1'b1;
+  endtask
+
+  task automatic expect_state(input logic [2:0] value, input string label);
+    @(negedge clk);
+    if (state !== value)
+      fail($sformatf("%s: state %0d, expected %0d", label, state, value));
+    if (entries != presses)
+      fail($sformatf("%s: %0d advances for %0d presses", label, entries, presses));
+  endtask
+
+  // SELF-TEST OF THE ESTIMATE
+  // A 0.3 V sine with an offset and a 4 GHz square of 0.02 V must read back exactly.
+  task automatic check_estimate;
+    sums_t sums;
+    int count;
+    real value;
+    sums = '{0, 0.0, 0.0, 0.0, 0.0};
+    count = samples_in(SIGNAL_PERIODS);
+    for (int i = 0; i < count; i++) begin
+      value = 0.3 * $cos(phase_of(longint'(i)) - 2.0) + 0.05 + ((i % 4) < 2 ? 0.02 : -0.02);
+      sums = accumulate(sums, value, longint'(i));
+    end
+    if ((amplitude_of(sums) - 0.3) ** 2 > 1.0e-12)
+      fail($sformatf("estimate reads %g V of a 0.3 V sine", amplitude_of(sums)));
+    if ((residue_rms_of(sums) - 0.02) ** 2 > 1.0e-12)
+      fail($sformatf("estimate reads %g V RMS of a 0.02 V square", residue_rms_of(sums)));
+  endtask
+
+  // SEQUENCE
+  initial begin
+    sums_t sums;
+    real gain, expected_noise;
+
+    $timeformat(-9, 3, " ns", 0);
+    gain = chain_gain(SIGNAL_HZ);
+    expected_noise = output_noise_rms();
+    $display("model gain at 500 MHz %.4g V/V, output noise %.4g V RMS", gain, expected_noise);
+    check_estimate();
+
+    // Reset released with step high
+    rst_n = 1'b0;
+    step = 1'b1;
+    repeat (3) @(posedge clk);
+    #(2.2);
+    rst_n = 1'b1;
+    repeat (20) @(posedge clk);
+    #(STEP_SKEW_NS);
+    step = 1'b0;
+    expect_state(NORMAL, "step high through reset release");
+    repeat (5) @(posedge clk);
+    expect_state(NORMAL, "step low after reset release");
+
+    // Reset released with step low
+    reset_pulse(4.7, 3);
+    repeat (10) @(posedge clk);
+    expect_state(NORMAL, "step low through reset release");
+
+    // NORMAL
+    repeat (SETTLE_CYCLES) @(posedge clk);
+    measure(SIGNAL_PERIODS, sums);
+    check_near("NORMAL tank sine", amplitude_of(sums), TANK_V * gain, GAIN_TOLERANCE);
+
+    // One long press
+    press(20, 10);
+    expect_state(NOISE, "step held for 20 cycles");
+
+    // NOISE
+    repeat (SETTLE_CYCLES) @(posedge clk);
+    measure(NOISE_PERIODS, sums);
+    check_below("NOISE tank sine", amplitude_of(sums),
+                RESIDUAL_MARGIN * model.SHORT_RESIDUAL * TANK_V * gain
+                + FLOOR_SIGMAS * estimate_floor(NOISE_PERIODS));
+    check_near("NOISE output noise", residue_rms_of(sums), expected_noise, NOISE_TOLERANCE);
+
+    // LOOPBACK with no coil
+    press(3, 5);
+    expect_state(LOOPBACK, "second press");
+    tank_drive = 1'b0;
+    repeat (SETTLE_CYCLES) @(posedge clk);
+    measure(SIGNAL_PERIODS, sums);
+    check_near("LOOPBACK tone", amplitude_of(sums), TONE_V * model.TONE_GAIN * gain,
+               GAIN_TOLERANCE);
+
+    // BIASMON with the coil back
+    press(3, 5);
+    expect_state(BIASMON, "third press");
+    tank_drive = 1'b1;
+    repeat (SETTLE_CYCLES) @(posedge clk);
+    measure(SIGNAL_PERIODS, sums);
+    check_near("BIASMON tank sine", amplitude_of(sums), TANK_V * gain, GAIN_TOLERANCE);
+    press(3, 5);
+    expect_state(NORMAL, "fourth press");
+
+    // Reset in LOOPBACK with no coil
+    tank_drive = 1'b0;
+    press(2, 2);
+    press(2, 4);
+    expect_state(LOOPBACK, "two presses before reset");
+    repeat (SETTLE_CYCLES) @(posedge clk);
+    reset_pulse(6.1, 3);
+    repeat (SETTLE_CYCLES) @(posedge clk);
+    expect_state(NORMAL, "after reset in LOOPBACK");
+    measure(SIGNAL_PERIODS, sums);
+    check_below("tone after reset", amplitude_of(sums), FLOOR_SIGMAS * estimate_floor(SIGNAL_PERIODS));
+
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  initial begin
+    repeat (WATCHDOG_CYCLES) @(posedge clk);
+    $fatal(1, "bench did not finish in %0d cycles", WATCHDOG_CYCLES);
+  end
+
+endmodule

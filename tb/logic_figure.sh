@@ -1,0 +1,30 @@
+#!/bin/sh
+set -u
+
+name=$1
+log=$2
+status=$3
+
+fail() {
+    echo "Error: $1" >&2
+    if [ -r "$log" ]; then
+        tail -n 20 "$log" >&2
+    fi
+    exit 1
+}
+
+[ -r "$log" ] || fail "$log is missing"
+
+# FAILED CHECKS
+grep '^FAIL' "$log"
+
+# FIGURE
+case $status in
+    0) ;;
+    ''|*[!0-9]*) fail "run status '$status' is not a number" ;;
+    *) fail "run of $log ended with status $status" ;;
+esac
+count=$(grep -c -E "^$name( |=|\$)" "$log")
+[ "$count" -eq 1 ] || fail "$count lines of $name in $log, expected 1"
+figure=$(grep -x -E "$name = [0-9]+" "$log") || fail "$name in $log is not a count"
+echo "$figure"

@@ -1,0 +1,89 @@
+import importlib.util
+import math
+
+import pytest
+
+import postscript
+
+ROOT = postscript.ROOT
+CASES = postscript.CASES
+
+spec = importlib.util.spec_from_file_location("datasheet", ROOT / "doc" / "datasheet.py")
+datasheet = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(datasheet)
+
+
+# WORST VALUE OF A ROW
+@pytest.mark.parametrize("entries", [
+    [("tt", 13.0, "dB"), ("ss_hot", 12.5, "dB")],
+    [("ss_hot", 12.5, "dB"), ("tt", 13.0, "dB")],
+])
+def test_worst_of_a_minimum(entries):
+    assert datasheet.worst({"name": "gain", "min": 12}, entries) == ("ss_hot", 12.5, "dB")
+
+
+@pytest.mark.parametrize("entries", [
+    [("tt", 1.4, "nV/rtHz"), ("ff_cold", 1.5, "nV/rtHz")],
+    [("ff_cold", 1.5, "nV/rtHz"), ("tt", 1.4, "nV/rtHz")],
+])
+def test_worst_of_a_maximum(entries):
+    assert datasheet.worst({"name": "irn", "max": 2.3}, entries)[0] == "ff_cold"
+
+
+@pytest.mark.parametrize("entries", [
+    [("tt", -31.5, "dB"), ("ss_hot", -37.8, "dB")],
+    [("ss_hot", -37.8, "dB"), ("tt", -31.5, "dB")],
+])
+def test_worst_of_a_window(entries):
+    assert datasheet.worst({"name": "tone", "min": -38, "max": -30}, entries)[1] == -37.8
+
+
+def test_worst_needs_values():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.worst({"name": "gain", "min": 12}, [])
+
+
+# NOISE CONTRIBUTORS
+# the resistor's pieces add in power, every figure is divided by the gain of 5 at 500 MHz
+def test_contributors_known_answer():
+    frequency, devices = datasheet.read_contributors(CASES / "datasheet_noise" / "noise_contributors.txt")
+    assert frequency == 5e8
+    assert devices["xdut.xcore.xm8"][0] == pytest.approx(4e-9)
+    assert devices["xdut.xcore.x1049"][0] == pytest.approx(2e-9)
+    assert devices["xdut.xtank.xtiep"][0] == pytest.approx(3e-9)
+    assert devices["xdut.xbufp.xfollow"][0] == pytest.approx(1e-9)
+    assert "rtone1" not in "".join(devices)
+    table = datasheet.contributor_table(CASES / "datasheet_noise", "case")
+    rows = [line for line in table.splitlines() if line.startswith("| xdut")]
+    assert [row.split("|")[1].strip() for row in rows] == [
+        "xdut.xcore.xm8", "xdut.xtank.xtiep", "xdut.xcore.x1049", "xdut.xbufp.xfollow"]
+    total = math.sqrt(16 + 9 + 4 + 1)
+    assert f"{total / 5:.3f} nV/rtHz in all" in table
+    assert "| 0.800 | 53.3% |" in rows[0]
+    assert "sn gnp outn" in rows[0]
+
+
+@pytest.mark.parametrize("folder", ["datasheet_noise_no_frequency", "datasheet_noise_no_gain", "datasheet_absent"])
+def test_contributors_bad_input(folder):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.contributor_table(CASES / folder, "case")
+
+
+# VALUES TABLE
+def test_values_read():
+    values = datasheet.read_values(CASES / "datasheet_values.csv")
+    assert values["gain_band"] == [("tt", 15.2, "dB"), ("ss_hot low", 13.4, "dB")]
+
+
+@pytest.mark.parametrize("case", [
+    "datasheet_values_short_line.csv", "datasheet_values_garbled.csv", "datasheet_values_nan.csv",
+    "datasheet_values_header.csv", "datasheet_values_absent.csv",
+])
+def test_values_bad_input(case):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(CASES / case)
+
+
+def test_folder_names():
+    assert datasheet.folder_of("ff_cold temp=105") == "ff_cold_temp_105"
+    assert datasheet.folder_of("tt sample 3") == "tt_sample_3"

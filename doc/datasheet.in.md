@@ -1,0 +1,99 @@
+# FARNA datasheet
+
+FARNA is a differential low-noise receive front end for a 500 MHz NMR coil, on SKY130 (sky130A). The coil and an on-chip MIM capacitor form a parallel tank with a passive gain near its Q of 5.5. A complementary current-reuse LNA amplifies the tank voltage: its NMOS and PMOS input pairs are stacked on one 5 mA current, AC-coupled from the tank with their drains tied, and two series res_high_po resistors across the outputs set the gain. A CMFB amplifier holds the output common mode by steering the PMOS tail. A source follower on each side drives an AC-coupled 50 ohm cable. A small sequencer, clocked by a production tester, can short the input for a noise test, inject a tone through a capacitive attenuator, and route a copy of the bias current to a test pin.
+
+## Operating conditions
+
+| Item | Value |
+|---|---|
+| Supply vdd | 1.62 to 1.98 V, 1.8 V typical |
+| Temperature | -40 to 105 C |
+| Reference current into iref | 100 uA |
+| Receive band | 450 to 550 MHz |
+| Coil | 6.53 nH with 3.74 ohm in series (Q of 5.49 at 500 MHz) |
+| Tank capacitance | about 15.5 pF in all, the LNA's input included |
+| Output load, each side | 0.5 pF pad, 10 nF DC block, 50 ohm cable |
+| Tester tone source | 50 ohm, DC-coupled at 0 V |
+| Tester clock on clk | 100 MHz (10 ns), the period the sequencer is timed at |
+
+## Pins
+
+| Pin | Direction | Use |
+|---|---|---|
+| tankp, tankn | analog in | tank node, coil and tuning capacitor across them |
+| outp, outn | analog out | follower outputs, to the pads and the AC-coupled 50 ohm loads |
+| tone | analog in | tester tone, reaches the tank only in LOOPBACK |
+| atest | analog out | sinks a 100 uA copy of iref in BIASMON, forced to 0.4 V by the tester |
+| iref | analog in | 100 uA bias reference |
+| clk | digital in | tester clock, 100 kohm pull-down |
+| rst_n | digital in | asynchronous reset, active low, 100 kohm pull-down |
+| step | digital in | one rising edge advances one state, 100 kohm pull-down |
+| vdd, vss | supply | 1.8 V and ground |
+
+In the application clk, rst_n and step are left open. Their pull-downs hold the sequencer in reset, so the front end stays in NORMAL.
+
+## Test modes
+
+The sequencer synchronises step with two flops and advances one state on each rising edge. Every change passes through one GAP cycle with all enables low, so a switch always opens before another closes. rst_n returns NORMAL at once, and the interlock in farna_inject keeps the tone's series switch and shunt apart even then.
+
+| State | state[2:0] | Enables high | What the tester does |
+|---|---|---|---|
+| NORMAL | 0 | tone_gnd | measures gain with a coil, or nothing |
+| NOISE | 1 | short_on, tone_gnd | reads the output noise with the tank shorted |
+| LOOPBACK | 2 | tone_on | drives a 500 MHz tone into tone and reads the outputs |
+| BIASMON | 3 | tone_gnd, mon_on | forces atest to 0.4 V and reads the 100 uA copy |
+| GAP | 4 | none | one clock between any two states |
+
+A tester sequence is: hold rst_n low, release it with step low, then pulse step once for each state. With no coil, LOOPBACK gives the tone gain from the tone pin to the loads (limits in the table below) and NOISE gives the shorted-input noise, both in the specification's units.
+
+## Results
+
+@RUNS@
+
+Source names where a figure comes from: "extracted core" means farna_core simulated from its Magic extraction (capacitance only) with the other blocks from their schematics, "model" the real-number model with its parameters from block runs at the same corner, "RTL" the sequencer's SystemVerilog in Verilator or Icarus, and "routed" the sequencer after the stock OpenROAD flow. Stretch rows are printed and gate nothing.
+
+@RESULTS@
+
+### Goals
+
+@GOALS@
+
+### Drawn core
+
+@CORE@
+
+### Planted faults
+
+@FAULTS@
+
+### Open items
+
+@PENDING@
+
+## Curves
+
+![Gain over 400 to 600 MHz at every corner](gain_corners.png)
+
+![Input-referred noise against frequency](irn.png)
+
+![S22 over the band](s22.png)
+
+![Damped tone at the tank and the loads, tt](chain_tt.png)
+
+![farna_core layout](farna_core_layout.png)
+
+The gain, noise and S22 curves come from the same `signoff run` as the table (ac, noise and s22 benches), drawn by `doc/plots.py`. The damped tone comes from the chain bench at tt through `doc/plot_chain.py`, and the layout from `make layout-png`.
+
+## Noise contributors
+
+The tables list the largest contributors from the noise bench's .noise at 500 MHz, referred to the tank through the bench's own gain. Devices of farna_core carry the names of its extraction, so each is shown with its terminals. The kit's models leave out gate resistance, which adds about 0.16 nV/rtHz by hand estimate with 2 um fingers.
+
+@CONTRIBUTORS@
+
+## Model
+
+@MODEL@
+
+## Long record
+
+@RECORD@
