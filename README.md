@@ -51,7 +51,9 @@ The plot is made by `make main` (chain bench at tt, extracted core) through `doc
 
 The layout is drawn by `layout/farna_core.tcl` and pictured by `make layout-png`. The NMOS and PMOS input pairs are four units each, in ABBA over BAAB with dummies at both row ends, the PMOS pair sits in its own n-well on its common source, R_L and the CMFB pair are interdigitated with dummies, and the coupling MIM arrays flank the pairs they feed.
 
-The crossing table with every figure of the short benches at each crossing's own temperature is `doc/crossings.md`, written by `make crossings`. The project's own rows (shorted-input noise, core headroom, CM step, tone path, bias monitor, reset in LOOPBACK, the application case with the test pins open, the mismatch rows) are listed with their figures in `build/signoff/farna/spec/table.md` after a run. The real-number model, the logic bench and the OpenROAD flow are not built yet and stand in `signoff/pending`, which `make test` prints.
+The crossing table with every figure of the short benches at each crossing's own temperature is `doc/crossings.md`, written by `make crossings`.
+
+The real-number model (`model/farna_model.sv`) covers the tank-to-gate coupling, the core gain with its output pole, the followers into 50 ohm, the high-pass corners, a seeded noise source, the tone attenuator and the shorting switch. The model bench (`benches/model.tcl`) simulates the blocks at each corner, fits the model's parameters, sweeps the model over the band in Icarus and compares it with the whole chain on transistors in the same run. The sequencer is checked by a self-checking Verilator bench around the model (`tb/farna_tb.sv`) and an Icarus reset test (`tb/farna_reset_tb.sv`), and goes through the stock OpenROAD flow on sky130hd (`flow/flow.tcl`). `doc/datasheet.md` holds every row with its worst figure, corner and source, the curves, the largest noise contributors and the model's long record.
 
 ## Running it
 
@@ -64,9 +66,9 @@ make test    # builds, runs the tests and signs off; .ci/run calls this
 
 `make` alone builds the sequencer's co-simulation image, the core's layout (`build/layout/farna_core.gds` and `.mag`) and the extracted netlist that the benches simulate (`build/layout/farna_core.spice`). Both commands install the Python packages they need (numpy, scikit-rf, matplotlib, pytest) into `build/venv` from `requirements.txt`.
 
-The tools must be on the machine: ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, Magic with tclsh, Netgen and KLayout (for the layout and its checks), GNU make, Python 3 with venv, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run that ends in `SIGNOFF PASS` is signed off. Today signoff/farna_core.toml ends in `SIGNOFF PASS` and signoff/farna.toml in `SIGNOFF OPEN`, because the parts listed in `signoff/pending` are not built.
+The tools must be on the machine: ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, Verilator 5, Magic with tclsh, Netgen and KLayout (for the layout and its checks), Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make, Python 3 with venv, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run that ends in `SIGNOFF PASS` is signed off; its last line says which. `make test` prints `signoff/pending`, the list of what is not met yet.
 
-`signoff sim signoff/farna.toml BENCH --corner tt` runs one bench at one corner while designing. `make crossings` runs the short benches at tt and the four crossings and writes doc/crossings.md; it takes about 1.5 minutes on 8 cores. The decks in `tests/blocks/` check single blocks by hand with plain ngspice. They were run at tt, ss 105 C and ff -40 C while the blocks were sized, and CI does not run them.
+`signoff sim signoff/farna.toml BENCH --corner tt` runs one bench at one corner while designing. `make test` ends with `make datasheet`, which draws the curves from the sign-off run, runs `make model-record` (a 41 us damped tone with noise through the model, far too long for the transistors) and writes `doc/datasheet.md`. `make flow` and `make logic` run the sequencer's flow and its two benches by hand into `build/`. `make crossings` runs the short benches at tt and the four crossings and writes doc/crossings.md; it takes about 1.5 minutes on 8 cores. The decks in `tests/blocks/` check single blocks by hand with plain ngspice. They were run at tt, ss 105 C and ff -40 C while the blocks were sized, and CI does not run them.
 
 ## Benches
 
@@ -81,6 +83,9 @@ The tools must be on the machine: ngspice 45 with XSPICE and its Icarus co-simul
 | startup | supply ramp, settling, idle power and the least drain-source voltage in the core |
 | chain, chain_open | damped tone through the coil with the sequencer in ngspice, and with the test pins open |
 | core_cmfb | Tian probe on the drawn core alone with farna_bias and both followers (signoff/farna_core.toml) |
+| model | block runs at the corner, the model's fitted parameters, its band sweep and its 500 MHz gain against the whole chain on transistors |
+| logic | Verilator bench around the sequencer and the model, and the Icarus reset test (no corners) |
+| flow | the stock OpenROAD flow on sky130hd for the sequencer, slack at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate, routing violations (no corners) |
 
 ## Changes from the plan
 
@@ -93,4 +98,4 @@ The tools must be on the machine: ngspice 45 with XSPICE and its Icarus co-simul
 
 ## Repository
 
-`spice/` holds one block a file, `benches/` the ngspice decks and their post scripts, `rtl/` the sequencer, `flow/seq.mk` its build, `layout/` the Magic script of farna_core, its extraction and the finger merge, `signoff/` the two sign-off configurations with their locked limits and the pending list, `tests/` the measurement tests, their cases and the planted faults (`tests/faults/`), and `doc/` the design review table, the failure notes, the crossing table and its generator, and the plot script.
+`spice/` holds one block a file, `benches/` the ngspice decks, their post scripts and the model bench, `rtl/` the sequencer, `model/` the real-number model, `tb/` the logic bench and the reset test, `flow/` the sequencer's co-simulation build and its OpenROAD flow, `layout/` the Magic script of farna_core, its extraction and the finger merge, `signoff/` the two sign-off configurations with their locked limits and the pending list, `tests/` the measurement tests, their cases and the planted faults (`tests/faults/`), and `doc/` the datasheet with its template, generator and plots, the design review table, the failure notes and the crossing table with its generator.
