@@ -17,6 +17,7 @@ NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 CONTRIBUTOR = re.compile(r"^(onoise[._]\S+?) = (\S+)$")
 SOURCES = {"model": "model", "logic": "RTL", "flow": "routed"}
+PLACES = {"logic": "no corner", "flow": "ss_100C_1v60, ff_n40C_1v95"}
 MAX_CONTRIBUTORS = 8
 
 
@@ -131,6 +132,7 @@ def results_table(config, config_name, report, values, pending):
             status = "stretch" if row.get("stretch") else "missing"
         if entries:
             where, value, unit = worst(row, entries)
+            where = PLACES.get(row["figure"].split(".")[0], where)
             shown = fmt(value)
         else:
             where, shown, unit = "", "not measured", row.get("unit", "")
@@ -151,7 +153,7 @@ def results_table(config, config_name, report, values, pending):
 def read_contributors(path):
     if not path.is_file():
         raise DatasheetError(f"{path}: not found")
-    devices = {}
+    vectors = {}
     frequency = None
     for count, line in enumerate(path.read_text().splitlines(), start=1):
         line = line.strip()
@@ -159,25 +161,29 @@ def read_contributors(path):
             frequency = number(line.split("=", 1)[1], f"{path}:{count}")
             continue
         match = CONTRIBUTOR.match(line)
-        if not match or match.group(1) == "onoise_spectrum":
-            continue
-        vector, value = match.group(1), number(match.group(2), f"{path}:{count}")
-        if vector.startswith("onoise."):
-            # onoise.m.PATH.mMODEL is a MOS total; longer names are its parts
-            parts = vector.split(".")
-            if not parts[-1].startswith("msky130") or parts[1] != "m":
-                continue
-            device, model = ".".join(parts[2:-1]), parts[-1][1:]
-        else:
-            # onoise_r.PATH.rbody: resistor pieces add in power to their instance
-            parts = vector.split(".")
-            if len(parts) < 3 or parts[0] not in ("onoise_r", "onoise_d"):
-                continue
-            device, model = ".".join(parts[1:-1]), parts[-1]
+        if match and match.group(1) != "onoise_spectrum":
+            vectors[match.group(1)] = number(match.group(2), f"{path}:{count}")
+
+    # A vector that extends another one by "_" or "." is a part of it (.id, _thermal, _1overf).
+    names = set(vectors)
+    totals = [name for name in names
+              if not any(name.startswith(other + "_") or name.startswith(other + ".") for other in names)]
+
+    devices = {}
+    for vector in totals:
+        parts = vector.split(".")
+        if parts[0] == "onoise" and len(parts) > 3 and parts[1] == "m":
+            device, kind = ".".join(parts[2:-1]), parts[-1][1:]
+        elif parts[0] in ("onoise_r", "onoise_d") and len(parts) > 2:
+            device = ".".join(parts[1:-1])
+            kind = "resistor" if parts[0] == "onoise_r" else "diode"
+            # a poly resistor's body and heads add in power to their instance
             if device.endswith(".x0"):
                 device = device[:-3]
-        total = devices.get(device, (0.0, model))[0]
-        devices[device] = (math.sqrt(total ** 2 + value ** 2), model)
+        else:
+            continue
+        total = devices.get(device, (0.0, kind))[0]
+        devices[device] = (math.sqrt(total ** 2 + vectors[vector] ** 2), kind)
     if frequency is None or not devices:
         raise DatasheetError(f"{path}: no frequency or no contributors")
     return frequency, devices
@@ -256,7 +262,7 @@ def model_section(run, values, corners):
         parameters = read_parameters(run / "spec" / "model" / corner / "model" / "parameters.txt")
         if corner not in errors or corner not in lows:
             raise DatasheetError(f"model: no figures at {corner}")
-        cells = [fmt(parameters[name]) if name in parameters else "" for name in names]
+        cells = [f"{parameters[name]:.4g}" if name in parameters else "" for name in names]
         lines.append(f"| {corner} | " + " | ".join(cells) + f" | {fmt(lows[corner])} | {errors[corner]:.4f} |")
     return "\n".join(lines)
 
@@ -274,8 +280,7 @@ def record_section(path):
             raise DatasheetError(f"{path}: no {name}")
     return (f"`make model-record` runs a damped tone of 20 uV at the tank, 500.2 MHz with a 10 us decay, through the "
             f"model for {figures['record_us']:.2f} us at 16 GS/s, with the model's seeded noise source scaled to "
-            f"the input-referred noise that the model bench simulated at tt. Such a record would take days on "
-            f"transistors. The spectrum at the loads peaks at {figures['peak_mhz']:.3f} MHz with a signal-to-noise "
+            f"the input-referred noise that the model bench simulated at tt. The spectrum at the loads peaks at {figures['peak_mhz']:.3f} MHz with a signal-to-noise "
             f"ratio of {figures['snr_db']:.1f} dB (line over the RMS of the noise bins in 450 to 550 MHz), against "
             f"{figures['expected_snr_db']:.1f} dB expected from the line's area and the noise density.\n\n"
             f"![Spectrum of the model record](model_record.png)")
@@ -318,7 +323,8 @@ def pending_section(path):
     rows = [line for line in path.read_text().splitlines() if line.strip()]
     if not rows:
         return "Nothing is pending."
-    lines = ["These items stand in signoff/pending, so `signoff run` ends in SIGNOFF OPEN while they do.", "",
+    lines = ["These items stand in signoff/pending, which `make test` prints. A key without a colon is the "
+             "project's own item.", "",
              "| Item | Reason |", "|---|---|"]
     for row in rows:
         key, _, reason = row.partition(" ")

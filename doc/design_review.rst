@@ -95,8 +95,9 @@ each finding, its severity, what was done and the test or run that covers it now
    * - CI time
      - minor
      - Corners and samples run side by side. With the extracted core, whose parallel fingers
-       are merged into one device each, ``signoff sim`` of the chain takes 36 s at tt, and
-       ``signoff run signoff/farna.toml`` takes about 2 minutes on 8 cores at eight corners.
+       are merged into one device each, and the kit's buffer cells on the enables, ``signoff
+       sim`` of the chain takes about 50 s at tt. The model bench takes 10 s a corner and the
+       sequencer's flow about 80 s. ``.ci/run`` on a clean clone took 5 min 47 s on 8 cores.
      - CI wall time
    * - Tank detunes with the MIM corner
      - minor

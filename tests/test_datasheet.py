@@ -52,12 +52,14 @@ def test_contributors_known_answer():
     assert devices["xdut.xcore.x1049"][0] == pytest.approx(2e-9)
     assert devices["xdut.xtank.xtiep"][0] == pytest.approx(3e-9)
     assert devices["xdut.xbufp.xfollow"][0] == pytest.approx(1e-9)
+    assert devices["xdut.xbufp.xwell"] == (pytest.approx(1e-12), "diode")
+    assert devices["xdut.xcore.x1049"][1] == "resistor"
     assert "rtone1" not in "".join(devices)
     table = datasheet.contributor_table(CASES / "datasheet_noise", "case")
     rows = [line for line in table.splitlines() if line.startswith("| xdut")]
     assert [row.split("|")[1].strip() for row in rows] == [
-        "xdut.xcore.xm8", "xdut.xtank.xtiep", "xdut.xcore.x1049", "xdut.xbufp.xfollow"]
-    total = math.sqrt(16 + 9 + 4 + 1)
+        "xdut.xcore.xm8", "xdut.xtank.xtiep", "xdut.xcore.x1049", "xdut.xbufp.xfollow", "xdut.xbufp.xwell"]
+    total = math.sqrt(16 + 9 + 4 + 1 + 1e-6)
     assert f"{total / 5:.3f} nV/rtHz in all" in table
     assert "| 0.800 | 53.3% |" in rows[0]
     assert "sn gnp outn" in rows[0]
