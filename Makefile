@@ -66,7 +66,7 @@ datasheet: setup model-record
 	$(PYTHON) doc/datasheet.py
 
 # TESTS
-test: setup all seq-test seq-smoke pytest pending signoff datasheet
+test: setup all seq-smoke pytest pending signoff datasheet
 
 pytest:
 	$(PYTHON) -m pytest -q tests

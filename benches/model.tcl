@@ -185,13 +185,13 @@ proc run {} {
     set options {}
     dict for {name value} $parameters {
         puts "[string tolower $name] = $value"
-        lappend options -P model_sweep.$name=$value
+        lappend options -P model_drive.$name=$value
     }
     set channel [open parameters.txt w]
     dict for {name value} $parameters { puts $channel $name=$value }
     close $channel
     exec iverilog -g2012 -o model_sweep.vvp {*}$options \
-        [file join $root model farna_model.sv] [file join $root benches model_sweep.sv] >& iverilog.log
+        [file join $root model farna_model.sv] [file join $root benches model_drive.sv] >& iverilog.log
     exec vvp -n model_sweep.vvp > model_sweep.log 2>@1
 
     dict for {name value} [compare [file join $folder model_sweep.log] $logs(chain)] {

@@ -65,7 +65,7 @@ each finding, its severity, what was done and the test or run that covers it now
    * - Held or asynchronous step skips states
      - serious
      - Two-flop synchronizer and rising-edge detector, one state a press.
-     - ``make seq-test`` and ``logic_bench`` (step held 20 cycles)
+     - ``logic_bench`` (step held 20 cycles)
    * - Input coupling loss understated
      - minor
      - Cc of 8 pF on every gate, sized in hand runs of the core alone with its Miller load.
@@ -82,7 +82,7 @@ each finding, its severity, what was done and the test or run that covers it now
    * - state[1:0] cannot show GAP
      - minor
      - state[2:0], 4 in GAP.
-     - ``make seq-test``
+     - ``logic_bench`` (state reads 4 in GAP on every change)
    * - Gate resistance and load noise
      - minor
      - Coil resistor and loads are noiseless in the benches. The gate-resistance hand
@@ -113,7 +113,7 @@ each finding, its severity, what was done and the test or run that covers it now
      - serious
      - Synchronizer and edge-detect flops reset to 1, so a low must be sampled before an edge
        counts.
-     - ``make seq-test`` and ``logic_bench`` (release with step high and with step low); the
+     - ``logic_bench`` (release with step high and with step low); the
        planted fault ``step_sync_reset_low`` is caught by ``logic_bench``
    * - R3. Loopback and model agreement rows bound one sign only
      - serious

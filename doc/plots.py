@@ -27,7 +27,11 @@ def columns(path, count):
     return data
 
 
-def finish(figure, axis, title, path):
+def finish(figure, axis, title, path, limit, ylabel):
+    axis.axvspan(450, 550, color="0.9")
+    axis.axhline(limit, color="k", linewidth=0.8, linestyle="--")
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel(ylabel)
     axis.set_title(title, fontsize=10)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, ncol=2)
@@ -41,11 +45,7 @@ def gain(run, path):
     for corner in CORNERS:
         data = columns(run / "spec" / "ac" / corner / "ac_gain.txt", 2)
         axis.plot(data[:, 0] / 1e6, data[:, 1], linewidth=1, label=corner)
-    axis.axvspan(450, 550, color="0.9")
-    axis.axhline(12, color="k", linewidth=0.8, linestyle="--")
-    axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("tank to loads (dB)")
-    finish(figure, axis, "Gain, extracted core, ac bench", path)
+    finish(figure, axis, "Gain, extracted core, ac bench", path, 12, "tank to loads (dB)")
 
 
 def noise(run, path):
@@ -56,11 +56,7 @@ def noise(run, path):
         if gains.shape != output.shape or not np.allclose(gains[:, 0], output[:, 0]):
             fail(f"{folder}: the gain and noise sweeps differ in frequency")
         axis.plot(gains[:, 0] / 1e6, output[:, 1] / gains[:, 1] * 1e9, linewidth=1, label=label)
-    axis.axvspan(450, 550, color="0.9")
-    axis.axhline(2.3, color="k", linewidth=0.8, linestyle="--")
-    axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("input-referred (nV/rtHz)")
-    finish(figure, axis, "Noise at the tank node, coil excluded, extracted core", path)
+    finish(figure, axis, "Noise at the tank node, coil excluded, extracted core", path, 2.3, "input-referred (nV/rtHz)")
 
 
 def s22(run, path):
@@ -76,11 +72,7 @@ def s22(run, path):
         network.renormalize(50)
         worst = np.maximum(network.s_db[:, 0, 0], network.s_db[:, 1, 1])
         axis.plot(network.f / 1e6, worst, linewidth=1, label=corner)
-    axis.axvspan(450, 550, color="0.9")
-    axis.axhline(-10, color="k", linewidth=0.8, linestyle="--")
-    axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("S22, worse side (dB)")
-    finish(figure, axis, "Output match in 50 ohm, extracted core", path)
+    finish(figure, axis, "Output match in 50 ohm, extracted core", path, -10, "S22, worse side (dB)")
 
 
 def main():

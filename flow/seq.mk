@@ -2,7 +2,6 @@ SEQ_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 SEQ_BUILD := $(SEQ_ROOT)/build/rtl
 SEQ_SOURCES := $(SEQ_ROOT)/rtl/farna_seq.sv
 SEQ_COSIM := $(SEQ_BUILD)/farna_seq_cosim.vvp
-SEQ_TEST := $(SEQ_BUILD)/farna_seq_tb.vvp
 SEQ_SMOKE := $(SEQ_BUILD)/smoke
 
 IVERILOG ?= iverilog
@@ -13,20 +12,13 @@ SEQ_IVERILOG_FLAGS := -g2012 -Wall
 # Keep the default goal of an including Makefile
 seq_saved_goal := $(.DEFAULT_GOAL)
 
-.PHONY: seq seq-test seq-smoke seq-clean
+.PHONY: seq seq-smoke seq-clean
 
 seq: $(SEQ_COSIM)
 
 $(SEQ_COSIM): $(SEQ_SOURCES) $(SEQ_ROOT)/rtl/farna_seq_cosim.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) $(SEQ_IVERILOG_FLAGS) -s farna_seq_cosim -o $@ $^
-
-$(SEQ_TEST): $(SEQ_SOURCES) $(SEQ_ROOT)/tests/rtl/farna_seq_tb.sv
-	@mkdir -p $(@D)
-	$(IVERILOG) $(SEQ_IVERILOG_FLAGS) -s farna_seq_tb -o $@ $^
-
-seq-test: $(SEQ_TEST)
-	$(VVP) -n $(SEQ_TEST)
 
 # ngspice folds deck text to lower case, sim_args included, so the run folder
 # holds a link named $root (not $ROOT) for the path in seq_cosim.inc.
@@ -37,6 +29,6 @@ seq-smoke: $(SEQ_COSIM)
 	  status=$$?; grep -E '^(PASS|FAIL|smoke)' cosim_smoke.log; exit $$status
 
 seq-clean:
-	rm -rf $(SEQ_COSIM) $(SEQ_TEST) $(SEQ_SMOKE)
+	rm -rf $(SEQ_COSIM) $(SEQ_SMOKE)
 
 .DEFAULT_GOAL := $(seq_saved_goal)

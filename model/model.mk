@@ -17,8 +17,9 @@ MODEL_TT := $(MODEL_RECORD)/sim/spec/model/tt/model
 model-record: setup
 	rm -rf $(MODEL_RECORD) && mkdir -p $(MODEL_RECORD)
 	signoff sim signoff/farna.toml model --corner tt --out $(MODEL_RECORD)/sim
-	iverilog -g2012 -o $(MODEL_RECORD)/record.vvp $$(sed 's/^/-Pmodel_record./' $(MODEL_TT)/parameters.txt) \
-		$(MODEL_ROOT)/model/farna_model.sv $(MODEL_ROOT)/benches/model_record.sv
+	iverilog -g2012 -o $(MODEL_RECORD)/record.vvp -Pmodel_drive.RECORD=1 \
+		$$(sed 's/^/-Pmodel_drive./' $(MODEL_TT)/parameters.txt) \
+		$(MODEL_ROOT)/model/farna_model.sv $(MODEL_ROOT)/benches/model_drive.sv
 	cd $(MODEL_RECORD) && vvp -n record.vvp > record_sim.log
 	$(PYTHON) $(MODEL_ROOT)/doc/model_record.py $(MODEL_RECORD)/model_record.txt \
 		--plot $(MODEL_ROOT)/doc/model_record.png > $(MODEL_RECORD)/record.log

@@ -1,14 +1,12 @@
-import re
 import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
+import postscript
+
+ROOT = postscript.ROOT
+CASES = postscript.CASES
 SCRIPT = ROOT / "flow" / "flow.tcl"
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 LOGS = ("sta_slow.log", "sta_fast.log", "5_2_route.log")
 
 
@@ -20,14 +18,7 @@ def assemble(folder, slow="flow_sta_slow.log", fast="flow_sta_fast.log", route="
 
 
 def read_figures(folder):
-    result = subprocess.run(["tclsh", str(SCRIPT), "--report-only", str(folder)],
-                            cwd=ROOT, capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return result, figures
+    return postscript.run(SCRIPT, command=["tclsh", str(SCRIPT), "--report-only", str(folder)])
 
 
 def assert_figures(folder, setup, hold, violations):

@@ -1,7 +1,7 @@
-// Tank-to-load gain of the real-number model over the band, by I/Q correlation.
+// Drives the real-number model: a gain sweep over the band, or a long damped-tone record.
 `timescale 1ps / 1fs
 
-module model_sweep #(
+module model_drive #(
   parameter real TANK_COUPLING   = 0.887,
   parameter real INPUT_HP_HZ     = 0.80e6,
   parameter real CORE_GAIN       = 15.5,
@@ -13,15 +13,25 @@ module model_sweep #(
   parameter real NOISE_NV        = 1.18,
   parameter real TONE_GAIN       = 3.13e-3,
   parameter real SHORT_RESIDUAL  = 0.045,
-  parameter int  SEED            = 1
+  parameter int  SEED            = 1,
+  parameter int  RECORD          = 0,          // 0 sweep, 1 record
+  parameter real TONE_HZ         = 500.2e6,    // record: Larmor line, off the band centre
+  parameter real DECAY_S         = 10.0e-6,    // record: T2*
+  parameter int  SAMPLES         = 655360,     // record: 40.96 us
+  parameter      FILE            = "model_record.txt"
 );
 
-  localparam real PI        = 3.14159265358979323846;
-  localparam real SAMPLE_S  = 62.5e-12;
-  localparam real AMPLITUDE = 10.0e-3;
-  localparam int  SETTLE    = 800;              // 50 ns
-  localparam int  WINDOW    = 3200;             // 200 ns, whole cycles on a 5 MHz grid
-  localparam int  POINTS    = 21;               // 450 to 550 MHz
+  localparam real PI       = 3.14159265358979323846;
+  localparam real SAMPLE_S = 62.5e-12;
+
+  // SWEEP
+  localparam real SWEEP_V = 10.0e-3;
+  localparam int  SETTLE  = 800;               // 50 ns
+  localparam int  WINDOW  = 3200;              // 200 ns, whole cycles on a 5 MHz grid
+  localparam int  POINTS  = 21;                // 450 to 550 MHz
+
+  // RECORD
+  localparam real RECORD_V = 20.0e-6;          // at the tank
 
   logic clk = 1'b0;
   real  tank = 0.0;
@@ -46,7 +56,7 @@ module model_sweep #(
     #(SAMPLE_S * 0.5e12) clk = 1'b0;
   endtask
 
-  initial begin
+  task automatic sweep;
     real frequency;
     real phase;
     real in_phase;
@@ -61,7 +71,7 @@ module model_sweep #(
       quadrature = 0.0;
       for (int n = 0; n < SETTLE + WINDOW; n++) begin
         phase = 2.0 * PI * frequency * SAMPLE_S * n;
-        sample(AMPLITUDE * $sin(phase));
+        sample(SWEEP_V * $sin(phase));
         // out lags tank by one sample
         if (n > SETTLE) begin
           phase      = 2.0 * PI * frequency * SAMPLE_S * (n - 1);
@@ -69,11 +79,36 @@ module model_sweep #(
           quadrature = quadrature + out * $cos(phase);
         end
       end
-      gain = 2.0 * $sqrt(in_phase * in_phase + quadrature * quadrature) / ((WINDOW - 1) * AMPLITUDE);
+      gain = 2.0 * $sqrt(in_phase * in_phase + quadrature * quadrature) / ((WINDOW - 1) * SWEEP_V);
       $display("point %0.0f %0.6f", frequency, 20.0 * $log10(gain));
       count++;
     end
     $display("points %0d", count);
+  endtask
+
+  task automatic record;
+    int  channel;
+    real time_s;
+
+    channel = $fopen(FILE, "w");
+    if (channel == 0) $fatal(1, "cannot write %s", FILE);
+    $fdisplay(channel, "# sample_s %e tone_hz %e amplitude %e decay_s %e noise_nv %e gain500 %e",
+              SAMPLE_S, TONE_HZ, RECORD_V, DECAY_S, NOISE_NV,
+              TANK_COUPLING * CORE_GAIN / $sqrt(1.0 + (500.0e6 / CORE_POLE_HZ) ** 2)
+              * BUFFER_GAIN * 50.0 / (50.0 + BUFFER_ROUT_OHM));
+    for (int n = 0; n < SAMPLES; n++) begin
+      time_s = SAMPLE_S * n;
+      sample(RECORD_V * $exp(-time_s / DECAY_S) * $sin(2.0 * PI * TONE_HZ * time_s));
+      $fdisplay(channel, "%.9e", out);
+    end
+    $fclose(channel);
+  endtask
+
+  initial begin
+    if (RECORD != 0)
+      record();
+    else
+      sweep();
     $finish;
   end
 
