@@ -97,3 +97,10 @@ Each was met while drawing farna_core with layout/farna_core.tcl and checked wit
 ## Sequencer flow
 
 - rst_n had no input delay, so check_setup flagged it and OpenSTA timed its bounded paths from time zero instead of from 2 ns after the clock edge, where the tester releases it. rst_n now has the same input delays as step under its 5 ns bound, and the worst setup slack at ss_100C_1v60 went from 4.31 to 2.31 ns (hand OpenSTA run on the routed 6_final.odb).
+
+## Model and datasheet
+
+- The model bench's first fit of the input and follower high-pass corners took the 50 MHz gain as the mid-band gain, which read a 2 MHz corner as 1.998 MHz in tests/test_model_bench.py. The corner is now solved from both points exactly.
+- The front deck of the model bench saved only the tank and load nodes, and ngspice then refused the .noise analysis ("no data saved"). The deck saves everything.
+- The first noise contributor table added each poly resistor's `_thermal` part to its total, so R_L read 0.130 instead of 0.092 nV/rtHz at tt (noise bench, extracted core). A vector that extends another by `_` or `.` is now taken as a part of it, and the devices' sum matches irn_nv (1.184 nV/rtHz at tt).
+- A 2 uV line in the model's long record came out at 5 dB of SNR, too close to the noise to find the peak (it picked 545 MHz). The record uses 20 uV, 25.5 dB at tt.
