@@ -1,8 +1,4 @@
 #!/usr/bin/env tclsh
-# Usage:
-#   tclsh benches/model.tcl run                          under signoff, at its corner
-#   tclsh benches/model.tcl parameters CORE BUFFER FRONT  model parameters from three block logs
-#   tclsh benches/model.tcl compare SWEEP CHAIN          figures from a model sweep and a chain log
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 

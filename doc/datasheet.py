@@ -66,7 +66,7 @@ def read_values(path):
     return values
 
 
-# the value with least room to the limit; for a row with no limit, the one furthest from the others' mean
+# the value with least room to the limit; a row with no limit has one value
 def worst(row, entries):
     if not entries:
         raise DatasheetError(f"{row['name']}: no values")
@@ -82,10 +82,9 @@ def worst(row, entries):
         return min(margins)
 
     if low is None and high is None:
-        if len(entries) == 1:
-            return entries[0]
-        mean = sum(entry[1] for entry in entries) / len(entries)
-        return max(entries, key=lambda entry: abs(entry[1] - mean))
+        if len(entries) != 1:
+            raise DatasheetError(f"{row['name']}: no limit and {len(entries)} values, so no worst")
+        return entries[0]
     return min(entries, key=room)
 
 
@@ -204,16 +203,21 @@ def read_gain(path, frequency):
     raise DatasheetError(f"{path}: no gain at {frequency:g} Hz")
 
 
+# the first three nets of a device in the extracted farna_core
 def terminals(netlist, device):
-    name = device.split(".")[-1]
     if not netlist.is_file():
-        return ""
+        raise DatasheetError(f"{netlist}: not found")
+    name = device.split(".")[-1].lower()
+    inside = False
     for line in netlist.read_text().splitlines():
         words = line.split()
-        if words and words[0].lower() == name.lower():
-            nets = [word for word in words[1:] if "=" not in word and not word.startswith("sky130")]
-            return " ".join(nets[:3])
-    return ""
+        if words[:2] == [".subckt", "farna_core"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and words and words[0].lower() == name:
+            return " ".join(word for word in words[1:4] if "=" not in word)
+    raise DatasheetError(f"{netlist}: no {device} in farna_core")
 
 
 def contributor_table(folder, title):
@@ -275,14 +279,16 @@ def record_section(path):
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = number(match.group(2), str(path))
-    for name in ("record_us", "peak_mhz", "snr_db", "expected_snr_db"):
+    for name in ("record_us", "tone_mhz", "amplitude_uv", "decay_us", "peak_mhz", "snr_db", "expected_snr_db"):
         if name not in figures:
             raise DatasheetError(f"{path}: no {name}")
-    return (f"`make model-record` runs a damped tone of 20 uV at the tank, 500.2 MHz with a 10 us decay, through the "
-            f"model for {figures['record_us']:.2f} us at 16 GS/s, with the model's seeded noise source scaled to "
-            f"the input-referred noise that the model bench simulated at tt. The spectrum at the loads peaks at {figures['peak_mhz']:.3f} MHz with a signal-to-noise "
-            f"ratio of {figures['snr_db']:.1f} dB (line over the RMS of the noise bins in 450 to 550 MHz), against "
-            f"{figures['expected_snr_db']:.1f} dB expected from the line's area and the noise density.\n\n"
+    return (f"`make model-record` runs a damped tone of {figures['amplitude_uv']:g} uV at the tank, "
+            f"{figures['tone_mhz']:g} MHz with a {figures['decay_us']:g} us decay, through the model for "
+            f"{figures['record_us']:.2f} us at 16 GS/s, with the model's seeded noise source scaled to the "
+            f"input-referred noise that the model bench simulated at tt. The spectrum at the loads peaks at "
+            f"{figures['peak_mhz']:.3f} MHz with a signal-to-noise ratio of {figures['snr_db']:.1f} dB (line over "
+            f"the RMS of the noise bins in 450 to 550 MHz), against {figures['expected_snr_db']:.1f} dB expected "
+            f"from the line's area and the noise density.\n\n"
             f"![Spectrum of the model record](model_record.png)")
 
 

@@ -38,6 +38,12 @@ def test_worst_of_a_window(entries):
     assert datasheet.worst({"name": "tone", "min": -38, "max": -30}, entries)[1] == -37.8
 
 
+def test_worst_of_no_limit_needs_one_value():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.worst({"name": "gain500"}, [("tt", 15.0, "dB"), ("ss_hot", 13.0, "dB")])
+    assert datasheet.worst({"name": "gain500"}, [("tt", 15.0, "dB")]) == ("tt", 15.0, "dB")
+
+
 def test_worst_needs_values():
     with pytest.raises(datasheet.DatasheetError):
         datasheet.worst({"name": "gain", "min": 12}, [])
@@ -63,6 +69,8 @@ def test_contributors_known_answer():
     assert f"{total / 5:.3f} nV/rtHz in all" in table
     assert "| 0.800 | 53.3% |" in rows[0]
     assert "sn gnp outn" in rows[0]
+    assert "mid outn vss" not in table
+    assert "outp mid vss" in rows[2]
 
 
 @pytest.mark.parametrize("folder", ["datasheet_noise_no_frequency", "datasheet_noise_no_gain", "datasheet_absent"])

@@ -40,6 +40,8 @@ def test_line_over_noise(tmp_path):
     assert figures["expected_snr_db"] == pytest.approx(known, abs=0.01)
     assert figures["peak_mhz"] == pytest.approx(500.0, abs=1e-6)
     assert figures["record_us"] == pytest.approx(COUNT * SAMPLE_S * 1e6)
+    assert figures["tone_mhz"] == pytest.approx(500.0)
+    assert figures["amplitude_uv"] == pytest.approx(1000.0)
 
 
 def test_half_amplitude_loses_six_db(tmp_path):
