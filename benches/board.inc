@@ -21,3 +21,25 @@ rcable cable 0 50 noisy=0
 .subckt farna_tester tone drive
 rsource drive tone 50 noisy=0
 .ends farna_tester
+
+* TRIM PINS
+* Each bank bit from a source at the supply through 1 kohm, as from the register's
+* buffers. trim_code is the register's reset code unless a bench alters it.
+.param trim_code = 50
+.func trim_bit(code, k) {floor(code / 2**k) - 2 * floor(code / 2**(k + 1))}
+.subckt farna_trim trim6 trim5 trim4 trim3 trim2 trim1 trim0
+vbit6 drive6 0 {vdd * trim_bit(trim_code, 6)}
+vbit5 drive5 0 {vdd * trim_bit(trim_code, 5)}
+vbit4 drive4 0 {vdd * trim_bit(trim_code, 4)}
+vbit3 drive3 0 {vdd * trim_bit(trim_code, 3)}
+vbit2 drive2 0 {vdd * trim_bit(trim_code, 2)}
+vbit1 drive1 0 {vdd * trim_bit(trim_code, 1)}
+vbit0 drive0 0 {vdd * trim_bit(trim_code, 0)}
+rbit6 drive6 trim6 1k
+rbit5 drive5 trim5 1k
+rbit4 drive4 trim4 1k
+rbit3 drive3 trim3 1k
+rbit2 drive2 trim2 1k
+rbit1 drive1 trim1 1k
+rbit0 drive0 trim0 1k
+.ends farna_trim

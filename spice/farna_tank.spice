@@ -1,19 +1,16 @@
 .subckt farna_tank tankp tankn vss
-* Every unit is 27.05 x 27.05 um (1.48 pF). Eight units across the tank and four
-* from each node to vss add up to the 14.8 pF of ten units across it.
-.param unit = 27.05
+* Every unit is 27.5 x 27.5 um (1.53 pF). Four units across the tank and four
+* from each node to vss add up to 9.2 pF across it, the part that the bank
+* does not switch.
+.param unit = 27.5
 
 * TUNING CAPACITOR, TOP PLATE ON TANKP
 xcp1 tankp tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xcp2 tankp tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xcp3 tankp tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xcp4 tankp tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 
 * TUNING CAPACITOR, TOP PLATE ON TANKN
 xcn1 tankn tankp sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xcn2 tankn tankp sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xcn3 tankn tankp sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xcn4 tankn tankp sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 
 * COMMON-MODE CAPACITORS
 * The tone enters on tankp alone. These hold tankn near vss in LOOPBACK, so the

@@ -1,12 +1,15 @@
 .include farna_core.spice
 .include farna_buffer.spice
 .include farna_tank.spice
+.include farna_bank.spice
 .include farna_short.spice
 .include farna_inject.spice
 .include farna_bias.spice
 
-.subckt farna_top tankp tankn outp outn tone atest iref rst_n clk step short_on tone_on tone_gnd mon_on vdd vss
+.subckt farna_top tankp tankn outp outn tone atest iref rst_n clk step sdi sen short_on tone_on tone_gnd mon_on
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
 xtank tankp tankn vss farna_tank
+xbank tankp tankn trim6 trim5 trim4 trim3 trim2 trim1 trim0 vss farna_bank
 xshort tankp tankn short_on vdd vss farna_short
 xinject tone tankp tankn tone_on tone_gnd vdd vss farna_inject
 * the CM sense wire leaves the core so that the loop can be probed without a break
@@ -19,4 +22,7 @@ xbias iref mon_on atest rst_n clk step nbias vbn vbp vcm vbuf nbuf ncmfb vdd vss
 * tank routing to the core and switches, estimate
 cwtp tankp vss 50f
 cwtn tankn vss 50f
+* the bank's MIM bottom plates, metal3 over substrate, estimate
+cwbp tankp vss 250f
+cwbn tankn vss 250f
 .ends farna_top
