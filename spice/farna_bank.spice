@@ -1,58 +1,61 @@
 .subckt farna_bank tankp tankn trim6 trim5 trim4 trim3 trim2 trim1 trim0 vss
 * Bit k: two MIM stacks of 2^k units in series through an NMOS switch. Each unit
-* is 9.8 x 9.8 um (0.198 pF), so a bit adds 2^k x 0.099 pF across the tank.
+* is 9.9 x 9.9 um (0.202 pF), so a bit adds 2^k x 0.101 pF across the tank.
 * Bottom plates face the tank, so their parasitic stays fixed whatever the code.
-* Switches are 12.5 um per unit, about 760 ohm um at tt and 1100 at ss, 105 C,
-* a unit Q near 55 at tt and 37 at ss, 105 C, 1.62 V. Every MOS: ceil((nf+1)/2)
-* diffusion strips of 0.29 um x W/nf per side, ad = as, pd = ps.
-.param unit = 9.8
+* Switches are 25 um per unit, twice what a unit Q of 30 at ss, 105 C needs,
+* because the bank's loss at 450 MHz sits in parallel with the coil and raised
+* the noise figure there (doc/failures.md). Every MOS: ceil((nf+1)/2) diffusion
+* strips of 0.29 um x W/nf per side, ad = as, pd = ps.
+* The switch nodes are tied to vss by 40 kohm, so an open switch has its
+* junctions at 0 V and no node floats.
+.param unit = 9.9
 
 * BIT 6
 xc6p a6 tankp sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=64
-xs6 a6 trim6 b6 vss sky130_fd_pr__nfet_01v8 w=800 l=0.15 nf=128 ad=117.81 as=117.81 pd=850.2 ps=850.2
+xs6 a6 trim6 b6 vss sky130_fd_pr__nfet_01v8 w=1600 l=0.15 nf=256 ad=233.81 as=233.81 pd=1687.32 ps=1687.32
 xc6n b6 tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=64
-xt6a a6 vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
-xt6b b6 vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
+xt6a a6 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
+xt6b b6 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 
 * BIT 5
 xc5p a5 tankp sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=32
-xs5 a5 trim5 b5 vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=64 ad=59.81 as=59.81 pd=431.64 ps=431.64
+xs5 a5 trim5 b5 vss sky130_fd_pr__nfet_01v8 w=800 l=0.15 nf=128 ad=117.81 as=117.81 pd=850.2 ps=850.2
 xc5n b5 tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=32
-xt5a a5 vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
-xt5b b5 vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
+xt5a a5 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
+xt5b b5 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 
 * BIT 4
 xc4p a4 tankp sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=16
-xs4 a4 trim4 b4 vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=32 ad=30.81 as=30.81 pd=222.36 ps=222.36
+xs4 a4 trim4 b4 vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=64 ad=59.81 as=59.81 pd=431.64 ps=431.64
 xc4n b4 tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=16
-xt4a a4 vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
-xt4b b4 vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
+xt4a a4 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
+xt4b b4 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 
 * BIT 3
 xc3p a3 tankp sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=8
-xs3 a3 trim3 b3 vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=16 ad=16.31 as=16.31 pd=117.72 ps=117.72
+xs3 a3 trim3 b3 vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=32 ad=30.81 as=30.81 pd=222.36 ps=222.36
 xc3n b3 tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=8
-xt3a a3 vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
-xt3b b3 vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
+xt3a a3 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
+xt3b b3 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 
 * BIT 2
 xc2p a2 tankp sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=4
-xs2 a2 trim2 b2 vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=8 ad=9.06 as=9.06 pd=65.4 ps=65.4
+xs2 a2 trim2 b2 vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=16 ad=16.31 as=16.31 pd=117.72 ps=117.72
 xc2n b2 tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=4
-xt2a a2 vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
-xt2b b2 vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
+xt2a a2 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
+xt2b b2 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 
 * BIT 1
 xc1p a1 tankp sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=2
-xs1 a1 trim1 b1 vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=4 ad=5.44 as=5.44 pd=39.24 ps=39.24
+xs1 a1 trim1 b1 vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=8 ad=9.06 as=9.06 pd=65.4 ps=65.4
 xc1n b1 tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=2
-xt1a a1 vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
-xt1b b1 vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
+xt1a a1 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
+xt1b b1 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 
 * BIT 0
 xc0p a0 tankp sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=1
-xs0 a0 trim0 b0 vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.15 nf=2 ad=3.62 as=3.62 pd=26.16 ps=26.16
+xs0 a0 trim0 b0 vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=4 ad=5.44 as=5.44 pd=39.24 ps=39.24
 xc0n b0 tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=1
-xt0a a0 vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
-xt0b b0 vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
+xt0a a0 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
+xt0b b0 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 .ends farna_bank

@@ -1,8 +1,8 @@
 .subckt farna_tank tankp tankn vss
-* Every unit is 27.2 x 27.2 um (1.50 pF). Four units across the tank and four
-* from each node to vss add up to 9.0 pF across it, the part that the bank
+* Every unit is 26.7 x 26.7 um (1.44 pF). Four units across the tank and four
+* from each node to vss add up to 8.65 pF across it, the part that the bank
 * does not switch.
-.param unit = 27.2
+.param unit = 26.7
 
 * TUNING CAPACITOR, TOP PLATE ON TANKP
 xcp1 tankp tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
