@@ -15,6 +15,7 @@ include flow/seq.mk
 include flow/flow.mk
 include layout/layout.mk
 include model/model.mk
+include benches/trim.mk
 include tb/logic.mk
 
 # PYTHON PACKAGES

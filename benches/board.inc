@@ -43,3 +43,10 @@ rbit2 drive2 trim2 1k
 rbit1 drive1 trim1 1k
 rbit0 drive0 trim0 1k
 .ends farna_trim
+
+* RECEIVE COIL WITH ITS OWN NOISE
+* farna_coil with rcoil noisy at the circuit's temperature, for the system noise figure
+.subckt farna_coil_noisy tankp emf
+lcoil tankp coil_mid 6.53n
+rcoil coil_mid emf 3.74
+.ends farna_coil_noisy
