@@ -104,3 +104,10 @@ Each was met while drawing farna_core with layout/farna_core.tcl and checked wit
 - The front deck of the model bench saved only the tank and load nodes, and ngspice then refused the .noise analysis ("no data saved"). The deck saves everything.
 - The first noise contributor table added each poly resistor's `_thermal` part to its total, so R_L read 0.130 instead of 0.092 nV/rtHz at tt (noise bench, extracted core). A vector that extends another by `_` or `.` is now taken as a part of it, and the devices' sum matches irn_nv (1.184 nV/rtHz at tt).
 - A 2 uV line in the model's long record came out at 5 dB of SNR, too close to the noise to find the peak (it picked 545 MHz). The record uses 20 uV, 25.5 dB at tt.
+
+## Trim bench
+
+- Seen: a hand run of the first sweep deck, with ngspice's output and errors in one log. The kit's IKR warnings, printed again at every reset, were spliced into the middle of printed lines ("Doing analysis at TEMP = 27.000Warning: ..."). Cause: ngspice buffers its output but not its errors. Fix: the trim decks write their figures to files of their own (`wrdata`, `print ... >>`) and the log is only searched for errors.
+- Seen: the hand run of the sweep deck skipped the all-on noise run ("no data saved for Noise analysis"), and the first `signoff sim signoff/farna.toml trim --corner tt` stopped at the all-on gain ("RHS ... invalid"). Cause: the sweep saves only the tank nodes, .noise refuses to run under a save list, and the gain needs the outputs. Fix: the save list is deleted after the sweep, before the all-on gain.
+- Seen: after that fix the same run's noise file held `const.noise_code_450` where `noise_code_450` was expected, and the bench stopped with no figure. Cause: `print` prefixes each name with its plot when the vectors come from two plots. Fix: the code is copied into the noise plot before it is printed.
+- The register's reset code, 50, does not centre the tank on 500 MHz at tt. `signoff sim signoff/farna.toml trim --corner tt` on the extracted core reads 492.4 MHz at code 50 and puts code 45 nearest (500.28 MHz), and the same bench with `--schematic` reads 495.8 MHz at code 50 and puts code 47 nearest (500.58 MHz). Code 0 reads 592.2 MHz on the extraction and 597.4 MHz on the schematic. Fix: not made here, because the reset code belongs with the bank and the register.
