@@ -75,6 +75,51 @@ def s22(run, path):
     finish(figure, axis, "Output match in 50 ohm, extracted core", path, -10, "S22, worse side (dB)")
 
 
+def table(path, names):
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+    except OSError as error:
+        fail(f"{path}: {error}")
+    if header != names:
+        fail(f"{path}: header {header}, expected {names}")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        fail(f"{path}: {error}")
+    if data.shape[1] != len(names) or data.shape[0] < 2 or not np.isfinite(data).all():
+        fail(f"{path}: expected {len(names)} finite columns")
+    return data
+
+
+def trim_resonance(run, path):
+    figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
+    for corner in CORNERS:
+        data = table(run / "spec" / "trim" / corner / "trim" / "trim_resonance.txt", ["code", "resonance_hz"])
+        axis.plot(data[:, 0], data[:, 1] / 1e6, linewidth=1, label=corner)
+    axis.axhspan(445, 555, color="0.9")
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("tank resonance (MHz)")
+    axis.set_title("Resonance against code, extracted core, trim bench", fontsize=10)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def trim_noise(run, path):
+    figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
+    for corner in CORNERS:
+        data = table(run / "spec" / "trim" / corner / "trim" / "trim_noise_figure.txt",
+                     ["target_hz", "code", "resonance_hz", "nf_db"])
+        axis.plot(data[:, 0] / 1e6, data[:, 3], marker=".", linewidth=1, label=corner)
+    axis.axhline(3.5, color="k", linewidth=0.8, linestyle=":")
+    axis.set_xlim(440, 560)
+    finish(figure, axis, "Noise figure from the EMF at the trimmed code, extracted core", path, 4.5,
+           "noise figure, coil included (dB)")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", required=True, type=Path, help="build/signoff/farna of a signoff run")
@@ -85,6 +130,8 @@ def main():
     gain(arguments.run, arguments.output / "gain_corners.png")
     noise(arguments.run, arguments.output / "irn.png")
     s22(arguments.run, arguments.output / "s22.png")
+    trim_resonance(arguments.run, arguments.output / "trim_resonance.png")
+    trim_noise(arguments.run, arguments.output / "trim_nf.png")
 
 
 if __name__ == "__main__":
