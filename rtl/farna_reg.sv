@@ -1,0 +1,79 @@
+// Serial control register for the tuning banks and the channel enables.
+`timescale 1ns / 1ps
+
+module farna_reg #(
+  parameter logic [6:0] TRIM1_RESET = 7'd64
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       sdi,
+  input  logic       sen,
+  output logic       sdo,
+  output logic [6:0] trim1,
+  output logic [7:0] trim2,
+  output logic       en1,
+  output logic       en2
+);
+
+  localparam int WIDTH = 24;
+  localparam int STORED = 17;       // bits 23:17 are reserved
+  localparam logic [7:0] TRIM2_RESET = 8'd128;
+
+  logic              sen_meta;
+  logic              sen_sync;
+  logic              sen_last;
+  logic              sdi_meta;
+  logic              sdi_sync;
+  logic              load;
+  logic [WIDTH-1:0]  shifter;
+  logic [WIDTH-1:0]  shifter_next;
+  logic [STORED-1:0] contents;
+  logic [STORED-1:0] contents_next;
+
+  assign contents = {en2, en1, trim2, trim1};
+
+  // SEN AND SDI SYNCHRONIZERS
+  // These flops reset low, the level the pull-downs hold. A release with sen
+  // low then gives no falling edge, and a copy needs sen to have been seen
+  // high first. sdi passes the same two stages, so it stays aligned with sen.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      sen_meta <= 1'b0;
+      sen_sync <= 1'b0;
+      sen_last <= 1'b0;
+      sdi_meta <= 1'b0;
+      sdi_sync <= 1'b0;
+    end else begin
+      sen_meta <= sen;
+      sen_sync <= sen_meta;
+      sen_last <= sen_sync;
+      sdi_meta <= sdi;
+      sdi_sync <= sdi_meta;
+    end
+  end
+
+  assign load = sen_last & ~sen_sync;
+
+  // SHIFT AND COPY
+  // Out of a load the shifter follows the contents, with the reserved bits at
+  // 0, so the next load shifts out on sdo exactly what the outputs hold.
+  assign contents_next = load ? shifter[STORED-1:0] : contents;
+  assign shifter_next = sen_sync ? {shifter[WIDTH-2:0], sdi_sync}
+                                 : {{(WIDTH - STORED){1'b0}}, contents_next};
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      shifter <= {{(WIDTH - STORED){1'b0}}, 1'b0, 1'b1, TRIM2_RESET, TRIM1_RESET};
+      en2     <= 1'b0;
+      en1     <= 1'b1;
+      trim2   <= TRIM2_RESET;
+      trim1   <= TRIM1_RESET;
+    end else begin
+      shifter <= shifter_next;
+      {en2, en1, trim2, trim1} <= contents_next;
+    end
+  end
+
+  assign sdo = shifter[WIDTH-1];
+
+endmodule
