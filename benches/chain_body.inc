@@ -12,7 +12,12 @@ xcoil tankp emf farna_coil
 vemf emf tankn sin(0 1m 500meg 300n 5meg)
 
 * SEQUENCER
-xseq clk rst_n step short_on tone_on tone_gnd mon_on vdd farna_seq_dig
+vsdi sdi_drive 0 0
+rsdi sdi_drive sdi 1k
+vsen sen_drive 0 0
+rsen sen_drive sen 1k
+xseq clk rst_n step sdi sen short_on tone_on tone_gnd mon_on sdo
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd farna_logic_dig
 
 * TESTER PINS
 xtester tone tone_drive farna_tester

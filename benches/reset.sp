@@ -15,7 +15,7 @@ rrst rst_drive rst_n 1k
 vstep step_drive 0 pwl(0 0 100n 0 100.5n {vdd} 150n {vdd} 150.5n 0 250n 0 250.5n {vdd} 300n {vdd} 300.5n 0)
 rstep step_drive step 1k
 
-xseq clk rst_n step short_on tone_on tone_gnd mon_on vdd farna_seq_dig
+xseq clk rst_n step 0 0 short_on tone_on tone_gnd mon_on sdo trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd farna_logic_dig
 
 * TONE PATH
 xtester tone tone_drive farna_tester

@@ -1,7 +1,7 @@
 SEQ_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 SEQ_BUILD := $(SEQ_ROOT)/build/rtl
-SEQ_SOURCES := $(SEQ_ROOT)/rtl/farna_seq.sv
-SEQ_COSIM := $(SEQ_BUILD)/farna_seq_cosim.vvp
+SEQ_SOURCES := $(SEQ_ROOT)/rtl/farna_seq.sv $(SEQ_ROOT)/rtl/farna_reg.sv $(SEQ_ROOT)/rtl/farna_logic.sv
+SEQ_COSIM := $(SEQ_BUILD)/farna_logic_cosim.vvp
 SEQ_SMOKE := $(SEQ_BUILD)/smoke
 
 IVERILOG ?= iverilog
@@ -16,9 +16,9 @@ seq_saved_goal := $(.DEFAULT_GOAL)
 
 seq: $(SEQ_COSIM)
 
-$(SEQ_COSIM): $(SEQ_SOURCES) $(SEQ_ROOT)/rtl/farna_seq_cosim.sv
+$(SEQ_COSIM): $(SEQ_SOURCES) $(SEQ_ROOT)/rtl/farna_logic_cosim.sv
 	@mkdir -p $(@D)
-	$(IVERILOG) $(SEQ_IVERILOG_FLAGS) -s farna_seq_cosim -o $@ $^
+	$(IVERILOG) $(SEQ_IVERILOG_FLAGS) -s farna_logic_cosim -o $@ $^
 
 # ngspice folds deck text to lower case, sim_args included, so the run folder
 # holds a link named $root (not $ROOT) for the path in seq_cosim.inc.

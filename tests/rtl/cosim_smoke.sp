@@ -1,6 +1,6 @@
-FARNA test-mode sequencer d_cosim smoke run
+FARNA test-mode sequencer and control register d_cosim smoke run
 
-* The enables leave through the kit's buffer cells, which need its device models.
+* The outputs leave through the kit's buffer cells, which need its device models.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../benches/seq_cosim.inc
 
@@ -20,26 +20,43 @@ vstep step 0 pwl(0 0 50n 0 50.5n 1.8 400n 1.8 400.5n 0
 + 1800n 0 1800.5n 1.8 2000n 1.8 2000.5n 0
 + 2200n 0 2200.5n 1.8 2300n 1.8 2300.5n 0)
 
-xseq clk rst_n step short_on tone_on tone_gnd mon_on vdd farna_seq_dig
+* SERIAL LOAD
+* During the first press, 24 bits 3 ns after the clock edges from 158 ns:
+* reserved 0, en2 1, en1 0, trim2 53 and trim1 83, most significant first.
+vsen sen 0 pwl(0 0 158n 0 158.5n 1.8 398n 1.8 398.5n 0)
+vsdi sdi 0 pwl(0 0 228n 0 228.5n 1.8 238n 1.8 238.5n 0 268n 0 268.5n 1.8 288n 1.8 288.5n 0
++ 298n 0 298.5n 1.8 308n 1.8 308.5n 0 318n 0 318.5n 1.8 338n 1.8 338.5n 0 348n 0 348.5n 1.8
++ 358n 1.8 358.5n 0 378n 0 378.5n 1.8 398n 1.8 398.5n 0)
+
+xlogic clk rst_n step sdi sen short_on tone_on tone_gnd mon_on sdo
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd farna_logic_dig
 
 .control
 tran 0.1n 2.8u
+let failures = 0
 
-* OUTPUT WORD CHECKS
+* SEQUENCER WORD
 * Each check reads {short_on, tone_on, tone_gnd, mon_on, state} as a 7-bit
-* word: NORMAL 16, NOISE 81, LOOPBACK 34, BIASMON 27, GAP 4.
+* word: NORMAL 16, NOISE 81, LOOPBACK 34, BIASMON 27, GAP 4. The state bits
+* end at their bridges, which swing 0 to 1 V.
 compose when values 2n 90n 390n 630n 790n 1190n 1590n 1990n 2390n 2404n 2700n
 compose want values 16 16 16 4 81 34 27 16 81 16 16
-let failures = 0
 let index = 0
 while index < length(when)
   let moment = when[index]
   let expected = want[index]
   let word = 0
   let weight = 64
-  foreach node short_on tone_on tone_gnd mon_on xseq.st2 xseq.st1 xseq.st0
+  foreach node short_on tone_on tone_gnd mon_on
     meas tran level find v($node) at=$&moment
     if level > 0.9
+      let word = word + weight
+    end
+    let weight = weight / 2
+  end
+  foreach node xlogic.st2 xlogic.st1 xlogic.st0
+    meas tran level find v($node) at=$&moment
+    if level > 0.5
       let word = word + weight
     end
     let weight = weight / 2
@@ -52,6 +69,57 @@ while index < length(when)
   end
   let index = index + 1
 end
+
+* TRIM1 CODE
+* The reset code 64 holds until the load is copied, one clock after the
+* synchronised sen falls, and returns with reset.
+compose when values 90n 390n 420n 440n 2390n 2450n 2700n
+compose want values 64 64 64 83 83 64 64
+let index = 0
+while index < length(when)
+  let moment = when[index]
+  let expected = want[index]
+  let word = 0
+  let weight = 64
+  foreach node trim6 trim5 trim4 trim3 trim2 trim1 trim0
+    meas tran level find v($node) at=$&moment
+    if level > 0.9
+      let word = word + weight
+    end
+    let weight = weight / 2
+  end
+  if word = expected
+    echo PASS at $&moment s trim1 $&word
+  else
+    echo FAIL at $&moment s trim1 $&word expected $&expected
+    let failures = failures + 1
+  end
+  let index = index + 1
+end
+
+* READBACK
+* sdo shows the reset contents, two clocks behind sdi: en2 0 at 250 ns,
+* en1 1, trim2 bits 7 and 6 (1, 0), trim1 bits 6 and 5 (1, 0).
+compose when values 250n 260n 270n 280n 350n 360n 2450n
+compose want values 0 1 1 0 1 0 0
+let index = 0
+while index < length(when)
+  let moment = when[index]
+  let expected = want[index]
+  meas tran level find v(sdo) at=$&moment
+  let bit = 0
+  if level > 0.9
+    let bit = 1
+  end
+  if bit = expected
+    echo PASS at $&moment s sdo $&bit
+  else
+    echo FAIL at $&moment s sdo $&bit expected $&expected
+    let failures = failures + 1
+  end
+  let index = index + 1
+end
+
 echo smoke failures $&failures
 if failures > 0
   quit 1
