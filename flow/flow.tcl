@@ -2,8 +2,18 @@
 
 set script [file normalize [info script]]
 set root [file dirname [file dirname $script]]
+set design farna_logic
 set corners {slow fast}
 set number {-?[0-9]+(?:\.[0-9]+)?}
+
+# Outputs that reach a switch, a bank or a pin
+set flopped_ports {short_on tone_on tone_gnd mon_on sdo en1 en2}
+foreach bit {0 1 2 3 4 5 6} {
+    lappend flopped_ports "trim1\[$bit\]"
+}
+foreach bit {0 1 2 3 4 5 6 7} {
+    lappend flopped_ports "trim2\[$bit\]"
+}
 
 proc fail {message} {
     puts stderr "Error: $message"
@@ -62,11 +72,88 @@ proc route_violations {path} {
     return [lindex $counts end]
 }
 
+# The lines between 'begin NAME' and 'end NAME', which must appear once each.
+proc section {text path name} {
+    set lines [split $text \n]
+    set first [lsearch -all -exact $lines "begin $name"]
+    set last [lsearch -all -exact $lines "end $name"]
+    if {[llength $first] != 1 || [llength $last] != 1 || $last < $first} {
+        fail "no single $name section in $path"
+    }
+    return [lrange $lines [expr {$first + 1}] [expr {$last - 1}]]
+}
+
+# Every item that check_setup lists counts: unconstrained endpoints, ports
+# with no delay, unclocked or multiply clocked pins, loops.
+proc setup_items {text path} {
+    set count 0
+    set listing 0
+    foreach line [section $text $path check_setup] {
+        set line [string trimright $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {[regexp {^Warning: There (?:is|are) ([0-9]+) \S.*\.$} $line -> items]} {
+            incr count $items
+            set listing 1
+        } elseif {!$listing || ![regexp {^  \S} $line]} {
+            fail "unparsed line in $path: $line"
+        }
+    }
+    return $count
+}
+
+proc check_type_violations {text path} {
+    global number
+    set count 0
+    foreach line [section $text $path check_types] {
+        set line [string trimright $line]
+        if {$line eq "" || [regexp {^max (slew|capacitance|fanout)$} $line]
+                || [regexp {^Pin +Limit +\S+ +Slack$} $line] || [regexp {^-+$} $line]} {
+            continue
+        }
+        if {![regexp "^\\S+ +$number +$number +$number \\(VIOLATED\\)\$" $line]} {
+            fail "unparsed line in $path: $line"
+        }
+        incr count
+    }
+    return $count
+}
+
+# Each output port is listed once with its driver, and the outputs that reach
+# a switch, a bank or a pin must all be there.
+proc unflopped_outputs {path} {
+    global flopped_ports
+    set seen {}
+    set count 0
+    foreach line [section [read_log $path] $path output_drivers] {
+        set line [string trimright $line]
+        if {![regexp {^output (\S+) (flop|logic|none|several) \S+ \S+$} $line -> port kind]} {
+            fail "unparsed line in $path: $line"
+        }
+        if {[dict exists $seen $port]} {
+            fail "output $port listed twice in $path"
+        }
+        dict set seen $port $kind
+        if {$kind ne "flop"} {
+            incr count
+        }
+    }
+    foreach port $flopped_ports {
+        if {![dict exists $seen $port]} {
+            fail "output $port missing from $path"
+        }
+    }
+    return $count
+}
+
 proc print_figures {folder} {
     global corners number
     set setup {}
     set hold {}
     set open 0
+    set unconstrained 0
+    set slew_cap 0
     foreach corner $corners {
         set path [file join $folder sta_$corner.log]
         set text [read_log $path]
@@ -79,17 +166,23 @@ proc print_figures {folder} {
         set unrouted [only_value $text $path {^unrouted nets} {unrouted nets = ([0-9]+)}]
         set partial [only_value $text $path {partially unannotated} {Found ([0-9]+) partially unannotated drivers\.}]
         set open [expr {max($open, $unrouted + $partial)}]
+        incr unconstrained [setup_items $text $path]
+        incr slew_cap [check_type_violations $text $path]
     }
     set violations [expr {[route_violations [file join $folder 5_2_route.log]] + $open}]
+    set unflopped [unflopped_outputs [file join $folder outputs.log]]
 
     puts [format "setup_slack_ns = %.4f" [tcl::mathfunc::min {*}$setup]]
     puts [format "hold_slack_ns = %.4f" [tcl::mathfunc::min {*}$hold]]
     puts "violations = $violations"
+    puts "unflopped_outputs = $unflopped"
+    puts "unconstrained_endpoints = $unconstrained"
+    puts "slew_cap_violations = $slew_cap"
 }
 
 # FLOW
 proc run_flow {folder} {
-    global script root corners
+    global script root corners design
     if {![info exists ::env(FLOW_HOME)]} {
         fail "FLOW_HOME is not set"
     }
@@ -109,22 +202,81 @@ proc run_flow {folder} {
         DESIGN_CONFIG=[file join $root flow config.mk] WORK_HOME=$folder NUM_CORES=3]
     cd $folder
 
-    puts "flow: farna_seq from RTL to final report, log in $log"
+    puts "flow: $design from RTL to final report, log in $log"
     if {[catch {exec {*}$make finish >& $log}]} {
         fail "the flow stopped, see $log"
     }
+    puts "flow: output drivers in the synthesised netlist"
+    set ::env(FLOW_STEP) outputs
+    if {[catch {exec {*}$make run RUN_SCRIPT=$script RUN_LOG_NAME_STEM=outputs >>& $log}]} {
+        fail "the output check stopped, see $log"
+    }
     foreach corner $corners {
         puts "flow: timing at the $corner corner"
-        set ::env(TIMING_CORNER) $corner
+        set ::env(FLOW_STEP) $corner
         if {[catch {exec {*}$make run RUN_SCRIPT=$script RUN_LOG_NAME_STEM=sta_$corner >>& $log}]} {
             fail "timing at the $corner corner stopped, see $log"
         }
     }
-    return [file join $folder logs sky130hd farna_seq base]
+    return [file join $folder logs sky130hd $design base]
+}
+
+# OUTPUT DRIVERS
+# This part and the next run inside openroad, started by the flow's own run
+# target. A flop is a cell with a clock-to-output arc into the driving pin.
+proc clocked_pin {iterm} {
+    set cell [sta::find_liberty_cell [[[$iterm getInst] getMaster] getName]]
+    if {$cell eq "" || $cell eq "NULL"} {
+        return 0
+    }
+    set pin [[$iterm getMTerm] getName]
+    foreach arcs [$cell timing_arc_sets] {
+        if {[$arcs role] eq "Reg Clk to Q" && [[$arcs to] name] eq $pin} {
+            return 1
+        }
+    }
+    return 0
+}
+
+proc output_drivers {} {
+    read_db [file join $::env(RESULTS_DIR) 1_synth.odb]
+    foreach library $::env(SLOW_LIB_FILES) {
+        read_liberty $library
+    }
+    puts "begin output_drivers"
+    foreach bterm [[ord::get_db_block] getBTerms] {
+        if {[$bterm getIoType] ne "OUTPUT"} {
+            continue
+        }
+        set drivers {}
+        set net [$bterm getNet]
+        if {$net ne "NULL"} {
+            foreach iterm [$net getITerms] {
+                if {[$iterm isOutputSignal]} {
+                    lappend drivers $iterm
+                }
+            }
+        }
+        if {[llength $drivers] == 0} {
+            puts "output [$bterm getName] none - -"
+            continue
+        }
+        set driver [lindex $drivers 0]
+        set pin [[$driver getInst] getName]/[[$driver getMTerm] getName]
+        set cell [[[$driver getInst] getMaster] getName]
+        if {[llength $drivers] > 1} {
+            set kind several
+        } elseif {[clocked_pin $driver]} {
+            set kind flop
+        } else {
+            set kind logic
+        }
+        puts "output [$bterm getName] $kind $pin $cell"
+    }
+    puts "end output_drivers"
 }
 
 # TIMING
-# This part runs inside openroad, started by the flow's own run target.
 proc unrouted_nets {} {
     set count 0
     foreach net [[ord::get_db_block] getNets] {
@@ -135,6 +287,22 @@ proc unrouted_nets {} {
         }
     }
     return $count
+}
+
+# Both reports print nothing when clean, so each is captured and printed
+# between markers that the figures can tell from a report that never ran.
+proc print_section {name command} {
+    sta::redirect_string_begin
+    set failed [catch {uplevel 1 $command} message]
+    set text [sta::redirect_string_end]
+    if {$failed} {
+        error $message
+    }
+    puts "begin $name"
+    if {[string trim $text] ne ""} {
+        puts [string trimright $text]
+    }
+    puts "end $name"
 }
 
 # Both corners read the flow's one extraction, which has nominal wire RC.
@@ -149,10 +317,10 @@ proc time_corner {corner} {
     set_propagated_clock [all_clocks]
     read_spef [file join $results 6_final.spef]
 
-    check_setup -verbose
+    print_section check_setup {check_setup -verbose}
     report_checks -path_delay max -format full_clock_expanded -digits 4
     report_checks -path_delay min -format full_clock_expanded -digits 4
-    report_check_types -max_slew -max_capacitance -max_fanout -violators
+    print_section check_types {report_check_types -max_slew -max_capacitance -max_fanout -violators}
     report_parasitic_annotation -report_unannotated
     puts "unrouted nets = [unrouted_nets]"
     report_worst_slack -max -digits 4
@@ -161,7 +329,11 @@ proc time_corner {corner} {
 
 # MAIN
 if {[info commands ord::get_db] ne ""} {
-    time_corner $::env(TIMING_CORNER)
+    if {$::env(FLOW_STEP) eq "outputs"} {
+        output_drivers
+    } else {
+        time_corner $::env(FLOW_STEP)
+    }
 } elseif {[llength $argv] == 2 && [lindex $argv 0] eq "--report-only"} {
     print_figures [lindex $argv 1]
 } elseif {[llength $argv] == 1 && ![string match -* [lindex $argv 0]]} {

@@ -7,13 +7,13 @@ import postscript
 ROOT = postscript.ROOT
 CASES = postscript.CASES
 SCRIPT = ROOT / "flow" / "flow.tcl"
-LOGS = ("sta_slow.log", "sta_fast.log", "5_2_route.log")
+LOGS = ("sta_slow.log", "sta_fast.log", "5_2_route.log", "outputs.log")
 
 
-def assemble(folder, slow="flow_sta_slow.log", fast="flow_sta_fast.log", route="flow_route.log"):
-    for name, case in zip(LOGS, (slow, fast, route)):
-        if case is not None:
-            shutil.copy(CASES / case, folder / name)
+def assemble(folder, slow="flow_sta_slow.log", fast="flow_sta_fast.log", route="flow_route.log",
+             outputs="flow_outputs.log"):
+    for name, case in zip(LOGS, (slow, fast, route, outputs)):
+        shutil.copy(CASES / case, folder / name)
     return folder
 
 
@@ -21,14 +21,17 @@ def read_figures(folder):
     return postscript.run(SCRIPT, command=["tclsh", str(SCRIPT), "--report-only", str(folder)])
 
 
-def assert_figures(folder, setup, hold, violations):
+def assert_figures(folder, setup, hold, violations, unflopped=0, unconstrained=0, slew_cap=0):
     result, figures = read_figures(folder)
     print(result.stdout, result.stderr)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.count("\n") == 3
+    assert result.stdout.count("\n") == 6
     assert figures["setup_slack_ns"] == pytest.approx(setup, abs=1e-4)
     assert figures["hold_slack_ns"] == pytest.approx(hold, abs=1e-4)
     assert figures["violations"] == violations
+    assert figures["unflopped_outputs"] == unflopped
+    assert figures["unconstrained_endpoints"] == unconstrained
+    assert figures["slew_cap_violations"] == slew_cap
 
 
 def assert_rejected(folder):
@@ -84,6 +87,34 @@ def test_open_nets_worse_at_slow_corner(tmp_path):
     assert_figures(tmp_path, 2.3086, 0.1660, 3)
 
 
+# OUTPUT DRIVERS AND CONSTRAINT REPORTS
+# The digital top's own logs: the output drivers of its synthesised netlist,
+# the same netlist with sdo and tone_on decoded in logic, and timing reports
+# with input and output delays left out and tighter slew, load and fanout
+# limits.
+
+def test_unflopped_outputs(tmp_path):
+    assemble(tmp_path, outputs="flow_outputs_unflopped.log")
+    assert_figures(tmp_path, 2.3086, 0.1660, 0, unflopped=2)
+
+
+def test_constraint_reports_of_both_corners_add_up(tmp_path):
+    # slow: 1 input port missing its delay and 1 unconstrained endpoint, 43 slew
+    # violators; fast: 3 output ports and 3 endpoints, 1 fanout and 4 load violators
+    assemble(tmp_path, slow="flow_sta_slow_constraints.log", fast="flow_sta_fast_constraints.log")
+    assert_figures(tmp_path, 1.7880, 0.1574, 0, unconstrained=8, slew_cap=48)
+
+
+def test_constraint_report_at_slow_corner_only(tmp_path):
+    assemble(tmp_path, slow="flow_sta_slow_constraints.log")
+    assert_figures(tmp_path, 1.7880, 0.1660, 0, unconstrained=2, slew_cap=43)
+
+
+def test_constraint_report_at_fast_corner_only(tmp_path):
+    assemble(tmp_path, fast="flow_sta_fast_constraints.log")
+    assert_figures(tmp_path, 2.3086, 0.1574, 0, unconstrained=6, slew_cap=5)
+
+
 # MISSING OR GARBLED
 
 @pytest.mark.parametrize("name", LOGS)
@@ -109,6 +140,27 @@ def test_bad_timing_log(tmp_path, case):
 @pytest.mark.parametrize("case", ["flow_route_garbled.log", "flow_route_cut.log"])
 def test_bad_route_log(tmp_path, case):
     assert_rejected(assemble(tmp_path, route=case))
+
+
+@pytest.mark.parametrize("slow, fast", [
+    ("flow_sta_slow_setup_garbled.log", "flow_sta_fast.log"),
+    ("flow_sta_slow_setup_stray.log", "flow_sta_fast.log"),
+    ("flow_sta_slow_no_setup.log", "flow_sta_fast.log"),
+    ("flow_sta_slow.log", "flow_sta_fast_types_garbled.log"),
+    ("flow_sta_slow.log", "flow_sta_fast_types_cut.log"),
+])
+def test_bad_constraint_report(tmp_path, slow, fast):
+    assert_rejected(assemble(tmp_path, slow=slow, fast=fast))
+
+
+@pytest.mark.parametrize("case", [
+    "flow_outputs_garbled.log",
+    "flow_outputs_missing_port.log",
+    "flow_outputs_cut.log",
+    "flow_outputs_twice.log",
+])
+def test_bad_output_drivers(tmp_path, case):
+    assert_rejected(assemble(tmp_path, outputs=case))
 
 
 def test_corner_swapped(tmp_path):
