@@ -1,4 +1,4 @@
-// Reset test of the sequencer and the front end model, counting unknown outputs.
+// Reset test of the digital top and the front end model, counting unknown outputs.
 `timescale 1ns / 1fs
 
 module farna_reset_tb;
@@ -17,6 +17,13 @@ module farna_reset_tb;
   logic       tone_gnd;
   logic       mon_on;
   logic [2:0] state;
+  logic       sdi;
+  logic       sen;
+  logic       sdo;
+  logic [6:0] trim1;
+  logic [7:0] trim2;
+  logic       en1;
+  logic       en2;
   real        tank;
   real        tone;
   real        out;
@@ -25,8 +32,9 @@ module farna_reset_tb;
   int unknowns = 0;
   int checks = 0;
 
-  farna_seq sequencer (
-    .clk, .rst_n, .step, .short_on, .tone_on, .tone_gnd, .mon_on, .state
+  farna_logic logic_top (
+    .clk, .rst_n, .step, .sdi, .sen, .short_on, .tone_on, .tone_gnd, .mon_on, .state,
+    .sdo, .trim1, .trim2, .en1, .en2
   );
 
   farna_model model (
@@ -53,9 +61,9 @@ module farna_reset_tb;
   endfunction
 
   task automatic check(input string label);
-    logic [6:0] bits;
+    logic [24:0] bits;
     int count;
-    bits = {short_on, tone_on, tone_gnd, mon_on, state};
+    bits = {short_on, tone_on, tone_gnd, mon_on, state, sdo, trim1, trim2, en1, en2};
     count = 0;
     foreach (bits[i])
       if ($isunknown(bits[i]))
@@ -67,7 +75,7 @@ module farna_reset_tb;
     checks++;
     if (count > 0) begin
       unknowns += count;
-      $display("FAIL %t: %0d unknown outputs %s (seq %b, out %g, atest_ua %g)",
+      $display("FAIL %t: %0d unknown outputs %s (logic %b, out %g, atest_ua %g)",
                $realtime, count, label, bits, out, atest_ua);
     end
   endtask
@@ -76,6 +84,8 @@ module farna_reset_tb;
     $timeformat(-9, 3, " ns", 0);
     rst_n = 1'b0;
     step = 1'b0;
+    sdi = 1'b0;
+    sen = 1'b0;
     tank = 0.0;
     tone = 0.0;
 
@@ -87,7 +97,7 @@ module farna_reset_tb;
       check("with reset asserted");
     end
 
-    // After release, through every state
+    // After release, through every state and a serial load
     #2.2;
     rst_n = 1'b1;
     #0.5;
@@ -96,6 +106,8 @@ module farna_reset_tb;
       @(posedge clk);
       #3.0;
       step = cycle >= 10 && cycle % 6 < 3;
+      sen = cycle >= 4 && cycle < 28;
+      sdi = cycle % 5 < 2;
       @(negedge clk);
       check("after reset release");
     end

@@ -1,10 +1,10 @@
-// Self-checking testbench of the sequencer driving the real-number front end model.
+// Self-checking testbench of the digital top driving the real-number front end model.
 `timescale 1ns / 1fs
 
 module farna_tb;
 
   localparam real CLOCK_NS = 10.0;
-  localparam real STEP_SKEW_NS = 3.0;     // step moves this long after a clk edge
+  localparam real STEP_SKEW_NS = 3.0;     // step, sdi and sen move this long after a clk edge
   localparam real PI = 3.14159265358979;
   localparam real SIGNAL_HZ = 500.0e6;
   localparam real TANK_V = 1.0e-3;        // tank sine amplitude
@@ -16,7 +16,7 @@ module farna_tb;
   localparam int  SETTLE_CYCLES = 20;
   localparam int  SIGNAL_PERIODS = 400;   // 800 ns at 500 MHz
   localparam int  NOISE_PERIODS = 2000;
-  localparam int  WATCHDOG_CYCLES = 3000;
+  localparam int  WATCHDOG_CYCLES = 4000;
 
   localparam logic [2:0] NORMAL   = 3'd0;
   localparam logic [2:0] NOISE    = 3'd1;
@@ -33,6 +33,13 @@ module farna_tb;
   logic       tone_gnd;
   logic       mon_on;
   logic [2:0] state;
+  logic       sdi = 1'b0;
+  logic       sen = 1'b0;
+  logic       sdo;
+  logic [6:0] trim1;
+  logic [7:0] trim2;
+  logic       en1;
+  logic       en2;
   real        tank = 0.0;
   real        tone = 0.0;
   real        out;
@@ -47,10 +54,14 @@ module farna_tb;
   logic [2:0] previous = NORMAL;
   logic [2:0] last_stable = NORMAL;
   logic [3:0] previous_enables = 4'b0010;
+  logic [16:0] previous_contents;
+  logic [3:0] sen_samples = 4'b0000;  // sen at the last four falling clk edges, oldest first
+  logic [23:0] readback;
   longint sample = 0;
 
-  farna_seq sequencer (
-    .clk, .rst_n, .step, .short_on, .tone_on, .tone_gnd, .mon_on, .state
+  farna_logic logic_top (
+    .clk, .rst_n, .step, .sdi, .sen, .short_on, .tone_on, .tone_gnd, .mon_on, .state,
+    .sdo, .trim1, .trim2, .en1, .en2
   );
 
   farna_model model (
@@ -217,12 +228,48 @@ module farna_tb;
       fail($sformatf("%s: %g V, bound %g V", label, measured, bound));
   endtask
 
+  // REGISTER CONTENTS
+  function automatic logic [16:0] contents_now();
+    return {en2, en1, trim2, trim1};
+  endfunction
+
+  function automatic logic [16:0] reset_contents();
+    return {1'b0, 1'b1, 8'd128, logic_top.TRIM1_RESET};
+  endfunction
+
+  task automatic check_reset_values(input string label);
+    logic [16:0] expected;
+    expected = reset_contents();
+    if (state !== NORMAL)
+      fail($sformatf("%s: state %0d, reset value %0d", label, state, NORMAL));
+    if ({short_on, tone_on, tone_gnd, mon_on} !== enables_of(NORMAL))
+      fail($sformatf("%s: enables %b, reset value %b", label, {short_on, tone_on, tone_gnd, mon_on},
+                     enables_of(NORMAL)));
+    if (sdo !== 1'b0)
+      fail($sformatf("%s: sdo %b, reset value 0", label, sdo));
+    if (trim1 !== expected[6:0])
+      fail($sformatf("%s: trim1 %0d, reset value %0d", label, trim1, expected[6:0]));
+    if (trim2 !== expected[14:7])
+      fail($sformatf("%s: trim2 %0d, reset value %0d", label, trim2, expected[14:7]));
+    if (en1 !== expected[15])
+      fail($sformatf("%s: en1 %b, reset value %b", label, en1, expected[15]));
+    if (en2 !== expected[16])
+      fail($sformatf("%s: en2 %b, reset value %b", label, en2, expected[16]));
+  endtask
+
   // Break-before-make is judged once a cycle. A rising enable must follow a
-  // full cycle with every enable low. Changes made by rst_n are exempt.
+  // full cycle with every enable low. The register outputs may change only on
+  // the copy, three clocks after sen falls. Changes made by rst_n are exempt.
   always @(negedge clk) begin
     logic [3:0] enables;
+    logic [16:0] contents;
     enables = {short_on, tone_on, tone_gnd, mon_on};
+    contents = contents_now();
     check_outputs();
+    if (rst_n && !reset_seen && contents !== previous_contents
+        && !(sen_samples == 4'b1000 && !sen))
+      fail($sformatf("register outputs %h to %h, not on the copy after sen fell",
+                     previous_contents, contents));
     if (rst_n && !reset_seen) begin
       if ((enables & ~previous_enables) != 4'b0000 && previous_enables != 4'b0000)
         fail($sformatf("enables %b rise from %b", enables, previous_enables));
@@ -244,6 +291,8 @@ module farna_tb;
       last_stable = state;
     previous = state;
     previous_enables = enables;
+    previous_contents = contents;
+    sen_samples = {sen_samples[2:0], sen};
     reset_seen = !rst_n;
   end
 
@@ -252,6 +301,10 @@ module farna_tb;
   always @(tone_on, tone_gnd)
     if (rst_n && tone_on && tone_gnd)
       fail("tone_on and tone_gnd high together");
+
+  always @(en2, en1, trim2, trim1)
+    if (rst_n && sen === 1'b1)
+      fail($sformatf("register outputs changed to %h while sen is high", contents_now()));
 
   // TESTER ACTIONS
   task automatic press(input int high_cycles, input int low_cycles);
@@ -270,8 +323,7 @@ module farna_tb;
     #(offset);
     rst_n = 1'b0;
     #0.1;
-    if (state !== NORMAL || {short_on, tone_on, tone_gnd, mon_on} !== enables_of(NORMAL))
-      fail("reset did not land in NORMAL at once");
+    check_reset_values("at reset");
     presses = 0;
     entries = 0;
     last_stable = NORMAL;
@@ -286,6 +338,69 @@ module farna_tb;
       fail($sformatf("%s: state %0d, expected %0d", label, state, value));
     if (entries != presses)
       fail($sformatf("%s: %0d advances for %0d presses", label, entries, presses));
+  endtask
+
+  // SERIAL LOADS
+  // sdi and sen change with step, and sdo shows the old bit n two clocks after
+  // sdi presents the new bit n. present() leaves sen high after count bits.
+  task automatic present(input logic [23:0] word, input int count);
+    for (int j = 0; j < count; j++) begin
+      @(posedge clk);
+      #(STEP_SKEW_NS);
+      if (j >= 2)
+        readback[25 - j] = sdo;
+      sen = 1'b1;
+      sdi = word[23 - j];
+    end
+  endtask
+
+  task automatic load(input logic [23:0] word, input string label);
+    present(word, 24);
+    for (int j = 24; j < 26; j++) begin
+      @(posedge clk);
+      #(STEP_SKEW_NS);
+      readback[25 - j] = sdo;
+      sen = 1'b0;
+      sdi = 1'b0;
+    end
+    repeat (2) @(posedge clk);
+    @(negedge clk);
+    if (contents_now() !== word[16:0])
+      fail($sformatf("%s: register outputs %h, loaded %h", label, contents_now(), word[16:0]));
+  endtask
+
+  task automatic check_readback(input logic [16:0] expected, input string label);
+    if (readback[16:0] !== expected)
+      fail($sformatf("%s: sdo read back %h, expected %h", label, readback[16:0], expected));
+    if (readback[23:17] !== 7'd0)
+      fail($sformatf("%s: reserved bits read back %b", label, readback[23:17]));
+  endtask
+
+  // rst_n falls 1 ns on, which keeps it off the clock edges for every caller.
+  // The tester drops step, sdi and sen while it is low, and every output must
+  // hold its reset value in reset and after release.
+  task automatic reset_and_check(input string label);
+    #1.0;
+    rst_n = 1'b0;
+    #0.1;
+    check_reset_values({label, ", at reset"});
+    step = 1'b0;
+    sen = 1'b0;
+    sdi = 1'b0;
+    presses = 0;
+    entries = 0;
+    last_stable = NORMAL;
+    repeat (3) @(posedge clk);
+    #(STEP_SKEW_NS);
+    rst_n = 1'b1;
+    repeat (6) @(posedge clk);
+    @(negedge clk);
+    check_reset_values({label, ", after release"});
+  endtask
+
+  task automatic reach(input logic [2:0] value, input int count);
+    repeat (count) press(3, 5);
+    expect_state(value, $sformatf("%0d presses", count));
   endtask
 
   // SELF-TEST OF THE ESTIMATE
@@ -382,6 +497,58 @@ module farna_tb;
     expect_state(NORMAL, "after reset in LOOPBACK");
     measure(SIGNAL_PERIODS, sums);
     check_below("tone after reset", amplitude_of(sums), FLOOR_SIGMAS * estimate_floor(SIGNAL_PERIODS));
+
+    // Readback of the reset contents, then of a code with every reserved bit set
+    load({7'h5b, 1'b1, 1'b0, 8'h35, 7'h53}, "first load");
+    check_readback(reset_contents(), "first load");
+    load({7'd0, 1'b0, 1'b1, 8'hca, 7'h2d}, "second load");
+    check_readback({1'b1, 1'b0, 8'h35, 7'h53}, "second load");
+
+    // Load while the sequencer steps
+    fork
+      load({7'd0, 1'b1, 1'b1, 8'h0f, 7'h70}, "load with a press");
+      begin
+        repeat (6) @(posedge clk);
+        press(3, 5);
+      end
+    join
+    expect_state(NOISE, "press during a load");
+    check_readback({1'b0, 1'b1, 8'hca, 7'h2d}, "load with a press");
+
+    // Reset in every state of the sequencer and of the register
+    reset_and_check("NOISE, register idle");
+    present({7'd0, 1'b1, 1'b0, 8'h55, 7'h2a}, 11);
+    reset_and_check("NORMAL, register shifting");
+    load({7'd0, 1'b1, 1'b0, 8'h55, 7'h2a}, "load after reset while shifting");
+    check_readback(reset_contents(), "load after reset while shifting");
+    reach(NOISE, 1);
+    present({7'd0, 1'b1, 1'b0, 8'h33, 7'h4c}, 24);
+    @(posedge clk);
+    #(STEP_SKEW_NS);
+    sen = 1'b0;
+    sdi = 1'b0;
+    @(posedge clk);
+    #(STEP_SKEW_NS);
+    reset_and_check("NOISE, sen just fallen");
+    load({7'd0, 1'b0, 1'b1, 8'h81, 7'h11}, "load before LOOPBACK");
+    reach(LOOPBACK, 2);
+    reset_and_check("LOOPBACK, register idle");
+    reach(BIASMON, 3);
+    present({7'd0, 1'b1, 1'b1, 8'hff, 7'h7f}, 20);
+    reset_and_check("BIASMON, register shifting");
+    load({7'd0, 1'b1, 1'b0, 8'h00, 7'h00}, "load before GAP");
+    @(posedge clk);
+    #(STEP_SKEW_NS);
+    step = 1'b1;
+    repeat (6) begin
+      @(negedge clk);
+      if (state === GAP)
+        break;
+    end
+    if (state !== GAP)
+      fail("GAP not reached before reset");
+    #2.0;
+    reset_and_check("GAP, register idle");
 
     $display("failures = %0d", failures);
     $finish;

@@ -1,9 +1,12 @@
 LOGIC_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
-LOGIC_RUN = $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR)/logic,$(LOGIC_ROOT)/build/logic)
-LOGIC_DESIGN := $(LOGIC_ROOT)/rtl/farna_seq.sv $(LOGIC_ROOT)/model/farna_model.sv
+LOGIC_HAND_RUN := $(LOGIC_ROOT)/build/logic
+LOGIC_RUN = $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR)/logic,$(LOGIC_HAND_RUN))
+LOGIC_DESIGN := $(LOGIC_ROOT)/rtl/farna_seq.sv $(LOGIC_ROOT)/rtl/farna_reg.sv $(LOGIC_ROOT)/rtl/farna_logic.sv \
+	$(LOGIC_ROOT)/model/farna_model.sv
 LOGIC_BENCH := $(LOGIC_ROOT)/tb/farna_tb.sv
 LOGIC_RESET := $(LOGIC_ROOT)/tb/farna_reset_tb.sv
 LOGIC_FIGURE := sh $(LOGIC_ROOT)/tb/logic_figure.sh
+LOGIC_REQUIRE :=
 
 VERILATOR ?= verilator
 IVERILOG ?= iverilog
@@ -29,7 +32,7 @@ logic-signoff:
 		> $(LOGIC_RUN)/bench_build.log 2>&1; then \
 		$(LOGIC_RUN)/bench/Vfarna_tb +verilator+seed+$(LOGIC_SEED) +verilator+rand+reset+0 \
 			> $(LOGIC_RUN)/bench.log 2>&1; \
-		$(LOGIC_FIGURE) failures $(LOGIC_RUN)/bench.log $$? || status=1; \
+		$(LOGIC_FIGURE) failures $(LOGIC_RUN)/bench.log $$? $(LOGIC_REQUIRE) || status=1; \
 	else \
 		echo "Error: Verilator build failed, see $(LOGIC_RUN)/bench_build.log" >&2; \
 		tail -n 20 $(LOGIC_RUN)/bench_build.log >&2; status=1; \
@@ -37,16 +40,17 @@ logic-signoff:
 	if $(IVERILOG) -g2012 -Wall -s farna_reset_tb -o $(LOGIC_RUN)/reset.vvp $(LOGIC_RESET) $(LOGIC_DESIGN) \
 		> $(LOGIC_RUN)/reset_build.log 2>&1; then \
 		$(VVP) -n $(LOGIC_RUN)/reset.vvp > $(LOGIC_RUN)/reset.log 2>&1; \
-		$(LOGIC_FIGURE) reset_unknowns $(LOGIC_RUN)/reset.log $$? || status=1; \
+		$(LOGIC_FIGURE) reset_unknowns $(LOGIC_RUN)/reset.log $$? $(LOGIC_REQUIRE) || status=1; \
 	else \
 		echo "Error: Icarus build failed, see $(LOGIC_RUN)/reset_build.log" >&2; \
 		tail -n 20 $(LOGIC_RUN)/reset_build.log >&2; status=1; \
 	fi; \
 	exit $$status
 
-# Hand run in build/logic with the full logs
+# Hand run with the full logs, which fails on any failed check or unknown output
 logic:
-	@status=0; $(MAKE) --no-print-directory -s logic-signoff SIGNOFF_DIR= > /dev/null || status=1; \
-	cat $(LOGIC_ROOT)/build/logic/bench.log $(LOGIC_ROOT)/build/logic/reset.log; exit $$status
+	@status=0; $(MAKE) --no-print-directory -s logic-signoff SIGNOFF_DIR= LOGIC_REQUIRE=--require-zero \
+		> /dev/null || status=1; \
+	cat $(LOGIC_HAND_RUN)/bench.log $(LOGIC_HAND_RUN)/reset.log; exit $$status
 
 .DEFAULT_GOAL := $(logic_saved_goal)

@@ -7,8 +7,8 @@ SCRIPT = ROOT / "tb" / "logic_figure.sh"
 CASES = postscript.CASES
 
 
-def run_figure(name, log, status="0"):
-    return subprocess.run(["sh", str(SCRIPT), name, str(log), status],
+def run_figure(name, log, status="0", *options):
+    return subprocess.run(["sh", str(SCRIPT), name, str(log), status, *options],
                           cwd=ROOT, capture_output=True, text=True)
 
 
@@ -44,6 +44,32 @@ def test_reset_count():
         "FAIL 0.500 ns: 3 unknown outputs with reset asserted (seq 00x0xx0, out 0, atest_ua 0)",
         "reset_unknowns = 3",
     ]
+
+
+# HAND RUNS, WHICH REQUIRE A ZERO COUNT
+
+def test_zero_count_passes_a_hand_run():
+    result = run_figure("failures", CASES / "logic_bench_pass.log", "0", "--require-zero")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "failures = 0\n"
+
+
+def test_failures_fail_a_hand_run():
+    result = run_figure("failures", CASES / "logic_bench_fails.log", "0", "--require-zero")
+    assert result.returncode != 0
+    assert result.stdout.splitlines()[-1] == "failures = 2"
+    assert result.stderr.startswith("Error: failures = 2, 0 required")
+
+
+def test_unknowns_fail_a_hand_run():
+    result = run_figure("reset_unknowns", CASES / "logic_reset_unknowns.log", "0", "--require-zero")
+    assert result.returncode != 0
+    assert result.stdout.splitlines()[-1] == "reset_unknowns = 3"
+    assert result.stderr.startswith("Error: reset_unknowns = 3, 0 required")
+
+
+def test_unknown_option():
+    assert_rejected(run_figure("failures", CASES / "logic_bench_pass.log", "0", "--zero"))
 
 
 # BROKEN RUNS
@@ -85,7 +111,8 @@ def test_missing_log(tmp_path):
 # MAKE TARGET
 
 def test_missing_model_fails_the_target(tmp_path):
-    design = f"{ROOT / 'rtl' / 'farna_seq.sv'} {tmp_path / 'farna_model.sv'}"
+    sources = [ROOT / "rtl" / name for name in ("farna_seq.sv", "farna_reg.sv", "farna_logic.sv")]
+    design = " ".join(str(path) for path in [*sources, tmp_path / "farna_model.sv"])
     result = subprocess.run(
         ["make", "--no-print-directory", "-s", "logic-signoff",
          f"SIGNOFF_DIR={tmp_path}", f"LOGIC_DESIGN={design}"],
@@ -93,3 +120,29 @@ def test_missing_model_fails_the_target(tmp_path):
     assert result.returncode != 0
     assert "failures =" not in result.stdout
     assert "reset_unknowns =" not in result.stdout
+
+
+def run_hand_target(folder, bench, reset):
+    return subprocess.run(
+        ["make", "--no-print-directory", "-s", "logic", f"LOGIC_HAND_RUN={folder}",
+         f"LOGIC_BENCH={CASES / bench}", f"LOGIC_RESET={CASES / reset}", "LOGIC_DESIGN="],
+        cwd=ROOT, capture_output=True, text=True)
+
+
+def test_hand_target_passes_clean_benches(tmp_path):
+    result = run_hand_target(tmp_path, "logic_tb_clean.sv", "logic_reset_tb_clean.sv")
+    assert result.returncode == 0, result.stderr
+    assert "failures = 0" in result.stdout
+    assert "reset_unknowns = 0" in result.stdout
+
+
+def test_hand_target_fails_on_a_failed_check(tmp_path):
+    result = run_hand_target(tmp_path, "logic_tb_one_failure.sv", "logic_reset_tb_clean.sv")
+    assert result.returncode != 0
+    assert "Error: failures = 1, 0 required" in result.stderr
+
+
+def test_hand_target_fails_on_an_unknown_output(tmp_path):
+    result = run_hand_target(tmp_path, "logic_tb_clean.sv", "logic_reset_tb_one_unknown.sv")
+    assert result.returncode != 0
+    assert "Error: reset_unknowns = 1, 0 required" in result.stderr
