@@ -99,8 +99,9 @@ def test_unflopped_outputs(tmp_path):
 
 
 def test_constraint_reports_of_both_corners_add_up(tmp_path):
-    # slow: 1 input port missing its delay and 1 unconstrained endpoint, 43 slew
-    # violators; fast: 3 output ports and 3 endpoints, 1 fanout and 4 load violators
+    # The slow corner lists an input port with no delay, an unconstrained endpoint
+    # and 43 slew violators, the fast one 3 output ports with no delay, the same 3
+    # as endpoints, and a fanout and 4 load violators.
     assemble(tmp_path, slow="flow_sta_slow_constraints.log", fast="flow_sta_fast_constraints.log")
     assert_figures(tmp_path, 1.7880, 0.1574, 0, unconstrained=8, slew_cap=48)
 

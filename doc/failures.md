@@ -98,6 +98,11 @@ Each was met while drawing farna_core with layout/farna_core.tcl and checked wit
 
 - rst_n had no input delay, so check_setup flagged it and OpenSTA timed its bounded paths from time zero instead of from 2 ns after the clock edge, where the tester releases it. rst_n now has the same input delays as step under its 5 ns bound, and the worst setup slack at ss_100C_1v60 went from 4.31 to 2.31 ns (hand OpenSTA run on the routed 6_final.odb).
 
+## Control register
+
+- Seen: the first `make logic` with the register's reset cases reported "state not NORMAL in reset" twice (at 10370 and 11840 ns), in NOISE and LOOPBACK. Cause: the bench's reset task dropped rst_n in the same time step as a falling clk edge, and the checker on that edge read the state before the asynchronous reset had landed. Fix: the task drops rst_n 1 ns after the moment it is called, which is never a clock edge, and the same run then reported 0 failures.
+- Seen: the first draft of the planted register fault, with the outputs taken from the shifter's next value while sen is high, did not build in Verilator (UNOPTFLAT, an apparent loop through contents_next and shifter_next), and signoff counts a build that fails as a crash, not a catch. Fix: the patch takes the shifted bits from the shifter and sdi_sync directly, builds, and gives 368 failures (`signoff sim signoff/farna.toml logic --corner tt` on a patched copy).
+
 ## Model and datasheet
 
 - The model bench's first fit of the input and follower high-pass corners took the 50 MHz gain as the mid-band gain, which read a 2 MHz corner as 1.998 MHz in tests/test_model_bench.py. The corner is now solved from both points exactly.
