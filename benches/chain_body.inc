@@ -11,15 +11,16 @@ iref vdd iref 100u
 xcoil tankp emf farna_coil
 vemf emf tankn sin(0 1m 500meg 300n 5meg)
 
-* SEQUENCER
-xseq clk rst_n step short_on tone_on tone_gnd mon_on vdd farna_seq_dig
+* LOGIC
+* the bank's code comes from the register's reset value through its buffers
+xseq clk rst_n step sdi sen short_on tone_on tone_gnd mon_on sdo
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd farna_logic_dig
 
 * TESTER PINS
 xtester tone tone_drive farna_tester
 vtone tone_drive 0 0
 vatest atest 0 0.4
 
-xtrim trim6 trim5 trim4 trim3 trim2 trim1 trim0 farna_trim
 xdut tankp tankn outp outn tone atest iref rst_n clk step sdi sen short_on tone_on tone_gnd mon_on
 + trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 farna_top
 xloadp outp farna_load

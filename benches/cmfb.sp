@@ -11,14 +11,18 @@ iref vdd iref 100u
 xcoil tankp emf farna_coil
 vemf emf tankn 0
 xtank tankp tankn 0 farna_tank
+xtrim trim6 trim5 trim4 trim3 trim2 trim1 trim0 farna_trim
+xbank tankp tankn trim6 trim5 trim4 trim3 trim2 trim1 trim0 0 farna_bank
 xshort tankp tankn short_on vdd 0 farna_short
 xinject tone tankp tankn tone_on tone_gnd vdd 0 farna_inject
 xcore tankp tankn lnap lnan cmmid cmsense vbn vbp nbias ncmfb vcm vdd 0 farna_core
 xbufp lnap outp vbuf nbuf vdd 0 farna_buffer
 xbufn lnan outn vbuf nbuf vdd 0 farna_buffer
-xbias iref mon_on atest rst_n clk step nbias vbn vbp vcm vbuf nbuf ncmfb vdd 0 farna_bias
+xbias iref mon_on atest rst_n clk step sdi sen nbias vbn vbp vcm vbuf nbuf ncmfb vdd 0 farna_bias
 cwtp tankp 0 50f
 cwtn tankn 0 50f
+cwbp tankp 0 250f
+cwbn tankn 0 250f
 xloadp outp farna_load
 xloadn outn farna_load
 

@@ -1,4 +1,4 @@
-.subckt farna_bias iref mon_on atest rst_n clk step nbias vbn vbp vcm vbuf nbuf ncmfb vdd vss
+.subckt farna_bias iref mon_on atest rst_n clk step sdi sen nbias vbn vbp vcm vbuf nbuf ncmfb vdd vss
 
 * REFERENCE
 * wide enough that the atest copy stays saturated at 0.4 V
@@ -58,4 +58,6 @@ xmtgp atest mon_b mdrain vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.4 as=
 xrprst rst_n vss vss sky130_fd_pr__res_high_po w=0.69 l=212
 xrpclk clk vss vss sky130_fd_pr__res_high_po w=0.69 l=212
 xrpstp step vss vss sky130_fd_pr__res_high_po w=0.69 l=212
+xrpsdi sdi vss vss sky130_fd_pr__res_high_po w=0.69 l=212
+xrpsen sen vss vss sky130_fd_pr__res_high_po w=0.69 l=212
 .ends farna_bias

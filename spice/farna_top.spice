@@ -16,7 +16,7 @@ xinject tone tankp tankn tone_on tone_gnd vdd vss farna_inject
 xcore tankp tankn lnap lnan cmmid cmmid vbn vbp nbias ncmfb vcm vdd vss farna_core
 xbufp lnap outp vbuf nbuf vdd vss farna_buffer
 xbufn lnan outn vbuf nbuf vdd vss farna_buffer
-xbias iref mon_on atest rst_n clk step nbias vbn vbp vcm vbuf nbuf ncmfb vdd vss farna_bias
+xbias iref mon_on atest rst_n clk step sdi sen nbias vbn vbp vcm vbuf nbuf ncmfb vdd vss farna_bias
 
 * WIRE LOADS
 * tank routing to the core and switches, estimate
