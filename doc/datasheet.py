@@ -17,6 +17,7 @@ NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 CONTRIBUTOR = re.compile(r"^(onoise[._]\S+?) = (\S+)$")
 SOURCES = {"model": "model", "logic": "RTL", "flow": "routed"}
+FIGURE_SOURCES = {"flow.unflopped_outputs": "synthesised"}
 PLACES = {"logic": "no corner", "flow": "ss_100C_1v60, ff_n40C_1v95"}
 MAX_CONTRIBUTORS = 8
 
@@ -110,6 +111,8 @@ def source(row, config_name):
     bench = row["figure"].split(".")[0]
     if config_name == "farna_core":
         return "extracted core"
+    if row["figure"] in FIGURE_SOURCES:
+        return FIGURE_SOURCES[row["figure"]]
     return SOURCES.get(bench, "extracted core")
 
 
@@ -293,6 +296,45 @@ def record_section(path):
 
 
 # SECTIONS
+# TUNING BANK
+TRIM_FIGURES = ["resonance_min_mhz", "resonance_max_mhz", "step_max_mhz", "reversals", "code_450", "code_500",
+                "code_550", "nf_450_db", "nf_500_db", "nf_550_db", "irn_all_on_nv", "tone_gain_code0_db",
+                "tone_gain_code127_db"]
+
+
+# every name once, as a finite number
+def read_figures(path, names):
+    if not path.is_file():
+        raise DatasheetError(f"{path}: not found")
+    found = {}
+    for count, line in enumerate(path.read_text().splitlines(), start=1):
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise DatasheetError(f"{path}:{count}: {match.group(1)} printed twice")
+            found[match.group(1)] = number(match.group(2), f"{path}:{count}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise DatasheetError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def trim_section(run, corners):
+    lines = ["| Corner | Lowest (MHz) | Highest (MHz) | Largest step (MHz) | Reversals | 450 MHz: code, NF (dB) "
+             "| 500 MHz: code, NF (dB) | 550 MHz: code, NF (dB) | Noise, every bit on (nV/rtHz) "
+             "| Tone gain, code 0 and 127 (dB) |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        figures = read_figures(run / "spec" / "trim" / corner / "command.log", TRIM_FIGURES)
+        cells = [corner, f"{figures['resonance_min_mhz']:.1f}", f"{figures['resonance_max_mhz']:.1f}",
+                 f"{figures['step_max_mhz']:.2f}", f"{figures['reversals']:.0f}"]
+        for target in (450, 500, 550):
+            cells.append(f"{figures[f'code_{target}']:.0f}, {figures[f'nf_{target}_db']:.2f}")
+        cells.append(f"{figures['irn_all_on_nv']:.3f}")
+        cells.append(f"{figures['tone_gain_code0_db']:.1f}, {figures['tone_gain_code127_db']:.1f}")
+        lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 def goals_section(report):
     lines = ["| Goal | Value | Status |", "|---|---|---|"]
     for item in report["checks"]["goals"]["items"]:
@@ -389,6 +431,7 @@ def main():
             "@PENDING@": pending_section(ROOT / "signoff" / "pending"),
             "@CONTRIBUTORS@": contributors,
             "@MODEL@": model_section(arguments.run, values, corners),
+            "@TRIM@": trim_section(arguments.run, corners),
             "@RECORD@": record_section(arguments.record),
         }
         for key, section in sections.items():

@@ -97,3 +97,19 @@ def test_values_bad_input(case):
 def test_folder_names():
     assert datasheet.folder_of("ff_cold temp=105") == "ff_cold_temp_105"
     assert datasheet.folder_of("tt sample 3") == "tt_sample_3"
+
+
+# TUNING BANK
+# each corner is a row, in the order given, with every figure in its own column
+def test_trim_section_known_answer():
+    text = datasheet.trim_section(CASES / "datasheet_trim", ["ss_hot", "tt"])
+    rows = [line for line in text.splitlines() if line.startswith("| ss_hot") or line.startswith("| tt")]
+    assert rows[0].startswith("| ss_hot | 381.3 | 562.4 | 2.52 | 0 | 61, 3.91 | 29, 3.38 | 5, 2.88 | 1.526 | -32.9, -39.4 |")
+    assert rows[1].startswith("| tt | 407.5 | 593.3 | 2.10 | 0 | 84, 3.37 | 47, 2.93 | 19, 2.59 | 1.238 | -31.3, -37.7 |")
+
+
+@pytest.mark.parametrize("case", ["datasheet_trim_broken", "datasheet_trim_twice", "datasheet_trim_garbled",
+                                  "datasheet_trim_nan", "datasheet_trim_missing"])
+def test_trim_section_needs_every_figure_once(case):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.trim_section(CASES / case, ["tt"])
