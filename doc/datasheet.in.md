@@ -1,6 +1,6 @@
 # FARNA datasheet
 
-FARNA is a differential low-noise receive front end for a 500 MHz NMR coil, on SKY130 (sky130A). The coil and an on-chip MIM capacitor form a parallel tank with a passive gain near its Q of 5.5. A complementary current-reuse LNA amplifies the tank voltage: its NMOS and PMOS input pairs are stacked on one 5 mA current, AC-coupled from the tank with their drains tied, and two series res_high_po resistors across the outputs set the gain. A CMFB amplifier holds the output common mode by steering the PMOS tail. A source follower on each side drives an AC-coupled 50 ohm cable. A small sequencer, clocked by a production tester, can short the input for a noise test, inject a tone through a capacitive attenuator, and route a copy of the bias current to a test pin.
+FARNA is a differential low-noise receive front end for a 500 MHz NMR coil, on SKY130 (sky130A). The coil and an on-chip MIM capacitor form a parallel tank with a passive gain near its Q of 5.5. A complementary current-reuse LNA amplifies the tank voltage: its NMOS and PMOS input pairs are stacked on one 5 mA current, AC-coupled from the tank with their drains tied, and two series res_high_po resistors across the outputs set the gain. A CMFB amplifier holds the output common mode by steering the PMOS tail. A source follower on each side drives an AC-coupled 50 ohm cable. A 7-bit binary bank of MIM capacitors re-centres the tank on any Larmor frequency from 450 to 550 MHz at every corner, set through a 24-bit serial register. A small sequencer, clocked by a production tester, can short the input for a noise test, inject a tone through a capacitive attenuator, and route a copy of the bias current to a test pin.
 
 ## Operating conditions
 
@@ -11,10 +11,10 @@ FARNA is a differential low-noise receive front end for a 500 MHz NMR coil, on S
 | Reference current into iref | 100 uA |
 | Receive band | 450 to 550 MHz |
 | Coil | 6.53 nH with 3.74 ohm in series (Q of 5.49 at 500 MHz) |
-| Tank capacitance | about 15.5 pF in all, the LNA's input included |
+| Tank capacitance | 8.65 pF of fixed MIM and a bank of 127 steps of 0.101 pF (typical density), the LNA's input and the open switches' residue on top |
 | Output load, each side | 0.5 pF pad, 10 nF DC block, 50 ohm cable |
 | Tester tone source | 50 ohm, DC-coupled at 0 V |
-| Tester clock on clk | 100 MHz (10 ns), the period the sequencer is timed at |
+| Tester clock on clk | 100 MHz (10 ns), the period the sequencer and the register are timed at |
 
 ## Pins
 
@@ -28,9 +28,38 @@ FARNA is a differential low-noise receive front end for a 500 MHz NMR coil, on S
 | clk | digital in | tester clock, 100 kohm pull-down |
 | rst_n | digital in | asynchronous reset, active low, 100 kohm pull-down |
 | step | digital in | one rising edge advances one state, 100 kohm pull-down |
+| sdi | digital in | register data, most significant bit first, 100 kohm pull-down |
+| sen | digital in | register enable, shifts while high and loads on its fall, 100 kohm pull-down |
+| sdo | digital out | register read-back, the previous contents |
 | vdd, vss | supply | 1.8 V and ground |
 
-In the application clk, rst_n and step are left open. Their pull-downs hold the sequencer in reset, so the front end stays in NORMAL.
+In the application clk, rst_n, step, sdi and sen are left open. Their pull-downs hold the sequencer and the register in reset, so the front end stays in NORMAL with the bank at its reset code.
+
+## Tuning bank
+
+The bank sits across the tank beside the fixed MIM. Bit k is two stacks of 2^k MIM units (9.9 x 9.9 um each) in series through an NMOS switch of 2^k x 25 um, with the MIM bottom plates on the tank side and 40 kohm ties holding both switch nodes at 0 V. A bit that is on adds 2^k x 0.101 pF across the tank at typical MIM density. An open switch still couples about 7% of its unit through its junctions, which the fixed part absorbs. The switches are twice the width that a unit Q of 30 at ss, 105 C needs, because the bank's loss sits across the coil and set the noise figure at 450 MHz at tt.
+
+The reset code 47 centres the tank on 500 MHz at tt. Another Larmor frequency, or another corner, takes the code whose resonance is nearest. The trim bench steps every code at every corner, takes the peak of the tank voltage over the EMF as the resonance, and computes the system noise figure from the EMF at the chosen code with the coil's own noise included, coil at the corner's temperature.
+
+@TRIM@
+
+![Resonance against code at every corner](trim_resonance.png)
+
+![Noise figure from the EMF at the trimmed code over the band](trim_nf.png)
+
+The figures and curves come from the trim bench of the same `signoff run` (extracted core, other blocks from their schematics). The tone gain in LOOPBACK follows the code, because the attenuator divides C_inj against the tank capacitance. Its row holds at the reset code.
+
+## Control register
+
+The register is 24 bits, shifted in on sdi most significant bit first while sen is high, on rising clk. sdi and sen change a few ns after a rising edge, as step does. sen and sdi pass two synchronizer flops each. On the third rising edge after sen falls, every output is loaded from the shift register at once, so a bank never sees a partial code. While sen is high, sdo shifts out the previous contents, two clocks behind sdi, so a second load reads back the first. sen must stay low for at least three clocks between loads. rst_n loads the reset values. Every output comes straight from a flip-flop.
+
+| Bits | Name | Reset | Use |
+|---|---|---|---|
+| 6:0 | trim1 | 47 | channel 1 bank, resonance nearest 500 MHz at tt |
+| 14:7 | trim2 | 128 | channel 2 bank, not connected yet |
+| 15 | en1 | 1 | channel 1 on, not connected yet |
+| 16 | en2 | 0 | channel 2 on, not connected yet |
+| 23:17 | reserved | 0 | read 0, never stored |
 
 ## Test modes
 
@@ -50,7 +79,7 @@ A tester sequence is: hold rst_n low, release it with step low, then pulse step 
 
 @RUNS@
 
-Source names where a figure comes from: "extracted core" means farna_core simulated from its Magic extraction (capacitance only) with the other blocks from their schematics, "model" the real-number model with its parameters from block runs at the same corner, "RTL" the sequencer's SystemVerilog in Verilator or Icarus, and "routed" the sequencer after the stock OpenROAD flow. Stretch rows are printed and gate nothing.
+Source names where a figure comes from: "extracted core" means farna_core simulated from its Magic extraction (capacitance only) with the other blocks from their schematics, "model" the real-number model with its parameters from block runs at the same corner, "RTL" the sequencer's and the register's SystemVerilog in Verilator or Icarus, "synthesised" their netlist after Yosys in the stock OpenROAD flow, and "routed" the same after the whole flow. Stretch rows are printed and gate nothing.
 
 @RESULTS@
 
