@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases by hand and reported only faults they could show. A second reading of the plan
 and the specification added three cases (R1 to R3), the mismatch and crossing runs on the
-drawn core three more (R4 to R6), and the model and logic work one more (R7). The table keeps
-each finding, its severity, what was done and the test or run that covers it now.
+drawn core three more (R4 to R6), and the model and logic work one more (R7). A second round
+on the plan of the tuning bank and the control register added B1 to B5, and a reading of the
+drawn core, its extraction and the benches added C1 to C9. The table keeps each finding, its
+severity, what was done and the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -101,8 +103,9 @@ each finding, its severity, what was done and the test or run that covers it now
      - CI wall time
    * - Tank detunes with the MIM corner
      - minor
-     - Rows are tank-referred. The trimmed tuning bank is later work.
-     - none
+     - The 7-bit tuning bank (farna_bank) re-centres the tank from 445 to 555 MHz at every
+       corner. The specification's rows stay tank-referred and run at the reset code.
+     - ``trim_reach_low``, ``trim_reach_high`` and the noise figure rows (trim bench)
    * - R1. Tone injection or the bias monitor can be dead while every row passes, because
        delta_db is a ratio of tank and load voltages
      - serious
@@ -127,7 +130,8 @@ each finding, its severity, what was done and the test or run that covers it now
      - The loopback bench steps one instance through the modes, with the coil switched out by a
        resistor. Over 16 mismatch samples the tank's common mode in LOOPBACK, about 20 times its
        differential voltage because the tone enters on tankp alone, gave 0.98 dB. farna_tank now
-       has four units from each node to vss and eight across, the same 14.8 pF differential.
+       has four units from each node to vss beside the units across it (now four, with the bank
+       beside them).
      - ``loopback`` at every corner, ``loopback_mismatch`` (16 samples at tt)
    * - R5. The NMOS tail keeps 0.160 V at ss, -40 C, 1.62 V, low passives, which mismatch in
        the CMFB can take under 0.15 V
@@ -148,3 +152,32 @@ each finding, its severity, what was done and the test or run that covers it now
        synchronizer flops resetting low.
      - ``follower_width_digit`` caught by ``gain_model``; ``step_sync_reset_low`` caught by
        ``logic_bench``
+   * - B1. The bank's switches were 2.7 times too resistive: a 300 um MSB gives a unit Q of 22
+       at tt and 11 at ss, 105 C
+     - serious
+     - Switches of 25 um per unit (MSB 1600 um), a unit Q near 100 at tt. The planned 800 um
+       MSB read 3.505 dB at 450 MHz at tt against 3.5 in a hand run, because the bank's loss
+       sits across the coil, so the switches were doubled (doc/failures.md).
+     - ``trim_nf_450_typical`` and the other noise figure rows, ``trim_irn_all_on``
+   * - B2. The range bounds left out the open switches' capacitance
+     - serious
+     - The off residue (about 7% of each unit with these switches) and the MIM bottom plates
+       are in the simulated range, which is judged on the extracted core at every corner. The
+       fixed MIM (8.65 pF) was set from those runs, to leave about 8 to 12 MHz at both ends.
+     - ``trim_reach_low`` and ``trim_reach_high`` at every corner
+   * - B3. Six bits missed the step, and a step taken over every code counts codes far outside
+       the band
+     - serious
+     - 7 bits of 0.101 pF, the step judged between adjacent codes that both resonate inside
+       445 to 555 MHz, and a 24-bit register from the start.
+     - ``trim_step`` and ``trim_reversals`` at every corner; ``bank_bit2_size`` planted fault
+       caught by ``trim_reversals``
+   * - B4. A noise row with every bit on below the landed LNA's own noise
+     - serious
+     - Limits of 1.5 nV/rtHz at tt and 2.3 at every corner, and at 105 C at tt and ff_cold.
+     - ``trim_irn_all_on_typical``, ``trim_irn_all_on``, ``trim_irn_all_on_hot``
+   * - B5. A noise figure of 3.5 dB at every corner cannot be met at 450 MHz and 105 C
+     - serious
+     - At most 3.5 dB at tt and 4.5 dB at every other corner, coil at the corner's temperature.
+     - ``trim_nf_450_typical``, ``trim_nf_500_typical``, ``trim_nf_550_typical``,
+       ``trim_nf_450``, ``trim_nf_500``, ``trim_nf_550``
