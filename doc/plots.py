@@ -27,10 +27,11 @@ def columns(path, count):
     return data
 
 
-def finish(figure, axis, title, path, limit, ylabel):
-    axis.axvspan(450, 550, color="0.9")
-    axis.axhline(limit, color="k", linewidth=0.8, linestyle="--")
-    axis.set_xlabel("frequency (MHz)")
+def finish(figure, axis, title, path, limit, ylabel, xlabel="frequency (MHz)"):
+    if limit is not None:
+        axis.axvspan(450, 550, color="0.9")
+        axis.axhline(limit, color="k", linewidth=0.8, linestyle="--")
+    axis.set_xlabel(xlabel)
     axis.set_ylabel(ylabel)
     axis.set_title(title, fontsize=10)
     axis.grid(alpha=0.3)
@@ -98,14 +99,8 @@ def trim_resonance(run, path):
         data = table(run / "spec" / "trim" / corner / "trim" / "trim_resonance.txt", ["code", "resonance_hz"])
         axis.plot(data[:, 0], data[:, 1] / 1e6, linewidth=1, label=corner)
     axis.axhspan(445, 555, color="0.9")
-    axis.set_xlabel("trim code")
-    axis.set_ylabel("tank resonance (MHz)")
-    axis.set_title("Resonance against code, extracted core, trim bench", fontsize=10)
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7, ncol=2)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    finish(figure, axis, "Resonance against code, extracted core, trim bench", path, None, "tank resonance (MHz)",
+           "trim code")
 
 
 def trim_noise(run, path):
