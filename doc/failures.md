@@ -110,6 +110,14 @@ Each was met while drawing farna_core with layout/farna_core.tcl and checked wit
 - The first noise contributor table added each poly resistor's `_thermal` part to its total, so R_L read 0.130 instead of 0.092 nV/rtHz at tt (noise bench, extracted core). A vector that extends another by `_` or `.` is now taken as a part of it, and the devices' sum matches irn_nv (1.184 nV/rtHz at tt).
 - A 2 uV line in the model's long record came out at 5 dB of SNR, too close to the noise to find the peak (it picked 545 MHz). The record uses 20 uV, 25.5 dB at tt.
 
+## Tuning bank
+
+These were met in hand ngspice runs of farna_top with the coil, with the corner headers and the netlist of a `signoff sim` run (extracted farna_core, the other blocks from their schematics), before the trim bench existed.
+
+- Seen: the first hand runs gave the LNA a gain of -30 dB, and every resonance read from them was wrong. Cause: the deck included Magic's extraction of farna_core directly, whose ports come in another order than the schematic's, so the core was wired to the wrong nets. signoff's own netlist maps the ports by name. Fix: hand runs take the run folder's cells.spice, as the command benches do.
+- Seen: with the first fixed part (eight 1.48 pF units across the tank and four from each node, 14.8 pF) the bank's all-off resonance was far above 555 MHz at every corner, but with every bit on at ff_cold the tank resonated at 444.7 MHz, 0.3 MHz inside the 445 MHz bound. Cause: the fixed part was sized from the plan's non-MIM estimate, while the LNA's input and the bank's residue came out smaller. Fix: the fixed MIM fell to 8.65 pF and the unit rose from 9.6 to 9.9 um, which leaves 8 to 12 MHz at both ends of the range at every corner.
+- Seen: the noise figure from the EMF at 450 MHz at tt read 3.505 dB against 3.5 with the planned 800 um MSB and 20 kohm ties. The noise at the loads was 51% farna_core, 44.6% the coil and 1.3% the bank's switches. Cause: the bank's loss sits across the coil, so besides its own noise it lowers the tank impedance against the LNA's voltage noise. Fix: switches of 25 um a unit (MSB 1600 um) and 40 kohm ties, 3.373 dB at tt in the same run. The wider switches' residue is counted in the range above.
+
 ## Trim bench
 
 - Seen: a hand run of the first sweep deck, with ngspice's output and errors in one log. The kit's IKR warnings, printed again at every reset, were spliced into the middle of printed lines ("Doing analysis at TEMP = 27.000Warning: ..."). Cause: ngspice buffers its output but not its errors. Fix: the trim decks write their figures to files of their own (`wrdata`, `print ... >>`) and the log is only searched for errors.
