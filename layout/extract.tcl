@@ -1,5 +1,13 @@
 cd build/layout
 load farna_core
+
+# Flattened first: ext2spice gives a subcell's per-finger junction areas to its
+# first placement only, and every later placement of the same unit gets its
+# net's total on one finger and zero on the rest. The flat copy takes the name
+# of the drawn cell, which is not written back.
+cellname rename farna_core farna_core_drawn
+flatten farna_core
+load farna_core
 select top cell
 
 # Finger-level netlist with every coupling capacitance, as the LVS extraction

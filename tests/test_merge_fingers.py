@@ -28,36 +28,61 @@ def devices(path):
 
 
 # KNOWN ANSWER
+# Two units of four 2 um fingers between out and tail, strips drain, source, drain,
+# source, drain: each unit has 1.74 um2 on out (two end strips of 0.58 and one shared
+# strip split) and 1.16 um2 on tail (two shared strips split), with fingers listed
+# in either direction as Magic writes them.
 
-def test_parallel_fingers_merge(tmp_path):
-    result, target = merge(tmp_path, "merge_fingers_pair.spice")
+def by_nodes(merged, drain, source):
+    for nodes, values in merged:
+        if nodes[0] == drain and nodes[2] == source:
+            return values, ("ad", "pd", "as", "ps")
+        if nodes[0] == source and nodes[2] == drain:
+            return values, ("as", "ps", "ad", "pd")
+    raise AssertionError(f"no device between {drain} and {source}")
+
+
+def test_strips_summed(tmp_path):
+    result, target = merge(tmp_path, "merge_fingers_strips.spice")
     assert result.returncode == 0, result.stderr
     merged = devices(target)
-    assert len(merged) == 4
+    assert len(merged) == 2
 
-    # three fingers between out and tail, the second drawn mirrored
     nodes, values = merged[0]
     assert nodes == ["out", "gate", "tail", "vss", "sky130_fd_pr__nfet_01v8"]
-    assert values["w"] == pytest.approx(6)
-    assert values["nf"] == 3
+    assert values["w"] == pytest.approx(16)
+    assert values["nf"] == 8
     assert values["l"] == pytest.approx(0.25)
-    assert values["ad"] == pytest.approx(2.0)
-    assert values["as"] == pytest.approx(0.87)
-    assert values["pd"] == pytest.approx(12)
-    assert values["ps"] == pytest.approx(6.87)
+    assert values["ad"] == pytest.approx(3.48)
+    assert values["as"] == pytest.approx(2.32)
+    assert values["pd"] == pytest.approx(27.48)
+    assert values["ps"] == pytest.approx(18.32)
 
-    # another width or length stays a device of its own
-    assert [values["w"] for _, values in merged[1:]] == pytest.approx([4, 1, 2])
-    assert [values["nf"] for _, values in merged[1:]] == [2, 1, 1]
-    assert [values["l"] for _, values in merged[1:]] == pytest.approx([0.5, 0.5, 1])
+    # two fingers sharing their vss strip, the first listed from vss
+    values, (out_area, out_perimeter, vss_area, vss_perimeter) = by_nodes(merged, "out", "vss")
+    assert values["w"] == pytest.approx(4)
+    assert values["nf"] == 2
+    assert values["l"] == pytest.approx(0.5)
+    assert values[out_area] == pytest.approx(1.16)
+    assert values[out_perimeter] == pytest.approx(9.16)
+    assert values[vss_area] == pytest.approx(0.58)
+    assert values[vss_perimeter] == pytest.approx(4.58)
+
+
+def test_dummy_dropped(tmp_path):
+    result, target = merge(tmp_path, "merge_fingers_strips.spice")
+    assert result.returncode == 0, result.stderr
+    text = target.read_text()
+    assert "1 dummy fingers dropped" in text.splitlines()[0]
+    assert not any(line.startswith("XM") and line.split()[1:5] == ["vss"] * 4 for line in text.splitlines())
 
 
 def test_other_elements_kept(tmp_path):
-    result, target = merge(tmp_path, "merge_fingers_pair.spice")
+    result, target = merge(tmp_path, "merge_fingers_strips.spice")
     assert result.returncode == 0, result.stderr
     text = target.read_text()
-    assert "X6 gate out sky130_fd_pr__cap_mim_m3_1 l=20 w=20" in text
-    assert "X7 bias vss vss sky130_fd_pr__res_high_po_0p69 l=42" in text
+    assert "X11 gate out sky130_fd_pr__cap_mim_m3_1 l=20 w=20" in text
+    assert "X12 bias vss vss sky130_fd_pr__res_high_po_0p69 l=42" in text
     assert re.search(r"^C0 out vss 1.5f$", text, re.M)
     assert re.search(r"^C1 gate tail 0.25f$", text, re.M)
     assert text.splitlines()[1] == ".subckt cell out tail gate bias vss"
@@ -65,9 +90,11 @@ def test_other_elements_kept(tmp_path):
 
 
 def test_scale_suffix(tmp_path):
-    result, target = merge(tmp_path, "merge_fingers_suffix.spice")
+    result, target = merge(tmp_path, "merge_fingers_strips_suffix.spice")
     assert result.returncode == 0, result.stderr
-    assert devices(target)[0][1]["pd"] == pytest.approx(2500 + 9 + 0)
+    values, (out_area, out_perimeter, _, _) = by_nodes(devices(target), "out", "vss")
+    assert values[out_area] == pytest.approx(1.16)
+    assert values[out_perimeter] == pytest.approx(9.16)
 
 
 # BROKEN INPUT
@@ -80,6 +107,9 @@ def test_scale_suffix(tmp_path):
     ("merge_fingers_short_line.spice", "four nets"),
     ("merge_fingers_unclosed.spice", "exactly once"),
     ("merge_fingers_missing.spice", "not found"),
+    # Magic's hierarchical areas: one finger holds the net's total and another has none
+    ("merge_fingers_pair.spice", "without their own junction area"),
+    ("merge_fingers_suffix.spice", "without their own junction area"),
 ])
 def test_broken_input_fails(tmp_path, case, message):
     result, target = merge(tmp_path, case)
