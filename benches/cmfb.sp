@@ -13,10 +13,12 @@ vemf emf tankn 0
 xtank tankp tankn 0 farna_tank
 xshort tankp tankn short_on vdd 0 farna_short
 xinject tone tankp tankn tone_on tone_gnd vdd 0 farna_inject
-xcore tankp tankn lnap lnan cmmid cmsense vbn vbp nbias ncmfb vcm vdd 0 farna_core
+xcore tankp tankn lnap lnan cmmid cmsense vbn vbp nbias ncmfb vcm imon core_vdd core_vss farna_core
+rcorevdd vdd core_vdd {0.8*core_rail_scale}
+rcorevss core_vss 0 {0.5*core_rail_scale}
 xbufp lnap outp vbuf nbuf vdd 0 farna_buffer
 xbufn lnan outn vbuf nbuf vdd 0 farna_buffer
-xbias iref mon_on atest rst_n clk step nbias vbn vbp vcm vbuf nbuf ncmfb vdd 0 farna_bias
+xbias iref mon_on atest rst_n clk step nbias vbn vbp vcm vbuf nbuf ncmfb imon vdd 0 farna_bias
 cwtp tankp 0 50f
 cwtn tankn 0 50f
 xloadp outp farna_load
@@ -49,6 +51,9 @@ wrdata tian_current.txt v(cmmid) i(vtian)
 * closed-loop step of 10 mV through the probe source, which the loop adds to the midpoint
 alter @itian[acmag] = 0
 alter @vtian[pulse] = [ 0 10m 1u 100p 100p 1 2 ]
+* 1 Gohm from every node to ground for the step: without it Newton took about 27
+* iterations a time point in two mismatch samples at tt and the transient stalled near 1 ps.
+option rshunt=1e9
 tran 0.1n 1.5u 0 0.1n
 meas tran cm_before avg v(cmmid) from=0.9u to=1u
 meas tran cm_after avg v(cmmid) from=1.4u to=1.5u

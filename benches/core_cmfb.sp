@@ -9,10 +9,10 @@ iref vdd iref 100u
 
 * CORE WITH ITS BIAS AND BOTH FOLLOWERS
 * inputs held at the tank's 0 V, outputs into the followers and their 50 ohm loads
-xcore 0 0 lnap lnan cmmid cmsense vbn vbp nbias ncmfb vcm vdd 0 farna_core
+xcore 0 0 lnap lnan cmmid cmsense vbn vbp nbias ncmfb vcm imon vdd 0 farna_core
 xbufp lnap outp vbuf nbuf vdd 0 farna_buffer
 xbufn lnan outn vbuf nbuf vdd 0 farna_buffer
-xbias iref mon_on atest rst_n clk step nbias vbn vbp vcm vbuf nbuf ncmfb vdd 0 farna_bias
+xbias iref mon_on atest rst_n clk step nbias vbn vbp vcm vbuf nbuf ncmfb imon vdd 0 farna_bias
 xloadp outp farna_load
 xloadn outn farna_load
 rmon mon_on 0 1k

@@ -31,7 +31,8 @@ xloadn outn farna_load
 * by the nets of its terminals, because the extracted core's devices carry no schematic names.
 .control
 op
-print v(xdut.cmmid) v(xdut.xcore.sn) v(xdut.xcore.sp)
+let cm_offset_mv = (v(xdut.cmmid) - v(xdut.vcm)) * 1000
+print cm_offset_mv
 show m : vds vdsat id > saturation_show.txt
 .endc
 .end

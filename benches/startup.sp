@@ -29,7 +29,7 @@ xloadp outp farna_load
 xloadn outn farna_load
 
 .control
-save vdd outp outn i(vsupply) xdut.cmmid xdut.lnap xdut.lnan xdut.xcore.sn xdut.xcore.sp
+save vdd outp outn i(vsupply) xdut.cmmid xdut.lnap xdut.lnan xdut.xcore.sn xdut.xcore.sp xdut.core_vdd xdut.core_vss
 tran 5n 12u 0 5n uic
 
 * settled output common mode
@@ -46,13 +46,16 @@ meas tran supply_current avg i(vsupply) from=11u to=12u
 let power_mw = -supply_current * supply_volts * 1000
 print power_mw
 
-* least drain-source voltage in the core
-meas tran tail_n avg v(xdut.xcore.sn) from=11u to=12u
+* least drain-source voltage in the core, from the core's own rails
+meas tran core_vss avg v(xdut.core_vss) from=11u to=12u
+meas tran core_vdd avg v(xdut.core_vdd) from=11u to=12u
+meas tran source_n avg v(xdut.xcore.sn) from=11u to=12u
 meas tran source_p avg v(xdut.xcore.sp) from=11u to=12u
 meas tran out_p avg v(xdut.lnap) from=11u to=12u
 meas tran out_n avg v(xdut.lnan) from=11u to=12u
-let tail_p = supply_volts - source_p
-let pair_n = out_p - tail_n
+let tail_n = source_n - core_vss
+let tail_p = core_vdd - source_p
+let pair_n = out_p - source_n
 let pair_p = source_p - out_p
 let least = tail_n
 if tail_p < least
@@ -64,8 +67,8 @@ end
 if pair_p < least
   let least = pair_p
 end
-if out_n - tail_n < least
-  let least = out_n - tail_n
+if out_n - source_n < least
+  let least = out_n - source_n
 end
 if source_p - out_n < least
   let least = source_p - out_n

@@ -18,6 +18,25 @@ proc via {kind x y} {
     sky130::${kind}_draw
 }
 
+# via array over a box; Magic cuts it into as many squares as fit
+proc vias {kind x1 y1 x2 y2} {
+    box values [c $x1] [c $y1] [c $x2] [c $y2]
+    sky130::${kind}_draw
+}
+
+# two via2 cuts on a metal2 track under a metal3 strap, or three under a wide one
+proc cuts {n x y} {
+    set half [expr {$n == 3 ? 0.54 : 0.34}]
+    vias via2 [expr {$x - $half}] [expr {$y - 0.14}] [expr {$x + $half}] [expr {$y + 0.14}]
+}
+
+# a drain track lifted to metal4 through two via2 and two via3 cuts
+proc lift {x y} {
+    vias via2 [expr {$x - 0.34}] [expr {$y - 0.14}] [expr {$x + 0.34}] [expr {$y + 0.14}]
+    rect m3 [expr {$x - 0.42}] [expr {$y - 0.18}] [expr {$x + 0.42}] [expr {$y + 0.18}]
+    vias via3 [expr {$x - 0.36}] [expr {$y - 0.16}] [expr {$x + 0.36}] [expr {$y + 0.16}]
+}
+
 # vias from metal a up to metal b
 proc stack {a b x y} {
     foreach kind [lrange {via1 via2 via3} [expr {$a - 1}] [expr {$b - 2}]] { via $kind $x $y }
@@ -50,23 +69,24 @@ proc gen {device x y args} {
     select clear
 }
 
-# MOS unit of 2 um fingers with both gate ends strapped
+# MOS unit of w um fingers (2 unless given) with both gate ends strapped
 # Below 0.26 um the generator contacts each gate at one end only, so a poly bar
 # joins every gate end and the contacts on it.
-proc mos {model x y nf l} {
-    gen $model $x $y w 2 l $l nf $nf guard 0
+proc mos {model x y nf l {w 2}} {
+    gen $model $x $y w $w l $l nf $nf guard 0
     set pitch [expr {$l + 0.29}]
     set pad [expr {max(0.145, $l / 2.0 - 0.02)}]
     set g0 [expr {$x - ($nf - 1) * $pitch / 2.0}]
     set g1 [expr {$x + ($nf - 1) * $pitch / 2.0}]
+    set h [expr {$w / 2.0}]
     foreach s {1 -1} {
         if {$l < 0.26} {
-            rect poly [expr {$g0 - 0.165}] [expr {$y + $s * 1.11}] [expr {$g1 + 0.165}] [expr {$y + $s * 1.44}]
-            rect li [expr {$g0 - 0.165}] [expr {$y + $s * 1.19}] [expr {$g1 + 0.165}] [expr {$y + $s * 1.36}]
+            rect poly [expr {$g0 - 0.165}] [expr {$y + $s * ($h + 0.11)}] [expr {$g1 + 0.165}] [expr {$y + $s * ($h + 0.44)}]
+            rect li [expr {$g0 - 0.165}] [expr {$y + $s * ($h + 0.19)}] [expr {$g1 + 0.165}] [expr {$y + $s * ($h + 0.36)}]
         }
-        rect m1 [expr {$g0 - $pad}] [expr {$y + $s * 1.205}] [expr {$g1 + $pad}] [expr {$y + $s * 1.39}]
+        rect m1 [expr {$g0 - $pad}] [expr {$y + $s * ($h + 0.205)}] [expr {$g1 + $pad}] [expr {$y + $s * ($h + 0.39)}]
     }
-    return [list $x $y $nf $pitch]
+    return [list $x $y $nf $pitch $w]
 }
 
 proc strip {dev k} {
@@ -87,9 +107,10 @@ proc sd {dev parity ty} {
 
 # gate bar extended to xe, and an end strap there if tall
 proc bar {dev xe {strap 1}} {
-    lassign $dev x y
-    foreach s {1 -1} { rect m1 [expr {$x}] [expr {$y + $s * 1.205}] $xe [expr {$y + $s * 1.39}] }
-    if {$strap} { rect m1 [expr {$xe - 0.1}] [expr {$y - 1.39}] [expr {$xe + 0.1}] [expr {$y + 1.39}] }
+    lassign $dev x y nf pitch w
+    set h [expr {$w / 2.0}]
+    foreach s {1 -1} { rect m1 [expr {$x}] [expr {$y + $s * ($h + 0.205)}] $xe [expr {$y + $s * ($h + 0.39)}] }
+    if {$strap} { rect m1 [expr {$xe - 0.1}] [expr {$y - $h - 0.39}] [expr {$xe + 0.1}] [expr {$y + $h + 0.39}] }
 }
 
 # both gate bars tied in the gap on one side
@@ -97,20 +118,21 @@ proc tie {dev side} { bar $dev [expr {[edge $dev $side] + $side * 0.4}] }
 
 # dummy: every terminal shorted under metal1, then tied to xe
 proc dummy {dev xe} {
-    lassign $dev x y nf
-    rect m1 [expr {[strip $dev 0] - 0.115}] [expr {$y - 1.44}] [expr {[strip $dev $nf] + 0.115}] [expr {$y + 1.44}]
+    lassign $dev x y nf pitch w
+    set h [expr {$w / 2.0 + 0.44}]
+    rect m1 [expr {[strip $dev 0] - 0.115}] [expr {$y - $h}] [expr {[strip $dev $nf] + 0.115}] [expr {$y + $h}]
     rect m1 $x [expr {$y - 0.3}] $xe [expr {$y + 0.3}]
 }
 
 # a row of units centred on x0 with 0.8 um between diffusions
-proc row {x0 y model l units} {
+proc row {x0 y model l units {w 2}} {
     set total -0.8
     foreach nf $units { set total [expr {$total + $nf * ($l + 0.29) + 0.29 + 0.8}] }
     set x [expr {$x0 - $total / 2.0}]
     set devs {}
     foreach nf $units {
         set width [expr {$nf * ($l + 0.29) + 0.29}]
-        lappend devs [mos $model [expr {$x + $width / 2.0}] $y $nf $l]
+        lappend devs [mos $model [expr {$x + $width / 2.0}] $y $nf $l $w]
         set x [expr {$x + $width + 0.8}]
     }
     return $devs
@@ -147,24 +169,32 @@ set nt_y {2.0 5.4 8.8 12.2 15.6}              ;# NMOS tail rows
 set np_y {26.4 21.6}                           ;# NMOS pair rows
 set rl_y 37.5                                  ;# load resistors
 set pp_y {54.0 49.2}                           ;# PMOS pair rows
-set pt_y {71.2 67.8 64.4 61.0}                 ;# PMOS tail rows, diode in the first
-set straps {-40 -24 -8 8 24 40}                ;# sn and sp straps
+set pt_top 103.0                               ;# PMOS tail diode row; tail rows below it
+set sn_x {-24 -8 8 24}                         ;# sn straps
+set vss_x {-32 -16 0 16 32 44}                 ;# vss straps from the NMOS tail rows
+set sp_x {-40 -24 -8 8 24 40}                  ;# sp straps
+set vdd_x {-48 -32 -16 16 32 48}               ;# vdd straps from the PMOS tail rows
 set x_stack 68.5                               ;# gate lines rise to the coupling caps
 set x_caps 70.5                                ;# inner edge of the coupling caps
+set dy 32.6                                    ;# the CMFB block sits this far above its first place
 set cm_x -14.27                                ;# Miller cap, its right margin over mid
-set cm_y 88.7
-set cmfb_y {81.7 77.5}                         ;# CMFB pair, CMFB tail
-set cmfb_x 25.0
+set cm_y [expr {88.7 + $dy}]
+set cmfb_x 35.5
+set cmfb_y [list [expr {91.6 + $dy}] [expr {81.1 + $dy}]]   ;# CMFB pair, CMFB tail
 
 # NMOS TAIL
-set ring_x 35.5
+# Each row's source track is strapped to the vss bus at the foot by metal3 straps
+# with two via2 cuts at every crossing. The diode and the monitor copy sit at the
+# right end of the first row, on the same source track.
+set ring_l -35.5
+set ring_r 49.5
 foreach y $nt_y {
     set dev [lindex [row 0 $y nfet_01v8 0.25 {125}] 0]
     sd $dev 0 [expr {$y + 0.575}]
     sd $dev 1 [expr {$y - 0.575}]
     track [edge $dev -1] [edge $dev 1] [expr {$y + 0.575}]
-    track -$ring_x $ring_x [expr {$y - 0.575}]
-    foreach s {-1 1} { via via1 [expr {$s * $ring_x}] [expr {$y - 0.575}] }
+    track $ring_l $ring_r [expr {$y - 0.575}]
+    foreach x [list $ring_l $ring_r] { via via1 $x [expr {$y - 0.575}] }
     set x_strap [expr {[edge $dev 1] + 0.6}]
     bar $dev -$x_strap 0
     bar $dev $x_strap 0
@@ -172,15 +202,39 @@ foreach y $nt_y {
 foreach s {-1 1} {
     rect m1 [expr {$s * $x_strap - 0.15}] [expr {[lindex $nt_y 0] - 1.39}] [expr {$s * $x_strap + 0.15}] [expr {[lindex $nt_y end] + 1.39}]
 }
-ring -$ring_x 0 $ring_x 17.6 p
+set y [lindex $nt_y 0]
+set diode [mos nfet_01v8 38.0 $y 10 0.25]
+set copy [mos nfet_01v8 45.03 $y 12 0.25]
+foreach dev [list $diode $copy] {
+    sd $dev 0 [expr {$y - 0.575}]
+    sd $dev 1 [expr {$y + 0.575}]
+    bar $dev $x_strap 0
+}
+track [expr {$x_strap - 0.2}] [edge $diode 1] [expr {$y + 0.575}]
+via via1 $x_strap [expr {$y + 0.575}]
+track [edge $copy -1] 52.0 [expr {$y + 0.575}]
+pin imon metal2 52.0 [expr {$y + 0.575}]
+ring $ring_l 0 $ring_r 17.6 p
 set y [expr {[lindex $nt_y 0] + 1.7}]
 via via1 -$x_strap $y
 rect m2 -$x_strap [expr {$y - 0.2}] -38 [expr {$y + 0.2}]
 pin nbias metal2 -38 $y
 
+# vss straps and the vss pin, a 2 um metal3 bus under the tail
+foreach x $vss_x {
+    rect m3 [expr {$x - 0.4}] -1.8 [expr {$x + 0.4}] [expr {[lindex $nt_y 0] + 14.0}]
+    foreach y $nt_y { cuts 2 $x [expr {$y - 0.575}] }
+}
+rect m3 -36.5 -1.8 50.5 0.2
+box values [c 7.0] [c -0.8] [c 7.0] [c -0.8]
+label vss FreeSans 0 0 0 0 c metal3
+port make
+
 # INPUT PAIRS
-# Rows ABBA over BAAB, A driving outn; one gate line per device in the channel
-proc pair {rows model l nf ring_x ring_y1 ring_y2 ring_type} {
+# Rows ABBA over BAAB, A driving outn; one gate line per device in the channel.
+# Each unit's drain track rises to metal4 at two points, and a 1 um metal4 strap
+# for each device and row carries its current to the output bus.
+proc pair {rows model l nf ring_x ring_y1 ring_y2 ring_type lifts straps} {
     global xbus x_stack
     set y1 [lindex $rows 0]
     set y2 [lindex $rows 1]
@@ -188,24 +242,36 @@ proc pair {rows model l nf ring_x ring_y1 ring_y2 ring_type} {
     set line_b [expr {$y2 + 2.0}]
     foreach y $rows kinds {{D A B B A D} {D B A A B D}} s {-1 1} {
         set devs [row 0 $y $model $l [list 2 $nf $nf $nf $nf 2]]
+        set reach [dict create A {} B {}]
         foreach dev $devs kind $kinds {
             lassign $dev x
-            switch $kind {
-                D { dummy $dev [expr {$x < 0 ? -$ring_x : $ring_x}] }
-                A { sd $dev 0 [expr {$y + 0.725}] }
-                B { sd $dev 0 [expr {$y - 0.725}] }
+            if {$kind eq "D"} {
+                dummy $dev [expr {$x < 0 ? -$ring_x : $ring_x}]
+                continue
             }
-            if {$kind eq "D"} continue
+            set ty [expr {$kind eq "A" ? $y + 0.725 : $y - 0.725}]
+            sd $dev 0 $ty
+            track [edge $dev -1] [edge $dev 1] $ty
+            foreach offset $lifts {
+                lift [expr {$x + $offset}] $ty
+                dict lappend reach $kind [expr {$x + $offset}]
+            }
             sd $dev 1 $y
             tie $dev -1
             set line [expr {$kind eq "A" ? $line_a : $line_b}]
             stub [expr {$x - $s * 2.0}] [expr {$y + $s * 1.3}] $line
         }
         set inner [expr {-[edge [lindex $devs 1] -1]}]
-        track -$xbus $inner [expr {$y + 0.725}]
-        track -$inner $xbus [expr {$y - 0.725}]
-        via via2 -$xbus [expr {$y + 0.725}]
-        via via2 $xbus [expr {$y - 0.725}]
+        track -$inner $inner $y
+        foreach x $straps { cuts 3 $x $y }
+
+        # metal4 straps: outn to the left bus above the row centre, outp to the right below it
+        set far [expr {[tcl::mathfunc::max {*}[dict get $reach A]] + 0.5}]
+        rect m4 [expr {-$xbus - 0.8}] [expr {$y + 0.3}] $far [expr {$y + 1.3}]
+        vias via3 [expr {-$xbus - 0.7}] [expr {$y + 0.35}] [expr {-$xbus + 0.7}] [expr {$y + 1.25}]
+        set far [expr {[tcl::mathfunc::min {*}[dict get $reach B]] - 0.5}]
+        rect m4 $far [expr {$y - 1.3}] [expr {$xbus + 0.8}] [expr {$y - 0.3}]
+        vias via3 [expr {$xbus - 0.7}] [expr {$y - 1.25}] [expr {$xbus + 0.7}] [expr {$y - 0.35}]
     }
     rect m2 -$x_stack [expr {$line_a - 0.2}] [expr {$inner - 2.3}] [expr {$line_a + 0.2}]
     rect m2 [expr {2.3 - $inner}] [expr {$line_b - 0.2}] $x_stack [expr {$line_b + 0.2}]
@@ -213,104 +279,153 @@ proc pair {rows model l nf ring_x ring_y1 ring_y2 ring_type} {
     return $inner
 }
 
-set inner [pair $np_y nfet_01v8 0.25 25 32.3 19.4 28.6 p]
-foreach y $np_y { track -$inner $inner $y }
-set inner [pair $pp_y pfet_01v8_lvt 0.35 37 52.8 47.0 56.2 n]
+pair $np_y nfet_01v8 0.25 25 32.3 19.4 28.6 p {-4.5 4.5} $sn_x
+set inner [pair $pp_y pfet_01v8_lvt 0.35 37 52.8 47.0 56.2 n {-7.0 7.0} $sp_x]
 foreach y $pp_y {
-    track -52.8 52.8 $y
+    rect m2 -52.8 [expr {$y - 0.225}] [expr {-$inner}] [expr {$y + 0.225}]
+    rect m2 $inner [expr {$y - 0.225}] 52.8 [expr {$y + 0.225}]
     foreach s {-1 1} { via via1 [expr {$s * 52.8}] $y }
 }
-foreach s {-1 1} { rect m3 [expr {$s * $xbus - 0.5}] [expr {[lindex $np_y 1] - 1.0}] [expr {$s * $xbus + 0.5}] [expr {[lindex $pp_y 0] + 1.0}] }
+foreach s {-1 1} { rect m3 [expr {$s * $xbus - 0.8}] [expr {[lindex $np_y 1] - 1.6}] [expr {$s * $xbus + 0.8}] [expr {[lindex $pp_y 0] + 1.6}] }
 pin outn metal3 -$xbus $rl_y
 pin outp metal3 $xbus $rl_y
 
 # LOAD RESISTORS
-# dummy, R_L to outn, R_L to outp, dummy
-foreach x {-6.525 -2.175 2.175 6.525} { gen res_high_po_2p85 $x $rl_y l 8.1 guard 0 }
+# dummy, outp A1, outn B1, outn B2, outp A2, dummy: each side two segments in series
+# whose centroid is the row's centre. B2 and A2 meet mid at the top.
+set rl_half 2.705                              ;# contact centre from the segment's centre
+set yt [expr {$rl_y + $rl_half}]
+set yb [expr {$rl_y - $rl_half}]
+foreach x {-10.875 -6.525 -2.175 2.175 6.525 10.875} { gen res_high_po_2p85 $x $rl_y l 3.41 guard 0 }
 foreach s {-1 1} {
-    set x [expr {$s * 6.525}]
-    rect m1 [expr {$x - 1.405}] [expr {$rl_y - 6.07}] [expr {$x + 1.405}] [expr {$rl_y + 6.07}]
-    rect m1 $x [expr {$rl_y - 0.3}] [expr {$s * 9.2}] [expr {$rl_y + 0.3}]
-    set x [expr {$s * 2.175}]
-    via via1 $x [expr {$rl_y - 5.05}]
-    rect m2 $x [expr {$rl_y - 5.25}] [expr {$s * $xbus}] [expr {$rl_y - 4.85}]
-    via via2 [expr {$s * $xbus}] [expr {$rl_y - 5.05}]
+    set x [expr {$s * 10.875}]
+    rect m1 [expr {$x - 1.405}] [expr {$rl_y - 3.725}] [expr {$x + 1.405}] [expr {$rl_y + 3.725}]
+    rect m1 $x [expr {$rl_y - 0.3}] [expr {$s * 13.55}] [expr {$rl_y + 0.3}]
 }
-rect m1 -3.58 [expr {$rl_y + 4.025}] 3.58 [expr {$rl_y + 6.07}]
-stack 1 3 0 [expr {$rl_y + 5.05}]
-ring -9.2 [expr {$rl_y - 7.33}] 9.2 [expr {$rl_y + 7.33}] p
+
+# B1 and B2 joined at the bottom, B1's top to outn over the other contacts
+rect m1 -2.175 [expr {$yb - 0.3}] 2.175 [expr {$yb + 0.3}]
+via via1 -2.175 $yt
+rect m2 -2.375 $yt -1.975 [expr {$yt + 1.0}]
+rect m2 -$xbus [expr {$yt + 0.6}] -1.975 [expr {$yt + 1.0}]
+via via2 -$xbus [expr {$yt + 0.8}]
+
+# A1 and A2 joined at the bottom on metal2, A1's top to outp on metal3 under the row
+foreach x {-6.525 6.525} { via via1 $x $yb }
+rect m2 -6.525 [expr {$yb - 0.2}] 6.525 [expr {$yb + 0.2}]
+stack 1 3 -6.525 $yt
+rect m3 -6.925 [expr {$yb - 1.7}] -6.125 $yt
+rect m3 -6.925 [expr {$yb - 1.7}] $xbus [expr {$yb - 0.9}]
+
+# mid on the tops of B2 and A2
+rect m1 -0.4 [expr {$yt - 0.3}] 6.525 [expr {$yt + 0.3}]
+stack 1 3 0 $yt
+ring -13.55 [expr {$rl_y - 7.33}] 13.55 [expr {$rl_y + 7.33}] p
 
 # PMOS TAIL
-# diode at the right end of the first row
+# twelve rows of 150 fingers, the diode alone in the top row at the right; an n-tap
+# stripe between the sixth and seventh rows keeps every finger within 15 um of a tap (LU.3)
+set nrows 12
+set pt_y {}
+for {set k 0} {$k <= $nrows} {incr k} { lappend pt_y [expr {$pt_top - 3.4 * $k - ($k > 6 ? 1.2 : 0)}] }
+set tap_y [expr {([lindex $pt_y 6] + [lindex $pt_y 7]) / 2.0}]
 set ring_x 53.0
-foreach y $pt_y {
-    if {$y == [lindex $pt_y 0]} {
-        lassign [row 0 $y pfet_01v8_lvt 0.35 {150 7}] dev diode
-        sd $diode 0 [expr {$y + 0.575}]
-        sd $diode 1 [expr {$y - 0.575}]
-        set x_strap [expr {[edge $diode 1] + 0.6}]
-        track [edge $diode -1] $x_strap [expr {$y - 0.575}]
-        via via1 $x_strap [expr {$y - 0.575}]
-        set x_tail [lindex $dev 0]
-    } else {
-        set dev [mos pfet_01v8_lvt $x_tail $y 150 0.35]
-    }
+foreach y [lrange $pt_y 1 end] {
+    set dev [mos pfet_01v8_lvt 0 $y 150 0.35]
     sd $dev 0 [expr {$y + 0.575}]
     sd $dev 1 [expr {$y - 0.575}]
     track -$ring_x $ring_x [expr {$y + 0.575}]
     track [edge $dev -1] [edge $dev 1] [expr {$y - 0.575}]
     foreach s {-1 1} { via via1 [expr {$s * $ring_x}] [expr {$y + 0.575}] }
+    set x_strap [expr {[edge $dev 1] + 0.6}]
     bar $dev -$x_strap 0
     bar $dev $x_strap 0
 }
+set y $pt_top
+set diode [mos pfet_01v8_lvt [expr {$x_strap - 0.6 - 7.185}] $y 22 0.35]
+sd $diode 0 [expr {$y + 0.575}]
+sd $diode 1 [expr {$y - 0.575}]
+track -$ring_x $ring_x [expr {$y + 0.575}]
+foreach s {-1 1} { via via1 [expr {$s * $ring_x}] [expr {$y + 0.575}] }
+track [edge $diode -1] $x_strap [expr {$y - 0.575}]
+via via1 $x_strap [expr {$y - 0.575}]
+bar $diode $x_strap 0
 foreach s {-1 1} {
-    rect m1 [expr {$s * $x_strap - 0.15}] [expr {[lindex $pt_y end] - 1.39}] [expr {$s * $x_strap + 0.15}] [expr {[lindex $pt_y 0] + 1.39}]
+    set top [expr {$s > 0 ? $pt_top + 1.39 : [lindex $pt_y 1] + 1.39}]
+    rect m1 [expr {$s * $x_strap - 0.15}] [expr {[lindex $pt_y end] - 1.39}] [expr {$s * $x_strap + 0.15}] $top
 }
-ring -$ring_x 59.0 $ring_x 73.2 n
+set ring_top [expr {$pt_top + 2.0}]
+ring -$ring_x [expr {[lindex $pt_y end] - 2.0}] $ring_x $ring_top n
+
+# the tap stripe's metal1 stops short of the pg straps and reaches vdd through the vdd straps
+rect nsd [expr {-$ring_x - 0.145}] [expr {$tap_y - 0.145}] [expr {$ring_x + 0.145}] [expr {$tap_y + 0.145}]
+rect li [expr {-$ring_x - 0.085}] [expr {$tap_y - 0.085}] [expr {$ring_x + 0.085}] [expr {$tap_y + 0.085}]
+rect nsc [expr {-$ring_x + 0.3}] [expr {$tap_y - 0.085}] [expr {$ring_x - 0.3}] [expr {$tap_y + 0.085}]
+set inside [expr {$x_strap - 0.55}]
+rect mcon -$inside [expr {$tap_y - 0.085}] $inside [expr {$tap_y + 0.085}]
+rect m1 [expr {-$inside - 0.1}] [expr {$tap_y - 0.17}] [expr {$inside + 0.1}] [expr {$tap_y + 0.17}]
+foreach x {-32 -16 16 32} { stack 1 3 $x $tap_y }
 
 # SOURCE STRAPS
-foreach x $straps {
-    if {abs($x) < 30} {
-        rect m3 [expr {$x - 0.4}] [expr {[lindex $nt_y 0] + 0.2}] [expr {$x + 0.4}] [expr {[lindex $np_y 0] + 0.4}]
-        foreach y $nt_y { via via2 $x [expr {$y + 0.575}] }
-        foreach y $np_y { via via2 $x $y }
-    }
-    rect m3 [expr {$x - 0.4}] [expr {[lindex $pp_y 1] - 0.4}] [expr {$x + 0.4}] [expr {[lindex $pt_y 0] - 0.2}]
-    foreach y $pp_y { via via2 $x $y }
-    foreach y $pt_y { via via2 $x [expr {$y - 0.575}] }
+# sn from the tail's drain tracks to the NMOS pair, sp from the PMOS pair to the tail's drains
+foreach x $sn_x {
+    rect m3 [expr {$x - 0.6}] [expr {[lindex $nt_y 0] + 0.2}] [expr {$x + 0.6}] [expr {[lindex $np_y 0] + 0.4}]
+    foreach y $nt_y { cuts 2 $x [expr {$y + 0.575}] }
+}
+foreach x $sp_x {
+    rect m3 [expr {$x - 0.6}] [expr {[lindex $pp_y 1] - 0.4}] [expr {$x + 0.6}] [expr {[lindex $pt_y 1] - 0.2}]
+    foreach y [lrange $pt_y 1 end] { cuts 2 $x [expr {$y - 0.575}] }
 }
 
+# vdd straps to the vdd pin, a 2 um metal4 bus over the top of the tail
+set bus_y1 [expr {$pt_top + 0.8}]
+set bus_y2 [expr {$bus_y1 + 2.0}]
+foreach x $vdd_x {
+    rect m3 [expr {$x - 0.4}] [expr {[lindex $pt_y end] + 0.2}] [expr {$x + 0.4}] [expr {$bus_y2 - 0.1}]
+    foreach y $pt_y { cuts 2 $x [expr {$y + 0.575}] }
+    vias via3 [expr {$x - 0.36}] [expr {$bus_y1 + 0.1}] [expr {$x + 0.36}] [expr {$bus_y2 - 0.2}]
+}
+rect m4 -$ring_x $bus_y1 67.5 $bus_y2
+box values [c -30.0] [c [expr {$bus_y1 + 1.0}]] [c -30.0] [c [expr {$bus_y1 + 1.0}]]
+label vdd FreeSans 0 0 0 0 c metal4
+port make
+
 # CMFB
+# pair in 8 um fingers, ABBA with dummies, and its tail below
 lassign $cmfb_y y1 y2
-set devs [row $cmfb_x $y1 nfet_01v8_lvt 1 {1 5 5 5 5 1}]
+set devs [row $cmfb_x $y1 nfet_01v8_lvt 1 {1 9 9 9 9 1} 8]
+set cring_l [expr {$cmfb_x - 28.8}]
+set cring_r [expr {$cmfb_x + 28.8}]
 foreach dev $devs kind {D A B B A D} {
     lassign $dev x
     if {$kind eq "D"} {
-        dummy $dev [expr {$x < $cmfb_x ? $cmfb_x - 18.26 : $cmfb_x + 18.26}]
+        dummy $dev [expr {$x < $cmfb_x ? $cring_l : $cring_r}]
         continue
     }
     sd $dev 0 [expr {$kind eq "A" ? $y1 + 0.725 : $y1 - 0.725}]
     sd $dev 1 $y1
     tie $dev -1
-    stub $x [expr {$y1 + 1.3}] [expr {$kind eq "A" ? $y1 + 2.0 : $y1 + 2.8}]
+    stub $x [expr {$y1 + 4.3}] [expr {$kind eq "A" ? $y1 + 5.0 : $y1 + 5.8}]
 }
 set left [edge [lindex $devs 1] -1]
 set right [edge [lindex $devs 4] 1]
-track 5.0 $right [expr {$y1 + 0.725}]
-track $left 47.0 [expr {$y1 - 0.725}]
+set x_pg [expr {$cring_l - 1.7}]
+set x_vddc [expr {$cring_r + 1.0}]
+track $x_pg $right [expr {$y1 + 0.725}]
+track $left $x_vddc [expr {$y1 - 0.725}]
 track $left $right $y1
-rect m2 2.0 [expr {$y1 + 1.8}] $right [expr {$y1 + 2.2}]
-rect m2 2.0 [expr {$y1 + 2.6}] $right [expr {$y1 + 3.0}]
-pin vcm metal2 2.0 [expr {$y1 + 2.0}]
-pin sense metal2 2.0 [expr {$y1 + 2.8}]
-set dev [mos nfet_01v8 $cmfb_x $y2 10 0.5]
+rect m2 [expr {$cring_l - 4.7}] [expr {$y1 + 4.8}] $right [expr {$y1 + 5.2}]
+rect m2 [expr {$cring_l - 4.7}] [expr {$y1 + 5.6}] $right [expr {$y1 + 6.0}]
+pin vcm metal2 [expr {$cring_l - 4.7}] [expr {$y1 + 5.0}]
+pin sense metal2 [expr {$cring_l - 4.7}] [expr {$y1 + 5.8}]
+set dev [mos nfet_01v8 $cmfb_x $y2 18 0.5 8]
 sd $dev 1 [expr {$y2 + 0.575}]
 sd $dev 0 [expr {$y2 - 0.575}]
 track [edge $dev -1] [edge $dev 1] [expr {$y2 + 0.575}]
-track [expr {$cmfb_x - 18.26}] [expr {$cmfb_x + 18.26}] [expr {$y2 - 0.575}]
+track $cring_l $cring_r [expr {$y2 - 0.575}]
 foreach s {-1 1} {
     tie $dev $s
-    via via1 [expr {$cmfb_x + $s * 18.26}] [expr {$y2 - 0.575}]
+    via via1 [expr {$cmfb_x + $s * 28.8}] [expr {$y2 - 0.575}]
     set x [expr {$cmfb_x + $s * 2.0}]
     rect m3 [expr {$x - 0.4}] [expr {$y2 + 0.2}] [expr {$x + 0.4}] [expr {$y1 + 0.4}]
     via via2 $x [expr {$y2 + 0.575}]
@@ -318,30 +433,31 @@ foreach s {-1 1} {
 }
 set x [expr {[edge $dev 1] + 0.4}]
 via via1 $x $y2
-rect m2 $x [expr {$y2 - 0.2}] 45.0 [expr {$y2 + 0.2}]
-via via2 45.0 $y2
-rect m3 45.0 [expr {$y2 - 0.3}] 50.0 [expr {$y2 + 0.3}]
-pin ncmfb metal3 50.0 $y2
-ring [expr {$cmfb_x - 18.26}] 75.5 [expr {$cmfb_x + 18.26}] [expr {$y1 + 3.8}] p
+rect m2 $x [expr {$y2 - 0.2}] [expr {$x + 2.0}] [expr {$y2 + 0.2}]
+via via2 [expr {$x + 2.0}] $y2
+rect m3 [expr {$x + 2.0}] [expr {$y2 - 0.3}] [expr {$cring_r + 4.0}] [expr {$y2 + 0.3}]
+pin ncmfb metal3 [expr {$cring_r + 4.0}] $y2
+ring $cring_l [expr {$y2 - 5.6}] $cring_r [expr {$y1 + 6.8}] p
+
+# vdd for the CMFB pair from the bus, outside the CMFB ring
+rect m2 [expr {$x_vddc - 0.2}] [expr {$bus_y1 + 1.0}] [expr {$x_vddc + 0.2}] [expr {$y1 - 0.725}]
+stack 2 4 $x_vddc [expr {$bus_y1 + 1.0}]
 
 # pg: diode and tail gates, CMFB drain, Miller cap
-via via1 $x_strap 72.45
-rect m2 [expr {$x_strap - 0.2}] 72.3 [expr {$x_strap + 0.2}] 74.3
-stack 2 4 $x_strap 74.3
-rect m2 4.8 74.3 5.2 [expr {$y1 + 0.725}]
-stack 2 4 5.0 74.3
-rect m4 [expr {$cm_x - 6}] 74.0 $x_strap 74.6
-rect m4 [expr {$cm_x - 6}] 74.0 [expr {$cm_x + 6}] 75.8
-
-# vdd from the CMFB
-rect m2 46.8 73.2 47.2 [expr {$y1 - 0.5}]
-via via1 47.0 73.2
+set y_pg [expr {74.3 + $dy}]
+via via1 $x_strap [expr {$pt_top + 1.25}]
+rect m2 [expr {$x_strap - 0.2}] [expr {$pt_top + 1.1}] [expr {$x_strap + 0.2}] $y_pg
+stack 2 4 $x_strap $y_pg
+rect m2 [expr {$x_pg - 0.2}] $y_pg [expr {$x_pg + 0.2}] [expr {$y1 + 0.725}]
+stack 2 4 $x_pg $y_pg
+rect m4 [expr {$cm_x - 6}] [expr {$y_pg - 0.3}] $x_strap [expr {$y_pg + 0.3}]
+rect m4 [expr {$cm_x - 6}] [expr {$y_pg - 0.3}] [expr {$cm_x + 6}] [expr {$y_pg + 1.5}]
 
 # MILLER CAP
 # mid narrows to enter the bottom plate through its wide margin (capm.11)
 gen cap_mim_m3_1 $cm_x $cm_y w 27 l 27
-rect m3 -0.4 [expr {$rl_y + 5.05}] 0.4 73.5
-rect m3 -0.16 73.0 0.16 75.2
+rect m3 -0.4 $yt 0.4 [expr {73.5 + $dy}]
+rect m3 -0.16 [expr {73.0 + $dy}] 0.16 [expr {75.2 + $dy}]
 pin mid metal3 0 60.0
 
 # GATE BIAS AND COUPLING CAPS
@@ -365,7 +481,7 @@ proc side {s line_n line_p} {
     stack 1 4 $xn $top
     stack 1 4 $xp $bottom
     ring [expr {min($s * 57.5, $s * 67.1)}] [expr {$rl_y - 24.4}] [expr {max($s * 57.5, $s * 67.1)}] [expr {$rl_y + 24.4}] p
-    rect m1 [expr {$s * 35.5}] 13.6 [expr {$s * 57.5}] 14.4
+    rect m1 [expr {$s > 0 ? 49.5 : -35.5}] 13.6 [expr {$s * 57.5}] 14.4
 
     # coupling caps: rows 0 and 1 feed the NMOS pair, rows 2 and 3 the PMOS pair
     # Plates are joined only in the wide right margin of each unit, because Magic
@@ -400,20 +516,17 @@ pin vbp metal4 0 15.5
 name sn metal3 -8.0 18.0
 name sp metal3 -8.0 58.0
 name cs metal2 $cmfb_x [lindex $cmfb_y 0]
-name pg metal4 $cm_x 74.9
+name pg metal4 $cm_x [expr {$y_pg + 0.6}]
 foreach net {gnp gpp} y [list [lindex $np_y 0] [lindex $pp_y 0]] { name $net metal2 -60.0 [expr {$y - 2.0}] }
 foreach net {gnn gpn} y [list [lindex $np_y 1] [lindex $pp_y 1]] { name $net metal2 60.0 [expr {$y + 2.0}] }
 
-# SUPPLIES
-# substrate rings joined on metal1; the CMFB ring reaches the right bias ring
+# SUBSTRATE
+# p rings joined on metal1; the CMFB ring reaches the right bias ring
 foreach s {-1 1} {
     rect m1 [expr {$s * 29.5}] 17.6 [expr {$s * 30.5}] 19.4
     rect m1 [expr {$s * 7.0}] 28.6 [expr {$s * 8.0}] 30.17
 }
-rect m1 [expr {$cmfb_x + 18.26}] 79.5 60.5 80.5
-rect m1 59.5 61.9 60.5 80.5
-pin vdd metal1 -30 73.2
-pin vss metal1 0 0
+rect m1 59.5 61.9 60.5 [expr {[lindex $cmfb_y 1] - 5.4}]
 
 # SAVE
 select top cell

@@ -1,4 +1,4 @@
-.subckt farna_core inp inn outp outn mid sense vbn vbp nbias ncmfb vcm vdd vss
+.subckt farna_core inp inn outp outn mid sense vbn vbp nbias ncmfb vcm imon vdd vss
 
 * INPUT COUPLING
 * Cc about 15 times the gate load with Miller; top plate first, so the metal3 bottom plate is on the tank side
@@ -26,24 +26,34 @@ xmp1 outn gpp sp sp sky130_fd_pr__pfet_01v8_lvt w=296 l=0.35 nf=148 ad=43.5 as=4
 xmp2 outp gpn sp sp sky130_fd_pr__pfet_01v8_lvt w=296 l=0.35 nf=148 ad=43.5 as=43.5 pd=444 ps=444
 
 * LOAD
-* R_L of about 1 kohm, comparable to the PMOS pair's own output resistance
-xrl1 outp mid vss sky130_fd_pr__res_high_po w=2.85 l=8.1
-xrl2 outn mid vss sky130_fd_pr__res_high_po w=2.85 l=8.1
+* R_L of about 1 kohm, comparable to the PMOS pair's own output resistance; each side is
+* two segments in series, interdigitated with the other side's, and two heads make
+* l 3.41 rather than half of 8.1
+xrl1a outp rla vss sky130_fd_pr__res_high_po w=2.85 l=3.41
+xrl1b rla mid vss sky130_fd_pr__res_high_po w=2.85 l=3.41
+xrl2a outn rlb vss sky130_fd_pr__res_high_po w=2.85 l=3.41
+xrl2b rlb mid vss sky130_fd_pr__res_high_po w=2.85 l=3.41
 
 * NMOS TAIL
-* 62.5 times the bias unit gives 5 mA at 0.22 V, where the unit sits at 0.75 V
+* 62.5 times its diode xmtd, which farna_bias feeds 100 uA on the tail's own source strap
 xmtn sn nbias vss vss sky130_fd_pr__nfet_01v8 w=1250 l=0.25 nf=625 ad=181 as=181 pd=1880 ps=1880
+xmtd nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=10 ad=2.9 as=2.9 pd=30 ps=30
+
+* TAIL MONITOR
+* 1/50 of the tail current, sunk from atest through the monitor switch at about 0.4 V
+xmtm imon nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 nf=12 ad=3.48 as=3.48 pd=36 ps=36
 
 * PMOS TAIL
-* steered by the CMFB through the diode xmpd; sized for 5 mA near 0.22 V
-xmtp sp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1200 l=0.35 nf=600 ad=174 as=174 pd=1800 ps=1800
-xmpd pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=7 ad=2 as=2 pd=21 ps=21
+* steered by the CMFB through the diode xmpd; 3600 um so that 5 mA needs under 0.2 V of vdsat at 105 C
+xmtp sp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3600 l=0.35 nf=1800 ad=522 as=522 pd=5400 ps=5400
+xmpd pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=44 l=0.35 nf=22 ad=6.4 as=6.4 pd=66 ps=66
 
 * CMFB AMPLIFIER
-* lvt pair of L 1 um, so that its tail keeps 0.15 V with 0.81 V at the gates
-xmca pg vcm cs vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=10 ad=3 as=3 pd=30 ps=30
-xmcb vdd sense cs vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=10 ad=3 as=3 pd=30 ps=30
-xmct cs ncmfb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=10 ad=3 as=3 pd=30 ps=30
+* lvt pair of L 1 um in 8 um fingers, wide for a small gate drive: with the tail 2:1 from
+* farna_bias it keeps the tail saturated at -40 C, where the lvt threshold is highest
+xmca pg vcm cs vss sky130_fd_pr__nfet_01v8_lvt w=144 l=1 nf=18 ad=23.2 as=23.2 pd=166 ps=166
+xmcb vdd sense cs vss sky130_fd_pr__nfet_01v8_lvt w=144 l=1 nf=18 ad=23.2 as=23.2 pd=166 ps=166
+xmct cs ncmfb vss vss sky130_fd_pr__nfet_01v8 w=144 l=0.5 nf=18 ad=23.2 as=20.9 pd=166 ps=149
 
 * COMPENSATION
 * Miller Cm splits the mirror pole from the output CM pole
