@@ -59,6 +59,38 @@ The crossing table with every figure of the short benches at each crossing's own
 
 The real-number model (`model/farna_model.sv`) covers the tank-to-gate coupling, the core gain with its output pole, the followers into 50 ohm, the high-pass corners, a seeded noise source, the tone attenuator and the shorting switch. The model bench (`benches/model.tcl`) simulates the blocks at each corner, fits the model's parameters, sweeps the model over the band in Icarus and compares it with the whole chain on transistors in the same run. The sequencer is checked by a self-checking Verilator bench around the model (`tb/farna_tb.sv`) and an Icarus reset test (`tb/farna_reset_tb.sv`), and goes through the stock OpenROAD flow on sky130hd (`flow/flow.tcl`). `doc/datasheet.md` holds every row with its worst figure, corner and source, the curves, the largest noise contributors and the model's long record.
 
+## Electromigration
+
+Capacitance-only extraction shows neither IR drop nor current density, so every path of the 5 mA tail current in farna_core is checked by hand against the kit's limits. The kit gives them at a junction temperature of 90 C (sky130_fd_sc_hd__max.tlef: 2.8 mA/um on metal1 and metal2, 6.8 mA/um on metal3 and metal4, 0.29 mA a via1 cut, 0.48 mA a via2 or via3 cut). We scale them to 105 C by Black's equation, with a current exponent of 2 and an activation energy of 0.9 eV, which gives exp[(0.9 eV / 2k)(1/378 K - 1/363 K)] = 0.56. The currents are the largest over the eight corners, with the tail at 5.2 mA, shared over straps and cuts as a resistor network of the drawn layout gives them (doc/failures.md, "Drawn rail resistance").
+
+| Path | Drawn | Current | Limit at 90 C | Limit at 105 C |
+|---|---|---|---|---|
+| vss pin, metal3 bus | 2.0 um | 5.2 mA | 13.6 mA | 7.7 mA |
+| vss straps, metal3 (six) | 0.8 um | 1.33 mA | 5.4 mA | 3.1 mA |
+| NMOS tail source track to a vss strap | 2 via2 cuts | 0.28 mA | 0.96 mA | 0.54 mA |
+| NMOS tail source track, metal2 | 0.45 um | 0.19 mA | 1.26 mA | 0.71 mA |
+| source or drain strip of any tail finger | 1 via1 cut | 0.02 mA | 0.29 mA | 0.16 mA |
+| NMOS tail drain track to an sn strap | 2 via2 cuts | 0.27 mA | 0.96 mA | 0.54 mA |
+| sn straps, metal3 (four) | 1.2 um | 1.3 mA | 8.2 mA | 4.6 mA |
+| sn strap to an NMOS pair source track | 3 via2 cuts | 0.68 mA | 1.44 mA | 0.81 mA |
+| NMOS pair source track, metal2 | 0.45 um | 0.41 mA | 1.26 mA | 0.71 mA |
+| pair unit drain track, metal2 | 0.45 um | 0.22 mA | 1.26 mA | 0.71 mA |
+| pair unit drain to metal4, at each of two points | 2 via2 and 2 via3 cuts | 0.33 mA | 0.96 mA | 0.54 mA |
+| output strap, metal4, one a row and device | 1.0 um | 1.3 mA | 6.8 mA | 3.8 mA |
+| output strap to the output bus | 6 via3 cuts | 1.3 mA | 2.88 mA | 1.63 mA |
+| output bus, metal3 | 1.6 um | 2.6 mA | 10.9 mA | 6.1 mA |
+| PMOS pair source track, metal2 | 0.45 um | 0.27 mA | 1.26 mA | 0.71 mA |
+| sp strap to a PMOS pair source track | 3 via2 cuts | 0.46 mA | 1.44 mA | 0.81 mA |
+| sp straps, metal3 (six) | 1.2 um | 0.9 mA | 8.2 mA | 4.6 mA |
+| PMOS tail drain track to an sp strap | 2 via2 cuts | 0.07 mA | 0.96 mA | 0.54 mA |
+| PMOS tail source track to a vdd strap | 2 via2 cuts | 0.11 mA | 0.96 mA | 0.54 mA |
+| vdd straps, metal3 (six) | 0.8 um | 1.13 mA | 5.4 mA | 3.1 mA |
+| vdd strap to the vdd bus | 8 via3 cuts | 1.13 mA | 3.84 mA | 2.17 mA |
+| vdd pin, metal4 bus | 2.0 um | 5.2 mA | 13.6 mA | 7.7 mA |
+| substrate ring, metal1 (CMFB tail return) | 0.34 um | 0.18 mA | 0.95 mA | 0.54 mA |
+
+The tightest is the sn strap to an NMOS pair source track, at 84% of the 105 C limit. The two supply pins are 2 um buses, and the substrate rings carry none of the tail current. Cut counts were read from build/layout/farna_core.gds.
+
 ## Running it
 
 Two commands do all the set-up on a fresh machine:

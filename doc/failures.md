@@ -94,6 +94,67 @@ Each was met while drawing farna_core with layout/farna_core.tcl and checked wit
 - outp and outn missing from the first extraction until their labels were placed on the metal3 buses.
 - LVS refused the schematic's wire-load capacitors as ideal elements. They left farna_core.spice once the extraction carried the real loads.
 
+## Tails out of saturation
+
+- Seen: the saturation bench (`signoff sim signoff/farna.toml saturation --corner NAME`, extracted core) on the core as first drawn. The PMOS tail sat under its vdsat at seven of the eight corners, by 34 mV at tt and 115 mV at ss_hot_low, and the CMFB tail by 39 to 88 mV at ss_cold, ss_hot, ss_hot_low and ss_cold_low. The headroom row (vds at least 0.15 V) passed throughout.
+- Cause: the replica set the PMOS tail's vds near 0.22 V, under its vdsat of 0.26 to 0.33 V, and the CMFB pair (lvt, W 20) needed so much gate drive at -40 C that 0.81 V at its gates left the tail 0.09 to 0.14 V. With the PMOS tail in triode the diode carried more than half the CMFB current, and the output common mode fell 83 to 100 mV under vcm at the low-supply crossings.
+- Fix: PMOS tail of 3600 um (vdsat 0.19 to 0.21 V at 105 C); its replica a 40 um lvt diode, at 1/7.4 of the pair's density, under 4.8 kohm, so that the tail keeps I R plus a gate-voltage difference that shrinks at 105 C, where the pair needs the room; CMFB pair of 144 um in 8 um fingers and its tail of 144 um, 2:1 from a 72 um diode in farna_bias; vcm from a replica of the CMFB pair over a resistor fed from vdd, so that the CMFB tail keeps (vdd - vcm) Rx/Rup at every resistor corner and vcm falls with the threshold at 105 C; NMOS replica resistor from 2.5 to 2.3 kohm. The same bench reads at least 57.6 mV at every corner (tail_p at ss_hot_low).
+
+## Gain at the hot crossings with the tails saturated
+
+Each attempt was run on the schematic with `signoff sim ... --schematic` at the eight corners (saturation) and at tt, ss_hot_low and ff_hot_high (ac); the reference is the first drawn design's schematic, 13.96 dB lowest in-band gain at ss_hot_low and a 500 MHz spread of -2.28 dB against tt.
+
+- Attempt 1, a pure MOS replica for vbp (a narrow lvt diode from vdd) and vcm at half the supply. Every margin above 60 mV, but ss_hot_low fell to 12.73 dB: the PMOS pair lost 0.2 V of vds, and its output resistance sets the gain. Rejected.
+- Attempt 2, vcm lowered to 0.42 of the supply to give the PMOS side the room. ss_hot_low came back to 13.5 dB, but the NMOS-input CMFB lost its tail at -40 C (-26 mV at ss_cold). Rejected.
+- Attempt 3, a PMOS-input CMFB, which works at a low vcm. At ss_cold the lvt PMOS pair needed 0.83 V of gate drive, so its tail had 0.14 V with vcm at 0.4 of the supply. Rejected.
+- Attempt 4, the design above. Lowest in-band gain at ss_hot_low 13.82 dB on the schematic and 12.76 dB on the extracted core, spread -2.33 dB against tt (extracted). Kept.
+
+## Device sizes written as expressions
+
+- Seen: while sizing the tail monitor copy, `signoff sim signoff/farna.toml loopback --schematic` read 81 to 114 uA over the corners with the copy's width written as `w={wtm}`, and 93.6 to 104.6 uA with the same width written as a number.
+- Cause: a kit transistor whose w or nf is a brace expression carried 12% more current at ff_hot_high than the same device written with numbers, in a deck where both sat on the same nets (hand runs of the loopback deck's netlist). The kit's subcircuit parameters are evaluated differently for it.
+- Fix: every device size in the schematics is a number. The sizing sweeps that used expressions were repeated with numbers before any size was taken.
+
+## CMFB step stalled in mismatch samples
+
+- Seen: `signoff sim signoff/farna.toml cmfb --corner tt` with 16 mismatch samples. Samples 8 and 9 ran the closed-loop step for over 18 minutes of CPU; the others took seconds.
+- Cause: Newton took about 27 iterations a time point and the step stayed near 1 ps, with a 143 to 286 GHz ringing of some 70 uV on a follower output. Gear integration cured sample 8 but not sample 9, and smaller time steps cured one and not the other.
+- Fix: the cmfb bench sets `option rshunt=1e9` before its transient. Every sample now runs its step in about 10 s, with overshoot 0.68 to 0.84% at tt.
+
+## Junction areas of the merged netlist
+
+- Seen: the NMOS pair halves had drain areas of 37.70 and 30.16 um2 in build/layout/farna_core.spice, and the merged netlist read 0.08 dB above the finger-level one.
+- Cause: ext2spice gives a subcell's per-finger areas to its first placement only; every later placement of the same generated unit gets the whole net's area on one finger and zero on the rest.
+- Fix: layout/extract.tcl flattens the core before extracting, so that Magic writes each finger's own strips (a strip between two fingers split between them), and layout/merge_fingers.tcl refuses a finger with no area or perimeter on a side and drops the dummies. Both pair halves now read 30.16 um2 on drain and source.
+
+## Layout of the redrawn core
+
+Each was met drawing the tail's supply straps, the twelve-row PMOS tail and the wider CMFB with layout/farna_core.tcl, and checked with Magic's DRC and `signoff run signoff/farna_core.toml --only drc,lvs,pex`.
+
+- LU.3 on 595 fingers in the middle rows of the PMOS tail, more than 15 um from the n-tap ring. An n-tap stripe between the sixth and seventh rows mends it. Its metal1 stops short of the pg straps and reaches vdd through the vdd straps.
+- nwell.2a and hvi.5 between the two PMOS n-wells once the tail ring grew downwards. The tail moved up 1.2 um.
+- `max()` of a joined list inside `expr` is a parse error in Tcl; the metal4 strap ends use `tcl::mathfunc::max` over the list.
+
+## Drawn rail resistance
+
+The core's supply current reaches its sources through these straps, with the sheet and via resistances of the kit's technology LEF (sky130_fd_sc_hd__max.tlef: metal2 0.145, metal3 and metal4 0.056 ohm a square; via1 15, via2 and via3 8 ohm a cut).
+
+| Path | Element | Squares or cuts | Resistance |
+|---|---|---|---|
+| vss | bus, metal3 2 um by 87 um | 43.5 squares end to end | 2.44 ohm end to end |
+| vss | six straps, metal3 0.8 um by 15 um | 19 squares each | 1.06 ohm each |
+| vss | strap to each of five source tracks | 2 via2 cuts | 4 ohm, 30 crossings |
+| vss | source track between straps, metal2 0.45 um by 16 um | 35.6 squares | 5.2 ohm a span |
+| vss | source strips | one via1 each, 315 strips | 0.048 ohm together |
+| vdd | bus, metal4 2 um by 120 um | 60 squares end to end | 3.37 ohm end to end |
+| vdd | six straps, metal3 0.8 um by 45 um | 56 squares each | 3.1 ohm each |
+| vdd | strap to bus | 8 via3 cuts | 1 ohm a strap |
+| vdd | strap to each of twelve source tracks | 2 via2 cuts | 4 ohm, 72 crossings |
+| vdd | source track between straps, metal2 0.45 um by 16 um (32 um where mid passes) | 35.6 squares | 5.2 ohm a span |
+| vdd | source strips | one via1 each, 912 strips | 0.016 ohm together |
+
+Solved as a resistor network with the 5.2 mA tail current drawn evenly from the source strips and each bus fed at its middle, the current-weighted mean source sits 0.50 ohm times the current above the vss pin (0.60 ohm at the farthest strip), of which metal3 gives 0.28, via2 0.16, via1 0.05 and metal2 0.04 ohm, and 0.78 ohm below the vdd pin (0.90 ohm at the farthest), of which metal4 gives 0.32, metal3 0.21, via3 0.18, via2 0.06, via1 and metal2 0.02 ohm each. farna_top puts 0.5 ohm in the core's vss and 0.8 ohm in its vdd, and the gain_rail row doubles both. With the NMOS tail's diode now on the tail's own source strap, ss_hot_low reads 12.76 dB at the drawn resistance and at twice it (ac bench, extracted core).
+
 ## Sequencer flow
 
 - rst_n had no input delay, so check_setup flagged it and OpenSTA timed its bounded paths from time zero instead of from 2 ns after the clock edge, where the tester releases it. rst_n now has the same input delays as step under its 5 ns bound, and the worst setup slack at ss_100C_1v60 went from 4.31 to 2.31 ns (hand OpenSTA run on the routed 6_final.odb).
