@@ -14,8 +14,8 @@ xtank tankp tankn 0 farna_tank
 xshort tankp tankn short_on vdd 0 farna_short
 xinject tone tankp tankn tone_on tone_gnd vdd 0 farna_inject
 xcore tankp tankn lnap lnan cmmid cmsense vbn vbp nbias ncmfb vcm imon core_vdd core_vss farna_core
-rcorevdd vdd core_vdd {0.8*core_rail_scale}
-rcorevss core_vss 0 {0.5*core_rail_scale}
+rcorevdd vdd core_vdd 0.8
+rcorevss core_vss 0 0.5
 xbufp lnap outp vbuf nbuf vdd 0 farna_buffer
 xbufn lnan outn vbuf nbuf vdd 0 farna_buffer
 xbias iref mon_on atest rst_n clk step nbias vbn vbp vcm vbuf nbuf ncmfb imon vdd 0 farna_bias

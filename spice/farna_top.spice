@@ -5,18 +5,17 @@
 .include farna_inject.spice
 .include farna_bias.spice
 
-* drawn resistance of the core's supply straps (doc/failures.md), which the capacitance-only
-* extraction leaves out; the rail row doubles it
-.param core_rail_scale=1
-
 .subckt farna_top tankp tankn outp outn tone atest iref rst_n clk step short_on tone_on tone_gnd mon_on vdd vss
 xtank tankp tankn vss farna_tank
 xshort tankp tankn short_on vdd vss farna_short
 xinject tone tankp tankn tone_on tone_gnd vdd vss farna_inject
 * the CM sense wire leaves the core so that the loop can be probed without a break
 xcore tankp tankn lnap lnan cmmid cmmid vbn vbp nbias ncmfb vcm imon core_vdd core_vss farna_core
-rcorevdd vdd core_vdd {0.8*core_rail_scale}
-rcorevss core_vss vss {0.5*core_rail_scale}
+* CORE SUPPLY STRAPS
+* drawn resistance of the core's vdd and vss straps (doc/failures.md), which a
+* capacitance-only extraction leaves out; the rail bench doubles both
+rcorevdd vdd core_vdd 0.8
+rcorevss core_vss vss 0.5
 xbufp lnap outp vbuf nbuf vdd vss farna_buffer
 xbufn lnan outn vbuf nbuf vdd vss farna_buffer
 xbias iref mon_on atest rst_n clk step nbias vbn vbp vcm vbuf nbuf ncmfb imon vdd vss farna_bias

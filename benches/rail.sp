@@ -1,0 +1,44 @@
+FARNA tank-to-load gain with twice the drawn resistance in the core's rails
+.include ../spice/farna_top.spice
+.include board.inc
+.param vdd=1.8
+
+* SUPPLY AND REFERENCE
+vsupply vdd 0 {vdd}
+iref vdd iref 100u
+
+* COIL
+xcoil tankp emf farna_coil
+vemf emf tankn dc 0 ac 1
+
+* MODE PINS
+* NORMAL: only tone_gnd high, driven through 1 kohm as from the sequencer
+vmode_gnd gnd_drive 0 {vdd}
+rmode_gnd gnd_drive tone_gnd 1k
+rmode_short short_on 0 1k
+rmode_tone tone_on 0 1k
+rmode_mon mon_on 0 1k
+
+* TESTER PINS
+xtester tone tone_drive farna_tester
+vtone tone_drive 0 0
+vatest atest 0 0.4
+
+xdut tankp tankn outp outn tone atest iref rst_n clk step short_on tone_on tone_gnd mon_on vdd 0 farna_top
+xloadp outp farna_load
+xloadn outn farna_load
+
+.control
+save tankp tankn outp outn
+
+* twice the drawn resistance that farna_top puts in the core's rails
+let rail_vss_ohm = 2 * @r.xdut.rcorevss[resistance]
+let rail_vdd_ohm = 2 * @r.xdut.rcorevdd[resistance]
+alter @r.xdut.rcorevss[resistance] = rail_vss_ohm
+alter @r.xdut.rcorevdd[resistance] = rail_vdd_ohm
+print rail_vss_ohm rail_vdd_ohm
+ac lin 101 400meg 600meg
+let gain = db((v(outp)-v(outn))/(v(tankp)-v(tankn)))
+meas ac gain_min_db min gain from=450meg to=550meg
+.endc
+.end

@@ -127,6 +127,12 @@ Each attempt was run on the schematic with `signoff sim ... --schematic` at the 
 - Cause: ext2spice gives a subcell's per-finger areas to its first placement only; every later placement of the same generated unit gets the whole net's area on one finger and zero on the rest.
 - Fix: layout/extract.tcl flattens the core before extracting, so that Magic writes each finger's own strips (a strip between two fingers split between them), and layout/merge_fingers.tcl refuses a finger with no area or perimeter on a side and drops the dummies. Both pair halves now read 30.16 um2 on drain and source.
 
+## Rail parameter lost in the model bench
+
+- Seen: `signoff sim signoff/farna.toml model --corner tt` stopped with "Undefined parameter [core_rail_scale]" in model_front.sp.
+- Cause: the rail resistors in farna_top took their value from a `.param` outside the subcircuit, and the model bench copies only the farna_top subcircuit from spice/farna_top.spice.
+- Fix: the resistors hold their drawn values as numbers, and the rail bench (benches/rail.sp) doubles them with `alter` in its control block. The model bench reads 0.0019 dB of model error at tt again.
+
 ## Layout of the redrawn core
 
 Each was met drawing the tail's supply straps, the twelve-row PMOS tail and the wider CMFB with layout/farna_core.tcl, and checked with Magic's DRC and `signoff run signoff/farna_core.toml --only drc,lvs,pex`.
@@ -153,7 +159,7 @@ The core's supply current reaches its sources through these straps, with the she
 | vdd | source track between straps, metal2 0.45 um by 16 um (32 um where mid passes) | 35.6 squares | 5.2 ohm a span |
 | vdd | source strips | one via1 each, 912 strips | 0.016 ohm together |
 
-Solved as a resistor network with the 5.2 mA tail current drawn evenly from the source strips and each bus fed at its middle, the current-weighted mean source sits 0.50 ohm times the current above the vss pin (0.60 ohm at the farthest strip), of which metal3 gives 0.28, via2 0.16, via1 0.05 and metal2 0.04 ohm, and 0.78 ohm below the vdd pin (0.90 ohm at the farthest), of which metal4 gives 0.32, metal3 0.21, via3 0.18, via2 0.06, via1 and metal2 0.02 ohm each. farna_top puts 0.5 ohm in the core's vss and 0.8 ohm in its vdd, and the gain_rail row doubles both. With the NMOS tail's diode now on the tail's own source strap, ss_hot_low reads 12.76 dB at the drawn resistance and at twice it (ac bench, extracted core).
+Solved as a resistor network with the 5.2 mA tail current drawn evenly from the source strips and each bus fed at its middle, the current-weighted mean source sits 0.50 ohm times the current above the vss pin (0.60 ohm at the farthest strip), of which metal3 gives 0.28, via2 0.16, via1 0.05 and metal2 0.04 ohm, and 0.78 ohm below the vdd pin (0.90 ohm at the farthest), of which metal4 gives 0.32, metal3 0.21, via3 0.18, via2 0.06, via1 and metal2 0.02 ohm each. farna_top puts 0.5 ohm in the core's vss and 0.8 ohm in its vdd, and the rail bench doubles both with `alter` before its ac run (gain_rail row). With the NMOS tail's diode now on the tail's own source strap, ss_hot_low reads 12.76 dB at the drawn resistance and at twice it (ac bench, extracted core).
 
 ## Sequencer flow
 
