@@ -13,10 +13,15 @@ xbank tankp tankn trim6 trim5 trim4 trim3 trim2 trim1 trim0 vss farna_bank
 xshort tankp tankn short_on vdd vss farna_short
 xinject tone tankp tankn tone_on tone_gnd vdd vss farna_inject
 * the CM sense wire leaves the core so that the loop can be probed without a break
-xcore tankp tankn lnap lnan cmmid cmmid vbn vbp nbias ncmfb vcm vdd vss farna_core
+xcore tankp tankn lnap lnan cmmid cmmid vbn vbp nbias ncmfb vcm imon core_vdd core_vss farna_core
+* CORE SUPPLY STRAPS
+* drawn resistance of the core's vdd and vss straps (doc/failures.md), which a
+* capacitance-only extraction leaves out; the rail bench doubles both
+rcorevdd vdd core_vdd 0.8
+rcorevss core_vss vss 0.5
 xbufp lnap outp vbuf nbuf vdd vss farna_buffer
 xbufn lnan outn vbuf nbuf vdd vss farna_buffer
-xbias iref mon_on atest rst_n clk step sdi sen nbias vbn vbp vcm vbuf nbuf ncmfb vdd vss farna_bias
+xbias iref mon_on atest rst_n clk step sdi sen nbias vbn vbp vcm vbuf nbuf ncmfb imon vdd vss farna_bias
 
 * WIRE LOADS
 * tank routing to the core and switches, estimate
