@@ -25,7 +25,7 @@ rsource drive tone 50 noisy=0
 * TRIM PINS
 * Each bank bit from a source at the supply through 1 kohm, as from the register's
 * buffers. trim_code is the register's reset code unless a bench alters it.
-.param trim_code = 47
+.param trim_code = 46
 .func trim_bit(code, k) {floor(code / 2**k) - 2 * floor(code / 2**(k + 1))}
 .subckt farna_trim trim6 trim5 trim4 trim3 trim2 trim1 trim0
 vbit6 drive6 0 {vdd * trim_bit(trim_code, 6)}

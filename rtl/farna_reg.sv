@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module farna_reg #(
-  parameter logic [6:0] TRIM1_RESET = 7'd47
+  parameter logic [6:0] TRIM1_RESET = 7'd46
 ) (
   input  logic       clk,
   input  logic       rst_n,

@@ -71,10 +71,10 @@ while index < length(when)
 end
 
 * TRIM1 CODE
-* The reset code 47 holds until the load is copied, one clock after the
+* The reset code 46 holds until the load is copied, one clock after the
 * synchronised sen falls, and returns with reset.
 compose when values 90n 390n 420n 440n 2390n 2450n 2700n
-compose want values 47 47 47 83 83 47 47
+compose want values 46 46 46 83 83 46 46
 let index = 0
 while index < length(when)
   let moment = when[index]
