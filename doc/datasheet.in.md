@@ -1,6 +1,6 @@
 # FARNA datasheet
 
-FARNA is a differential low-noise receive front end for a 500 MHz NMR coil, on SKY130 (sky130A). The coil and an on-chip MIM capacitor form a parallel tank with a passive gain near its Q of 5.5. A complementary current-reuse LNA amplifies the tank voltage: its NMOS and PMOS input pairs are stacked on one 5 mA current, AC-coupled from the tank with their drains tied, and two series res_high_po resistors across the outputs set the gain. A CMFB amplifier holds the output common mode by steering the PMOS tail. A source follower on each side drives an AC-coupled 50 ohm cable. A 7-bit binary bank of MIM capacitors re-centres the tank on any Larmor frequency from 450 to 550 MHz at every corner, set through a 24-bit serial register. A small sequencer, clocked by a production tester, can short the input for a noise test, inject a tone through a capacitive attenuator, and route a copy of the bias current to a test pin.
+FARNA is a differential low-noise receive front end for a 500 MHz NMR coil, on SKY130 (sky130A). The coil and an on-chip MIM capacitor form a parallel tank with a passive gain near its Q of 5.5. A complementary current-reuse LNA amplifies the tank voltage: its NMOS and PMOS input pairs are stacked on one 5 mA current, AC-coupled from the tank with their drains tied, and two series res_high_po resistors across the outputs set the gain. A CMFB amplifier holds the output common mode by steering the PMOS tail. A source follower on each side drives an AC-coupled 50 ohm cable. A 7-bit binary bank of MIM capacitors re-centres the tank on any Larmor frequency from 450 to 550 MHz at every corner, set through a 24-bit serial register. A small sequencer, clocked by a production tester, can short the input for a noise test, inject a tone through a capacitive attenuator, and route a 1:50 copy of the LNA's tail current to a test pin.
 
 ## Operating conditions
 
@@ -23,7 +23,7 @@ FARNA is a differential low-noise receive front end for a 500 MHz NMR coil, on S
 | tankp, tankn | analog in | tank node, coil and tuning capacitor across them |
 | outp, outn | analog out | follower outputs, to the pads and the AC-coupled 50 ohm loads |
 | tone | analog in | tester tone, reaches the tank only in LOOPBACK |
-| atest | analog out | sinks a 100 uA copy of iref in BIASMON, forced to 0.4 V by the tester |
+| atest | analog out | sinks a 1:50 copy of the NMOS tail current (about 100 uA) in BIASMON, forced to 0.4 V by the tester |
 | iref | analog in | 100 uA bias reference |
 | clk | digital in | tester clock, 100 kohm pull-down |
 | rst_n | digital in | asynchronous reset, active low, 100 kohm pull-down |
@@ -70,10 +70,10 @@ The sequencer synchronises step with two flops and advances one state on each ri
 | NORMAL | 0 | tone_gnd | measures gain with a coil, or nothing |
 | NOISE | 1 | short_on, tone_gnd | reads the output noise with the tank shorted |
 | LOOPBACK | 2 | tone_on | drives a 500 MHz tone into tone and reads the outputs |
-| BIASMON | 3 | tone_gnd, mon_on | forces atest to 0.4 V and reads the 100 uA copy |
+| BIASMON | 3 | tone_gnd, mon_on | forces atest to 0.4 V and reads the tail's copy |
 | GAP | 4 | none | one clock between any two states |
 
-A tester sequence is: hold rst_n low, release it with step low, then pulse step once for each state. With no coil, LOOPBACK gives the tone gain from the tone pin to the loads (limits in the table below) and NOISE gives the shorted-input noise, both in the specification's units.
+A tester sequence is: hold rst_n low, release it with step low, then pulse step once for each state. With no coil, LOOPBACK gives the tone gain from the tone pin to the loads and NOISE gives the shorted-input noise, both in the specification's units. The tone gain's window is 1.5 dB either side of the tt figure at 27 C and 1.8 V (row tone_gain below), so a part that has lost more than about 1 dB of gain fails it. BIASMON reads a copy of the tail current, so a dead tail reads near zero. Over mismatch at tt that copy spreads by about 4.5% (row monitor_mismatch), so a 90 to 110 uA window can reject a few good parts.
 
 ## Results
 
