@@ -181,3 +181,56 @@ severity, what was done and the test or run that covers it now.
      - At most 3.5 dB at tt and 4.5 dB at every other corner, coil at the corner's temperature.
      - ``trim_nf_450_typical``, ``trim_nf_500_typical``, ``trim_nf_550_typical``,
        ``trim_nf_450``, ``trim_nf_500``, ``trim_nf_550``
+   * - C1. Electromigration: single via1 cuts at 0.5 to 0.63 mA against 0.29 mA, pair drains
+       through one via2 at 1.25 mA against 0.48 mA, 2.5 mA in the 0.34 um ring metal1
+     - serious
+     - Via arrays and metal3 and metal4 straps on every path of the tail current, 2 um supply
+       buses as the vdd and vss pins, limits derated to 105 C. The tightest path is at 84% of
+       its limit.
+     - README, section Electromigration (hand count of cuts from the GDS and a resistor
+       network of the straps); ``drc`` and ``lvs`` in signoff/farna_core.toml
+   * - C2. The NMOS tail's diode sat in farna_bias beyond the core's ground return: 10 ohm in vss
+       took the lowest in-band gain at ss_hot_low from 12.92 to 11.30 dB
+     - serious
+     - The diode (xmtd) is drawn beside the tail on its own source strap and farna_bias feeds it
+       100 uA. farna_top carries the drawn rail resistance (0.8 ohm vdd, 0.5 ohm vss,
+       doc/failures.md). With 10 and 16 ohm the gain there reads 12.50 dB.
+     - ``gain_rail`` (rail bench, twice the drawn resistance, ss_hot_low)
+   * - C3. R_L was two single segments side by side
+     - minor
+     - Two series segments a side in the order dummy, outp, outn, outn, outp, dummy.
+     - ``lvs``; ac bench
+   * - C4. The finger merge gave the two halves of a pair different junction areas (37.70
+       against 30.16 um2) and read 0.08 dB above the finger-level netlist
+     - minor
+     - The core is extracted flat, so each finger keeps its own strips, and the merge refuses
+       a finger with none. Both halves read 30.16 um2 and the merged netlist reads 0.04 dB
+       below the finger-level one at tt.
+     - tests/test_merge_fingers.py; ``make layout``, which fails on such a finger
+   * - C5. The headroom row read vds, not saturation: the PMOS tail sat in triode at tt and the
+       CMFB tail at ss_cold_low
+     - serious
+     - PMOS tail of 3600 um, a PMOS replica at lower density, a wider CMFB pair and tail, and
+       a vcm from a replica of the CMFB pair that falls with the threshold at 105 C.
+     - ``saturation_margin`` (saturation bench, at least 50 mV at every corner); the
+       ``headroom`` row stays
+   * - C6. The bias monitor copied iref, so a dead tail read 100 uA
+     - minor
+     - A 1:50 copy of the NMOS tail (xmtm) on the tail's gate and source strap, out through the
+       core's imon port to the monitor switch.
+     - ``monitor_on``, ``monitor_off``; ``monitor_mismatch`` (stretch) prints its spread
+   * - C7. tone_gain's 8 dB window could pass a part with 1 dB less gain
+     - minor
+     - A window 1.5 dB either side of the tt figure, judged at 27 C and 1.8 V, where a tester
+       runs, over every process and passive corner and over mismatch. The wide window stays at
+       every corner's own temperature and supply, where the gain moves 5 dB.
+     - ``tone_gain``, ``tone_gain_mismatch``, ``tone_gain_corners`` (loopback bench)
+   * - C8. The layout picture predated the gate labels
+     - minor
+     - Regenerated from the redrawn core.
+     - ``make layout-png``
+   * - C9. signoff/pending held a met figure as a note about its margin
+     - minor
+     - The margin is measured: a stretch row on the 500 MHz gain over 16 mismatch samples at
+       ss_hot_low, and a goal on its distance from tt.
+     - ``gain500_ss_hot_low_mismatch`` and the ``crossing_spread_mismatch_db`` goal

@@ -73,7 +73,7 @@ The sequencer synchronises step with two flops and advances one state on each ri
 | BIASMON | 3 | tone_gnd, mon_on | forces atest to 0.4 V and reads the tail's copy |
 | GAP | 4 | none | one clock between any two states |
 
-A tester sequence is: hold rst_n low, release it with step low, then pulse step once for each state. With no coil, LOOPBACK gives the tone gain from the tone pin to the loads and NOISE gives the shorted-input noise, both in the specification's units. The tone gain's window is 1.5 dB either side of the tt figure at 27 C and 1.8 V (row tone_gain below), so a part that has lost more than about 1 dB of gain fails it. BIASMON reads a copy of the tail current, so a dead tail reads near zero. Over mismatch at tt that copy spreads by about 4.5% (row monitor_mismatch), so a 90 to 110 uA window can reject a few good parts.
+A tester sequence is: hold rst_n low, release it with step low, then pulse step once for each state. With no coil, LOOPBACK gives the tone gain from the tone pin to the loads and NOISE gives the shorted-input noise, both in the specification's units. The tone gain's window is 1.5 dB either side of the tt figure at 27 C and 1.8 V (row tone_gain below). The process and passive corners at that temperature and supply take up at most 0.9 dB of it, so a part that has lost more than about 1 dB of gain fails. BIASMON reads a copy of the tail current, so a dead tail reads near zero. Over mismatch at tt that copy spreads by about 4.5% (row monitor_mismatch), so a 90 to 110 uA window can reject a few good parts.
 
 ## Results
 
