@@ -54,6 +54,8 @@ class Row:
         self.samples = entry.get("samples", 0)
         temperatures = entry.get("at", {}).get("temp", [])
         self.temperatures = temperatures if isinstance(temperatures, list) else [temperatures]
+        supplies = entry.get("at", {}).get("vdd", [])
+        self.supplies = supplies if isinstance(supplies, list) else [supplies]
 
     @property
     def limited(self):
@@ -62,6 +64,11 @@ class Row:
     @property
     def typical_only(self):
         return self.corners == ["tt"]
+
+    # A row that sets its own supply is a test condition, which a crossing does not run.
+    @property
+    def conditioned(self):
+        return bool(self.supplies)
 
 
 class Limit:
@@ -96,13 +103,15 @@ class Figure:
         self.rows = rows
         self.unit = next((row.unit for row in rows if row.unit), "")
         limited = [row for row in rows if row.limited]
-        judged = [row for row in limited if not row.typical_only]
+        judged = [row for row in limited if not row.typical_only and not row.conditioned]
         binding = [row for row in judged if not row.stretch]
         self.judged = bool(judged)
         self.stretch = bool(judged) and not binding
         self.limit = Limit(binding or judged or limited)
         typical = [row for row in limited if row.typical_only]
         self.typical_limit = Limit(typical) if judged and typical else None
+        conditioned = [row for row in limited if row.conditioned and not row.typical_only]
+        self.conditions = [(Limit([row]), row.temperatures, row.supplies) for row in conditioned] if judged else []
         self.temperatures = sorted({temp for row in (binding or judged) for temp in row.temperatures})
 
     def status(self, value):
@@ -296,6 +305,9 @@ def write(output, crossings, reference, figures, measured, netlists, core, bound
                 notes.append(f"locked row at {', '.join(f'{temp:g}' for temp in figure.temperatures)} C")
             if figure.typical_limit:
                 notes.append(f"{figure.typical_limit} at tt only")
+            for condition, temperatures, supplies in figure.conditions:
+                settings = [f"{temp:g} C" for temp in temperatures] + [f"{supply:g} V" for supply in supplies]
+                notes.append(f"{condition} at {' and '.join(settings)} only")
             limit = str(figure.limit) + f" ({', '.join(notes)})" * bool(notes)
             lines.append(f"| {corner['name']} | {figure.name} | {limit} | {number(value)} | {figure.unit} "
                          f"| {corner['temp']:g} | {status} |")

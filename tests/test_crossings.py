@@ -101,6 +101,17 @@ def test_typical_only_rows_not_judged(tmp_path):
     assert not any("power_mw" in miss for miss in misses)
 
 
+# headroom_test asks for 0.3 V at 27 C and 1.8 V; the crossings keep headroom's 0.15 V
+def test_rows_at_their_own_supply_not_judged(tmp_path):
+    _, _, figures, misses = accepted(tmp_path)
+    headroom = figures["hot_low", "startup.tail_vds_min_v"]
+    assert headroom["limit"] == "at least 0.15 (at least 0.3 at 27 C and 1.8 V only)"
+    assert headroom["status"] == "met"
+    assert not any("hot_low: startup.tail_vds_min_v" in miss for miss in misses)
+    result, _ = generate(tmp_path / "again", runs(tmp_path / "again"))
+    assert "worst gain spread -2.40 dB at hot_low" in result.stdout
+
+
 def test_noise_at_crossing_temperature(tmp_path):
     _, _, figures, _ = accepted(tmp_path)
     assert figures["cold_high", "noise.irn_nv"] == {

@@ -27,3 +27,11 @@ vdd = 1.98
 temp = -40
 res = "high"
 cap = "high"
+
+# a tester's window, set apart at 27 C and 1.8 V, which no crossing runs
+[[spec]]
+name = "headroom_test"
+figure = "startup.tail_vds_min_v"
+min = 0.3
+at = {temp = 27, vdd = 1.8}
+unit = "V"

@@ -16,89 +16,89 @@ Every bench runs at its corner's own temperature, the noise bench included, alth
 
 ## Gain spread
 
-The spread is ac.gain500_db at the crossing minus its value at tt (15.47 dB), and the specification's bound is ±2.5 dB.
+The spread is ac.gain500_db at the crossing minus its value at tt (15.33 dB), and the specification's bound is ±2.5 dB.
 
 | Crossing | Gain at 500 MHz (dB) | Spread (dB) | Status |
 |---|---|---|---|
-| ss_hot_low | 13.17 | -2.30 | met |
-| ff_hot_high | 13.45 | -2.02 | met |
-| ss_cold_low | 15.48 | +0.01 | met |
-| ff_cold_high | 17.60 | +2.13 | met |
+| ss_hot_low | 13.00 | -2.32 | met |
+| ff_hot_high | 13.24 | -2.09 | met |
+| ss_cold_low | 15.22 | -0.10 | met |
+| ff_cold_high | 17.42 | +2.10 | met |
 
-The worst spread is -2.30 dB at ss_hot_low, within ±2.5 dB.
+The worst spread is -2.32 dB at ss_hot_low, within ±2.5 dB.
 
 ## Figures
 
 | Crossing | Figure | Limit | Value | Unit | Temp (C) | Status |
 |---|---|---|---|---|---|---|
-| ss_hot_low | ac.gain_min_db | at least 12 | 12.92 | dB | 105 | met |
-| ss_hot_low | ac.gain500_db | none | 13.17 | dB | 105 | no limit |
-| ss_hot_low | ac.flatness_db | at most 0.5 | 0.2384 | dB | 105 | met (stretch) |
-| ss_hot_low | noise.irn_nv | at most 2.3 (at most 1.5 at tt only) | 1.574 | nV/rtHz | 105 | met |
-| ss_hot_low | noise.irn_shorted_nv | at most 2.3 | 1.633 | nV/rtHz | 105 | met |
-| ss_hot_low | noise.tie_resistor_nv | at least 0.02 | 0.05581 | nV/rtHz | 105 | met |
-| ss_hot_low | s22.s22_max_db | at most -10 | -23.13 | dB | 105 | met |
-| ss_hot_low | loopback.delta_db | at most 1 | 0.004030 | dB | 105 | met |
-| ss_hot_low | loopback.tone_gain_db | at least -38, at most -30 | -37.15 | dB | 105 | met |
-| ss_hot_low | loopback.tone_leak_db | at most -60 | -111.6 | dB | 105 | met |
-| ss_hot_low | loopback.atest_mon_ua | at least 90, at most 110 | 93.59 | uA | 105 | met |
-| ss_hot_low | loopback.atest_off_ua | at most 1 | 1.894e-05 | uA | 105 | met |
-| ss_hot_low | cmfb.pm_deg | at least 55 | 98.53 | deg | 105 | met |
-| ss_hot_low | cmfb.overshoot_pct | at most 16 | 0.000 | % | 105 | met |
-| ss_hot_low | startup.settle_us | at most 10 | 2.744 | us | 105 | met |
-| ss_hot_low | startup.power_mw | at most 32 | 18.03 | mW | 105 | tt only, not judged |
-| ss_hot_low | startup.tail_vds_min_v | at least 0.15 | 0.2014 | V | 105 | met |
-| ff_hot_high | ac.gain_min_db | at least 12 | 13.26 | dB | 105 | met |
-| ff_hot_high | ac.gain500_db | none | 13.45 | dB | 105 | no limit |
-| ff_hot_high | ac.flatness_db | at most 0.5 | 0.1841 | dB | 105 | met (stretch) |
-| ff_hot_high | noise.irn_nv | at most 2.3 (at most 1.5 at tt only) | 1.446 | nV/rtHz | 105 | met |
-| ff_hot_high | noise.irn_shorted_nv | at most 2.3 | 1.589 | nV/rtHz | 105 | met |
-| ff_hot_high | noise.tie_resistor_nv | at least 0.02 | 0.03642 | nV/rtHz | 105 | met |
-| ff_hot_high | s22.s22_max_db | at most -10 | -24.00 | dB | 105 | met |
-| ff_hot_high | loopback.delta_db | at most 1 | 0.005240 | dB | 105 | met |
-| ff_hot_high | loopback.tone_gain_db | at least -38, at most -30 | -36.39 | dB | 105 | met |
-| ff_hot_high | loopback.tone_leak_db | at most -60 | -108.1 | dB | 105 | met |
-| ff_hot_high | loopback.atest_mon_ua | at least 90, at most 110 | 94.16 | uA | 105 | met |
-| ff_hot_high | loopback.atest_off_ua | at most 1 | 0.0001817 | uA | 105 | met |
-| ff_hot_high | cmfb.pm_deg | at least 55 | 89.80 | deg | 105 | met |
-| ff_hot_high | cmfb.overshoot_pct | at most 16 | 0.000 | % | 105 | met |
-| ff_hot_high | startup.settle_us | at most 10 | 3.171 | us | 105 | met |
-| ff_hot_high | startup.power_mw | at most 32 | 18.56 | mW | 105 | tt only, not judged |
-| ff_hot_high | startup.tail_vds_min_v | at least 0.15 | 0.2717 | V | 105 | met |
-| ss_cold_low | ac.gain_min_db | at least 12 | 15.27 | dB | -40 | met |
-| ss_cold_low | ac.gain500_db | none | 15.48 | dB | -40 | no limit |
-| ss_cold_low | ac.flatness_db | at most 0.5 | 0.2072 | dB | -40 | met (stretch) |
-| ss_cold_low | noise.irn_nv | at most 2.3 (locked row at 105 C, at most 1.5 at tt only) | 1.079 | nV/rtHz | -40 | met |
-| ss_cold_low | noise.irn_shorted_nv | at most 2.3 | 1.115 | nV/rtHz | -40 | met |
-| ss_cold_low | noise.tie_resistor_nv | at least 0.02 | 0.04533 | nV/rtHz | -40 | met |
-| ss_cold_low | s22.s22_max_db | at most -10 | -20.60 | dB | -40 | met |
-| ss_cold_low | loopback.delta_db | at most 1 | 0.002108 | dB | -40 | met |
-| ss_cold_low | loopback.tone_gain_db | at least -38, at most -30 | -34.85 | dB | -40 | met |
-| ss_cold_low | loopback.tone_leak_db | at most -60 | -142.7 | dB | -40 | met |
-| ss_cold_low | loopback.atest_mon_ua | at least 90, at most 110 | 93.91 | uA | -40 | met |
+| ss_hot_low | ac.gain_min_db | at least 12 | 12.76 | dB | 105 | met |
+| ss_hot_low | ac.gain500_db | none | 13.00 | dB | 105 | no limit |
+| ss_hot_low | ac.flatness_db | at most 0.5 | 0.2365 | dB | 105 | met (stretch) |
+| ss_hot_low | noise.irn_nv | at most 2.3 (at most 1.5 at tt only) | 1.623 | nV/rtHz | 105 | met |
+| ss_hot_low | noise.irn_shorted_nv | at most 2.3 | 1.646 | nV/rtHz | 105 | met |
+| ss_hot_low | noise.tie_resistor_nv | at least 0.02 | 0.05119 | nV/rtHz | 105 | met |
+| ss_hot_low | s22.s22_max_db | at most -10 | -21.34 | dB | 105 | met |
+| ss_hot_low | loopback.delta_db | at most 1 | 0.002876 | dB | 105 | met |
+| ss_hot_low | loopback.tone_gain_db | at least -38, at most -30 (at least -35.87, at most -32.87 at 27 C and 1.8 V only) | -37.00 | dB | 105 | met |
+| ss_hot_low | loopback.tone_leak_db | at most -60 | -111.4 | dB | 105 | met |
+| ss_hot_low | loopback.atest_mon_ua | at least 90, at most 110 | 102.8 | uA | 105 | met |
+| ss_hot_low | loopback.atest_off_ua | at most 1 | 1.729e-05 | uA | 105 | met |
+| ss_hot_low | cmfb.pm_deg | at least 55 | 68.12 | deg | 105 | met |
+| ss_hot_low | cmfb.overshoot_pct | at most 16 | 1.105 | % | 105 | met |
+| ss_hot_low | startup.settle_us | at most 10 | 1.559 | us | 105 | met |
+| ss_hot_low | startup.power_mw | at most 32 | 18.18 | mW | 105 | tt only, not judged |
+| ss_hot_low | startup.tail_vds_min_v | at least 0.15 | 0.1752 | V | 105 | met |
+| ff_hot_high | ac.gain_min_db | at least 12 | 13.05 | dB | 105 | met |
+| ff_hot_high | ac.gain500_db | none | 13.24 | dB | 105 | no limit |
+| ff_hot_high | ac.flatness_db | at most 0.5 | 0.1846 | dB | 105 | met (stretch) |
+| ff_hot_high | noise.irn_nv | at most 2.3 (at most 1.5 at tt only) | 1.462 | nV/rtHz | 105 | met |
+| ff_hot_high | noise.irn_shorted_nv | at most 2.3 | 1.599 | nV/rtHz | 105 | met |
+| ff_hot_high | noise.tie_resistor_nv | at least 0.02 | 0.04078 | nV/rtHz | 105 | met |
+| ff_hot_high | s22.s22_max_db | at most -10 | -24.84 | dB | 105 | met |
+| ff_hot_high | loopback.delta_db | at most 1 | 0.002909 | dB | 105 | met |
+| ff_hot_high | loopback.tone_gain_db | at least -38, at most -30 (at least -35.87, at most -32.87 at 27 C and 1.8 V only) | -36.17 | dB | 105 | met |
+| ff_hot_high | loopback.tone_leak_db | at most -60 | -107.9 | dB | 105 | met |
+| ff_hot_high | loopback.atest_mon_ua | at least 90, at most 110 | 104.6 | uA | 105 | met |
+| ff_hot_high | loopback.atest_off_ua | at most 1 | 0.0001689 | uA | 105 | met |
+| ff_hot_high | cmfb.pm_deg | at least 55 | 73.74 | deg | 105 | met |
+| ff_hot_high | cmfb.overshoot_pct | at most 16 | 0.5941 | % | 105 | met |
+| ff_hot_high | startup.settle_us | at most 10 | 1.637 | us | 105 | met |
+| ff_hot_high | startup.power_mw | at most 32 | 18.62 | mW | 105 | tt only, not judged |
+| ff_hot_high | startup.tail_vds_min_v | at least 0.15 | 0.2344 | V | 105 | met |
+| ss_cold_low | ac.gain_min_db | at least 12 | 15.02 | dB | -40 | met |
+| ss_cold_low | ac.gain500_db | none | 15.22 | dB | -40 | no limit |
+| ss_cold_low | ac.flatness_db | at most 0.5 | 0.2028 | dB | -40 | met (stretch) |
+| ss_cold_low | noise.irn_nv | at most 2.3 (locked row at 105 C, at most 1.5 at tt only) | 1.119 | nV/rtHz | -40 | met |
+| ss_cold_low | noise.irn_shorted_nv | at most 2.3 | 1.125 | nV/rtHz | -40 | met |
+| ss_cold_low | noise.tie_resistor_nv | at least 0.02 | 0.04164 | nV/rtHz | -40 | met |
+| ss_cold_low | s22.s22_max_db | at most -10 | -20.69 | dB | -40 | met |
+| ss_cold_low | loopback.delta_db | at most 1 | 0.001239 | dB | -40 | met |
+| ss_cold_low | loopback.tone_gain_db | at least -38, at most -30 (at least -35.87, at most -32.87 at 27 C and 1.8 V only) | -34.76 | dB | -40 | met |
+| ss_cold_low | loopback.tone_leak_db | at most -60 | -142.6 | dB | -40 | met |
+| ss_cold_low | loopback.atest_mon_ua | at least 90, at most 110 | 93.56 | uA | -40 | met |
 | ss_cold_low | loopback.atest_off_ua | at most 1 | 8.568e-07 | uA | -40 | met |
-| ss_cold_low | cmfb.pm_deg | at least 55 | 93.33 | deg | -40 | met |
-| ss_cold_low | cmfb.overshoot_pct | at most 16 | 0.000 | % | -40 | met |
-| ss_cold_low | startup.settle_us | at most 10 | 2.414 | us | -40 | met |
-| ss_cold_low | startup.power_mw | at most 32 | 16.65 | mW | -40 | tt only, not judged |
-| ss_cold_low | startup.tail_vds_min_v | at least 0.15 | 0.1816 | V | -40 | met |
-| ff_cold_high | ac.gain_min_db | at least 12 | 17.40 | dB | -40 | met |
-| ff_cold_high | ac.gain500_db | none | 17.60 | dB | -40 | no limit |
-| ff_cold_high | ac.flatness_db | at most 0.5 | 0.1983 | dB | -40 | met (stretch) |
-| ff_cold_high | noise.irn_nv | at most 2.3 (locked row at 105 C, at most 1.5 at tt only) | 0.9289 | nV/rtHz | -40 | met |
-| ff_cold_high | noise.irn_shorted_nv | at most 2.3 | 1.048 | nV/rtHz | -40 | met |
-| ff_cold_high | noise.tie_resistor_nv | at least 0.02 | 0.02867 | nV/rtHz | -40 | met |
-| ff_cold_high | s22.s22_max_db | at most -10 | -13.81 | dB | -40 | met |
-| ff_cold_high | loopback.delta_db | at most 1 | 0.001939 | dB | -40 | met |
-| ff_cold_high | loopback.tone_gain_db | at least -38, at most -30 | -32.28 | dB | -40 | met |
-| ff_cold_high | loopback.tone_leak_db | at most -60 | -135.3 | dB | -40 | met |
-| ff_cold_high | loopback.atest_mon_ua | at least 90, at most 110 | 94.31 | uA | -40 | met |
-| ff_cold_high | loopback.atest_off_ua | at most 1 | 3.454e-06 | uA | -40 | met |
-| ff_cold_high | cmfb.pm_deg | at least 55 | 85.41 | deg | -40 | met |
-| ff_cold_high | cmfb.overshoot_pct | at most 16 | 0.000 | % | -40 | met |
-| ff_cold_high | startup.settle_us | at most 10 | 2.586 | us | -40 | met |
-| ff_cold_high | startup.power_mw | at most 32 | 23.18 | mW | -40 | tt only, not judged |
-| ff_cold_high | startup.tail_vds_min_v | at least 0.15 | 0.2664 | V | -40 | met |
+| ss_cold_low | cmfb.pm_deg | at least 55 | 67.39 | deg | -40 | met |
+| ss_cold_low | cmfb.overshoot_pct | at most 16 | 0.9463 | % | -40 | met |
+| ss_cold_low | startup.settle_us | at most 10 | 1.398 | us | -40 | met |
+| ss_cold_low | startup.power_mw | at most 32 | 16.85 | mW | -40 | tt only, not judged |
+| ss_cold_low | startup.tail_vds_min_v | at least 0.15 | 0.1585 | V | -40 | met |
+| ff_cold_high | ac.gain_min_db | at least 12 | 17.22 | dB | -40 | met |
+| ff_cold_high | ac.gain500_db | none | 17.42 | dB | -40 | no limit |
+| ff_cold_high | ac.flatness_db | at most 0.5 | 0.2014 | dB | -40 | met (stretch) |
+| ff_cold_high | noise.irn_nv | at most 2.3 (locked row at 105 C, at most 1.5 at tt only) | 0.9267 | nV/rtHz | -40 | met |
+| ff_cold_high | noise.irn_shorted_nv | at most 2.3 | 1.053 | nV/rtHz | -40 | met |
+| ff_cold_high | noise.tie_resistor_nv | at least 0.02 | 0.03248 | nV/rtHz | -40 | met |
+| ff_cold_high | s22.s22_max_db | at most -10 | -14.76 | dB | -40 | met |
+| ff_cold_high | loopback.delta_db | at most 1 | 0.001273 | dB | -40 | met |
+| ff_cold_high | loopback.tone_gain_db | at least -38, at most -30 (at least -35.87, at most -32.87 at 27 C and 1.8 V only) | -32.01 | dB | -40 | met |
+| ff_cold_high | loopback.tone_leak_db | at most -60 | -135.0 | dB | -40 | met |
+| ff_cold_high | loopback.atest_mon_ua | at least 90, at most 110 | 103.5 | uA | -40 | met |
+| ff_cold_high | loopback.atest_off_ua | at most 1 | 3.455e-06 | uA | -40 | met |
+| ff_cold_high | cmfb.pm_deg | at least 55 | 71.72 | deg | -40 | met |
+| ff_cold_high | cmfb.overshoot_pct | at most 16 | 0.6656 | % | -40 | met |
+| ff_cold_high | startup.settle_us | at most 10 | 1.511 | us | -40 | met |
+| ff_cold_high | startup.power_mw | at most 32 | 23.33 | mW | -40 | tt only, not judged |
+| ff_cold_high | startup.tail_vds_min_v | at least 0.15 | 0.2326 | V | -40 | met |
 
 ## Misses
 
