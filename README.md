@@ -1,8 +1,8 @@
 # FARNA
 
-FARNA is a 450 to 550 MHz differential low-noise receive front end for a portable high-field NMR spectroscopy chip on SKY130 (sky130A). The receive coil and an on-chip MIM capacitor form a parallel tank with a passive gain near its Q of 5.5. A complementary current-reuse LNA amplifies the tank voltage. Its NMOS and PMOS input pairs are stacked on one 5 mA current and AC-coupled from the tank, with their drains tied, and two series res_high_po resistors across the outputs set the gain. A CMFB amplifier senses their midpoint and steers the PMOS tail. A source follower on each side drives an AC-coupled 50 ohm cable. For production testers, which have no coil, a small sequencer can short the input for a noise test, inject a tone through a capacitive attenuator, and route a copy of the bias current to a test pin.
+FARNA is a 450 to 550 MHz differential low-noise receive front end for a portable high-field NMR spectroscopy chip on SKY130 (sky130A). The receive coil and on-chip MIM capacitors form a parallel tank with a passive gain near its Q of 5.5. A 7-bit binary bank of switched MIM capacitors re-centres the tank on any Larmor frequency from 450 to 550 MHz at every corner, set through a 24-bit serial register. A complementary current-reuse LNA amplifies the tank voltage. Its NMOS and PMOS input pairs are stacked on one 5 mA current and AC-coupled from the tank, with their drains tied, and two series res_high_po resistors across the outputs set the gain. A CMFB amplifier senses their midpoint and steers the PMOS tail. A source follower on each side drives an AC-coupled 50 ohm cable. For production testers, which have no coil, a small sequencer can short the input for a noise test, inject a tone through a capacitive attenuator, and route a 1:50 copy of the NMOS tail current to a test pin.
 
-Every block is transistors from the sky130A PDK. farna_core, the LNA with its CMFB, is drawn in Magic and every bench simulates its extraction. The other blocks are simulated from their schematics.
+Every block is transistors from the sky130A PDK. farna_core, the LNA with its CMFB, is drawn in Magic and every bench simulates its extraction. The other blocks are simulated from their schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -12,40 +12,66 @@ Every block is transistors from the sky130A PDK. farna_core, the LNA with its CM
                               |                 drains tied, R_L      |              in own p-well
                               + tankn -- Cc --> across the outputs ---+ lnan -- Cb --> follower --> outn -- pad, 10 nF, 50 ohm
                               |                 mid --> CMFB --> PMOS tail (Miller Cm)
-  farna_tank   tuning MIM, 20 kohm ties to vss
+                              |                 NMOS tail diode and 1:50 monitor copy (imon) on the tail's source strap
+  farna_tank   8.65 pF fixed MIM, 20 kohm ties to vss
+  farna_bank   7 bits of 2^k x 0.101 pF, MIM -- NMOS switch -- MIM, 40 kohm ties (trim6..trim0)
   farna_short  TG across the tank (short_on)
   farna_inject tone -- TG (tone_on) -- inj -- 0.1 pF --> tankp, shunt on inj (tone_gnd), interlocked
-  farna_bias   iref 100 uA --> mirrors, replicas, vcm, vbuf, atest copy (mon_on), pull-downs on rst_n clk step
-  farna_seq    clk rst_n step --> short_on tone_on tone_gnd mon_on state[2:0]   (SystemVerilog)
+  farna_bias   iref 100 uA --> mirrors, replicas, vcm, vbuf, monitor switch imon to atest (mon_on),
+               pull-downs on rst_n clk step sdi sen
+  farna_logic  farna_seq: clk rst_n step --> short_on tone_on tone_gnd mon_on state[2:0]   (SystemVerilog)
+               farna_reg: clk rst_n sdi sen --> sdo trim1[6:0] trim2[7:0] en1 en2
 ```
 
 ## Results
 
-Every figure below comes from `signoff run signoff/farna.toml`, which `make test` runs, with farna_core simulated from its extraction (capacitance only) and the other blocks from their schematics. The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ss_hot (ss, 1.62 V, 105 C, high R and C) and ff_cold (ff, 1.98 V, -40 C, low R and C). The project adds the four crossings of the specification's ranges as corners, so every row is judged there too: ss_hot_low (ss, 1.62 V, 105 C, low), ff_hot_high (ff, 1.62 V, 105 C, high), ss_cold_low (ss, 1.62 V, -40 C, low) and ff_cold_high (ff, 1.98 V, -40 C, high). Noise is simulated at 105 C at each process corner.
+Every figure below comes from `signoff run signoff/farna.toml`, which `make test` runs, with farna_core simulated from its extraction (capacitance only, with the drawn strap resistance of its supplies added in farna_top) and the other blocks from their schematics, at the bank's reset code. The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ss_hot (ss, 1.62 V, 105 C, high R and C) and ff_cold (ff, 1.98 V, -40 C, low R and C). The project adds the four crossings of the specification's ranges as corners, so every row is judged there too: ss_hot_low (ss, 1.62 V, 105 C, low), ff_hot_high (ff, 1.62 V, 105 C, high), ss_cold_low (ss, 1.62 V, -40 C, low) and ff_cold_high (ff, 1.98 V, -40 C, high). Noise is simulated at 105 C at each process corner.
 
 | Figure | Limit | tt | Worst locked corner | Worst crossing |
 |---|---|---|---|---|
-| Gain, tank to 50 ohm loads, lowest over 450 to 550 MHz | at least 12 dB | 15.24 dB | 13.44 dB (ss_hot) | 12.92 dB (ss_hot_low) |
-| Gain spread at 500 MHz against tt | within 2.5 dB | | 1.78 dB (ss_hot) | 2.30 dB (ss_hot_low) |
-| Gain flatness over the band (stretch) | 0.5 dB | 0.22 dB | 0.25 dB (ss_hot) | 0.24 dB (ss_hot_low) |
-| Lowest gain over 16 mismatch samples at tt | at least 12 dB | 15.01 dB | | |
-| Input-referred noise at 500 MHz, 105 C | at most 2.3 nV/rtHz | 1.43 | 1.52 (ff_cold) | |
-| Input-referred noise at 500 MHz, 27 C (stretch) | at most 1.5 nV/rtHz | 1.18 | | |
-| Output S22, worst side | at most -10 dB | -21.2 dB | -15.8 dB (ff_cold) | -13.8 dB (ff_cold_high) |
-| Output S22 over 16 mismatch samples at tt | at most -10 dB | -19.9 dB | | |
-| Loopback against normal gain | at most 1 dB | 0.005 dB | 0.008 dB (ss_hot) | 0.005 dB (ff_hot_high) |
-| Loopback over 16 mismatch samples at tt | at most 1 dB | 0.065 dB | | |
-| CMFB phase margin | at least 55 deg | 87.1 deg | 84.6 deg (ff_cold) | 85.4 deg (ff_cold_high) |
-| CMFB phase margin, drawn core alone | at least 55 deg | 86.9 deg | 84.6 deg (ff_cold) | |
-| Supply power | at most 32 mW | 20.8 mW | | |
-| Start-up to a settled output common mode | at most 10 us | 2.6 us | 3.5 us (ss_hot) | 3.2 us (ff_hot_high) |
-| Whole chain, damped 500 MHz tone | at least 12 dB | 15.70 dB | 13.98 dB (ss_hot) | 13.46 dB (ss_hot_low) |
-| Model against transistors, gain at 500 MHz (model bench) | at most 0.5 dB | 0.004 dB | 0.005 dB (ss_hot) | 0.006 dB (ss_hot_low) |
-| Model gain, lowest over 450 to 550 MHz | at least 12 dB | 15.21 dB | 13.41 dB (ss_hot) | 12.89 dB (ss_hot_low) |
+| Gain, tank to 50 ohm loads, lowest over 450 to 550 MHz | at least 12 dB | 15.10 dB | 12.87 dB (ss_hot) | 12.76 dB (ss_hot_low) |
+| Gain spread at 500 MHz against tt | within 2.5 dB | | 2.22 dB (ss_hot) | 2.32 dB (ss_hot_low) |
+| Gain spread at ss_hot_low, lowest of 16 mismatch samples | within 2.5 dB | | | 2.44 dB |
+| Gain flatness over the band (stretch) | 0.5 dB | 0.22 dB | 0.23 dB (ss_hot) | 0.24 dB (ss_hot_low) |
+| Lowest gain over 16 mismatch samples at tt | at least 12 dB | 14.96 dB | | |
+| Gain with twice the drawn rail resistance | at least 12 dB | | | 12.76 dB (ss_hot_low) |
+| Input-referred noise at 500 MHz, 105 C | at most 2.3 nV/rtHz | 1.47 | 1.56 (ff_cold) | |
+| Input-referred noise at 500 MHz, 27 C (stretch) | at most 1.5 nV/rtHz | 1.23 | | |
+| Output S22, worst side | at most -10 dB | -21.7 dB | -16.4 dB (ff_cold) | -14.8 dB (ff_cold_high) |
+| Output S22 over 16 mismatch samples at tt | at most -10 dB | -20.9 dB | | |
+| Loopback against normal gain | at most 1 dB | 0.001 dB | 0.003 dB (ss_hot) | 0.003 dB (ff_hot_high) |
+| Loopback over 16 mismatch samples at tt | at most 1 dB | 0.143 dB | | |
+| CMFB phase margin | at least 55 deg | 69.8 deg | 66.1 deg (ff_cold) | 67.4 deg (ss_cold_low) |
+| CMFB phase margin, drawn core alone | at least 55 deg | 70.0 deg | 66.4 deg (ff_cold) | |
+| Least vds over vdsat of the tails, pairs, CMFB tail and follower sinks | at least 50 mV | 110 mV | 71 mV (ss_hot) | 58 mV (ss_hot_low) |
+| Supply power | at most 32 mW | 20.9 mW | | |
+| Start-up to a settled output common mode | at most 10 us | 1.5 us | 1.6 us (ss_hot) | 1.6 us (ff_hot_high) |
+| Whole chain, damped 500 MHz tone | at least 12 dB | 15.55 dB | 13.35 dB (ss_hot) | 13.29 dB (ss_hot_low) |
+| Model against transistors, gain at 500 MHz (model bench) | at most 0.5 dB | 0.002 dB | 0.023 dB (ss_hot) | 0.028 dB (ff_hot_high) |
+| Model gain, lowest over 450 to 550 MHz | at least 12 dB | 15.07 dB | 12.83 dB (ss_hot) | 12.73 dB (ss_hot_low) |
+| Tone gain in LOOPBACK at 27 C and 1.8 V | -35.87 to -32.87 dB | -34.37 dB | -34.86 dB (ff_cold) | -35.25 dB (ss_hot_low) |
+| BIASMON current at 0.4 V | 90 to 110 uA | 103.6 uA | 93.6 uA (ss_cold) | 93.6 uA (ss_cold_low) |
 
-The sequencer's rows have no process corner. The Verilator bench around the sequencer and the model reports 0 failures and the Icarus reset test 0 unknown outputs. After the stock OpenROAD flow on sky130hd at a 10 ns clock with a 5% derate, the worst setup slack is 2.31 ns (the bounded rst_n path at ss_100C_1v60), the worst hold slack 0.166 ns (ff_n40C_1v95), with no routing violation. doc/datasheet.md lists every row with its limit, worst figure, corner and source.
+The tuning bank is judged by the trim bench at each corner over all 128 codes, and the noise figure from the EMF at the code nearest each frequency, with the coil's own noise included and the coil at the corner's temperature.
 
-The drawn core alone is judged by `signoff run signoff/farna_core.toml`: zero DRC errors in Magic and KLayout, an LVS match, 37,064 um2, and the CMFB margin on the core with its bias and the followers' input load (the row above). In the last CI run both configurations ended in `SIGNOFF PASS`, with four planted faults caught (Cm returned to vdd by `cmfb_pm`, a follower short of a digit of width by `gain_model`, a common-centroid unit on the wrong device by LVS, and step synchronizer flops resetting low by `logic_bench`). One item stands in `signoff/pending`: `crossing_spread`. The spread at ss_hot_low holds, but its 0.20 dB of room is under two sigma of the gain's mismatch (doc/failures.md records three attempts).
+| Figure | Limit | tt | Worst locked corner | Worst crossing |
+|---|---|---|---|---|
+| Lowest resonance over the codes | at most 445 MHz | 407.2 MHz | 433.5 MHz (ff_cold) | 434.6 MHz (ss_hot_low) |
+| Highest resonance over the codes | at least 555 MHz | 592.7 MHz | 562.8 MHz (ss_hot) | 565.2 MHz (ff_cold_high) |
+| Largest step between codes inside 445 to 555 MHz | at most 3 MHz | 2.10 MHz | 2.39 MHz (ss_cold) | 2.43 MHz (ff_hot_high) |
+| Steps the wrong way | 0 | 0 | 0 | 0 |
+| Noise figure at 450 MHz | 3.5 dB at tt, 4.5 dB elsewhere | 3.40 dB | 3.83 dB (ss_hot) | 3.94 dB (ss_hot_low) |
+| Noise figure at 500 MHz | 3.5 dB at tt, 4.5 dB elsewhere | 2.97 dB | 3.36 dB (ss_hot) | 3.48 dB (ss_hot_low) |
+| Noise figure at 550 MHz | 3.5 dB at tt, 4.5 dB elsewhere | 2.64 dB | 2.95 dB (ss_hot) | 3.12 dB (ss_hot_low) |
+| Input-referred noise at 500 MHz, every bit on | 1.5 nV/rtHz at tt, 2.3 elsewhere | 1.24 | 1.54 (ss_hot) | 1.54 (ss_hot_low) |
+
+![Resonance against code at every corner](doc/trim_resonance.png)
+
+![Noise figure from the EMF at the trimmed code](doc/trim_nf.png)
+
+The logic has no process corner. The Verilator bench around the sequencer, the register and the model reports 0 failures and the Icarus reset test 0 unknown outputs. After the stock OpenROAD flow on sky130hd at a 10 ns clock with a 5% derate, farna_logic has a worst setup slack of 1.83 ns (the bounded rst_n path at ss_100C_1v60) and a worst hold slack of 0.147 ns (ff_n40C_1v95), with no routing violation, no unconstrained item, no slew or capacitance violation, and every output port of the synthesised netlist driven straight from a flip-flop. doc/datasheet.md lists every row with its limit, worst figure, corner and source.
+
+The drawn core alone is judged by `signoff run signoff/farna_core.toml`: zero DRC errors in Magic and KLayout, an LVS match, 49,371 um2, and the CMFB margin on the core with its bias and the followers' input load. In the run of `make test` that made these figures both configurations ended in `SIGNOFF PASS`, with six planted faults caught (Cm returned to vdd by `cmfb_pm`, a follower short of a digit of width by `gain_model`, a common-centroid unit on the wrong device by LVS, step synchronizer flops resetting low and register outputs following the shift register by `logic_bench`, and a bank bit at the next bit's size by `trim_reversals`). `signoff/pending` is empty. Over 16 mismatch samples at tt the BIASMON current spreads from 96.3 to 114.6 uA (a stretch row), so a 90 to 110 uA window at test would reject a few good parts.
 
 ![Damped tone at the tank and the loads](doc/chain_tt.png)
 
@@ -53,11 +79,23 @@ The plot is made by `make main` (chain bench at tt, extracted core) through `doc
 
 ![farna_core layout](doc/farna_core_layout.png)
 
-The layout is drawn by `layout/farna_core.tcl` and pictured by `make layout-png`. The NMOS and PMOS input pairs are four units each, in ABBA over BAAB with dummies at both row ends, the PMOS pair sits in its own n-well on its common source, R_L and the CMFB pair are interdigitated with dummies, and the coupling MIM arrays flank the pairs they feed.
+The layout is drawn by `layout/farna_core.tcl` and pictured by `make layout-png`. The NMOS and PMOS input pairs are four units each, in ABBA over BAAB with dummies at both row ends, the PMOS pair sits in its own n-well on its common source, R_L is two segments a side interdigitated between dummies, the CMFB pair is interdigitated with dummies, and the coupling MIM arrays flank the pairs they feed. The NMOS tail's diode and its monitor copy sit on the tail's own source strap, so the tail current does not follow the resistance of the core's ground return.
 
 The crossing table with every figure of the short benches at each crossing's own temperature is `doc/crossings.md`, written by `make crossings`.
 
-The real-number model (`model/farna_model.sv`) covers the tank-to-gate coupling, the core gain with its output pole, the followers into 50 ohm, the high-pass corners, a seeded noise source, the tone attenuator and the shorting switch. The model bench (`benches/model.tcl`) simulates the blocks at each corner, fits the model's parameters, sweeps the model over the band in Icarus and compares it with the whole chain on transistors in the same run. The sequencer is checked by a self-checking Verilator bench around the model (`tb/farna_tb.sv`) and an Icarus reset test (`tb/farna_reset_tb.sv`), and goes through the stock OpenROAD flow on sky130hd (`flow/flow.tcl`). `doc/datasheet.md` holds every row with its worst figure, corner and source, the curves, the largest noise contributors and the model's long record.
+The real-number model (`model/farna_model.sv`) covers the tank-to-gate coupling, the core gain with its output pole, the followers into 50 ohm, the high-pass corners, a seeded noise source, the tone attenuator and the shorting switch. The model bench (`benches/model.tcl`) simulates the blocks at each corner, fits the model's parameters, sweeps the model over the band in Icarus and compares it with the whole chain on transistors in the same run. The sequencer and the register are checked by a self-checking Verilator bench around the model (`tb/farna_tb.sv`) and an Icarus reset test (`tb/farna_reset_tb.sv`), and go through the stock OpenROAD flow on sky130hd as one digital top (`flow/flow.tcl`). `doc/datasheet.md` holds every row with its worst figure, corner and source, the bank's figures at every corner, the curves, the largest noise contributors and the model's long record.
+
+## Control register
+
+The tester or the chip's controller sets the bank through a 24-bit serial register beside the sequencer (`rtl/farna_reg.sv`). sdi is shifted in most significant bit first on rising clk while sen is high, and sdi and sen change a few ns after a rising edge, as step does. Both pass two synchronizer flops. On the third rising edge after sen falls every output is loaded at once, so the bank never sees a partial code, and sen must stay low for at least three clocks between loads. While sen is high, sdo shifts out the previous contents two clocks behind sdi, so a second load reads back the first. rst_n loads the reset values, and with the test pins open the pull-downs hold them.
+
+| Bits | Name | Reset | Use |
+|---|---|---|---|
+| 6:0 | trim1 | 46 | channel 1 bank, resonance nearest 500 MHz at tt |
+| 14:7 | trim2 | 128 | channel 2 bank, not connected yet |
+| 15 | en1 | 1 | channel 1 on, not connected yet |
+| 16 | en2 | 0 | channel 2 on, not connected yet |
+| 23:17 | reserved | 0 | read 0, never stored |
 
 ## Electromigration
 
@@ -100,11 +138,11 @@ make main    # the whole chain at tt; writes doc/chain_tt.png
 make test    # builds, runs the tests and signs off; .ci/run calls this
 ```
 
-`make` alone builds the sequencer's co-simulation image, the core's layout (`build/layout/farna_core.gds` and `.mag`) and the extracted netlist that the benches simulate (`build/layout/farna_core.spice`). Both commands install the Python packages they need (numpy, scikit-rf, matplotlib, pytest) into `build/venv` from `requirements.txt`.
+`make` alone builds the logic's co-simulation image, the core's layout (`build/layout/farna_core.gds` and `.mag`) and the extracted netlist that the benches simulate (`build/layout/farna_core.spice`). Both commands install the Python packages they need (numpy, scikit-rf, matplotlib, pytest) into `build/venv` from `requirements.txt`.
 
 The tools must be on the machine: ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, Verilator 5, Magic with tclsh, Netgen and KLayout (for the layout and its checks), Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make, Python 3 with venv, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run that ends in `SIGNOFF PASS` is signed off; its last line says which. `make test` prints `signoff/pending`, the list of what is not met yet.
 
-`signoff sim signoff/farna.toml BENCH --corner tt` runs one bench at one corner while designing. `make test` ends with `make datasheet`, which draws the curves from the sign-off run, runs `make model-record` (a 41 us damped tone with noise through the model, 58 times the 700 ns that the chain bench simulates on transistors in about 50 s at tt) and writes `doc/datasheet.md`. `make flow` and `make logic` run the sequencer's flow and its two benches by hand into `build/`. `make crossings` runs the short benches at tt and the four crossings and writes doc/crossings.md; it takes about 1.5 minutes on 8 cores. The decks in `tests/blocks/` check single blocks by hand with plain ngspice. They were run at tt, ss 105 C and ff -40 C while the blocks were sized, and CI does not run them.
+`signoff sim signoff/farna.toml BENCH --corner tt` runs one bench at one corner while designing. `make test` ends with `make datasheet`, which draws the curves from the sign-off run, runs `make model-record` (a 41 us damped tone with noise through the model, 58 times the 700 ns that the chain bench simulates on transistors in about 160 s at tt) and writes `doc/datasheet.md`. `make flow` and `make logic` run the logic's flow and its two benches by hand into `build/`, and `make logic` exits non-zero on any failure or unknown output. `make crossings` runs the short benches at tt and the four crossings and writes doc/crossings.md; it takes about 1.5 minutes on 8 cores. The decks in `tests/blocks/` check single blocks by hand with plain ngspice. They were run at tt, ss 105 C and ff -40 C while the blocks were sized, and CI does not run them.
 
 ## Benches
 
@@ -114,24 +152,30 @@ The tools must be on the machine: ngspice 45 with XSPICE and its Icarus co-simul
 | noise | input-referred noise at 500 MHz, the shorted-input noise a tester reads, switch on-resistance |
 | s22 | S-parameters of both outputs, written as Touchstone, worst side from `benches/s22_post.py` |
 | loopback | one instance stepped through the modes: loopback against normal gain, tone path in LOOPBACK and NORMAL, atest current |
-| reset | the sequencer in ngspice steps to LOOPBACK, then rst_n falls; overlap of the tone switches |
+| reset | the logic in ngspice steps to LOOPBACK, then rst_n falls; overlap of the tone switches |
 | cmfb | Tian double injection in the sense wire, margin from `benches/tian_post.py`, closed-loop step |
 | startup | supply ramp, settling, idle power and the least drain-source voltage in the core |
-| chain, chain_open | damped tone through the coil with the sequencer in ngspice, and with the test pins open |
+| saturation | vds over vdsat of the tails, pairs, CMFB tail and follower sinks after an op, each device found by its nets in the run's netlist (`benches/saturation_post.py`) |
+| rail | the ac bench's gain with twice the drawn rail resistance in the core's vdd and vss |
+| trim | command bench (`benches/trim.tcl`): the resonance of all 128 bank codes, the largest step and the reversals, the noise figure from the EMF at the code nearest each frequency from 450 to 550 MHz, the noise with every bit on and the tone gain at both ends |
+| chain, chain_open | damped tone through the coil with the logic in ngspice and the bank at the register's reset code through its buffers, and with the test pins open |
 | core_cmfb | Tian probe on the drawn core alone with farna_bias and both followers (signoff/farna_core.toml) |
 | model | block runs at the corner, the model's fitted parameters, its band sweep and its 500 MHz gain against the whole chain on transistors |
-| logic | Verilator bench around the sequencer and the model, and the Icarus reset test (no corners) |
-| flow | the stock OpenROAD flow on sky130hd for the sequencer, slack at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate, routing violations (no corners) |
+| logic | Verilator bench around the sequencer, the register and the model, and the Icarus reset test (no corners) |
+| flow | the stock OpenROAD flow on sky130hd for farna_logic, slack at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate, routing violations, unconstrained items, slew and capacitance violations, and the output ports of the synthesised netlist not driven straight from a flip-flop (no corners) |
 
 ## Changes from the plan
 
 - farna_core has two more ports, `mid` (the R_L midpoint) and `sense` (the CMFB sense gate). farna_top joins them. The wire between them is where the cmfb bench places its probe, so the loop is measured with no DC break and no source inside the core.
 - The PMOS tail is pfet_01v8_lvt, like the PMOS pair, and the NMOS pair uses L of 0.25 um. doc/failures.md gives the reasons.
 - The chain gain at tt is 15.7 dB on the extracted core against the 17.8 dB of the budget. The lvt PMOS pair's own output resistance (gm/gds near 10) holds the core gain near 22 dB, the followers lose about 6 dB into 50 ohm (hand runs of the core and of the buffer alone at tt), and the drawn wiring costs about 0.8 dB (doc/failures.md).
-- farna_tank has four units from each tank node to vss and eight across the tank, the same 14.8 pF differential. In LOOPBACK the tone enters on tankp alone, and without them the tank's common mode turned the pairs' mismatch into a gain error near 1 dB.
+- farna_tank has four units from each tank node to vss beside the units across the tank. In LOOPBACK the tone enters on tankp alone, and without them the tank's common mode turned the pairs' mismatch into a gain error near 1 dB. With the bank beside it the fixed part is 8.65 pF.
+- The bank's switches are 25 um a unit (1600 um for the MSB), twice the plan's, and its switch nodes are tied by 40 kohm, not 20. With the plan's switches the noise figure at 450 MHz at tt read 3.505 dB against 3.5, and the open switches' larger residue is counted in the range (doc/failures.md).
+- vcm comes from a replica of the CMFB pair over a resistor, not from half the supply, so that it falls with the threshold at 105 C, where the PMOS pair needs the headroom. The PMOS tail is 3600 um and the CMFB pair and tail 144 um, so that every tail stays saturated at every corner (doc/failures.md).
+- The register's sen and sdi synchronizers reset low, the level the pull-downs hold, where step's reset high. A release of reset with sen low then gives no load.
 - The followers' gate bias vbuf is 0.86 of the supply and Cb is 1.5 pF, which lifts the gain at the hot corners. The PMOS pair is 296 um wide (148 fingers), so that each device splits into four equal units.
-- The benches simulate the project's own extraction of farna_core (`make layout`): Magic's netlist with the parallel fingers of each device merged into one device with nf, as in the schematic. signoff checks it against the schematic and against Magic's wiring capacitance.
+- The benches simulate the project's own extraction of farna_core (`make layout`): Magic's flat netlist with the parallel fingers of each device merged into one device with nf, as in the schematic, each device with the junction areas of its own strips and the dummies dropped. signoff checks it against the schematic and against Magic's wiring capacitance.
 
 ## Repository
 
-`spice/` holds one block a file, `benches/` the ngspice decks, their post scripts and the model bench, `rtl/` the sequencer, `model/` the real-number model, `tb/` the logic bench and the reset test, `flow/` the sequencer's co-simulation build and its OpenROAD flow, `layout/` the Magic script of farna_core, its extraction and the finger merge, `signoff/` the two sign-off configurations with their locked limits and the pending list, `tests/` the measurement tests, their cases and the planted faults (`tests/faults/`), and `doc/` the datasheet with its template, generator and plots, the design review table, the failure notes and the crossing table with its generator.
+`spice/` holds one block a file, `benches/` the ngspice decks, their post scripts and the model and trim command benches, `rtl/` the sequencer, the register and their digital top, `model/` the real-number model, `tb/` the logic bench and the reset test, `flow/` the logic's co-simulation build and its OpenROAD flow, `layout/` the Magic script of farna_core, its extraction and the finger merge, `signoff/` the two sign-off configurations with their locked limits and the pending list, `tests/` the measurement tests, their cases and the planted faults (`tests/faults/`), and `doc/` the datasheet with its template, generator and plots, the design review table, the failure notes and the crossing table with its generator.

@@ -2,7 +2,7 @@
 
 # FARNA datasheet
 
-FARNA is a differential low-noise receive front end for a 500 MHz NMR coil, on SKY130 (sky130A). The coil and an on-chip MIM capacitor form a parallel tank with a passive gain near its Q of 5.5. A complementary current-reuse LNA amplifies the tank voltage: its NMOS and PMOS input pairs are stacked on one 5 mA current, AC-coupled from the tank with their drains tied, and two series res_high_po resistors across the outputs set the gain. A CMFB amplifier holds the output common mode by steering the PMOS tail. A source follower on each side drives an AC-coupled 50 ohm cable. A small sequencer, clocked by a production tester, can short the input for a noise test, inject a tone through a capacitive attenuator, and route a copy of the bias current to a test pin.
+FARNA is a differential low-noise receive front end for a 500 MHz NMR coil, on SKY130 (sky130A). The coil and an on-chip MIM capacitor form a parallel tank with a passive gain near its Q of 5.5. A complementary current-reuse LNA amplifies the tank voltage: its NMOS and PMOS input pairs are stacked on one 5 mA current, AC-coupled from the tank with their drains tied, and two series res_high_po resistors across the outputs set the gain. A CMFB amplifier holds the output common mode by steering the PMOS tail. A source follower on each side drives an AC-coupled 50 ohm cable. A 7-bit binary bank of MIM capacitors re-centres the tank on any Larmor frequency from 450 to 550 MHz at every corner, set through a 24-bit serial register. A small sequencer, clocked by a production tester, can short the input for a noise test, inject a tone through a capacitive attenuator, and route a 1:50 copy of the LNA's tail current to a test pin.
 
 ## Operating conditions
 
@@ -13,10 +13,10 @@ FARNA is a differential low-noise receive front end for a 500 MHz NMR coil, on S
 | Reference current into iref | 100 uA |
 | Receive band | 450 to 550 MHz |
 | Coil | 6.53 nH with 3.74 ohm in series (Q of 5.49 at 500 MHz) |
-| Tank capacitance | about 15.5 pF in all, the LNA's input included |
+| Tank capacitance | 8.65 pF of fixed MIM and a bank of 127 steps of 0.101 pF (typical density), the LNA's input and the open switches' residue on top |
 | Output load, each side | 0.5 pF pad, 10 nF DC block, 50 ohm cable |
 | Tester tone source | 50 ohm, DC-coupled at 0 V |
-| Tester clock on clk | 100 MHz (10 ns), the period the sequencer is timed at |
+| Tester clock on clk | 100 MHz (10 ns), the period the sequencer and the register are timed at |
 
 ## Pins
 
@@ -25,14 +25,52 @@ FARNA is a differential low-noise receive front end for a 500 MHz NMR coil, on S
 | tankp, tankn | analog in | tank node, coil and tuning capacitor across them |
 | outp, outn | analog out | follower outputs, to the pads and the AC-coupled 50 ohm loads |
 | tone | analog in | tester tone, reaches the tank only in LOOPBACK |
-| atest | analog out | sinks a 100 uA copy of iref in BIASMON, forced to 0.4 V by the tester |
+| atest | analog out | sinks a 1:50 copy of the NMOS tail current (about 100 uA) in BIASMON, forced to 0.4 V by the tester |
 | iref | analog in | 100 uA bias reference |
 | clk | digital in | tester clock, 100 kohm pull-down |
 | rst_n | digital in | asynchronous reset, active low, 100 kohm pull-down |
 | step | digital in | one rising edge advances one state, 100 kohm pull-down |
+| sdi | digital in | register data, most significant bit first, 100 kohm pull-down |
+| sen | digital in | register enable, shifts while high and loads on its fall, 100 kohm pull-down |
+| sdo | digital out | register read-back, the previous contents |
 | vdd, vss | supply | 1.8 V and ground |
 
-In the application clk, rst_n and step are left open. Their pull-downs hold the sequencer in reset, so the front end stays in NORMAL.
+In the application clk, rst_n, step, sdi and sen are left open. Their pull-downs hold the sequencer and the register in reset, so the front end stays in NORMAL with the bank at its reset code.
+
+## Tuning bank
+
+The bank sits across the tank beside the fixed MIM. Bit k is two stacks of 2^k MIM units (9.9 x 9.9 um each) in series through an NMOS switch of 2^k x 25 um, with the MIM bottom plates on the tank side and 40 kohm ties holding both switch nodes at 0 V. A bit that is on adds 2^k x 0.101 pF across the tank at typical MIM density. An open switch still couples about 7% of its unit through its junctions, which the fixed part absorbs. The switches are twice the width that a unit Q of 30 at ss, 105 C needs, because the bank's loss sits across the coil and set the noise figure at 450 MHz at tt.
+
+The reset code 46 centres the tank on 500 MHz at tt. Another Larmor frequency, or another corner, takes the code whose resonance is nearest. The trim bench steps every code at every corner, takes the peak of the tank voltage over the EMF as the resonance, and computes the system noise figure from the EMF at the chosen code with the coil's own noise included, coil at the corner's temperature.
+
+| Corner | Lowest (MHz) | Highest (MHz) | Largest step (MHz) | Reversals | 450 MHz: code, NF (dB) | 500 MHz: code, NF (dB) | 550 MHz: code, NF (dB) | Noise, every bit on (nV/rtHz) | Tone gain, code 0 and 127 (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 407.2 | 592.7 | 2.10 | 0 | 84, 3.40 | 46, 2.97 | 18, 2.64 | 1.240 | -31.5, -37.9 |
+| ss_cold | 383.4 | 563.3 | 2.39 | 0 | 63, 3.14 | 30, 2.73 | 5, 2.40 | 1.044 | -30.8, -37.3 |
+| ss_hot | 383.9 | 562.8 | 2.38 | 0 | 63, 3.83 | 30, 3.36 | 5, 2.95 | 1.539 | -33.4, -39.9 |
+| ff_cold | 433.5 | 625.3 | 1.83 | 0 | 109, 3.05 | 66, 2.66 | 35, 2.34 | 0.995 | -30.5, -36.8 |
+| ss_hot_low | 434.6 | 621.5 | 1.78 | 0 | 110, 3.94 | 66, 3.48 | 34, 3.12 | 1.535 | -34.3, -40.4 |
+| ff_hot_high | 383.8 | 566.8 | 2.43 | 0 | 63, 3.78 | 31, 3.29 | 7, 2.87 | 1.530 | -33.2, -39.8 |
+| ss_cold_low | 434.2 | 622.4 | 1.80 | 0 | 110, 3.25 | 66, 2.85 | 34, 2.54 | 1.041 | -32.0, -38.1 |
+| ff_cold_high | 382.8 | 565.2 | 2.42 | 0 | 63, 2.92 | 30, 2.53 | 6, 2.23 | 0.999 | -29.0, -35.6 |
+
+![Resonance against code at every corner](trim_resonance.png)
+
+![Noise figure from the EMF at the trimmed code over the band](trim_nf.png)
+
+The figures and curves come from the trim bench of the same `signoff run` (extracted core, other blocks from their schematics). The tone gain in LOOPBACK follows the code, because the attenuator divides C_inj against the tank capacitance. Its row holds at the reset code.
+
+## Control register
+
+The register is 24 bits, shifted in on sdi most significant bit first while sen is high, on rising clk. sdi and sen change a few ns after a rising edge, as step does. sen and sdi pass two synchronizer flops each. On the third rising edge after sen falls, every output is loaded from the shift register at once, so a bank never sees a partial code. While sen is high, sdo shifts out the previous contents, two clocks behind sdi, so a second load reads back the first. sen must stay low for at least three clocks between loads. rst_n loads the reset values. Every output comes straight from a flip-flop.
+
+| Bits | Name | Reset | Use |
+|---|---|---|---|
+| 6:0 | trim1 | 46 | channel 1 bank, resonance nearest 500 MHz at tt |
+| 14:7 | trim2 | 128 | channel 2 bank, not connected yet |
+| 15 | en1 | 1 | channel 1 on, not connected yet |
+| 16 | en2 | 0 | channel 2 on, not connected yet |
+| 23:17 | reserved | 0 | read 0, never stored |
 
 ## Test modes
 
@@ -43,100 +81,121 @@ The sequencer synchronises step with two flops and advances one state on each ri
 | NORMAL | 0 | tone_gnd | measures gain with a coil, or nothing |
 | NOISE | 1 | short_on, tone_gnd | reads the output noise with the tank shorted |
 | LOOPBACK | 2 | tone_on | drives a 500 MHz tone into tone and reads the outputs |
-| BIASMON | 3 | tone_gnd, mon_on | forces atest to 0.4 V and reads the 100 uA copy |
+| BIASMON | 3 | tone_gnd, mon_on | forces atest to 0.4 V and reads the tail's copy |
 | GAP | 4 | none | one clock between any two states |
 
-A tester sequence is: hold rst_n low, release it with step low, then pulse step once for each state. With no coil, LOOPBACK gives the tone gain from the tone pin to the loads (limits in the table below) and NOISE gives the shorted-input noise, both in the specification's units.
+A tester sequence is: hold rst_n low, release it with step low, then pulse step once for each state. With no coil, LOOPBACK gives the tone gain from the tone pin to the loads and NOISE gives the shorted-input noise, both in the specification's units. The tone gain's window is 1.5 dB either side of the tt figure at 27 C and 1.8 V (row tone_gain below). The process and passive corners at that temperature and supply take up at most 0.9 dB of it, so a part that has lost more than about 1 dB of gain fails. BIASMON reads a copy of the tail current, so a dead tail reads near zero. Over mismatch at tt that copy spreads by about 4.5% (row monitor_mismatch), so a 90 to 110 uA window can reject a few good parts.
 
 ## Results
 
 `signoff run signoff/farna.toml` ended in SIGNOFF PASS and `signoff run signoff/farna_core.toml` in SIGNOFF PASS. Each row shows its worst figure over every corner and sample that it runs at (tt, ss_cold, ss_hot, ff_cold, ss_hot_low, ff_hot_high, ss_cold_low, ff_cold_high, and 16 mismatch samples at tt where a row asks for them).
 
-Source names where a figure comes from: "extracted core" means farna_core simulated from its Magic extraction (capacitance only) with the other blocks from their schematics, "model" the real-number model with its parameters from block runs at the same corner, "RTL" the sequencer's SystemVerilog in Verilator or Icarus, and "routed" the sequencer after the stock OpenROAD flow. Stretch rows are printed and gate nothing.
+Source names where a figure comes from: "extracted core" means farna_core simulated from its Magic extraction (capacitance only) with the other blocks from their schematics, "model" the real-number model with its parameters from block runs at the same corner, "RTL" the sequencer's and the register's SystemVerilog in Verilator or Icarus, "synthesised" their netlist after Yosys in the stock OpenROAD flow, and "routed" the same after the whole flow. Stretch rows are printed and gate nothing.
 
 | Row | What | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
-| gain_band | Voltage gain, tank node to 50 ohm loads, lowest over 450 to 550 MHz | at least 12 | 12.92 | dB | ss_hot_low | extracted core | met |
-| gain500_tt | Voltage gain at 500 MHz, tt, reference for the spread | none | 15.47 | dB | tt | extracted core | measured (stretch) |
-| gain500_ss_cold | Voltage gain at 500 MHz, ss_cold | none | 16.32 | dB | ss_cold | extracted core | measured (stretch) |
-| gain500_ss_hot | Voltage gain at 500 MHz, ss_hot | none | 13.69 | dB | ss_hot | extracted core | measured (stretch) |
-| gain500_ff_cold | Voltage gain at 500 MHz, ff_cold | none | 16.67 | dB | ff_cold | extracted core | measured (stretch) |
-| flatness | Half the peak-to-peak gain variation over 450 to 550 MHz | at most 0.5 | 0.2487 | dB | ss_hot | extracted core | met (stretch) |
-| gain_mismatch | Lowest in-band gain over fixed-seed mismatch samples at tt | at least 12 | 15.01 | dB | tt sample 15 | extracted core | met |
-| irn | Input-referred noise at 500 MHz at the tank node, coil noise excluded | at most 2.3 | 1.520 | nV/rtHz | ff_cold temp=105 | extracted core | met |
-| irn_typical | Input-referred noise at 500 MHz, typical | at most 1.5 | 1.184 | nV/rtHz | tt | extracted core | met (stretch) |
-| s22 | Output S22 in 50 ohm, worst side over 450 to 550 MHz | at most -10 | -13.81 | dB | ff_cold_high | extracted core | met |
-| s22_mismatch | Output S22 over fixed-seed mismatch samples at tt | at most -10 | -19.86 | dB | tt sample 13 | extracted core | met |
-| loopback | Tank-to-output gain in loopback against normal mode, 500 MHz | at most 1 | 0.008444 | dB | ss_hot | extracted core | met |
-| cmfb_pm | Phase margin of the common-mode feedback loop | at least 55 | 84.58 | deg | ff_cold | extracted core | met |
-| startup | Time from the supply ramp to a settled output common mode | at most 10 | 3.486 | us | ss_hot | extracted core | met |
-| power | Supply power, taken from a transient | at most 32 | 20.79 | mW | tt | extracted core | met |
-| chain_typical | Damped 500 MHz tone, output over tank amplitude, tt | at least 12 | 15.70 | dB | tt | extracted core | met |
-| chain_corners | Damped 500 MHz tone, output over tank amplitude, every corner | at least 12 | 13.46 | dB | ss_hot_low | extracted core | met |
-| model_agreement | Real-number model against the transistors, gain at 500 MHz | at most 0.5 | 0.005766 | dB | ss_hot_low | model | met |
-| gain_model | Model gain, lowest over 450 to 550 MHz | at least 12 | 12.89 | dB | ss_hot_low | model | met |
+| gain_band | Voltage gain, tank node to 50 ohm loads, lowest over 450 to 550 MHz | at least 12 | 12.76 | dB | ss_hot_low | extracted core | met |
+| gain500_tt | Voltage gain at 500 MHz, tt, reference for the spread | none | 15.33 | dB | tt | extracted core | measured (stretch) |
+| gain500_ss_cold | Voltage gain at 500 MHz, ss_cold | none | 15.70 | dB | ss_cold | extracted core | measured (stretch) |
+| gain500_ss_hot | Voltage gain at 500 MHz, ss_hot | none | 13.11 | dB | ss_hot | extracted core | measured (stretch) |
+| gain500_ff_cold | Voltage gain at 500 MHz, ff_cold | none | 16.60 | dB | ff_cold | extracted core | measured (stretch) |
+| flatness | Half the peak-to-peak gain variation over 450 to 550 MHz | at most 0.5 | 0.2365 | dB | ss_hot_low | extracted core | met (stretch) |
+| gain_mismatch | Lowest in-band gain over fixed-seed mismatch samples at tt | at least 12 | 14.96 | dB | tt sample 8 | extracted core | met |
+| irn | Input-referred noise at 500 MHz at the tank node, coil noise excluded | at most 2.3 | 1.564 | nV/rtHz | ff_cold temp=105 | extracted core | met |
+| irn_typical | Input-referred noise at 500 MHz, typical | at most 1.5 | 1.227 | nV/rtHz | tt | extracted core | met (stretch) |
+| s22 | Output S22 in 50 ohm, worst side over 450 to 550 MHz | at most -10 | -14.76 | dB | ff_cold_high | extracted core | met |
+| s22_mismatch | Output S22 over fixed-seed mismatch samples at tt | at most -10 | -20.87 | dB | tt sample 3 | extracted core | met |
+| loopback | Tank-to-output gain in loopback against normal mode, 500 MHz | at most 1 | 0.002909 | dB | ff_hot_high | extracted core | met |
+| cmfb_pm | Phase margin of the common-mode feedback loop | at least 55 | 66.08 | deg | ff_cold | extracted core | met |
+| startup | Time from the supply ramp to a settled output common mode | at most 10 | 1.637 | us | ff_hot_high | extracted core | met |
+| power | Supply power, taken from a transient | at most 32 | 20.92 | mW | tt | extracted core | met |
+| chain_typical | Damped 500 MHz tone, output over tank amplitude, tt | at least 12 | 15.55 | dB | tt | extracted core | met |
+| chain_corners | Damped 500 MHz tone, output over tank amplitude, every corner | at least 12 | 13.29 | dB | ss_hot_low | extracted core | met |
+| model_agreement | Real-number model against the transistors, gain at 500 MHz | at most 0.5 | 0.02798 | dB | ff_hot_high | model | met |
+| gain_model | Model gain, lowest over 450 to 550 MHz | at least 12 | 12.73 | dB | ss_hot_low | model | met |
 | logic_bench | Failed checks of the self-checking bench around the model | at most 0 | 0 |  | no corner | RTL | met |
 | logic_reset | Unknown outputs after reset in Icarus | at most 0 | 0 |  | no corner | RTL | met |
-| flow_setup | Worst setup slack of the routed sequencer, slow and fast corners | at least 0 | 2.309 | ns | ss_100C_1v60, ff_n40C_1v95 | routed | met |
-| flow_hold | Worst hold slack of the routed sequencer, slow and fast corners | at least 0 | 0.1660 | ns | ss_100C_1v60, ff_n40C_1v95 | routed | met |
+| flow_setup | Worst setup slack of the routed sequencer, slow and fast corners | at least 0 | 1.826 | ns | ss_100C_1v60, ff_n40C_1v95 | routed | met |
+| flow_hold | Worst hold slack of the routed sequencer, slow and fast corners | at least 0 | 0.1469 | ns | ss_100C_1v60, ff_n40C_1v95 | routed | met |
 | flow_route | DRC violations and unrouted nets after detailed routing | at most 0 | 0 |  | ss_100C_1v60, ff_n40C_1v95 | routed | met |
-| irn_shorted | Output noise in NOISE mode with no coil, over the normal tank-to-load gain | at most 2.3 | 1.633 | nV/rtHz | ss_hot_low | extracted core | met |
-| tie_noise | Noise of one 20 kohm tank tie in .noise, input-referred, so that the poly resistors are seen to make noise | at least 0.02 | 0.02867 | nV/rtHz | ff_cold_high | extracted core | met |
-| headroom | Least drain-source voltage of the tails and pairs in the core | at least 0.15 | 0.1816 | V | ss_cold_low | extracted core | met |
-| cm_overshoot | Overshoot of the output common mode after a 10 mV step through the loop probe, which 55 degrees of margin bounds near 16% | at most 16 | 0 | % | tt | extracted core | met |
-| tone_gain | Tone pin to 50 ohm loads in LOOPBACK with no coil, 500 MHz | -38 to -30 | -37.15 | dB | ss_hot_low | extracted core | met |
-| tone_leak | Tone pin to 50 ohm loads in NORMAL with no coil, 500 MHz | at most -60 | -108.1 | dB | ff_hot_high | extracted core | met |
+| irn_shorted | Output noise in NOISE mode with no coil, over the normal tank-to-load gain | at most 2.3 | 1.646 | nV/rtHz | ss_hot_low | extracted core | met |
+| tie_noise | Noise of one 20 kohm tank tie in .noise, input-referred, so that the poly resistors are seen to make noise | at least 0.02 | 0.03248 | nV/rtHz | ff_cold_high | extracted core | met |
+| headroom | Least drain-source voltage of the tails and pairs in the core | at least 0.15 | 0.1585 | V | ss_cold_low | extracted core | met |
+| saturation_margin | Least drain-source voltage over vdsat, each from the device's own operating point, of the NMOS and PMOS tails, both input pairs, the CMFB tail and the follower sinks | at least 0.05 | 0.05760 | V | ss_hot_low | extracted core | met |
+| gain_rail | Lowest gain over 450 to 550 MHz with twice the drawn strap resistance of the core's vdd and vss in series with them | at least 12 | 12.76 | dB | ss_hot_low | extracted core | met |
+| cm_overshoot | Overshoot of the output common mode after a 10 mV step through the loop probe, which 55 degrees of margin bounds near 16% | at most 16 | 1.375 | % | ff_cold | extracted core | met |
+| tone_gain | Tone pin to 50 ohm loads in LOOPBACK with no coil, 500 MHz, at 27 C and 1.8 V | -35.87 to -32.87 | -35.25 | dB | ss_hot_low temp=27 vdd=1.8 | extracted core | met |
+| tone_gain_mismatch | The same over fixed-seed mismatch samples at tt | -35.87 to -32.87 | -34.01 | dB | tt sample 3 | extracted core | met |
+| tone_gain_corners | Tone pin to 50 ohm loads in LOOPBACK with no coil, 500 MHz, at every corner's own temperature and supply | -38 to -30 | -37.00 | dB | ss_hot_low | extracted core | met |
+| tone_leak | Tone pin to 50 ohm loads in NORMAL with no coil, 500 MHz | at most -60 | -107.9 | dB | ff_hot_high | extracted core | met |
 | reset_overlap | Time the tone series switch and shunt conduct together when reset falls in LOOPBACK | at most 0 | 0 | ns | tt | extracted core | met |
 | reset_from_loopback | tone_on from the sequencer before reset falls, so that the overlap case is real | at least 1.5 | 1.620 | V | ss_cold | extracted core | met |
 | reset_series_on | Series switch conducting through the 35 ns before reset falls | at least 30 | 35.00 | ns | tt | extracted core | met |
-| monitor_on | Current sunk from atest at 0.4 V in BIASMON | 90 to 110 | 93.59 | uA | ss_hot | extracted core | met |
-| monitor_off | Current sunk from atest at 0.4 V in NORMAL | at most 1 | 0.000182 | uA | ff_hot_high | extracted core | met |
-| chain_open | Whole chain with clk, step and rst_n left to their pull-downs | at least 12 | 13.47 | dB | ss_hot_low | extracted core | met |
+| monitor_on | Current sunk from atest at 0.4 V in BIASMON | 90 to 110 | 93.55 | uA | ss_cold | extracted core | met |
+| monitor_mismatch | The same over fixed-seed mismatch samples at tt, where the 1:50 copy of the tail spreads by about 4.5% | 90 to 110 | 114.6 | uA | tt sample 10 | extracted core | missed (stretch) |
+| monitor_off | Current sunk from atest at 0.4 V in NORMAL | at most 1 | 0.000169 | uA | ff_hot_high | extracted core | met |
+| chain_open | Whole chain with clk, step and rst_n left to their pull-downs | at least 12 | 13.29 | dB | ss_hot_low | extracted core | met |
 | chain_mode | tone_gnd from the sequencer after reset is released, NORMAL | at least 1.5 | 1.620 | V | ss_cold | extracted core | met |
 | chain_open_mode | tone_gnd held by the pull-downs alone, NORMAL | at least 1.5 | 1.620 | V | ss_cold | extracted core | met |
-| loopback_mismatch | Loopback against normal gain of one part, over fixed-seed mismatch samples at tt | at most 1 | 0.06479 | dB | tt sample 13 | extracted core | met |
-| headroom_mismatch | Least drain-source voltage in the core over fixed-seed mismatch samples at tt, where the CMFB offset moves the output common mode | at least 0.15 | 0.2045 | V | tt sample 12 | extracted core | met |
-| cmfb_pm_mismatch | CMFB phase margin over fixed-seed mismatch samples at tt | at least 55 | 86.64 | deg | tt sample 10 | extracted core | met |
-| gain500_ss_hot_low | Voltage gain at 500 MHz, ss_hot_low | none | 13.17 | dB | ss_hot_low | extracted core | measured (stretch) |
-| gain500_ff_hot_high | Voltage gain at 500 MHz, ff_hot_high | none | 13.45 | dB | ff_hot_high | extracted core | measured (stretch) |
-| gain500_ss_cold_low | Voltage gain at 500 MHz, ss_cold_low | none | 15.48 | dB | ss_cold_low | extracted core | measured (stretch) |
-| gain500_ff_cold_high | Voltage gain at 500 MHz, ff_cold_high | none | 17.60 | dB | ff_cold_high | extracted core | measured (stretch) |
+| loopback_mismatch | Loopback against normal gain of one part, over fixed-seed mismatch samples at tt | at most 1 | 0.1427 | dB | tt sample 7 | extracted core | met |
+| headroom_mismatch | Least drain-source voltage in the core over fixed-seed mismatch samples at tt, where the CMFB offset moves the output common mode | at least 0.15 | 0.1970 | V | tt sample 11 | extracted core | met |
+| cmfb_pm_mismatch | CMFB phase margin over fixed-seed mismatch samples at tt | at least 55 | 69.23 | deg | tt sample 3 | extracted core | met |
+| flow_unflopped | Output ports of the synthesised digital top not driven straight from a flip-flop's output | at most 0 | 0 |  | ss_100C_1v60, ff_n40C_1v95 | synthesised | met |
+| flow_unconstrained | Items listed by check_setup (unconstrained endpoints, ports with no delay, unclocked pins, loops), slow and fast corners added | at most 0 | 0 |  | ss_100C_1v60, ff_n40C_1v95 | routed | met |
+| flow_slew_cap | Slew, capacitance and fanout violators listed by report_check_types, slow and fast corners added | at most 0 | 0 |  | ss_100C_1v60, ff_n40C_1v95 | routed | met |
+| trim_reach_low | Lowest resonance of the coil tank over the 128 bank codes | at most 445 | 434.6 | MHz | ss_hot_low | extracted core | met |
+| trim_reach_high | Highest resonance of the coil tank over the 128 bank codes | at least 555 | 562.8 | MHz | ss_hot | extracted core | met |
+| trim_step | Largest resonance step between adjacent codes that both resonate inside 445 to 555 MHz | at most 3 | 2.432 | MHz | ff_hot_high | extracted core | met |
+| trim_reversals | Adjacent codes where the resonance does not fall as the code rises | at most 0 | 0 |  | tt | extracted core | met |
+| trim_irn_all_on | Input-referred noise at 500 MHz at the tank node with every bank bit on, coil noise excluded | at most 2.3 | 1.539 | nV/rtHz | ss_hot | extracted core | met |
+| trim_irn_all_on_hot | Input-referred noise at 500 MHz with every bank bit on, 105 C | at most 2.3 | 1.492 | nV/rtHz | tt temp=105 | extracted core | met |
+| trim_irn_all_on_typical | Input-referred noise at 500 MHz with every bank bit on, typical | at most 1.5 | 1.240 | nV/rtHz | tt | extracted core | met |
+| trim_nf_450_typical | System noise figure from the EMF at 450 MHz, coil noise included, at the code nearest 450 MHz, typical | at most 3.5 | 3.399 | dB | tt | extracted core | met |
+| trim_nf_450 | System noise figure from the EMF at 450 MHz, coil noise included, at the code nearest 450 MHz | at most 4.5 | 3.937 | dB | ss_hot_low | extracted core | met |
+| trim_nf_500_typical | System noise figure from the EMF at 500 MHz, coil noise included, at the code nearest 500 MHz, typical | at most 3.5 | 2.969 | dB | tt | extracted core | met |
+| trim_nf_500 | System noise figure from the EMF at 500 MHz, coil noise included, at the code nearest 500 MHz | at most 4.5 | 3.484 | dB | ss_hot_low | extracted core | met |
+| trim_nf_550_typical | System noise figure from the EMF at 550 MHz, coil noise included, at the code nearest 550 MHz, typical | at most 3.5 | 2.636 | dB | tt | extracted core | met |
+| trim_nf_550 | System noise figure from the EMF at 550 MHz, coil noise included, at the code nearest 550 MHz | at most 4.5 | 3.121 | dB | ss_hot_low | extracted core | met |
+| gain500_ss_hot_low | Voltage gain at 500 MHz, ss_hot_low | none | 13.00 | dB | ss_hot_low | extracted core | measured (stretch) |
+| gain500_ff_hot_high | Voltage gain at 500 MHz, ff_hot_high | none | 13.24 | dB | ff_hot_high | extracted core | measured (stretch) |
+| gain500_ss_cold_low | Voltage gain at 500 MHz, ss_cold_low | none | 15.22 | dB | ss_cold_low | extracted core | measured (stretch) |
+| gain500_ff_cold_high | Voltage gain at 500 MHz, ff_cold_high | none | 17.42 | dB | ff_cold_high | extracted core | measured (stretch) |
+| gain500_ss_hot_low_mismatch | Voltage gain at 500 MHz, lowest of 16 fixed-seed mismatch samples at ss_hot_low | at least 12 | 12.88 | dB | ss_hot_low sample 8 | extracted core | met (stretch) |
 
 ### Goals
 
 | Goal | Value | Status |
 |---|---|---|
-| gain_spread_db | 1.780 | 1.7797 (at most 2.5) (pass) |
-| crossing_spread_db | 2.305 | 2.3049 (at most 2.5) (pass) |
+| gain_spread_db | 2.221 | 2.2209 (at most 2.5) (pass) |
+| crossing_spread_db | 2.321 | 2.3211 (at most 2.5) (pass) |
+| crossing_spread_mismatch_db | 2.442 | 2.4418 (at most 2.5) (pass) |
 
 ### Drawn core
 
 `signoff run signoff/farna_core.toml` ended in SIGNOFF PASS.
 
 - DRC: pass, no violation
-- LVS: pass, 21 devices and 13 ports match
-- Area: 37,064 um2
+- LVS: pass, 25 devices and 14 ports match
+- Area: 49,371 um2
 
 | Row | What | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
-| core_cmfb_pm | Phase margin of the common-mode feedback loop on the drawn core alone, with its bias and the followers' input load | at least 55 | 84.59 | deg | ff_cold | extracted core | met |
+| core_cmfb_pm | Phase margin of the common-mode feedback loop on the drawn core alone, with its bias and the followers' input load | at least 55 | 66.36 | deg | ff_cold | extracted core | met |
 
 ### Planted faults
 
 | Fault | Result |
 |---|---|
+| register_follows_shifter | caught by spec:logic_bench: 368 (at most 0) at tt |
 | step_sync_reset_low | caught by spec:logic_bench: 4 (at most 0) at tt |
-| follower_width_digit | caught by spec:gain_model: 2.56325 dB (at least 12) at ss_hot_low; 8 values from 2.5633 to 10.861, 8 outside |
-| miller_to_vdd | caught by spec:cmfb_pm: 21.359 deg (at least 55) at ff_cold_high; 8 values from 21.359 to 82.792, 4 outside |
+| follower_width_digit | caught by spec:gain_model: 2.323503 dB (at least 12) at ss_hot; 8 values from 2.3235 to 10.683, 8 outside |
+| bank_bit2_size | caught by spec:trim_reversals: 15 (at most 0) at tt; 8 values from 15 to 15, 8 outside |
+| miller_to_vdd | caught by spec:cmfb_pm: -31.653 deg (at least 55) at ff_cold_high; 8 values from -31.653 to -0.126, 8 outside |
 | pair_unit_swapped | caught by lvs:farna_core: xmn1 is nfet_01v8 W=200 L=0.25 in the schematic and W=150 L=0.25 in the layout; xmn2 is nfet_01v8 W=200 L=0.25 in the schematic and W=250 L=0.25 in the layout; xmp1 is pfet_01v8_lvt W=296 L=0.35 in the schematic and W=222 L=0.35 in the layout; xmp2 is pfet_01v8_lvt W=296 L=0.35 in the schematic and W=370 L=0.35 in the layout |
 
 ### Open items
 
-These items stand in signoff/pending, which `make test` prints. A key without a colon is the project's own item.
-
-| Item | Reason |
-|---|---|
-| crossing_spread | the gain spread at the crossings is met, -2.30 dB at ss_hot_low on the extracted core against plus or minus 2.5 dB, but its 0.20 dB of room is under two sigma of the 500 MHz gain over 16 mismatch samples at tt (sigma 0.144 dB); three recorded attempts in doc/failures.md |
+Nothing is pending.
 
 ## Curves
 
@@ -156,31 +215,31 @@ The gain, noise and S22 curves come from the same `signoff run` as the table (ac
 
 The tables list the largest contributors from the noise bench's .noise at 500 MHz, referred to the tank through the bench's own gain. Devices of farna_core carry the names of its extraction, so each is shown with its terminals. The kit's models leave out gate resistance, which adds about 0.16 nV/rtHz by hand estimate with 2 um fingers.
 
-tt, 27 C: 1.184 nV/rtHz in all at 500 MHz, referred to the tank.
+tt, 27 C: 1.227 nV/rtHz in all at 500 MHz, referred to the tank.
 
 | Device | Kind | Terminals | nV/rtHz at the tank | Share of the power |
 |---|---|---|---|---|
-| xdut.xcore.xm8 | sky130_fd_pr__nfet_01v8 | sn gnp outn | 0.749 | 40.1% |
-| xdut.xcore.xm9 | sky130_fd_pr__nfet_01v8 | sn gnn outp | 0.749 | 40.0% |
-| xdut.xcore.xm4 | sky130_fd_pr__pfet_01v8_lvt | sp gpp outn | 0.311 | 6.9% |
-| xdut.xcore.xm1 | sky130_fd_pr__pfet_01v8_lvt | sp gpn outp | 0.310 | 6.9% |
-| xdut.xbufn.xfollow | sky130_fd_pr__nfet_01v8 |  | 0.131 | 1.2% |
-| xdut.xbufp.xfollow | sky130_fd_pr__nfet_01v8 |  | 0.131 | 1.2% |
-| xdut.xbufn.xsink | sky130_fd_pr__nfet_01v8 |  | 0.097 | 0.7% |
-| xdut.xbufp.xsink | sky130_fd_pr__nfet_01v8 |  | 0.097 | 0.7% |
+| xdut.xcore.xm4 | sky130_fd_pr__nfet_01v8 | outp gnn sn | 0.768 | 39.1% |
+| xdut.xcore.xm7 | sky130_fd_pr__nfet_01v8 | outn gnp sn | 0.768 | 39.1% |
+| xdut.xcore.xm2 | sky130_fd_pr__pfet_01v8_lvt | sp gpn outp | 0.320 | 6.8% |
+| xdut.xcore.xm5 | sky130_fd_pr__pfet_01v8_lvt | sp gpp outn | 0.320 | 6.8% |
+| xdut.xbufp.xfollow | sky130_fd_pr__nfet_01v8 |  | 0.134 | 1.2% |
+| xdut.xbufn.xfollow | sky130_fd_pr__nfet_01v8 |  | 0.134 | 1.2% |
+| xdut.xbank.xs5 | sky130_fd_pr__nfet_01v8 |  | 0.117 | 0.9% |
+| xdut.xbufp.xsink | sky130_fd_pr__nfet_01v8 |  | 0.099 | 0.7% |
 
-ff_cold, 105 C, the worst corner of the noise row: 1.520 nV/rtHz in all at 500 MHz, referred to the tank.
+ff_cold, 105 C, the worst corner of the noise row: 1.564 nV/rtHz in all at 500 MHz, referred to the tank.
 
 | Device | Kind | Terminals | nV/rtHz at the tank | Share of the power |
 |---|---|---|---|---|
-| xdut.xcore.xm8 | sky130_fd_pr__nfet_01v8 | sn gnp outn | 0.970 | 40.7% |
-| xdut.xcore.xm9 | sky130_fd_pr__nfet_01v8 | sn gnn outp | 0.970 | 40.7% |
-| xdut.xcore.xm4 | sky130_fd_pr__pfet_01v8_lvt | sp gpp outn | 0.385 | 6.4% |
-| xdut.xcore.xm1 | sky130_fd_pr__pfet_01v8_lvt | sp gpn outp | 0.385 | 6.4% |
-| xdut.xbufn.xfollow | sky130_fd_pr__nfet_01v8 |  | 0.165 | 1.2% |
-| xdut.xbufp.xfollow | sky130_fd_pr__nfet_01v8 |  | 0.165 | 1.2% |
-| xdut.xcore.x1049 | resistor | mid outn vss | 0.126 | 0.7% |
-| xdut.xcore.x1121 | resistor | mid outp vss | 0.126 | 0.7% |
+| xdut.xcore.xm7 | sky130_fd_pr__nfet_01v8 | outn gnp sn | 0.991 | 40.1% |
+| xdut.xcore.xm4 | sky130_fd_pr__nfet_01v8 | outp gnn sn | 0.991 | 40.1% |
+| xdut.xcore.xm5 | sky130_fd_pr__pfet_01v8_lvt | sp gpp outn | 0.399 | 6.5% |
+| xdut.xcore.xm2 | sky130_fd_pr__pfet_01v8_lvt | sp gpn outp | 0.399 | 6.5% |
+| xdut.xbufp.xfollow | sky130_fd_pr__nfet_01v8 |  | 0.166 | 1.1% |
+| xdut.xbufn.xfollow | sky130_fd_pr__nfet_01v8 |  | 0.166 | 1.1% |
+| xdut.xbufp.xsink | sky130_fd_pr__nfet_01v8 |  | 0.120 | 0.6% |
+| xdut.xbufn.xsink | sky130_fd_pr__nfet_01v8 |  | 0.120 | 0.6% |
 
 ## Model
 
@@ -188,17 +247,17 @@ The model bench simulates the blocks at each corner, fits the model's parameters
 
 | Corner | tank_coupling | core_gain | core_pole_hz | buffer_gain | buffer_rout_ohm | noise_nv | tone_gain | short_residual | gain_min_db | gain_error_db |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.8871 | 15.54 | 7.786e+08 | 0.9394 | 41.76 | 1.184 | 0.00313 | 0.04536 | 15.21 | 0.0040 |
-| ss_cold | 0.8962 | 16.54 | 7.659e+08 | 0.9416 | 39.3 | 0.9675 | 0.003214 | 0.05825 | 16.05 | 0.0031 |
-| ss_hot | 0.9083 | 13.51 | 7.381e+08 | 0.9315 | 47.82 | 1.44 | 0.003216 | 0.08728 | 13.41 | 0.0051 |
-| ff_cold | 0.8623 | 16.57 | 8.862e+08 | 0.9403 | 35.81 | 1.053 | 0.003038 | 0.03068 | 16.46 | 0.0032 |
-| ss_hot_low | 0.8875 | 13.26 | 7.479e+08 | 0.9246 | 49.33 | 1.574 | 0.003046 | 0.06788 | 12.89 | 0.0058 |
-| ff_hot_high | 0.9058 | 11.99 | 9.044e+08 | 0.9354 | 44.46 | 1.447 | 0.00322 | 0.07068 | 13.24 | 0.0047 |
-| ss_cold_low | 0.8746 | 15.48 | 8.099e+08 | 0.9349 | 40.6 | 1.079 | 0.003045 | 0.04463 | 15.24 | 0.0035 |
-| ff_cold_high | 0.885 | 17.88 | 8.327e+08 | 0.9471 | 34.65 | 0.929 | 0.003207 | 0.04075 | 17.37 | 0.0027 |
+| tt | 0.8865 | 15.33 | 7.72e+08 | 0.9394 | 41.76 | 1.227 | 0.003276 | 0.04486 | 15.07 | 0.0021 |
+| ss_cold | 0.8979 | 15.05 | 8.204e+08 | 0.9416 | 39.3 | 0.9883 | 0.003365 | 0.05224 | 15.44 | 0.0187 |
+| ss_hot | 0.9095 | 12.33 | 7.909e+08 | 0.9315 | 47.82 | 1.471 | 0.003359 | 0.07929 | 12.83 | 0.0232 |
+| ff_cold | 0.861 | 16.55 | 8.662e+08 | 0.9403 | 35.81 | 1.086 | 0.003184 | 0.03355 | 16.38 | 0.0010 |
+| ss_hot_low | 0.8872 | 13 | 7.522e+08 | 0.9246 | 49.33 | 1.623 | 0.003161 | 0.07382 | 12.73 | 0.0067 |
+| ff_hot_high | 0.9057 | 11.66 | 9.058e+08 | 0.9354 | 44.46 | 1.462 | 0.003384 | 0.06301 | 13.01 | 0.0280 |
+| ss_cold_low | 0.8747 | 14.96 | 8.226e+08 | 0.9349 | 40.6 | 1.119 | 0.00317 | 0.04853 | 14.98 | 0.0064 |
+| ff_cold_high | 0.8845 | 17.58 | 8.233e+08 | 0.9471 | 34.65 | 0.9268 | 0.003375 | 0.03595 | 17.19 | 0.0003 |
 
 ## Long record
 
-`make model-record` runs a damped tone of 20 uV at the tank, 500.2 MHz with a 10 us decay, through the model for 40.96 us at 16 GS/s, with the model's seeded noise source scaled to the input-referred noise that the model bench simulated at tt. The spectrum at the loads peaks at 500.195 MHz with a signal-to-noise ratio of 25.5 dB (line over the RMS of the noise bins in 450 to 550 MHz), against 25.3 dB expected from the line's area and the noise density.
+`make model-record` runs a damped tone of 20 uV at the tank, 500.2 MHz with a 10 us decay, through the model for 40.96 us at 16 GS/s, with the model's seeded noise source scaled to the input-referred noise that the model bench simulated at tt. The spectrum at the loads peaks at 500.195 MHz with a signal-to-noise ratio of 25.2 dB (line over the RMS of the noise bins in 450 to 550 MHz), against 25.0 dB expected from the line's area and the noise density.
 
 ![Spectrum of the model record](model_record.png)
