@@ -190,4 +190,4 @@ These were met in hand ngspice runs of farna_top with the coil, with the corner 
 - Seen: a hand run of the first sweep deck, with ngspice's output and errors in one log. The kit's IKR warnings, printed again at every reset, were spliced into the middle of printed lines ("Doing analysis at TEMP = 27.000Warning: ..."). Cause: ngspice buffers its output but not its errors. Fix: the trim decks write their figures to files of their own (`wrdata`, `print ... >>`) and the log is only searched for errors.
 - Seen: the hand run of the sweep deck skipped the all-on noise run ("no data saved for Noise analysis"), and the first `signoff sim signoff/farna.toml trim --corner tt` stopped at the all-on gain ("RHS ... invalid"). Cause: the sweep saves only the tank nodes, .noise refuses to run under a save list, and the gain needs the outputs. Fix: the save list is deleted after the sweep, before the all-on gain.
 - Seen: after that fix the same run's noise file held `const.noise_code_450` where `noise_code_450` was expected, and the bench stopped with no figure. Cause: `print` prefixes each name with its plot when the vectors come from two plots. Fix: the code is copied into the noise plot before it is printed.
-- The register's reset code, 50, does not centre the tank on 500 MHz at tt. `signoff sim signoff/farna.toml trim --corner tt` on the extracted core reads 492.4 MHz at code 50 and puts code 45 nearest (500.28 MHz), and the same bench with `--schematic` reads 495.8 MHz at code 50 and puts code 47 nearest (500.58 MHz). Code 0 reads 592.2 MHz on the extraction and 597.4 MHz on the schematic. Fix: not made here, because the reset code belongs with the bank and the register.
+- The register's reset code, 50, did not centre the tank on 500 MHz at tt. `signoff sim signoff/farna.toml trim --corner tt` on the extracted core read 492.4 MHz at code 50 and put code 45 nearest (500.28 MHz). Cause: the code was picked from a hand run whose core was wired to the wrong nets (see Tuning bank). Fix: the bank was resized from trim bench runs and the reset code is 46, which the same bench puts at 500.44 MHz on the redrawn core.
