@@ -100,16 +100,27 @@ def test_folder_names():
 
 
 # TUNING BANK
+# a run folder laid out as signoff leaves the trim bench's logs, one a corner
+def trim_run(tmp_path, logs):
+    for corner, case in logs.items():
+        folder = tmp_path / "spec" / "trim" / corner
+        folder.mkdir(parents=True)
+        if case is not None:
+            (folder / "command.log").write_text((CASES / case).read_text())
+    return tmp_path
+
+
 # each corner is a row, in the order given, with every figure in its own column
-def test_trim_section_known_answer():
-    text = datasheet.trim_section(CASES / "datasheet_trim", ["ss_hot", "tt"])
+def test_trim_section_known_answer(tmp_path):
+    run = trim_run(tmp_path, {"tt": "datasheet_trim_tt.log", "ss_hot": "datasheet_trim_ss_hot.log"})
+    text = datasheet.trim_section(run, ["ss_hot", "tt"])
     rows = [line for line in text.splitlines() if line.startswith("| ss_hot") or line.startswith("| tt")]
     assert rows[0].startswith("| ss_hot | 381.3 | 562.4 | 2.52 | 0 | 61, 3.91 | 29, 3.38 | 5, 2.88 | 1.526 | -32.9, -39.4 |")
     assert rows[1].startswith("| tt | 407.5 | 593.3 | 2.10 | 0 | 84, 3.37 | 47, 2.93 | 19, 2.59 | 1.238 | -31.3, -37.7 |")
 
 
-@pytest.mark.parametrize("case", ["datasheet_trim_broken", "datasheet_trim_twice", "datasheet_trim_garbled",
-                                  "datasheet_trim_nan", "datasheet_trim_missing"])
-def test_trim_section_needs_every_figure_once(case):
+@pytest.mark.parametrize("case", ["datasheet_trim_no_code.log", "datasheet_trim_twice.log", "datasheet_trim_garbled.log",
+                                  "datasheet_trim_nan.log", None])
+def test_trim_section_needs_every_figure_once(tmp_path, case):
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.trim_section(CASES / case, ["tt"])
+        datasheet.trim_section(trim_run(tmp_path, {"tt": case}), ["tt"])
