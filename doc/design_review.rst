@@ -96,10 +96,11 @@ severity, what was done and the test or run that covers it now.
      - ``headroom``; CMFB tail margin is not printed yet
    * - CI time
      - minor
-     - Corners and samples run side by side. With the extracted core, whose parallel fingers
-       are merged into one device each, and the kit's buffer cells on the enables, ``signoff
-       sim`` of the chain takes about 50 s at tt. The model bench takes 10 s a corner and the
-       sequencer's flow about 80 s. ``.ci/run`` on a clean clone took 5 min 47 s on 8 cores.
+     - Corners and samples run side by side. With the redrawn core, the bank, and the register
+       and its buffer cells in the co-simulation, ``signoff sim`` of the chain takes 158 s at
+       tt (it took about 50 s before them). The trim bench takes under 25 s a corner. ``make
+       test`` after a build took 19 min 18 s on 8 cores, and ``.ci/run`` on a clean clone
+       builds everything first.
      - CI wall time
    * - Tank detunes with the MIM corner
      - minor
