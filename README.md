@@ -142,7 +142,7 @@ make test    # builds, runs the tests and signs off; .ci/run calls this
 
 The tools must be on the machine: ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, Verilator 5, Magic with tclsh, Netgen and KLayout (for the layout and its checks), Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make, Python 3 with venv, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run that ends in `SIGNOFF PASS` is signed off; its last line says which. `make test` prints `signoff/pending`, the list of what is not met yet.
 
-`signoff sim signoff/farna.toml BENCH --corner tt` runs one bench at one corner while designing. `make test` ends with `make datasheet`, which draws the curves from the sign-off run, runs `make model-record` (a 41 us damped tone with noise through the model, 58 times the 700 ns that the chain bench simulates on transistors in about 160 s at tt) and writes `doc/datasheet.md`. `make flow` and `make logic` run the logic's flow and its two benches by hand into `build/`, and `make logic` exits non-zero on any failure or unknown output. `make crossings` runs the short benches at tt and the four crossings and writes doc/crossings.md; it takes about 1.5 minutes on 8 cores. The decks in `tests/blocks/` check single blocks by hand with plain ngspice. They were run at tt, ss 105 C and ff -40 C while the blocks were sized, and CI does not run them.
+`signoff sim signoff/farna.toml BENCH --corner tt` runs one bench at one corner while designing. `make test` ends with `make datasheet`, which draws the curves from the sign-off run, runs `make model-record` (a 41 us damped tone with noise through the model, 58 times the 700 ns that the chain bench simulates on transistors in about 160 s at tt) and writes `doc/datasheet.md`. `make flow` and `make logic` run the logic's flow and its two benches by hand into `build/`, and `make logic` exits non-zero on any failure or unknown output. `make crossings` runs the short benches at tt and the four crossings and writes doc/crossings.md; it took 3 min 12 s on 8 cores in its last run. The decks in `tests/blocks/` check single blocks by hand with plain ngspice. They were run at tt, ss 105 C and ff -40 C while the blocks were sized, and CI does not run them.
 
 ## Benches
 
