@@ -25,21 +25,8 @@ rmode_tone tone_on 0 1k
 rmode_mon mon_on 0 1k
 
 * TRIM PINS
-* through 1 kohm as from the register's buffers, set from the control script
-vtrim6 trim_drive6 0 0
-vtrim5 trim_drive5 0 0
-vtrim4 trim_drive4 0 0
-vtrim3 trim_drive3 0 0
-vtrim2 trim_drive2 0 0
-vtrim1 trim_drive1 0 0
-vtrim0 trim_drive0 0 0
-rtrim6 trim_drive6 trim6 1k
-rtrim5 trim_drive5 trim5 1k
-rtrim4 trim_drive4 trim4 1k
-rtrim3 trim_drive3 trim3 1k
-rtrim2 trim_drive2 trim2 1k
-rtrim1 trim_drive1 trim1 1k
-rtrim0 trim_drive0 trim0 1k
+* farna_trim's sources, set bit by bit from the control section
+xtrim trim6 trim5 trim4 trim3 trim2 trim1 trim0 farna_trim
 
 * TESTER PINS
 xtester tone tone_drive farna_tester
@@ -59,7 +46,8 @@ foreach target 450 460 470 480 490 500 510 520 530 540 550
   let bit = 0
   while bit < 7
     let level = const.supply * (rest - 2 * floor(rest / 2))
-    alter vtrim$&bit dc = $&level
+    set index = $&bit
+    alter @v.xtrim.vbit{$index}[dc] = $&level
     let rest = floor(rest / 2)
     let bit = bit + 1
   end
