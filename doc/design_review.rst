@@ -156,13 +156,15 @@ severity, what was done and the test or run that covers it now.
    * - B1. The bank's switches were 2.7 times too resistive: a 300 um MSB gives a unit Q of 22
        at tt and 11 at ss, 105 C
      - serious
-     - Switches of 25 um per unit (MSB 1600 um), a unit Q near 100 at tt. The planned 800 um
+     - Switches of 25 um per unit (MSB 1600 um), a unit Q near 100 at tt from a hand run of
+       one switch (760 ohm um at tt, 1110 ohm um at ss, 105 C, 1.62 V). The planned 800 um
        MSB read 3.505 dB at 450 MHz at tt against 3.5 in a hand run, because the bank's loss
        sits across the coil, so the switches were doubled (doc/failures.md).
      - ``trim_nf_450_typical`` and the other noise figure rows, ``trim_irn_all_on``
    * - B2. The range bounds left out the open switches' capacitance
      - serious
-     - The off residue (about 7% of each unit with these switches) and the MIM bottom plates
+     - The off residue (about 7% of each unit with these switches, 0.61 fF per um in the same
+       hand run) and the MIM bottom plates
        are in the simulated range, which is judged on the extracted core at every corner. The
        fixed MIM (8.65 pF) was set from those runs, to leave about 8 to 12 MHz at both ends.
      - ``trim_reach_low`` and ``trim_reach_high`` at every corner

@@ -37,7 +37,7 @@ In the application clk, rst_n, step, sdi and sen are left open. Their pull-downs
 
 ## Tuning bank
 
-The bank sits across the tank beside the fixed MIM. Bit k is two stacks of 2^k MIM units (9.9 x 9.9 um each) in series through an NMOS switch of 2^k x 25 um, with the MIM bottom plates on the tank side and 40 kohm ties holding both switch nodes at 0 V. A bit that is on adds 2^k x 0.101 pF across the tank at typical MIM density. An open switch still couples about 7% of its unit through its junctions, which the fixed part absorbs. The switches are twice the width that a unit Q of 30 at ss, 105 C needs, because the bank's loss sits across the coil and set the noise figure at 450 MHz at tt.
+The bank sits across the tank beside the fixed MIM. Bit k is two stacks of 2^k MIM units (9.9 x 9.9 um each) in series through an NMOS switch of 2^k x 25 um, with the MIM bottom plates on the tank side and 40 kohm ties holding both switch nodes at 0 V. A bit that is on adds 2^k x 0.101 pF across the tank at typical MIM density. An open switch still couples part of its unit through its junctions, which the fixed part absorbs: a hand ngspice run of one switch at tt gave 0.61 fF per um of width on each open node, about 7% of the unit. The switches are twice the width that a unit Q of 30 at ss, 105 C needs, because the bank's loss sits across the coil and set the noise figure at 450 MHz at tt.
 
 The reset code 46 centres the tank on 500 MHz at tt. Another Larmor frequency, or another corner, takes the code whose resonance is nearest. The trim bench steps every code at every corner, takes the peak of the tank voltage over the EMF as the resonance, and computes the system noise figure from the EMF at the chosen code with the coil's own noise included, coil at the corner's temperature.
 

@@ -185,6 +185,12 @@ These were met in hand ngspice runs of farna_top with the coil, with the corner 
 - Seen: with the first fixed part (eight 1.48 pF units across the tank and four from each node, 14.8 pF) the bank's all-off resonance was far above 555 MHz at every corner, but with every bit on at ff_cold the tank resonated at 444.7 MHz, 0.3 MHz inside the 445 MHz bound. Cause: the fixed part was sized from the plan's non-MIM estimate, while the LNA's input and the bank's residue came out smaller. Fix: the fixed MIM fell to 8.65 pF and the unit rose from 9.6 to 9.9 um, which leaves 8 to 12 MHz at both ends of the range at every corner.
 - Seen: the noise figure from the EMF at 450 MHz at tt read 3.505 dB against 3.5 with the planned 800 um MSB and 20 kohm ties. The noise at the loads was 51% farna_core, 44.6% the coil and 1.3% the bank's switches. Cause: the bank's loss sits across the coil, so besides its own noise it lowers the tank impedance against the LNA's voltage noise. Fix: switches of 25 um a unit (MSB 1600 um) and 40 kohm ties, 3.373 dB at tt in the same run. The wider switches' residue is counted in the range above.
 
+## Test-mode windows and the documents
+
+- Seen: a tone_gain window of 1.5 dB either side of the tt figure (-34.37 dB) cannot hold at every corner's own temperature and supply. `signoff sim signoff/farna.toml loopback` at the eight corners showed it first, and in the `make test` run behind README the loopback bench reads -36.99 dB at ss_hot_low, -36.37 at ss_hot, -36.17 at ff_hot_high and -32.01 at ff_cold_high, all outside it. Cause: the tone gain follows the LNA's gain, which moves about 5 dB over temperature and supply, not the 0.8 dB the window was set against. At 27 C and 1.8 V the process and passive corners span -35.25 to -33.73 dB. Fix: the tight window is judged at 27 C and 1.8 V, where a tester runs, over every corner and over mismatch (tone_gain, tone_gain_mismatch), and the wide window stays at every corner's own conditions (tone_gain_corners).
+- Seen: `make crossings` then reported the tight tone_gain window as missed at three crossings. Cause: doc/crossings.py took the tightest limit of every row on a figure, including a row bound to its own supply and temperature, which the crossings do not run. Fix: such a row is shown at the crossings and not judged there, with a test case of its own.
+- Seen: the first `.ci/run` on a clean clone failed in pytest, with the datasheet's bank cases not found. Cause: the cases sat under folders named spec/, which .gitignore keeps out for signoff's run folders, so they were never committed. Fix: the cases are flat files in tests/cases/ that the test lays out in a temporary folder.
+
 ## Trim bench
 
 - Seen: a hand run of the first sweep deck, with ngspice's output and errors in one log. The kit's IKR warnings, printed again at every reset, were spliced into the middle of printed lines ("Doing analysis at TEMP = 27.000Warning: ..."). Cause: ngspice buffers its output but not its errors. Fix: the trim decks write their figures to files of their own (`wrdata`, `print ... >>`) and the log is only searched for errors.
