@@ -344,10 +344,11 @@ def goals_section(report):
     return "\n".join(lines)
 
 
+# signoff lists the faults in the order they finished, so they are sorted by name
 def faults_section(reports):
     lines = ["| Fault | Result |", "|---|---|"]
     for report in reports:
-        for item in report["checks"]["faults"]["items"]:
+        for item in sorted(report["checks"]["faults"]["items"], key=lambda item: item["name"]):
             lines.append(f"| {item['name']} | {item['text']} |")
     return "\n".join(lines)
 

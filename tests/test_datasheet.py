@@ -124,3 +124,13 @@ def test_trim_section_known_answer(tmp_path):
 def test_trim_section_needs_every_figure_once(tmp_path, case):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.trim_section(trim_run(tmp_path, {"tt": case}), ["tt"])
+
+
+# FAULTS
+# the same faults in either finishing order give the same table
+@pytest.mark.parametrize("order", [["b_fault", "a_fault"], ["a_fault", "b_fault"]])
+def test_faults_sorted(order):
+    texts = {"a_fault": "caught by spec:x: 3 (at most 0) at tt", "b_fault": "caught by lvs"}
+    report = {"checks": {"faults": {"items": [{"name": name, "text": texts[name]} for name in order]}}}
+    lines = datasheet.faults_section([report]).splitlines()
+    assert lines[2:] == ["| a_fault | caught by spec:x: 3 (at most 0) at tt |", "| b_fault | caught by lvs |"]

@@ -186,11 +186,11 @@ Source names where a figure comes from: "extracted core" means farna_core simula
 
 | Fault | Result |
 |---|---|
+| bank_bit2_size | caught by spec:trim_reversals: 15 (at most 0) at tt; 8 values from 15 to 15, 8 outside |
+| follower_width_digit | caught by spec:gain_model: 2.323503 dB (at least 12) at ss_hot; 8 values from 2.3235 to 10.683, 8 outside |
+| miller_to_vdd | caught by spec:cmfb_pm: -31.653 deg (at least 55) at ff_cold_high; 8 values from -31.653 to -0.126, 8 outside |
 | register_follows_shifter | caught by spec:logic_bench: 368 (at most 0) at tt |
 | step_sync_reset_low | caught by spec:logic_bench: 4 (at most 0) at tt |
-| follower_width_digit | caught by spec:gain_model: 2.323503 dB (at least 12) at ss_hot; 8 values from 2.3235 to 10.683, 8 outside |
-| bank_bit2_size | caught by spec:trim_reversals: 15 (at most 0) at tt; 8 values from 15 to 15, 8 outside |
-| miller_to_vdd | caught by spec:cmfb_pm: -31.653 deg (at least 55) at ff_cold_high; 8 values from -31.653 to -0.126, 8 outside |
 | pair_unit_swapped | caught by lvs:farna_core: xmn1 is nfet_01v8 W=200 L=0.25 in the schematic and W=150 L=0.25 in the layout; xmn2 is nfet_01v8 W=200 L=0.25 in the schematic and W=250 L=0.25 in the layout; xmp1 is pfet_01v8_lvt W=296 L=0.35 in the schematic and W=222 L=0.35 in the layout; xmp2 is pfet_01v8_lvt W=296 L=0.35 in the schematic and W=370 L=0.35 in the layout |
 
 ### Open items

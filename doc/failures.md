@@ -190,6 +190,7 @@ These were met in hand ngspice runs of farna_top with the coil, with the corner 
 - Seen: a tone_gain window of 1.5 dB either side of the tt figure (-34.37 dB) cannot hold at every corner's own temperature and supply. `signoff sim signoff/farna.toml loopback` at the eight corners showed it first, and in the `make test` run behind README the loopback bench reads -36.99 dB at ss_hot_low, -36.37 at ss_hot, -36.17 at ff_hot_high and -32.01 at ff_cold_high, all outside it. Cause: the tone gain follows the LNA's gain, which moves about 5 dB over temperature and supply, not the 0.8 dB the window was set against. At 27 C and 1.8 V the process and passive corners span -35.25 to -33.73 dB. Fix: the tight window is judged at 27 C and 1.8 V, where a tester runs, over every corner and over mismatch (tone_gain, tone_gain_mismatch), and the wide window stays at every corner's own conditions (tone_gain_corners).
 - Seen: `make crossings` then reported the tight tone_gain window as missed at three crossings. Cause: doc/crossings.py took the tightest limit of every row on a figure, including a row bound to its own supply and temperature, which the crossings do not run. Fix: such a row is shown at the crossings and not judged there, with a test case of its own.
 - Seen: the first `.ci/run` on a clean clone failed in pytest, with the datasheet's bank cases not found. Cause: the cases sat under folders named spec/, which .gitignore keeps out for signoff's run folders, so they were never committed. Fix: the cases are flat files in tests/cases/ that the test lays out in a temporary folder.
+- Seen: the datasheet that `.ci/run` regenerated on a clean clone differed from the committed one in the order of two planted faults. Cause: signoff lists faults in the order they finish, and doc/datasheet.py kept that order. Fix: the fault table is sorted by name, with a test in both orders.
 
 ## Trim bench
 
