@@ -13,14 +13,15 @@ vemf emf tankn 0
 xtank tankp tankn 0 farna_tank
 xtrim trim6 trim5 trim4 trim3 trim2 trim1 trim0 farna_trim
 xbank tankp tankn trim6 trim5 trim4 trim3 trim2 trim1 trim0 0 farna_bank
-xshort tankp tankn short_on vdd 0 farna_short
+xshort tankp tankn short_on 0 vdd 0 farna_short
 xinject tone tankp tankn tone_on tone_gnd vdd 0 farna_inject
-xcore tankp tankn lnap lnan cmmid cmsense vbn vbp nbias ncmfb vcm imon core_vdd core_vss farna_core
+xcore tankp tankn lnap lnan cmmid cmsense vbn vbp nbias_core ncmfb_core vcm imon core_vdd core_vss farna_core
 rcorevdd vdd core_vdd 0.8
 rcorevss core_vss 0 0.5
-xbufp lnap outp vbuf nbuf vdd 0 farna_buffer
-xbufn lnan outn vbuf nbuf vdd 0 farna_buffer
-xbias iref mon_on atest rst_n clk step sdi sen nbias vbn vbp vcm vbuf nbuf ncmfb imon vdd 0 farna_bias
+xbufp lnap outp vbuf_buf nbuf_buf vdd 0 farna_buffer
+xbufn lnan outn vbuf_buf nbuf_buf vdd 0 farna_buffer
+xen vdd nbias nbias_core ncmfb ncmfb_core vbuf vbuf_buf nbuf nbuf_buf outp outn vdd 0 farna_enable
+xbias iref mon_on atest rst_n clk step sdi sen 0 nbias vdd vbn vbp vcm vbuf nbuf ncmfb imon vdd 0 farna_bias
 cwtp tankp 0 50f
 cwtn tankn 0 50f
 cwbp tankp 0 250f

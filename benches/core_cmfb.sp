@@ -12,7 +12,7 @@ iref vdd iref 100u
 xcore 0 0 lnap lnan cmmid cmsense vbn vbp nbias ncmfb vcm imon vdd 0 farna_core
 xbufp lnap outp vbuf nbuf vdd 0 farna_buffer
 xbufn lnan outn vbuf nbuf vdd 0 farna_buffer
-xbias iref mon_on atest rst_n clk step sdi sen nbias vbn vbp vcm vbuf nbuf ncmfb imon vdd 0 farna_bias
+xbias iref mon_on atest rst_n clk step sdi sen 0 nbias vdd vbn vbp vcm vbuf nbuf ncmfb imon vdd 0 farna_bias
 xloadp outp farna_load
 xloadn outn farna_load
 rmon mon_on 0 1k

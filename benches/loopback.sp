@@ -29,7 +29,7 @@ vatest atest 0 0.4
 
 xtrim trim6 trim5 trim4 trim3 trim2 trim1 trim0 farna_trim
 xdut tankp tankn outp outn tone atest iref rst_n clk step sdi sen short_on tone_on tone_gnd mon_on
-+ trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 farna_top
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 blank vdd 0 farna_top
 xloadp outp farna_load
 xloadn outn farna_load
 

@@ -12,7 +12,7 @@ vatest atest 0 0.4
 vinp inp 0 dc {vdd/2} ac 0.5
 vinn inn 0 dc {vdd/2} ac 0.5 180
 
-xbias iref 0 atest rst_n clk step sdi sen nbias vbn vbp vcm vbuf nbuf ncmfb imon vdd 0 farna_bias
+xbias iref 0 atest rst_n clk step sdi sen 0 nbias vdd vbn vbp vcm vbuf nbuf ncmfb imon vdd 0 farna_bias
 xbufp inp outp vbuf nbuf vdd 0 farna_buffer
 xbufn inn outn vbuf nbuf vdd 0 farna_buffer
 

@@ -14,7 +14,7 @@ vtankn tankn 0 dc 0 ac 0.5 180
 
 * CORE WITH ITS BIAS AND BOTH FOLLOWERS AS ITS LOAD
 xcore tankp tankn lnap lnan cmmid cmmid vbn vbp nbias ncmfb vcm imon vdd 0 farna_core
-xbias iref 0 atest rst_n clk step sdi sen nbias vbn vbp vcm vbuf nbuf ncmfb imon vdd 0 farna_bias
+xbias iref 0 atest rst_n clk step sdi sen 0 nbias vdd vbn vbp vcm vbuf nbuf ncmfb imon vdd 0 farna_bias
 xbufp lnap outp vbuf nbuf vdd 0 farna_buffer
 xbufn lnan outn vbuf nbuf vdd 0 farna_buffer
 xloadp outp farna_load

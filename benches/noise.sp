@@ -20,7 +20,7 @@ vtone1 tone_drive1 0 0
 vatest1 atest1 0 0.4
 xtrim1 trim6_1 trim5_1 trim4_1 trim3_1 trim2_1 trim1_1 trim0_1 farna_trim
 xdut tankp tankn outp outn tone1 atest1 iref1 rst_n1 clk1 step1 sdi1 sen1 short_on1 tone_on1 tone_gnd1 mon_on1
-+ trim6_1 trim5_1 trim4_1 trim3_1 trim2_1 trim1_1 trim0_1 vdd 0 farna_top
++ trim6_1 trim5_1 trim4_1 trim3_1 trim2_1 trim1_1 trim0_1 blank_1 vdd 0 farna_top
 xloadp outp farna_load
 xloadn outn farna_load
 
@@ -39,7 +39,7 @@ vtone2 tone_drive2 0 0
 vatest2 atest2 0 0.4
 xtrim2 trim6_2 trim5_2 trim4_2 trim3_2 trim2_2 trim1_2 trim0_2 farna_trim
 xdut2 tankp2 tankn2 outp2 outn2 tone2 atest2 iref2 rst_n2 clk2 step2 sdi2 sen2 short_on2 tone_on2 tone_gnd2 mon_on2
-+ trim6_2 trim5_2 trim4_2 trim3_2 trim2_2 trim1_2 trim0_2 vdd 0 farna_top
++ trim6_2 trim5_2 trim4_2 trim3_2 trim2_2 trim1_2 trim0_2 blank_2 vdd 0 farna_top
 xloadp2 outp2 farna_load
 xloadn2 outn2 farna_load
 

@@ -22,7 +22,7 @@ xtester tone tone_drive farna_tester
 vtone tone_drive 0 0
 xinject tone tankp tankn tone_on tone_gnd vdd 0 farna_inject
 xtank tankp tankn 0 farna_tank
-xshort tankp tankn short_on vdd 0 farna_short
+xshort tankp tankn short_on 0 vdd 0 farna_short
 
 .control
 save tone_on tone_gnd xinject.gs xinject.gs_b xinject.gh xinject.inj

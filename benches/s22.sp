@@ -24,7 +24,7 @@ vatest atest 0 0.4
 
 xtrim trim6 trim5 trim4 trim3 trim2 trim1 trim0 farna_trim
 xdut tankp tankn outp outn tone atest iref rst_n clk step sdi sen short_on tone_on tone_gnd mon_on
-+ trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 farna_top
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 blank vdd 0 farna_top
 
 * OUTPUT PORTS
 * pad and DC block as in the load, with a 50 ohm port in place of each cable

@@ -1,4 +1,4 @@
-.subckt farna_bias iref mon_on atest rst_n clk step sdi sen nbias vbn vbp vcm vbuf nbuf ncmfb imon vdd vss
+.subckt farna_bias iref mon_on atest rst_n clk step sdi sen blank nbias nbias2 vbn vbp vcm vbuf nbuf ncmfb imon vdd vss
 
 * REFERENCE
 * iref into its diode, which every 100 uA branch below copies
@@ -7,8 +7,9 @@ xmnp pref iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.2 as=1.2 pd=1
 xmpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8 ad=2.4 as=2.4 pd=24 ps=24
 
 * PMOS SOURCES
-* 100 uA each into the diodes below and into the NMOS tail's diode in farna_core
+* 100 uA each into the diodes below and into each channel's NMOS tail diode in farna_core
 xmsb nbias pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8 ad=2.4 as=2.4 pd=24 ps=24
+xmsb2 nbias2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8 ad=2.4 as=2.4 pd=24 ps=24
 xmsc ncmfb pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8 ad=2.4 as=2.4 pd=24 ps=24
 xmsf nbuf pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8 ad=2.4 as=2.4 pd=24 ps=24
 xmsn vbn pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8 ad=2.4 as=2.4 pd=24 ps=24
@@ -66,4 +67,5 @@ xrpclk clk vss vss sky130_fd_pr__res_high_po w=0.69 l=212
 xrpstp step vss vss sky130_fd_pr__res_high_po w=0.69 l=212
 xrpsdi sdi vss vss sky130_fd_pr__res_high_po w=0.69 l=212
 xrpsen sen vss vss sky130_fd_pr__res_high_po w=0.69 l=212
+xrpblk blank vss vss sky130_fd_pr__res_high_po w=0.69 l=212
 .ends farna_bias

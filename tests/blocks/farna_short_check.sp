@@ -11,13 +11,13 @@ voff off 0 0
 * ON RESISTANCE, 1 MV EACH SIDE OF 0 V
 vonp onp 0 1m
 vonn onn 0 -1m
-xon onp onn on vdd 0 farna_short
+xon onp onn on 0 vdd 0 farna_short
 
 * OFF CAPACITANCE
 voffp drivep 0 dc 0 ac 0.5
 voffn driven 0 dc 0 ac -0.5
 vsense drivep offp 0
-xoff offp driven off vdd 0 farna_short
+xoff offp driven off 0 vdd 0 farna_short
 
 .control
 set num_threads=1
