@@ -41,8 +41,9 @@ proc simulate {folder deck} {
 }
 
 # A folder under $SIGNOFF_DIR with signoff's header and netlist, the board parts,
-# the decks and farna_top's own wiring; the caller works inside it.
-proc prepare_folder {name decks} {
+# the decks and the own wiring of each level named (farna_top unless told); the
+# caller works inside it.
+proc prepare_folder {name decks {levels {farna_top}}} {
     global root env
     foreach variable {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists env($variable)]} { error "$variable is not set: run under signoff" }
@@ -56,15 +57,17 @@ proc prepare_folder {name decks} {
         file copy -force [file join $root benches $deck] $folder
     }
 
-    # farna_top without its includes, whose blocks come from signoff's netlist
-    set text [read [set channel [open [file join $root spice farna_top.spice]]]]
-    close $channel
-    if {![regexp {(?w)^\.subckt farna_top .*?^\.ends farna_top} $text wiring]} {
-        error "spice/farna_top.spice: no farna_top subcircuit"
+    # each level without its includes, whose blocks come from signoff's netlist
+    foreach level $levels {
+        set text [read [set channel [open [file join $root spice $level.spice]]]]
+        close $channel
+        if {![regexp "(?w)^\\.subckt $level .*?^\\.ends $level" $text wiring]} {
+            error "spice/$level.spice: no $level subcircuit"
+        }
+        set channel [open [file join $folder ${level}_wiring.spice] w]
+        puts $channel $wiring
+        close $channel
     }
-    set channel [open [file join $folder farna_top_wiring.spice] w]
-    puts $channel $wiring
-    close $channel
 
     # the settings of signoff's own runs
     set channel [open [file join $folder .spiceinit] w]
