@@ -309,15 +309,26 @@ proc run {} {
     }
 }
 
+# Parameters alone, for a bench that builds the model at this corner
+proc fit_run {path} {
+    global env
+    set folder [prepare_folder [file rootname [file tail $path]] {model_buffer.sp model_front.sp}]
+    set buffer [simulate $folder model_buffer.sp]
+    set front [simulate $folder model_front.sp]
+    set temp_c [expr {[info exists env(SIGNOFF_TEMP)] ? $env(SIGNOFF_TEMP) : 27}]
+    write_fit $path [model_parameters $buffer $front $temp_c]
+}
+
 # MAIN
 set command [lindex $argv 0]
 if {[catch {
     switch -- $command {
         run        { run }
         parameters { dict for {name value} [model_parameters {*}[lrange $argv 1 3]] { puts "[string tolower $name] = $value" } }
+        fit-run    { fit_run [file normalize [lindex $argv 1]] }
         fit        { write_fit [lindex $argv 4] [model_parameters {*}[lrange $argv 1 3]] }
         compare    { dict for {name value} [compare {*}[lrange $argv 1 2]] { puts "$name = $value" } }
-        default    { error "usage: model.tcl run | parameters BUFFER FRONT \[TEMP\] | fit BUFFER FRONT TEMP FILE | compare SWEEP CHAIN" }
+        default    { error "usage: model.tcl run | parameters BUFFER FRONT \[TEMP\] | fit BUFFER FRONT TEMP FILE | fit-run FILE | compare SWEEP CHAIN" }
     }
 } message]} {
     puts stderr "Error: $message"

@@ -260,7 +260,10 @@ module farna_model #(
     emf_last    <= drive;
     inject_last <= inject;
     charge_last <= charge;
-    tank        <= node_ohm * (next_current + inject + next_capacitor / series_ohm);
+    // The charge's rate also drops across node_ohm, about 8% of the tone's tank
+    // voltage with the short closed; a backward difference serves for so small a term.
+    tank        <= node_ohm * (next_current + inject + next_capacitor / series_ohm
+                               + (charge - charge_last) / SAMPLE_S);
 
     // RECEIVER
     gate_next     = (TANK_COUPLING * (tank + noise - input_last) + (1.0 - INPUT_K) * gate) / (1.0 + INPUT_K);

@@ -24,6 +24,8 @@ module farna_reset_tb;
   logic [7:0] trim2;
   logic       en1;
   logic       en2;
+  logic       blank;
+  real        emf;
   real        tank;
   real        tone;
   real        out;
@@ -37,9 +39,9 @@ module farna_reset_tb;
     .sdo, .trim1, .trim2, .en1, .en2
   );
 
-  farna_model model (
-    .clk(sample_clk), .short_on, .tone_on, .tone_gnd, .mon_on,
-    .tank, .tone, .out, .atest_ua
+  farna_model #(`FARNA_MODEL_FIT) model (
+    .clk(sample_clk), .trim({1'b0, trim1}), .short_on, .tone_on, .tone_gnd, .mon_on, .blank, .coil_on(1'b1),
+    .emf, .tone, .probe(0.0), .tank, .out, .atest_ua
   );
 
   // CLOCKS AND SIGNALS
@@ -47,7 +49,7 @@ module farna_reset_tb;
   always #(model.SAMPLE_S * 0.5e9) sample_clk = ~sample_clk;
 
   always @(negedge sample_clk) begin
-    tank = 1.0e-3 * $sin(2.0 * PI * 500.0e6 * $realtime * 1.0e-9);
+    emf = 0.2e-3 * $sin(2.0 * PI * 500.0e6 * $realtime * 1.0e-9);
     tone = 0.1 * $sin(2.0 * PI * 500.0e6 * $realtime * 1.0e-9);
   end
 
@@ -70,6 +72,8 @@ module farna_reset_tb;
         count++;
     if (is_nan(out))
       count++;
+    if (is_nan(tank))
+      count++;
     if (is_nan(atest_ua))
       count++;
     checks++;
@@ -86,7 +90,8 @@ module farna_reset_tb;
     step = 1'b0;
     sdi = 1'b0;
     sen = 1'b0;
-    tank = 0.0;
+    blank = 1'b0;
+    emf = 0.0;
     tone = 0.0;
 
     // In reset
@@ -108,6 +113,7 @@ module farna_reset_tb;
       step = cycle >= 10 && cycle % 6 < 3;
       sen = cycle >= 4 && cycle < 28;
       sdi = cycle % 5 < 2;
+      blank = cycle % 7 == 3;
       @(negedge clk);
       check("after reset release");
     end

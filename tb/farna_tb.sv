@@ -7,7 +7,7 @@ module farna_tb;
   localparam real STEP_SKEW_NS = 3.0;     // step, sdi and sen move this long after a clk edge
   localparam real PI = 3.14159265358979;
   localparam real SIGNAL_HZ = 500.0e6;
-  localparam real TANK_V = 1.0e-3;        // tank sine amplitude
+  localparam real EMF_V = 0.2e-3;         // coil EMF sine amplitude
   localparam real TONE_V = 0.1;           // tester tone amplitude
   localparam real GAIN_TOLERANCE = 0.03;
   localparam real NOISE_TOLERANCE = 0.10;
@@ -40,7 +40,9 @@ module farna_tb;
   logic [7:0] trim2;
   logic       en1;
   logic       en2;
-  real        tank = 0.0;
+  logic       blank = 1'b0;
+  real        emf = 0.0;
+  real        tank;
   real        tone = 0.0;
   real        out;
   real        atest_ua;
@@ -48,7 +50,8 @@ module farna_tb;
   int  failures = 0;
   int  presses = 0;               // step rising edges since reset
   int  entries = 0;               // stable states entered since reset
-  bit  tank_drive = 1'b1;
+  bit  coil_on = 1'b1;            // a tester runs LOOPBACK with no coil
+  bit  emf_drive = 1'b1;
   bit  tone_drive = 1'b1;
   bit  reset_seen = 1'b1;         // no enable history to compare against
   logic [2:0] previous = NORMAL;
@@ -64,9 +67,9 @@ module farna_tb;
     .sdo, .trim1, .trim2, .en1, .en2
   );
 
-  farna_model model (
-    .clk(sample_clk), .short_on, .tone_on, .tone_gnd, .mon_on,
-    .tank, .tone, .out, .atest_ua
+  farna_model #(`FARNA_MODEL_FIT) model (
+    .clk(sample_clk), .trim({1'b0, trim1}), .short_on, .tone_on, .tone_gnd, .mon_on, .blank, .coil_on,
+    .emf, .tone, .probe(0.0), .tank, .out, .atest_ua
   );
 
   // CLOCKS
@@ -84,7 +87,7 @@ module farna_tb;
 
   always @(negedge sample_clk) begin
     sample <= sample + 1;
-    tank <= tank_drive ? TANK_V * $sin(phase_of(sample)) : 0.0;
+    emf <= emf_drive ? EMF_V * $sin(phase_of(sample)) : 0.0;
     tone <= tone_drive ? TONE_V * $sin(phase_of(sample) + 1.0) : 0.0;
   end
 
@@ -103,6 +106,52 @@ module farna_tb;
          * high_pass(frequency, model.OUTPUT_HP_HZ);
   endfunction
 
+  // TANK RESPONSE
+  // The model's own capacitance and series resistance at the present code, with the
+  // short across them when it is closed
+  typedef struct {
+    real re;
+    real im;
+  } complex_t;
+
+  function automatic complex_t divide(input complex_t a, input complex_t b);
+    complex_t result;
+    real size;
+    size = b.re * b.re + b.im * b.im;
+    result.re = (a.re * b.re + a.im * b.im) / size;
+    result.im = (a.im * b.re - a.re * b.im) / size;
+    return result;
+  endfunction
+
+  function automatic complex_t node_impedance(input real frequency, input bit shorted);
+    complex_t capacitor, conductance;
+    capacitor.re = model.series_ohm;
+    capacitor.im = -1.0 / (2.0 * PI * frequency * model.series_f);
+    if (!shorted)
+      return capacitor;
+    conductance = divide('{1.0, 0.0}, capacitor);
+    conductance.re += 1.0 / model.SHORT_OHM;
+    return divide('{1.0, 0.0}, conductance);
+  endfunction
+
+  function automatic real magnitude(input complex_t value);
+    return $sqrt(value.re * value.re + value.im * value.im);
+  endfunction
+
+  // tank over EMF through the coil
+  function automatic real tank_gain(input real frequency, input bit shorted);
+    complex_t node, loop;
+    node = node_impedance(frequency, shorted);
+    loop.re = node.re + model.COIL_OHM;
+    loop.im = node.im + 2.0 * PI * frequency * model.COIL_H;
+    return magnitude(divide(node, loop));
+  endfunction
+
+  // tank over tone in LOOPBACK with no coil
+  function automatic real tone_gain(input real frequency, input bit shorted);
+    return 2.0 * PI * frequency * model.INJECT_F * magnitude(node_impedance(frequency, shorted));
+  endfunction
+
   // White noise over the Nyquist band, shaped by the chain
   function automatic real output_noise_rms();
     localparam int POINTS = 8000;
@@ -114,12 +163,17 @@ module farna_tb;
       frequency = (i + 0.5) * width;
       power += chain_gain(frequency) ** 2 * width;
     end
-    return model.NOISE_NV * 1.0e-9 * $sqrt(power);
+    return $sqrt(shorted_density() * power);
+  endfunction
+
+  // receiver and short, in V^2/Hz at the tank, the coil's noise off
+  function automatic real shorted_density();
+    return (model.NOISE_NV * 1.0e-9) ** 2 + 4.0 * 1.380649e-23 * (model.TEMP_C + 273.15) * model.SHORT_OHM;
   endfunction
 
   // Amplitude noise of the I/Q estimate from the output noise density at the signal
   function automatic real estimate_floor(input int periods);
-    return model.NOISE_NV * 1.0e-9 * chain_gain(SIGNAL_HZ) * $sqrt(SIGNAL_HZ / periods);
+    return $sqrt(shorted_density()) * chain_gain(SIGNAL_HZ) * $sqrt(SIGNAL_HZ / periods);
   endfunction
 
   // I/Q ESTIMATE
@@ -156,15 +210,19 @@ module farna_tb;
     return int'($rtoi(periods / (SIGNAL_HZ * model.SAMPLE_S) + 0.5));
   endfunction
 
+  sums_t tank_sums;                // the tank over the last measure
+
   task automatic measure(input int periods, output sums_t sums);
     int bad;
     sums = '{0, 0.0, 0.0, 0.0, 0.0};
+    tank_sums = '{0, 0.0, 0.0, 0.0, 0.0};
     bad = 0;
     repeat (samples_in(periods)) begin
       @(posedge sample_clk);
-      if (!finite(out))
+      if (!finite(out) || !finite(tank))
         bad++;
       sums = accumulate(sums, out, sample);
+      tank_sums = accumulate(tank_sums, tank, sample);
     end
     if (bad > 0)
       fail($sformatf("out not finite in %0d samples", bad));
@@ -227,6 +285,50 @@ module farna_tb;
     if (!finite(measured) || !(measured < bound))
       fail($sformatf("%s: %g V, bound %g V", label, measured, bound));
   endtask
+
+  // TANK AND CHAIN
+  // The tank against its expected amplitude, and the load against the tank
+  task automatic check_chain(input string label, input sums_t sums, input real tank_expected);
+    check_near({label, " at the tank"}, amplitude_of(tank_sums), tank_expected, GAIN_TOLERANCE);
+    check_near({label, " at the load"}, amplitude_of(sums),
+               amplitude_of(tank_sums) * chain_gain(SIGNAL_HZ), GAIN_TOLERANCE);
+  endtask
+
+  // BLANK
+  // The tank is shorted while blank is high, whatever the state, and is released
+  // when it falls. The enables are checked every cycle as ever.
+  task automatic check_blank(input string label);
+    sums_t sums;
+    real open_level, shorted_level;
+    logic [2:0] held;
+    held = state;
+    open_level = coil_on ? EMF_V * tank_gain(SIGNAL_HZ, 1'b0) : TONE_V * tone_gain(SIGNAL_HZ, 1'b0);
+    shorted_level = coil_on ? EMF_V * tank_gain(SIGNAL_HZ, 1'b1) : TONE_V * tone_gain(SIGNAL_HZ, 1'b1);
+    if (state == LOOPBACK && tone_gnd)
+      fail({label, ": tone shunt on in LOOPBACK"});
+    @(posedge clk);
+    #(STEP_SKEW_NS);
+    blank = 1'b1;
+    repeat (SETTLE_CYCLES) @(posedge clk);
+    measure(SIGNAL_PERIODS, sums);
+    check_near({label, ", blank high, tank"}, amplitude_of(tank_sums), shorted_level, GAIN_TOLERANCE);
+    @(posedge clk);
+    #(STEP_SKEW_NS);
+    blank = 1'b0;
+    repeat (SETTLE_CYCLES) @(posedge clk);
+    measure(SIGNAL_PERIODS, sums);
+    if (state == NOISE)
+      check_near({label, ", blank low, tank"}, amplitude_of(tank_sums), shorted_level, GAIN_TOLERANCE);
+    else
+      check_near({label, ", blank low, tank"}, amplitude_of(tank_sums), open_level, GAIN_TOLERANCE);
+    if (state !== held)
+      fail($sformatf("%s: state %0d after blank, %0d before", label, state, held));
+  endtask
+
+  // the short follows blank or short_on at every sample, GAP included
+  always @(posedge sample_clk)
+    if (rst_n === 1'b1 && model.shorted !== (blank || short_on))
+      fail($sformatf("short %b with blank %b and short_on %b", model.shorted, blank, short_on));
 
   // REGISTER CONTENTS
   function automatic logic [16:0] contents_now();
@@ -453,7 +555,7 @@ module farna_tb;
     // NORMAL
     repeat (SETTLE_CYCLES) @(posedge clk);
     measure(SIGNAL_PERIODS, sums);
-    check_near("NORMAL tank sine", amplitude_of(sums), TANK_V * gain, GAIN_TOLERANCE);
+    check_chain("NORMAL EMF sine", sums, EMF_V * tank_gain(SIGNAL_HZ, 1'b0));
 
     // One long press
     press(20, 10);
@@ -462,32 +564,34 @@ module farna_tb;
     // NOISE
     repeat (SETTLE_CYCLES) @(posedge clk);
     measure(NOISE_PERIODS, sums);
-    check_below("NOISE tank sine", amplitude_of(sums),
-                RESIDUAL_MARGIN * model.SHORT_RESIDUAL * TANK_V * gain
+    check_below("NOISE EMF sine", amplitude_of(sums),
+                RESIDUAL_MARGIN * EMF_V * tank_gain(SIGNAL_HZ, 1'b1) * gain
                 + FLOOR_SIGMAS * estimate_floor(NOISE_PERIODS));
     check_near("NOISE output noise", residue_rms_of(sums), expected_noise, NOISE_TOLERANCE);
 
     // LOOPBACK with no coil
     press(3, 5);
     expect_state(LOOPBACK, "second press");
-    tank_drive = 1'b0;
+    coil_on = 1'b0;
+    emf_drive = 1'b0;
     repeat (SETTLE_CYCLES) @(posedge clk);
     measure(SIGNAL_PERIODS, sums);
-    check_near("LOOPBACK tone", amplitude_of(sums), TONE_V * model.TONE_GAIN * gain,
-               GAIN_TOLERANCE);
+    check_chain("LOOPBACK tone", sums, TONE_V * tone_gain(SIGNAL_HZ, 1'b0));
 
     // BIASMON with the coil back
     press(3, 5);
     expect_state(BIASMON, "third press");
-    tank_drive = 1'b1;
+    coil_on = 1'b1;
+    emf_drive = 1'b1;
     repeat (SETTLE_CYCLES) @(posedge clk);
     measure(SIGNAL_PERIODS, sums);
-    check_near("BIASMON tank sine", amplitude_of(sums), TANK_V * gain, GAIN_TOLERANCE);
+    check_chain("BIASMON EMF sine", sums, EMF_V * tank_gain(SIGNAL_HZ, 1'b0));
     press(3, 5);
     expect_state(NORMAL, "fourth press");
 
     // Reset in LOOPBACK with no coil
-    tank_drive = 1'b0;
+    coil_on = 1'b0;
+    emf_drive = 1'b0;
     press(2, 2);
     press(2, 4);
     expect_state(LOOPBACK, "two presses before reset");
@@ -497,6 +601,34 @@ module farna_tb;
     expect_state(NORMAL, "after reset in LOOPBACK");
     measure(SIGNAL_PERIODS, sums);
     check_below("tone after reset", amplitude_of(sums), FLOOR_SIGMAS * estimate_floor(SIGNAL_PERIODS));
+
+    // blank in every state
+    coil_on = 1'b1;
+    emf_drive = 1'b1;
+    check_blank("NORMAL");
+    for (int count = 1; count <= 3; count++) begin
+      press(3, 5);
+      expect_state(3'(count), "press before blank");
+      coil_on = count != 2;
+      emf_drive = count != 2;
+      check_blank(count == 1 ? "NOISE" : count == 2 ? "LOOPBACK" : "BIASMON");
+    end
+    coil_on = 1'b1;
+    emf_drive = 1'b1;
+
+    // blank across GAP and both its edges
+    fork
+      begin
+        @(posedge clk);
+        #(STEP_SKEW_NS + 1.0);
+        blank = 1'b1;
+        repeat (3) @(posedge clk);
+        #(STEP_SKEW_NS + 2.0);
+        blank = 1'b0;
+      end
+      press(3, 5);
+    join
+    expect_state(NORMAL, "press with blank high");
 
     // Readback of the reset contents, then of a code with every reserved bit set
     load({7'h5b, 1'b1, 1'b0, 8'h35, 7'h53}, "first load");
