@@ -2,10 +2,6 @@
 `timescale 1ps / 1fs
 
 // FARNA_MODEL_FIT is the parameter list that benches/model.tcl writes from the block runs.
-`ifndef FARNA_MODEL_FIT
-`define FARNA_MODEL_FIT .SEED(1)
-`endif
-
 module model_drive #(
   parameter int  RECORD  = 0,                  // 0 sweep, 1 record
   parameter int  CODE    = 46,                 // bank code

@@ -9,7 +9,7 @@ BAND_LOW = 450e6
 BAND_HIGH = 550e6
 GUARD_HZ = 2e6                  # bins this close to the line are not noise
 HEADER = re.compile(r"^#\s+sample_s\s+(\S+)\s+tone_hz\s+(\S+)\s+amplitude\s+(\S+)\s+decay_s\s+(\S+)"
-                    r"\s+noise_nv\s+(\S+)\s+gain500\s+(\S+)\s*$")
+                    r"\s+noise_nv\s+(\S+)\s+gain\s+(\S+)\s*$")
 
 
 def fail(message):
@@ -58,7 +58,8 @@ def measure(frequency, magnitude):
     return peak_hz, 20 * np.log10(magnitude[peak_index] / noise_rms)
 
 
-# an exponentially damped line at its peak bin over the noise per bin, both at the tank
+# an exponentially damped line at its peak bin over the noise per bin, both at the EMF,
+# where the noise density counts the coil's own
 def expected_snr_db(count, sample_s, amplitude, decay_s, noise_nv):
     decay = np.exp(-sample_s / decay_s) if decay_s > 0 else 1.0
     line = amplitude / 2 * (count if decay == 1.0 else (1 - decay ** count) / (1 - decay))
@@ -77,7 +78,7 @@ def plot(frequency, magnitude, peak_hz, snr_db, path):
     axis.plot((frequency[window] - peak_hz) / 1e3, level, linewidth=0.5)
     axis.set_xlabel(f"offset from {peak_hz / 1e6:.3f} MHz (kHz)")
     axis.set_ylabel("relative to the line (dB)")
-    axis.set_title(f"Model record at the loads, tt, SNR {snr_db:.1f} dB", fontsize=10)
+    axis.set_title(f"Model record from the EMF, coil noise included, tt, SNR {snr_db:.1f} dB", fontsize=10)
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path)
@@ -97,8 +98,8 @@ def main():
     print(f"amplitude_uv = {amplitude * 1e6:.6g}")
     print(f"decay_us = {decay_s * 1e6:.6g}")
     print(f"peak_mhz = {peak_hz / 1e6:.6f}")
-    print(f"snr_db = {snr_db:.3f}")
-    print(f"expected_snr_db = {expected_snr_db(samples.size, sample_s, amplitude, decay_s, noise_nv):.3f}")
+    print(f"snr_emf_db = {snr_db:.3f}")
+    print(f"expected_snr_emf_db = {expected_snr_db(samples.size, sample_s, amplitude, decay_s, noise_nv):.3f}")
     if arguments.plot:
         plot(frequency, magnitude, peak_hz, snr_db, arguments.plot)
 

@@ -54,10 +54,17 @@ logic-signoff:
 	fi; \
 	exit $$status
 
-# Hand run at tt through signoff, with the full logs
+# Hand run at tt through signoff, with the full logs, which fails on any failed
+# check or unknown output. The variables of this make reach signoff's own.
+LOGIC_HAND_LOGS = $(LOGIC_HAND_RUN)/spec/logic/tt/logic
+
 logic:
-	rm -rf $(LOGIC_HAND_RUN)
-	signoff sim signoff/farna.toml logic --corner tt --samples 0 --out $(LOGIC_HAND_RUN)
-	cat $(LOGIC_HAND_RUN)/spec/logic/tt/logic/bench.log $(LOGIC_HAND_RUN)/spec/logic/tt/logic/reset.log
+	@rm -rf $(LOGIC_HAND_RUN)
+	@signoff sim signoff/farna.toml logic --corner tt --samples 0 --out $(LOGIC_HAND_RUN) > /dev/null 2>&1 || true
+	@cat $(LOGIC_HAND_LOGS)/bench.log $(LOGIC_HAND_LOGS)/reset.log 2>/dev/null | grep -v -E '^(failures|reset_unknowns) =' || true
+	@status=0; \
+	$(LOGIC_FIGURE) failures $(LOGIC_HAND_LOGS)/bench.log 0 --require-zero || status=1; \
+	$(LOGIC_FIGURE) reset_unknowns $(LOGIC_HAND_LOGS)/reset.log 0 --require-zero || status=1; \
+	exit $$status
 
 .DEFAULT_GOAL := $(logic_saved_goal)

@@ -21,7 +21,7 @@ def write_record(path, tones, sigma=SIGMA, decay_s=1e3, amplitude=1e-3):
     noise = np.random.default_rng(7).normal(0.0, sigma, COUNT)
     noise_nv = sigma / math.sqrt(0.5 / SAMPLE_S) * 1e9
     header = (f"# sample_s {SAMPLE_S:e} tone_hz {tones[0][0]:e} amplitude {amplitude:e} "
-              f"decay_s {decay_s:e} noise_nv {noise_nv:e} gain500 1.0")
+              f"decay_s {decay_s:e} noise_nv {noise_nv:e} gain 1.0")
     np.savetxt(path, signal + noise, header=header, comments="", fmt="%.9e")
     return path
 
@@ -36,8 +36,8 @@ def test_line_over_noise(tmp_path):
     result, figures = measure(write_record(tmp_path / "record.txt", [(500e6, 1e-3)]))
     assert result.returncode == 0, result.stderr
     known = 20 * math.log10(1e-3 * COUNT / 2 / (SIGMA * math.sqrt(COUNT)))
-    assert figures["snr_db"] == pytest.approx(known, abs=0.5)
-    assert figures["expected_snr_db"] == pytest.approx(known, abs=0.01)
+    assert figures["snr_emf_db"] == pytest.approx(known, abs=0.5)
+    assert figures["expected_snr_emf_db"] == pytest.approx(known, abs=0.01)
     assert figures["peak_mhz"] == pytest.approx(500.0, abs=1e-6)
     assert figures["record_us"] == pytest.approx(COUNT * SAMPLE_S * 1e6)
     assert figures["tone_mhz"] == pytest.approx(500.0)
@@ -45,8 +45,8 @@ def test_line_over_noise(tmp_path):
 
 
 def test_half_amplitude_loses_six_db(tmp_path):
-    full = measure(write_record(tmp_path / "full.txt", [(500e6, 1e-3)]))[1]["snr_db"]
-    half = measure(write_record(tmp_path / "half.txt", [(500e6, 0.5e-3)], amplitude=0.5e-3))[1]["snr_db"]
+    full = measure(write_record(tmp_path / "full.txt", [(500e6, 1e-3)]))[1]["snr_emf_db"]
+    half = measure(write_record(tmp_path / "half.txt", [(500e6, 0.5e-3)], amplitude=0.5e-3))[1]["snr_emf_db"]
     assert full - half == pytest.approx(6.02, abs=0.2)
 
 
