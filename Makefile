@@ -57,6 +57,27 @@ crossings: setup
 		--corners $(foreach pair,$(wordlist 2,99,$(CROSSING_CORNERS)),$(firstword $(subst :, ,$(pair)))) \
 		--benches $(CROSSING_BENCHES) --output doc/crossings.md
 
+# RECOVERY WITHOUT BLANK
+# The recovery bench with blank left low and a record 3 us longer, at tt and the corners of the blanked
+# rows, the blanked case at tt for the curve, and the compression bench at tt. Outside CI: these gate
+# nothing and take about 8 CPU-minutes a corner.
+RECOVERY_RUNS := build/recovery
+RECOVERY_CORNERS := tt ss_hot_low ss_cold_low
+
+.PHONY: recovery-open
+
+recovery-open: setup
+	rm -rf $(RECOVERY_RUNS) && mkdir -p $(RECOVERY_RUNS)
+	signoff sim signoff/farna.toml recovery --corner tt --samples 0 --out $(RECOVERY_RUNS)/blank_tt
+	signoff sim signoff/farna.toml compression --corner tt --samples 0 --out $(RECOVERY_RUNS)/compression_tt
+	@pids=""; for corner in $(RECOVERY_CORNERS); do \
+		echo "signoff sim signoff/farna.toml recovery --corner $$corner --at blank_level=0 --at record_end=4.5u"; \
+		signoff sim signoff/farna.toml recovery --corner $$corner --samples 0 --at blank_level=0 --at record_end=4.5u \
+			--out $(RECOVERY_RUNS)/open_$$corner > $(RECOVERY_RUNS)/open_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
+	$(PYTHON) doc/recovery.py --runs $(RECOVERY_RUNS) --corners $(RECOVERY_CORNERS) \
+		--output doc/recovery.md --plot doc/recovery.png
+
 # DATASHEET
 # made from the runs that `make signoff` leaves in build/signoff, with the model's long record
 .PHONY: datasheet

@@ -34,10 +34,7 @@ def compression(tank_levels, gains_db):
     fail(f"the gain never falls {COMPRESSION_DB:g} dB over the steps (least {drop.min():.3f} dB)")
 
 
-def main():
-    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        fail("SIGNOFF_DIR is not set and no folder was given")
+def measure(folder):
     step_time, step_count = read_values(os.path.join(folder, "compression_steps.txt"), ("step_time", "step_count"))
     if step_count != round(step_count) or step_count < 3 or step_time <= SETTLE_S:
         fail(f"{int(step_count) if step_count == round(step_count) else step_count} steps of {step_time:g} s")
@@ -59,9 +56,15 @@ def main():
     gains_db = np.array(gains_db)
     if (np.diff(tank_levels) <= 0).any():
         fail("the tank level does not rise from step to step")
+    return gains_db[0], compression(tank_levels, gains_db)
 
-    point = compression(tank_levels, gains_db)
-    print(f"small_signal_gain_db = {gains_db[0]:.4f}")
+
+def main():
+    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        fail("SIGNOFF_DIR is not set and no folder was given")
+    gain, point = measure(folder)
+    print(f"small_signal_gain_db = {gain:.4f}")
     print(f"compression_tank_mv = {point * 1e3:.4f}")
 
 

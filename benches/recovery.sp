@@ -6,7 +6,7 @@ FARNA recovery from a transmit burst, with blank held over the burst
 * BURST AND PROBE
 * The burst is 1 us of 500 MHz from 200 ns. Its EMF gives 0.95 V peak differential at the
 * tank at tt without blank. The probe tone runs throughout at 1/1000 of the burst's EMF.
-.param burst_emf = 0.31
+.param burst_emf = 0.18
 .param burst_start = 200n
 .param burst_end = 1200n
 .param probe_emf = {burst_emf / 1000}
