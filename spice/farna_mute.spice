@@ -9,9 +9,9 @@ xinvp2 mute blank_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0
 
 * OUTPUT SHORT
 * A transmission gate, because the outputs sit near 0.9 V where neither device alone has
-* much gate drive. With the tank short alone, its residue of about 0.15 V still drove the
-* followers into clipping, which charged the DC blocks. Closed, the gate takes the core's
-* differential output at 500 MHz down to 0.20 of its open value at tt.
+* much gate drive. With the tank short alone, a burst of 1.5 V at the tank left 0.15 V across
+* it, which still drove the followers into clipping and charged the DC blocks. Closed, the
+* gate takes the core's differential output at 500 MHz down to 0.20 of its open value at tt.
 xswn outp mute outn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=4.35 as=4.35 pd=31.74 ps=31.74
 xswp outp blank_b outn vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=7.25 as=7.25 pd=52.9 ps=52.9
 .ends farna_mute
