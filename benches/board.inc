@@ -55,12 +55,14 @@ rcoil coil_mid emf 3.74
 * The class's inductance and Q count the coil and both bond wires (1 nH and
 * 0.1 ohm each). ltotal and qtotal give the class member, by default the bench
 * coil of 5 nH with Q 20 at 500 MHz; the class corners are 4 nH with Q 15 and
-* 6 nH with Q 30. The EMF source goes between emfp and emfn.
+* 6 nH with Q 30. The EMF source goes between emfp and emfn. The series
+* resistance is 2 pi 500 MHz ltotal / qtotal, written out because ngspice's
+* parameter expressions have no pi.
 .subckt farna_coil_wide padp padn emfp emfn ltotal=5n qtotal=20
 lwirep padp wirep 1n
 rwirep wirep coil_in 0.1 noisy=0
 lcoil coil_in coil_mid {ltotal - 2n}
-rcoil coil_mid emfp {2 * pi * 500meg * ltotal / qtotal - 0.2} noisy=0
+rcoil coil_mid emfp {3.141592653589793e9 * ltotal / qtotal - 0.2} noisy=0
 lwiren emfn wiren 1n
 rwiren wiren padn 0.1 noisy=0
 .ends farna_coil_wide
@@ -71,7 +73,7 @@ rwiren wiren padn 0.1 noisy=0
 lwirep padp wirep 1n
 rwirep wirep coil_in 0.1
 lcoil coil_in coil_mid {ltotal - 2n}
-rcoil coil_mid emfp {2 * pi * 500meg * ltotal / qtotal - 0.2}
+rcoil coil_mid emfp {3.141592653589793e9 * ltotal / qtotal - 0.2}
 lwiren emfn wiren 1n
 rwiren wiren padn 0.1
 .ends farna_coil_wide_noisy
@@ -79,7 +81,7 @@ rwiren wiren padn 0.1
 * CHANNEL 2 TRIM PINS
 * as farna_trim, for the wide bank's eight bits; trim_wide_code is the register's
 * reset code for trim2 unless a bench alters it
-.param trim_wide_code = 128
+.param trim_wide_code = 78
 .subckt farna_trim_wide trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 vbit7 drive7 0 {vdd * trim_bit(trim_wide_code, 7)}
 vbit6 drive6 0 {vdd * trim_bit(trim_wide_code, 6)}

@@ -2,7 +2,8 @@
 `timescale 1ns / 1ps
 
 module farna_logic #(
-  parameter logic [6:0] TRIM1_RESET = 7'd46
+  parameter logic [6:0] TRIM1_RESET = 7'd46,
+  parameter logic [7:0] TRIM2_RESET = 8'd78
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -26,7 +27,8 @@ module farna_logic #(
   );
 
   farna_reg #(
-    .TRIM1_RESET (TRIM1_RESET)
+    .TRIM1_RESET (TRIM1_RESET),
+    .TRIM2_RESET (TRIM2_RESET)
   ) control (
     .clk, .rst_n, .sdi, .sen, .sdo, .trim1, .trim2, .en1, .en2
   );

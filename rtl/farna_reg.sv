@@ -2,7 +2,8 @@
 `timescale 1ns / 1ps
 
 module farna_reg #(
-  parameter logic [6:0] TRIM1_RESET = 7'd46
+  parameter logic [6:0] TRIM1_RESET = 7'd46,
+  parameter logic [7:0] TRIM2_RESET = 8'd78
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -17,7 +18,6 @@ module farna_reg #(
 
   localparam int WIDTH = 24;
   localparam int STORED = 17;       // bits 23:17 are reserved
-  localparam logic [7:0] TRIM2_RESET = 8'd128;
 
   logic              sen_meta;
   logic              sen_sync;

@@ -1,20 +1,34 @@
 .subckt farna_bank_wide tankp tankn trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vss
-* Channel 2's bank for the off-chip coil class, built as farna_bank with one more bit,
-* and with the channel's fixed capacitance and tank ties, since channel 2 has no
-* farna_tank. Bit k is two MIM stacks of 2^k units of 9.9 x 9.9 um (0.202 pF) in
-* series through an NMOS switch of 25 um per unit, 2^k x 0.101 pF across the tank.
+* Channel 2's bank for the off-chip coil class. It holds the channel's fixed
+* capacitance and tank ties as well, since channel 2 has no farna_tank.
+* Bit k: two MIM stacks of 2^k units in series through an NMOS switch. Each unit
+* is 10.4 x 10.4 um (0.216 pF), so a bit adds 2^k x 0.108 pF across the tank.
+* That unit is the smallest whose 255 steps take the 4 nH coil to 445 MHz at the
+* low MIM corner once the fixed part lets the 6 nH coil reach 555 MHz at the high one.
+* Bottom plates face the tank, so their parasitic stays fixed whatever the code.
+* Switches are 25 um per unit as in farna_bank, a unit Q of about 100 at tt and
+* 450 MHz, so that the bank adds under 10% to the noise power of a 4 nH, Q 15 coil.
 * Every MOS: ceil((nf+1)/2) diffusion strips of 0.29 um x W/nf per side, ad = as, pd = ps.
-.param unit = 9.9
+* The switch nodes are tied to vss by 40 kohm, so an open switch has its
+* junctions at 0 V and no node floats.
+.param unit = 10.4
+.param across = 25.4
 .param fixed = 26.7
 
 * FIXED PART
-* one 1.44 pF unit each way across the tank and four from each node to vss, first cut
-xcfp tankp tankn sky130_fd_pr__cap_mim_m3_1 w={fixed} l={fixed}
-xcfn tankn tankp sky130_fd_pr__cap_mim_m3_1 w={fixed} l={fixed}
+* 5.16 pF across the tank and 2.85 pF more from the common-mode units set the
+* all-off end. With about 3 pF of pads, LNA input and wiring beside them, the
+* 6 nH coil still reaches 555 MHz at the high MIM corner.
+xcfp tankp tankn sky130_fd_pr__cap_mim_m3_1 w={across} l={across} m=2
+xcfn tankn tankp sky130_fd_pr__cap_mim_m3_1 w={across} l={across} m=2
+* 1.43 pF units; the tone enters on tankp alone, and these hold tankn near vss in
+* LOOPBACK, as in farna_tank
 xcgp tankp vss sky130_fd_pr__cap_mim_m3_1 w={fixed} l={fixed} m=4
 xcgn tankn vss sky130_fd_pr__cap_mim_m3_1 w={fixed} l={fixed} m=4
 
 * DC TIES
+* 20 kohm holds the tank at 0 V against the ESD diodes' leakage, and its noise is
+* under 1% of that of the lowest class coil's 150 ohm parallel resistance
 xtiep tankp vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 xtien tankn vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 

@@ -49,7 +49,8 @@ xbufn2 lnan2 outn2 vbuf2 nbuf2 vdd vss farna_buffer
 * tank routing from the pads, estimate
 cwtp2 tankp2 vss 100f
 cwtn2 tankn2 vss 100f
-* the wide bank's MIM bottom plates, estimate
-cwbp2 tankp2 vss 500f
-cwbn2 tankn2 vss 500f
+* the wide bank's MIM bottom plates, estimate: channel 1's 250 fF scaled by
+* the bottom-plate area on each node
+cwbp2 tankp2 vss 580f
+cwbn2 tankn2 vss 580f
 .ends farna_dual

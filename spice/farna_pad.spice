@@ -1,10 +1,14 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_io/spice/sky130_ef_io__analog.spice
 .subckt farna_pad pad core vdd vss
-* The kit's analog pad with its ESD diodes, I/O rails on vdd and vss, and the
-* capacitance of the pad metal, which the kit's netlist leaves out.
+* The kit's analog pad with its ESD diodes and I/O rails on vdd and vss. The kit's
+* netlist has no capacitance of the pad's metal, which is added below.
 xpad core vss vss vss vss vdd vdd vdd vss vdd vdd vdd vss pad sky130_ef_io__analog_esd_pad
 
 * PAD METAL
-* first-cut estimate, to be taken from the kit's pad layout
-cmetal pad vss 0.3p
+* From a capacitance-only Magic extraction of the kit's GDS of this pad with the kit's
+* sky130A figures. Most of it is P_CORE's metal1 to metal3 between the diodes' rails.
+cmetal_vss core vss 373f
+cmetal_vdd core vdd 422f
+cbond_vss pad vss 41f
+cbond_vdd pad vdd 12f
 .ends farna_pad

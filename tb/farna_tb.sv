@@ -234,7 +234,7 @@ module farna_tb;
   endfunction
 
   function automatic logic [16:0] reset_contents();
-    return {1'b0, 1'b1, 8'd128, logic_top.TRIM1_RESET};
+    return {1'b0, 1'b1, logic_top.TRIM2_RESET, logic_top.TRIM1_RESET};
   endfunction
 
   task automatic check_reset_values(input string label);

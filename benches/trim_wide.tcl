@@ -1,0 +1,271 @@
+#!/usr/bin/env tclsh
+
+source [file join [file dirname [info script]] command_bench.tcl]
+
+set code_count 256
+
+# the class corners, by the name that their figures carry
+set coils {4nh {4n 15} 6nh {6n 30}}
+
+# the band over which the step is judged, and the targets of the code choice
+set band_low_hz 445e6
+set band_high_hz 555e6
+set targets_mhz {450 500 550}
+
+proc finite {value} {
+    return [expr {[string is double -strict $value] && ![string match -nocase *nan* $value]
+        && ![string match -nocase *inf* $value]}]
+}
+
+# RESPONSE
+# rows of frequency, magnitude and code, as trim_wide_sweep.sp writes them; each
+# code has its own window of rising frequencies, and every code must be there
+proc read_response {path} {
+    global code_count
+    if {![file readable $path]} { error "$path: no such response table" }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set response {}
+    foreach line $lines {
+        if {[string trim $line] eq ""} { continue }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 3} { error "$path: garbled row: $line" }
+        foreach field $fields {
+            if {![finite $field]} { error "$path: garbled row: $line" }
+        }
+        lassign $fields frequency magnitude code
+        if {$code != round($code) || $code < 0 || $code >= $code_count} { error "$path: no such code: $line" }
+        dict lappend response [expr {int(round($code))}] [list $frequency $magnitude]
+    }
+
+    for {set code 0} {$code < $code_count} {incr code} {
+        if {![dict exists $response $code]} { error "$path: code $code missing" }
+        set points [dict get $response $code]
+        if {[llength $points] < 3} { error "$path: code $code has fewer than 3 points" }
+        for {set index 1} {$index < [llength $points]} {incr index} {
+            if {[lindex $points $index 0] <= [lindex $points $index-1 0]} {
+                error "$path: code $code: frequencies do not rise"
+            }
+        }
+    }
+    return $response
+}
+
+# Peak as the zero of the derivative: differences at the midpoints of the window,
+# interpolated linearly between the last rising one and the first falling one
+proc peak {points} {
+    set top 0
+    for {set index 1} {$index < [llength $points]} {incr index} {
+        if {[lindex $points $index 1] > [lindex $points $top 1]} { set top $index }
+    }
+    if {$top == 0 || $top == [llength $points] - 1} {
+        error "peak at the edge of the window, [lindex $points $top 0] Hz"
+    }
+    set slopes {}
+    set middles {}
+    foreach index [list [expr {$top - 1}] $top] {
+        lassign [lindex $points $index] f1 m1
+        lassign [lindex $points $index+1] f2 m2
+        lappend slopes [expr {($m2 - $m1) / ($f2 - $f1)}]
+        lappend middles [expr {($f1 + $f2) / 2.0}]
+    }
+    lassign $slopes rising falling
+    lassign $middles before after
+    return [expr {$before + ($after - $before) * $rising / ($rising - $falling)}]
+}
+
+proc resonances {path} {
+    global code_count
+    set response [read_response $path]
+    set frequencies {}
+    for {set code 0} {$code < $code_count} {incr code} {
+        if {[catch {peak [dict get $response $code]} result]} { error "$path: code $code: $result" }
+        lappend frequencies $result
+    }
+    return $frequencies
+}
+
+# TUNING
+# A step goes the wrong way unless the resonance falls as the code rises. The
+# largest step counts only pairs of codes that both resonate inside the band.
+proc tuning {frequencies} {
+    global band_low_hz band_high_hz
+    set lowest [tcl::mathfunc::min {*}$frequencies]
+    set highest [tcl::mathfunc::max {*}$frequencies]
+    set reversals 0
+    set step_max {}
+    for {set code 1} {$code < [llength $frequencies]} {incr code} {
+        set above [lindex $frequencies $code-1]
+        set below [lindex $frequencies $code]
+        if {$below >= $above} { incr reversals }
+        if {$above >= $band_low_hz && $above <= $band_high_hz && $below >= $band_low_hz && $below <= $band_high_hz} {
+            set step [expr {abs($above - $below)}]
+            if {$step_max eq "" || $step > $step_max} { set step_max $step }
+        }
+    }
+    if {$step_max eq ""} { error "no two adjacent codes resonate inside $band_low_hz to $band_high_hz Hz" }
+    return [dict create resonance_min_mhz [expr {$lowest / 1e6}] resonance_max_mhz [expr {$highest / 1e6}] \
+        step_max_mhz [expr {$step_max / 1e6}] reversals $reversals]
+}
+
+# the code that resonates nearest the target, the lower code on a tie
+proc nearest_code {frequencies target_hz} {
+    set best 0
+    for {set code 1} {$code < [llength $frequencies]} {incr code} {
+        if {abs([lindex $frequencies $code] - $target_hz) < abs([lindex $frequencies $best] - $target_hz)} {
+            set best $code
+        }
+    }
+    return $best
+}
+
+proc choose_codes {frequencies} {
+    global targets_mhz
+    set codes {}
+    foreach target $targets_mhz {
+        dict set codes $target [nearest_code $frequencies [expr {$target * 1e6}]]
+    }
+    return $codes
+}
+
+# NOISE FIGURE
+# Total output noise over the part of the coil and both bond wires, all in V/rtHz.
+# The three resistors are uncorrelated, so their powers add.
+proc noise_figure {total coil wirep wiren} {
+    foreach value [list $coil $wirep $wiren] {
+        if {$value < 0} { error "negative noise $value V/rtHz" }
+    }
+    set source [expr {sqrt($coil * $coil + $wirep * $wirep + $wiren * $wiren)}]
+    if {$source <= 0 || $total < $source} {
+        error "total noise $total V/rtHz against the coil's and wires' own $source V/rtHz"
+    }
+    return [expr {20.0 * log10($total / $source)}]
+}
+
+# trim_wide_noise.sp prints each target's code back, so a run at other codes is refused
+proc noise_figures {path codes} {
+    set names {}
+    dict for {target code} $codes {
+        foreach part {code total coil wirep wiren} { lappend names noise_${part}_$target }
+    }
+    set figures [read_figures $path $names]
+    set result {}
+    dict for {target code} $codes {
+        if {[dict get $figures noise_code_$target] != $code} {
+            error "$path: $target MHz simulated at code [dict get $figures noise_code_$target], chosen $code"
+        }
+        set parts [lmap part {total coil wirep wiren} { dict get $figures noise_${part}_$target }]
+        if {[catch {noise_figure {*}$parts} value]} { error "$path: $target MHz: $value" }
+        dict set result $target $value
+    }
+    return $result
+}
+
+# TABLES
+proc write_resonances {path frequencies} {
+    set channel [open $path w]
+    puts $channel "code resonance_hz"
+    set code 0
+    foreach frequency $frequencies {
+        puts $channel [format "%d %.6e" $code $frequency]
+        incr code
+    }
+    close $channel
+}
+
+proc write_noise_figures {path frequencies codes figures} {
+    set channel [open $path w]
+    puts $channel "target_hz code resonance_hz nf_db"
+    dict for {target code} $codes {
+        puts $channel [format "%.6e %d %.6e %.4f" [expr {$target * 1e6}] $code [lindex $frequencies $code] [dict get $figures $target]]
+    }
+    close $channel
+}
+
+# every figure carries its coil's name, as nf_450_4nh_db
+proc print_coil {coil tuning codes figures} {
+    dict for {name value} $tuning {
+        if {[regexp {^(.*)_mhz$} $name -> stem]} {
+            puts "${stem}_${coil}_mhz = $value"
+        } else {
+            puts "${name}_${coil} = $value"
+        }
+    }
+    dict for {target code} $codes { puts "code_${target}_${coil} = $code" }
+    dict for {target value} $figures { puts "nf_${target}_${coil}_db = $value" }
+}
+
+# RUN
+# Both coils are simulated before anything is printed, so a failure prints no figure.
+proc run {} {
+    global coils
+    set folder [prepare_folder trim_wide {trim_wide_sweep.sp trim_wide_noise.sp} {farna_dual}]
+    set results {}
+    dict for {coil values} $coils {
+        lassign $values inductance quality
+        foreach name [list trim_wide_response.txt trim_wide_noise.txt trim_wide_codes.inc \
+                trim_wide_response_$coil.txt trim_wide_noise_$coil.txt] {
+            file delete $name
+        }
+        set channel [open trim_wide_coil.inc w]
+        puts $channel ".param coil_ltotal = $inductance\n.param coil_qtotal = $quality"
+        close $channel
+
+        # RESONANCE OF EVERY CODE
+        check_log [simulate $folder trim_wide_sweep.sp]
+        file rename -force trim_wide_sweep.log trim_wide_sweep_$coil.log
+        if {[file exists trim_wide_response.txt]} {
+            file rename -force trim_wide_response.txt trim_wide_response_$coil.txt
+        }
+        set frequencies [resonances trim_wide_response_$coil.txt]
+        set codes [choose_codes $frequencies]
+        write_resonances trim_wide_resonance_$coil.txt $frequencies
+
+        # NOISE AT THE CHOSEN CODES
+        set channel [open trim_wide_codes.inc w]
+        dict for {target code} $codes { puts $channel ".csparam code_$target = $code" }
+        close $channel
+        check_log [simulate $folder trim_wide_noise.sp]
+        file rename -force trim_wide_noise.log trim_wide_noise_$coil.log
+        if {[file exists trim_wide_noise.txt]} {
+            file rename -force trim_wide_noise.txt trim_wide_noise_$coil.txt
+        }
+        set figures [noise_figures trim_wide_noise_$coil.txt $codes]
+        write_noise_figures trim_wide_noise_figure_$coil.txt $frequencies $codes $figures
+        dict set results $coil [list [tuning $frequencies] $codes $figures]
+    }
+    dict for {coil result} $results { print_coil $coil {*}$result }
+}
+
+# MAIN
+set command [lindex $argv 0]
+if {[catch {
+    switch -- $command {
+        run {
+            if {$argc != 1} { error "usage: trim_wide.tcl run" }
+            run
+        }
+        tuning {
+            if {$argc < 3 || $argc > 4} { error "usage: trim_wide.tcl tuning COIL RESPONSE \[TABLE\]" }
+            set coil [lindex $argv 1]
+            set frequencies [resonances [lindex $argv 2]]
+            if {$argc == 4} { write_resonances [lindex $argv 3] $frequencies }
+            print_coil $coil [tuning $frequencies] [choose_codes $frequencies] {}
+        }
+        noise {
+            if {$argc < 4 || $argc > 5} { error "usage: trim_wide.tcl noise COIL RESPONSE NOISE \[TABLE\]" }
+            set coil [lindex $argv 1]
+            set frequencies [resonances [lindex $argv 2]]
+            set codes [choose_codes $frequencies]
+            set figures [noise_figures [lindex $argv 3] $codes]
+            if {$argc == 5} { write_noise_figures [lindex $argv 4] $frequencies $codes $figures }
+            dict for {target value} $figures { puts "nf_${target}_${coil}_db = $value" }
+        }
+        default { error "usage: trim_wide.tcl run | tuning COIL RESPONSE \[TABLE\] | noise COIL RESPONSE NOISE \[TABLE\]" }
+    }
+} message]} {
+    puts stderr "Error: $message"
+    exit 1
+}
