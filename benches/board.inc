@@ -81,7 +81,7 @@ rwiren wiren padn 0.1
 * CHANNEL 2 TRIM PINS
 * as farna_trim, for the wide bank's eight bits; trim_wide_code is the register's
 * reset code for trim2 unless a bench alters it
-.param trim_wide_code = 78
+.param trim_wide_code = 79
 .subckt farna_trim_wide trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 vbit7 drive7 0 {vdd * trim_bit(trim_wide_code, 7)}
 vbit6 drive6 0 {vdd * trim_bit(trim_wide_code, 6)}

@@ -56,6 +56,11 @@ xloadn1 outn1 farna_load
 xloadp2 outp2 farna_load
 xloadn2 outn2 farna_load
 
+* At -40 C the first Newton attempt of farna_dual's operating point fails at every
+* code and falls back to gmin stepping, so it is skipped. That saves a third of
+* the sweep at the cold corners and costs a little at tt.
+.option noopiter
+
 .control
 save pad2p pad2n
 set wr_singlescale

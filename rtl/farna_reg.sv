@@ -3,7 +3,7 @@
 
 module farna_reg #(
   parameter logic [6:0] TRIM1_RESET = 7'd46,
-  parameter logic [7:0] TRIM2_RESET = 8'd78
+  parameter logic [7:0] TRIM2_RESET = 8'd79
 ) (
   input  logic       clk,
   input  logic       rst_n,

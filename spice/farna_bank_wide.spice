@@ -2,23 +2,32 @@
 * Channel 2's bank for the off-chip coil class. It holds the channel's fixed
 * capacitance and tank ties as well, since channel 2 has no farna_tank.
 * Bit k: two MIM stacks of 2^k units in series through an NMOS switch. Each unit
-* is 10.4 x 10.4 um (0.216 pF), so a bit adds 2^k x 0.108 pF across the tank.
-* That unit is the smallest whose 255 steps take the 4 nH coil to 445 MHz at the
-* low MIM corner once the fixed part lets the 6 nH coil reach 555 MHz at the high one.
+* is 10.7 x 10.7 um (0.229 pF), so a bit adds 2^k x 0.114 pF across the tank.
+* With that unit both ends of the class keep about 14 MHz of room at their worst
+* corners (the 4 nH coil below 445 MHz at low MIM, the 6 nH coil above 555 MHz at
+* high MIM), and the step stays under 2.6 MHz.
 * Bottom plates face the tank, so their parasitic stays fixed whatever the code.
-* Switches are 25 um per unit as in farna_bank, a unit Q of about 100 at tt and
-* 450 MHz, so that the bank adds under 10% to the noise power of a 4 nH, Q 15 coil.
-* Every MOS: ceil((nf+1)/2) diffusion strips of 0.29 um x W/nf per side, ad = as, pd = ps.
+* Switches are 40 um per unit, 1.6 times farna_bank's, because with 25 um the
+* 4 nH, Q 15 coil read 4.49 dB of noise figure at 450 MHz at ss_cold_low against 4.5.
+* Bit k's switch is one row of 4 x 2^k fingers of 10 um sharing diffusion, with
+* body taps along the finger ends. It is written as 2^k units of 40 um, because the
+* kit's model gives every instance one fixed body network of about 50 ohm whatever
+* its width. As one instance, an open MSB passed that network's noise through its
+* junctions to the tank: 4.52 dB instead of 2.42 dB of noise figure at 550 MHz with
+* the 6 nH coil at ss_cold_low.
+* Every row: ceil((nf+1)/2) diffusion strips of 0.29 um x 10 um per side, shared out
+* evenly over its units, ad = as, pd = ps.
 * The switch nodes are tied to vss by 40 kohm, so an open switch has its
 * junctions at 0 V and no node floats.
-.param unit = 10.4
-.param across = 25.4
+.param unit = 10.7
+.param across = 21.7
 .param fixed = 26.7
 
 * FIXED PART
-* 5.16 pF across the tank and 2.85 pF more from the common-mode units set the
-* all-off end. With about 3 pF of pads, LNA input and wiring beside them, the
-* 6 nH coil still reaches 555 MHz at the high MIM corner.
+* 3.77 pF across the tank and 2.85 pF more from the common-mode units set the
+* all-off end. With about 2 pF of open switches' residue and 3 pF of pads, LNA
+* input and wiring beside them, the 6 nH coil still reaches 555 MHz at the high
+* MIM corner.
 xcfp tankp tankn sky130_fd_pr__cap_mim_m3_1 w={across} l={across} m=2
 xcfn tankn tankp sky130_fd_pr__cap_mim_m3_1 w={across} l={across} m=2
 * 1.43 pF units; the tone enters on tankp alone, and these hold tankn near vss in
@@ -34,56 +43,56 @@ xtien tankn vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 
 * BIT 7
 xc7p a7 tankp sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=128
-xs7 a7 trim7 b7 vss sky130_fd_pr__nfet_01v8 w=3200 l=0.15 nf=512 ad=465.81 as=465.81 pd=3361.56 ps=3361.56
+xs7 a7 trim7 b7 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.82 as=5.82 pd=41.32 ps=41.32 m=128
 xc7n b7 tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=128
 xt7a a7 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 xt7b b7 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 
 * BIT 6
 xc6p a6 tankp sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=64
-xs6 a6 trim6 b6 vss sky130_fd_pr__nfet_01v8 w=1600 l=0.15 nf=256 ad=233.81 as=233.81 pd=1687.32 ps=1687.32
+xs6 a6 trim6 b6 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.85 as=5.85 pd=41.48 ps=41.48 m=64
 xc6n b6 tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=64
 xt6a a6 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 xt6b b6 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 
 * BIT 5
 xc5p a5 tankp sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=32
-xs5 a5 trim5 b5 vss sky130_fd_pr__nfet_01v8 w=800 l=0.15 nf=128 ad=117.81 as=117.81 pd=850.2 ps=850.2
+xs5 a5 trim5 b5 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.89 as=5.89 pd=41.8 ps=41.8 m=32
 xc5n b5 tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=32
 xt5a a5 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 xt5b b5 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 
 * BIT 4
 xc4p a4 tankp sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=16
-xs4 a4 trim4 b4 vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=64 ad=59.81 as=59.81 pd=431.64 ps=431.64
+xs4 a4 trim4 b4 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.98 as=5.98 pd=42.45 ps=42.45 m=16
 xc4n b4 tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=16
 xt4a a4 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 xt4b b4 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 
 * BIT 3
 xc3p a3 tankp sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=8
-xs3 a3 trim3 b3 vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=32 ad=30.81 as=30.81 pd=222.36 ps=222.36
+xs3 a3 trim3 b3 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=6.16 as=6.16 pd=43.73 ps=43.73 m=8
 xc3n b3 tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=8
 xt3a a3 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 xt3b b3 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 
 * BIT 2
 xc2p a2 tankp sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=4
-xs2 a2 trim2 b2 vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=16 ad=16.31 as=16.31 pd=117.72 ps=117.72
+xs2 a2 trim2 b2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=6.52 as=6.52 pd=46.3 ps=46.3 m=4
 xc2n b2 tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=4
 xt2a a2 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 xt2b b2 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 
 * BIT 1
 xc1p a1 tankp sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=2
-xs1 a1 trim1 b1 vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=8 ad=9.06 as=9.06 pd=65.4 ps=65.4
+xs1 a1 trim1 b1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45 m=2
 xc1n b1 tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=2
 xt1a a1 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 xt1b b1 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 
 * BIT 0
 xc0p a0 tankp sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=1
-xs0 a0 trim0 b0 vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=4 ad=5.44 as=5.44 pd=39.24 ps=39.24
+xs0 a0 trim0 b0 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74 m=1
 xc0n b0 tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=1
 xt0a a0 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 xt0b b0 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3

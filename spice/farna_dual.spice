@@ -51,6 +51,6 @@ cwtp2 tankp2 vss 100f
 cwtn2 tankn2 vss 100f
 * the wide bank's MIM bottom plates, estimate: channel 1's 250 fF scaled by
 * the bottom-plate area on each node
-cwbp2 tankp2 vss 580f
-cwbn2 tankn2 vss 580f
+cwbp2 tankp2 vss 600f
+cwbn2 tankn2 vss 600f
 .ends farna_dual
