@@ -5,8 +5,9 @@
 xpad core vss vss vss vss vdd vdd vdd vss vdd vdd vdd vss pad sky130_ef_io__analog_esd_pad
 
 * PAD METAL
-* From a capacitance-only Magic extraction of the kit's GDS of this pad with the kit's
-* sky130A figures. Most of it is P_CORE's metal1 to metal3 between the diodes' rails.
+* 0.85 pF in all, from a capacitance-only Magic extraction of the kit's GDS of this
+* pad with the kit's sky130A figures, summed by the rail that each coupling reaches.
+* Most of it is P_CORE's wiring to the diode arrays' VDDIO and VSSIO (0.35 and 0.31 pF).
 cmetal_vss core vss 373f
 cmetal_vdd core vdd 422f
 cbond_vss pad vss 41f
