@@ -242,36 +242,33 @@ def folder_of(where):
 
 
 # MODEL
-def read_parameters(path):
-    if not path.is_file():
-        raise DatasheetError(f"{path}: not found")
-    parameters = {}
-    for count, line in enumerate(path.read_text().splitlines(), start=1):
-        name, _, value = line.partition("=")
-        if not value:
-            raise DatasheetError(f"{path}:{count}: expected NAME=value")
-        parameters[name] = number(value, f"{path}:{count}")
-    return parameters
+MODEL_PARAMETERS = ["tank_coupling", "core_gain", "core_pole_hz", "buffer_gain", "buffer_rout_ohm", "noise_nv",
+                    "tank_f", "short_ohm", "mute_gain", "monitor_ua"]
+MODEL_ERRORS = [("gain_error_450_db", "gain 450"), ("gain_error_db", "gain 500"), ("gain_error_550_db", "gain 550"),
+                ("emf_error_450_db", "EMF 450"), ("emf_error_500_db", "EMF 500"), ("emf_error_550_db", "EMF 550"),
+                ("noise_error_450_db", "noise 450"), ("noise_error_500_db", "noise 500"),
+                ("noise_error_550_db", "noise 550"), ("shorted_error_db", "NOISE mode"),
+                ("leak_error_db", "short's leak")]
 
 
-def model_section(run, values, corners):
-    names = ["TANK_COUPLING", "CORE_GAIN", "CORE_POLE_HZ", "BUFFER_GAIN", "BUFFER_ROUT_OHM", "NOISE_NV",
-             "TONE_GAIN", "SHORT_RESIDUAL"]
-    errors = {where: value for where, value, _ in values.get("model_agreement", [])}
-    lows = {where: value for where, value, _ in values.get("gain_model", [])}
-    lines = ["The model bench simulates the blocks at each corner, fits the model's parameters, sweeps the model "
-             "over the band and compares its 500 MHz gain with the whole chain on transistors in the same run. "
-             "The table gives the fitted parameters, the model's lowest in-band gain and its error against the "
-             "transistors.", "",
-             "| Corner | " + " | ".join(name.lower() for name in names) + " | gain_min_db | gain_error_db |",
-             "|---|" + "---|" * (len(names) + 2)]
+def model_section(run, corners):
+    names = MODEL_PARAMETERS + ["gain_min_db"] + [name for name, _ in MODEL_ERRORS]
+    parameters = ["| Corner | " + " | ".join(MODEL_PARAMETERS) + " |", "|---|" + "---|" * len(MODEL_PARAMETERS)]
+    errors = ["| Corner | lowest gain (dB) | " + " | ".join(label for _, label in MODEL_ERRORS) + " |",
+              "|---|---|" + "---|" * len(MODEL_ERRORS)]
     for corner in corners:
-        parameters = read_parameters(run / "spec" / "model" / corner / "model" / "parameters.txt")
-        if corner not in errors or corner not in lows:
-            raise DatasheetError(f"model: no figures at {corner}")
-        cells = [f"{parameters[name]:.4g}" if name in parameters else "" for name in names]
-        lines.append(f"| {corner} | " + " | ".join(cells) + f" | {fmt(lows[corner])} | {errors[corner]:.4f} |")
-    return "\n".join(lines)
+        figures = read_figures(run / "spec" / "model" / corner / "command.log", names)
+        parameters.append(f"| {corner} | " + " | ".join(f"{figures[name]:.4g}" for name in MODEL_PARAMETERS) + " |")
+        errors.append(f"| {corner} | {fmt(figures['gain_min_db'])} | "
+                      + " | ".join(f"{figures[name]:.3f}" for name, _ in MODEL_ERRORS) + " |")
+    return ("The model bench simulates the blocks at each corner and fits the model's parameters: the coupling "
+            "and core gain with the core in the channel, the tank's capacitance and loss at the reset code and for "
+            "each bit, the short's resistance, the output mute's gain with blank high, the receiver's noise from "
+            "four source impedances, and the monitor current. It then runs the model from the EMF over the band "
+            "and compares it with the transistors in the same run, at the band edges, from the EMF and for the "
+            "noise, not only at 500 MHz where the core gain was fitted.\n\n" + "\n".join(parameters)
+            + "\n\nThe model's lowest gain over 450 to 550 MHz and its errors against the transistors (dB):\n\n"
+            + "\n".join(errors))
 
 
 def record_section(path):
@@ -282,16 +279,17 @@ def record_section(path):
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = number(match.group(2), str(path))
-    for name in ("record_us", "tone_mhz", "amplitude_uv", "decay_us", "peak_mhz", "snr_db", "expected_snr_db"):
+    for name in ("record_us", "tone_mhz", "amplitude_uv", "decay_us", "peak_mhz", "snr_emf_db",
+                 "expected_snr_emf_db"):
         if name not in figures:
             raise DatasheetError(f"{path}: no {name}")
-    return (f"`make model-record` runs a damped tone of {figures['amplitude_uv']:g} uV at the tank, "
-            f"{figures['tone_mhz']:g} MHz with a {figures['decay_us']:g} us decay, through the model for "
-            f"{figures['record_us']:.2f} us at 16 GS/s, with the model's seeded noise source scaled to the "
-            f"input-referred noise that the model bench simulated at tt. The spectrum at the loads peaks at "
-            f"{figures['peak_mhz']:.3f} MHz with a signal-to-noise ratio of {figures['snr_db']:.1f} dB (line over "
-            f"the RMS of the noise bins in 450 to 550 MHz), against {figures['expected_snr_db']:.1f} dB expected "
-            f"from the line's area and the noise density.\n\n"
+    return (f"`make model-record` runs a damped tone of {figures['amplitude_uv']:g} uV of EMF, "
+            f"{figures['tone_mhz']:g} MHz with a {figures['decay_us']:g} us decay, through the coil and the model "
+            f"for {figures['record_us']:.2f} us at 16 GS/s, with the coil's own noise (290 K) and the receiver's "
+            f"noise from the model bench's fit at tt. The spectrum at the loads peaks at {figures['peak_mhz']:.3f} "
+            f"MHz with a signal-to-noise ratio from the EMF, coil noise included, of {figures['snr_emf_db']:.1f} dB "
+            f"(line over the RMS of the noise bins in 450 to 550 MHz), against {figures['expected_snr_emf_db']:.1f} "
+            f"dB expected from the line's area and the noise density.\n\n"
             f"![Spectrum of the model record](model_record.png)")
 
 
@@ -431,7 +429,7 @@ def main():
             "@FAULTS@": faults_section([report, core_report]),
             "@PENDING@": pending_section(ROOT / "signoff" / "pending"),
             "@CONTRIBUTORS@": contributors,
-            "@MODEL@": model_section(arguments.run, values, corners),
+            "@MODEL@": model_section(arguments.run, corners),
             "@TRIM@": trim_section(arguments.run, corners),
             "@RECORD@": record_section(arguments.record),
         }
