@@ -60,7 +60,7 @@ rcoil coil_mid emf 3.74
 lwirep padp wirep 1n
 rwirep wirep coil_in 0.1 noisy=0
 lcoil coil_in coil_mid {ltotal - 2n}
-rcoil coil_mid emfp {2 * pi * 500meg * ltotal / qtotal - 0.2} noisy=0
+rcoil coil_mid emfp {2 * 3.14159265 * 500meg * ltotal / qtotal - 0.2} noisy=0
 lwiren emfn wiren 1n
 rwiren wiren padn 0.1 noisy=0
 .ends farna_coil_wide
@@ -71,7 +71,7 @@ rwiren wiren padn 0.1 noisy=0
 lwirep padp wirep 1n
 rwirep wirep coil_in 0.1
 lcoil coil_in coil_mid {ltotal - 2n}
-rcoil coil_mid emfp {2 * pi * 500meg * ltotal / qtotal - 0.2}
+rcoil coil_mid emfp {2 * 3.14159265 * 500meg * ltotal / qtotal - 0.2}
 lwiren emfn wiren 1n
 rwiren wiren padn 0.1
 .ends farna_coil_wide_noisy
@@ -98,3 +98,10 @@ rbit2 drive2 trim2 1k
 rbit1 drive1 trim1 1k
 rbit0 drive0 trim0 1k
 .ends farna_trim_wide
+
+* SUPPLY BOND WIRE
+* 1 nH and 0.1 ohm between the board and a supply pad, one each for vdd and vss
+.subckt farna_bond board chip
+lwire board wire 1n
+rwire wire chip 0.1 noisy=0
+.ends farna_bond
