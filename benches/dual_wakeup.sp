@@ -5,7 +5,9 @@ FARNA wake-up of channel 2 from its enable, channel 1 on
 .param wake = 4u
 
 * The trapezoidal rule pumps channel 2's tank up through the pads' ESD diodes over
-* some microseconds until the core's common mode collapses; gear does not.
+* some microseconds until the core's common mode collapses. Gear holds it at tt and
+* the ss corners, but at the ff corners the tank still wanders by some hundred mV, and
+* does not with linear capacitors in place of the diodes.
 .option method=gear
 
 * SUPPLY RAMP
