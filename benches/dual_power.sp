@@ -10,7 +10,7 @@ FARNA supply power with channel 2 off, and channel 2's own current while off
 * while off is one less single. The power with both channels on is the wake-up
 * bench's.
 
-* gear, as in the wake-up bench, because the trapezoidal rule pumps channel 2's tank
+* gear, as in the wake-up bench, because of the pads' ESD diodes
 .option method=gear
 
 * SUPPLIES AND REFERENCES

@@ -4,10 +4,10 @@ FARNA wake-up of channel 2 from its enable, channel 1 on
 .param vdd=1.8
 .param wake = 4u
 
-* The trapezoidal rule pumps channel 2's tank up through the pads' ESD diodes over
-* some microseconds until the core's common mode collapses. Gear holds it at tt and
-* the ss corners, but at the ff corners the tank still wanders by some hundred mV, and
-* does not with linear capacitors in place of the diodes.
+* The kit's ESD diodes in farna_pad have a series resistance under 1 nohm, which
+* leaves the matrix ill-conditioned. Under the trapezoidal rule the error pumps
+* channel 2's tank up by a volt over microseconds until the core's common mode
+* collapses. Gear holds it at tt and the ss corners, not at the ff corners.
 .option method=gear
 
 * SUPPLY RAMP
