@@ -56,7 +56,7 @@ cwbn2 tankn2 vss 500f
 * SUPPLY DECOUPLING
 * About 200 pF of thin-oxide NMOS capacitance, 1200 of 5/4 with the channel inverted
 * under the full supply. With the 2 nH of the vdd and vss bond wires it puts the
-* supply resonance near 250 MHz, well under the band, and holds the die's supply
-* impedance near 1 ohm at 500 MHz. MIM at 2 fF/um2 would take four times the area.
+* supply resonance near 240 MHz, well under the band, and holds the die's supply
+* impedance near 2 ohm at 500 MHz. MIM at 2 fF/um2 would take four times the area.
 xdecap vss vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1200
 .ends farna_dual
