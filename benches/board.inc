@@ -100,3 +100,10 @@ rbit2 drive2 trim2 1k
 rbit1 drive1 trim1 1k
 rbit0 drive0 trim0 1k
 .ends farna_trim_wide
+
+* SUPPLY BOND WIRE
+* 1 nH and 0.1 ohm between the board and a supply pad, one each for vdd and vss
+.subckt farna_bond board chip
+lwire board wire 1n
+rwire wire chip 0.1 noisy=0
+.ends farna_bond
