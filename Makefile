@@ -58,11 +58,11 @@ crossings: setup
 		--benches $(CROSSING_BENCHES) --output doc/crossings.md
 
 # RECOVERY WITHOUT BLANK
-# The recovery bench with blank left low and a record 3 us longer, at tt and the corners of the blanked
-# rows, the blanked case at tt for the curve, and the compression bench at tt. Outside CI: these gate
-# nothing and take about 8 CPU-minutes a corner.
+# The recovery bench with blank left low and a record 3 us longer at every corner, the blanked case at
+# tt for the curve, and the compression bench at tt. Outside CI: these gate nothing and take about
+# 8 CPU-minutes a corner.
 RECOVERY_RUNS := build/recovery
-RECOVERY_CORNERS := tt ss_hot_low ss_cold_low
+RECOVERY_CORNERS := tt ss_cold ss_hot ff_cold ss_hot_low ff_hot_high ss_cold_low ff_cold_high
 
 .PHONY: recovery-open
 
