@@ -18,7 +18,7 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 CONTRIBUTOR = re.compile(r"^(onoise[._]\S+?) = (\S+)$")
 SOURCES = {"model": "model", "logic": "RTL", "flow": "routed"}
 FIGURE_SOURCES = {"flow.unflopped_outputs": "synthesised"}
-PLACES = {"logic": "no corner", "flow": "ss_100C_1v60, ff_n40C_1v95"}
+PLACES = {"flow": "ss_100C_1v60, ff_n40C_1v95"}
 MAX_CONTRIBUTORS = 8
 
 
@@ -132,7 +132,13 @@ def results_table(config, config_name, report, values, pending):
             status = statuses[name]["status"]
         else:
             status = "stretch" if row.get("stretch") else "missing"
-        if entries:
+        if len(entries) > 1 and row.get("min") is None and row.get("max") is None:
+            # a printed row at several corners has no worst, so its range is shown
+            low = min(entries, key=lambda entry: entry[1])
+            high = max(entries, key=lambda entry: entry[1])
+            shown = f"{fmt(low[1])} to {fmt(high[1])}"
+            where, unit = f"{low[0]} to {high[0]}", low[2]
+        elif entries:
             where, value, unit = worst(row, entries)
             where = PLACES.get(row["figure"].split(".")[0], where)
             shown = fmt(value)
@@ -333,6 +339,30 @@ def trim_section(run, corners):
     return "\n".join(lines)
 
 
+# CHANNEL 2 BANK
+TRIM_WIDE_COILS = [("4nh", "4 nH, Q 15"), ("6nh", "6 nH, Q 30")]
+
+
+def trim_wide_section(run, corners):
+    names = []
+    for coil, _ in TRIM_WIDE_COILS:
+        names += [f"resonance_min_{coil}_mhz", f"resonance_max_{coil}_mhz", f"step_max_{coil}_mhz", f"reversals_{coil}"]
+        names += [f"code_{target}_{coil}" for target in (450, 500, 550)]
+        names += [f"nf_{target}_{coil}_db" for target in (450, 500, 550)]
+    lines = ["| Corner | Coil | Lowest (MHz) | Highest (MHz) | Largest step (MHz) | Reversals | 450 MHz: code, NF (dB) "
+             "| 500 MHz: code, NF (dB) | 550 MHz: code, NF (dB) |", "|---|---|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        figures = read_figures(run / "spec" / "trim_wide" / corner / "command.log", names)
+        for coil, label in TRIM_WIDE_COILS:
+            cells = [corner, label, f"{figures[f'resonance_min_{coil}_mhz']:.1f}",
+                     f"{figures[f'resonance_max_{coil}_mhz']:.1f}", f"{figures[f'step_max_{coil}_mhz']:.2f}",
+                     f"{figures[f'reversals_{coil}']:.0f}"]
+            for target in (450, 500, 550):
+                cells.append(f"{figures[f'code_{target}_{coil}']:.0f}, {figures[f'nf_{target}_{coil}_db']:.2f}")
+            lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 def goals_section(report):
     lines = ["| Goal | Value | Status |", "|---|---|---|"]
     for item in report["checks"]["goals"]["items"]:
@@ -431,6 +461,7 @@ def main():
             "@CONTRIBUTORS@": contributors,
             "@MODEL@": model_section(arguments.run, corners),
             "@TRIM@": trim_section(arguments.run, corners),
+            "@TRIM_WIDE@": trim_wide_section(arguments.run, corners),
             "@RECORD@": record_section(arguments.record),
         }
         for key, section in sections.items():

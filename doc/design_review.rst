@@ -6,8 +6,10 @@ concrete cases by hand and reported only faults they could show. A second readin
 and the specification added three cases (R1 to R3), the mismatch and crossing runs on the
 drawn core three more (R4 to R6), and the model and logic work one more (R7). A second round
 on the plan of the tuning bank and the control register added B1 to B5, and a reading of the
-drawn core, its extraction and the benches added C1 to C9. The table keeps each finding, its
-severity, what was done and the test or run that covers it now.
+drawn core, its extraction and the benches added C1 to C9. The review's cases on transmit
+blanking and the model, and the faults met while the second channel and its power-down were
+built, are D1 to D7. The table keeps each finding, its severity, what was done and the test or
+run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -237,3 +239,58 @@ severity, what was done and the test or run that covers it now.
      - The margin is measured: a stretch row on the 500 MHz gain over 16 mismatch samples at
        ss_hot_low, and a goal on its distance from tt.
      - ``gain500_ss_hot_low_mismatch`` and the ``crossing_spread_mismatch_db`` goal
+   * - D1. A 1 us, 500 MHz burst of 0.95 V at the tank clipped the followers, charged the 10 nF
+       DC blocks and left the gain within 1 dB only 0.92 us after the burst at tt
+     - serious
+     - A blank pin (100 kohm pull-down in farna_bias) closes every tank short through a NOR with
+       short_on in farna_short's own gate drive, with no clock in its path. farna_mute shorts
+       each core's outputs while blank is high, because with the tank short alone a 1.5 V burst
+       still left 0.15 V at the tank and clipped the followers (doc/failures.md).
+     - ``recovery_blank_1db`` (recovery bench at tt, ff_cold and ss_cold_low), with
+       ``recovery_blank_02db`` and ``recovery_blank_tank`` printed; ``compression_tank`` at tt;
+       the case without blank at every corner in ``make recovery-open`` (doc/recovery.md), outside CI
+   * - D2. A burst drives an open bank switch's nodes to about -0.5 V, and they recover through
+       their ties in 0.2 us (channel 1 MSB) to 0.8 us (channel 2 MSB)
+     - minor
+     - With blank held the tank sits at tens of mV during the burst, so the nodes are not driven.
+       Channel 1 is covered by the recovery bench. No bench drives channel 2 with a burst.
+     - ``recovery_blank_1db`` (channel 1 only)
+   * - D3. The model's 500 MHz agreement was true by construction, its noise and the short's leak
+       were flat, and it started at the tank, not at the coil's EMF
+     - serious
+     - The model starts at the EMF with the coil, a tank whose capacitance and loss follow the
+       code bit by bit, the short as its resistance, the output mute, and a receiver noise with
+       a correlated current into the tank, fitted from four source impedances. The model bench
+       compares it where it was not fitted.
+     - ``model_gain_450``, ``model_gain_550``, ``model_emf_450`` to ``model_emf_550``,
+       ``model_noise_450`` to ``model_noise_550``, ``model_noise_mode``, ``model_leak`` (model
+       bench, every corner); planted fault ``model_bit_capacitance``
+   * - D4. The logic benches used the model's typed-in parameters, and the monitor current was
+       typed in
+     - minor
+     - The logic bench runs the model bench's parameter decks at tt through signoff's header and
+       netlist and builds Verilator and Icarus with those values. The monitor current is measured.
+       The bench checks blank in every state and across GAP.
+     - ``logic_bench``, ``logic_reset``
+   * - D5. Channel 2's range must count the pads' ESD diodes, the pad metal and the open
+       switches' residue
+     - serious
+     - farna_pad adds 0.85 pF of pad metal a pad, from a capacitance extraction of the kit's pad
+       layout. The wide bank's unit, switch and fixed part were sized from trim_wide runs at
+       both class corners, which measured about 3.1 pF of non-MIM capacitance across the tank.
+     - ``trim_wide_reach_low``, ``trim_wide_reach_high``, ``trim_wide_step_*``,
+       ``trim_wide_reversals_*``, ``trim_wide_nf_*`` (trim_wide bench, every corner); the pad
+       diodes' lost sidewall stands in signoff/pending as ``pad_diode_perimeter``
+   * - D6. The first channel enable's NMOS pass on the tail feed starved the tail at ss, -40 C,
+       1.62 V (channel 2 read 9.08 dB at ss_cold_low)
+     - serious
+     - lvt pass devices on the tail feed and the CMFB and sink gates; the vbuf pass stays PMOS.
+     - ``gain_band`` and ``dual_gain_band`` at every corner
+   * - D7. A channel that is off must draw at most 10 uA with its outputs at a defined level, and
+       wake within 10 us
+     - serious
+     - farna_enable cuts the channel's tail feed and pulls its tail, CMFB, sink and follower
+       gates and its outputs to vss while en is low.
+     - ``dual_off_current``, ``dual_off_level``, ``dual_power_one``, ``dual_power_both``,
+       ``dual_wakeup`` (open at the ff corners, signoff/pending); planted fault
+       ``dual_buffers_always_on``

@@ -134,3 +134,37 @@ def test_faults_sorted(order):
     report = {"checks": {"faults": {"items": [{"name": name, "text": texts[name]} for name in order]}}}
     lines = datasheet.faults_section([report]).splitlines()
     assert lines[2:] == ["| a_fault | caught by spec:x: 3 (at most 0) at tt |", "| b_fault | caught by lvs |"]
+
+
+# a printed row at several corners shows its range, whichever order the corners come in
+@pytest.mark.parametrize("entries", [
+    [("tt", 0.021, "us"), ("ff_cold", 0.016, "us"), ("ss_cold_low", 0.019, "us")],
+    [("ss_cold_low", 0.019, "us"), ("ff_cold", 0.016, "us"), ("tt", 0.021, "us")],
+])
+def test_printed_row_range(entries):
+    config = {"spec": [{"name": "recovery_blank_02db", "figure": "recovery.recovery_02db_us", "stretch": True,
+                        "about": "to 0.2 dB", "unit": "us"}]}
+    report = {"checks": {"spec": {"items": [], "notes": ["stretch row recovery_blank_02db, measured"]}}}
+    table = datasheet.results_table(config, "farna", report, {"recovery_blank_02db": entries}, set())
+    assert "| 0.01600 to 0.02100 | us | ff_cold to tt |" in table
+
+
+# CHANNEL 2 BANK
+# the trim_wide bench's log of a tt run, two rows a corner, one for each class coil
+def test_trim_wide_section_known_answer(tmp_path):
+    folder = tmp_path / "spec" / "trim_wide" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text((CASES / "datasheet_trim_wide_tt.log").read_text())
+    rows = datasheet.trim_wide_section(tmp_path, ["tt"]).splitlines()[2:]
+    assert rows[0] == "| tt | 4 nH, Q 15 | 403.2 | 731.8 | 1.45 | 0 | 183, 2.69 | 127, 2.37 | 86, 2.14 |"
+    assert rows[1] == "| tt | 6 nH, Q 30 | 329.5 | 596.5 | 2.15 | 0 | 85, 1.65 | 47, 1.61 | 20, 1.52 |"
+
+
+@pytest.mark.parametrize("case", ["datasheet_trim_wide_no_nf.log", None])
+def test_trim_wide_section_needs_every_figure(tmp_path, case):
+    folder = tmp_path / "spec" / "trim_wide" / "tt"
+    folder.mkdir(parents=True)
+    if case:
+        (folder / "command.log").write_text((CASES / case).read_text())
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.trim_wide_section(tmp_path, ["tt"])

@@ -1,26 +1,42 @@
 # FARNA
 
-FARNA is a 450 to 550 MHz differential low-noise receive front end for a portable high-field NMR spectroscopy chip on SKY130 (sky130A). The receive coil and on-chip MIM capacitors form a parallel tank with a passive gain near its Q of 5.5. A 7-bit binary bank of switched MIM capacitors re-centres the tank on any Larmor frequency from 450 to 550 MHz at every corner, set through a 24-bit serial register. A complementary current-reuse LNA amplifies the tank voltage. Its NMOS and PMOS input pairs are stacked on one 5 mA current and AC-coupled from the tank, with their drains tied, and two series res_high_po resistors across the outputs set the gain. A CMFB amplifier senses their midpoint and steers the PMOS tail. A source follower on each side drives an AC-coupled 50 ohm cable. For production testers, which have no coil, a small sequencer can short the input for a noise test, inject a tone through a capacitive attenuator, and route a 1:50 copy of the NMOS tail current to a test pin.
+FARNA is a 450 to 550 MHz differential low-noise receive front end for a portable high-field NMR spectroscopy chip on SKY130 (sky130A). The receive coil and on-chip MIM capacitors form a parallel tank with a passive gain near its Q of 5.5. A 7-bit binary bank of switched MIM capacitors re-centres the tank on any Larmor frequency from 450 to 550 MHz at every corner, set through a 24-bit serial register. A complementary current-reuse LNA amplifies the tank voltage. Its NMOS and PMOS input pairs are stacked on one 5 mA current and AC-coupled from the tank, with their drains tied, and two series res_high_po resistors across the outputs set the gain. A CMFB amplifier senses their midpoint and steers the PMOS tail. A source follower on each side drives an AC-coupled 50 ohm cable. For production testers, which have no coil, a small sequencer can short the input for a noise test, inject a tone through a capacitive attenuator, and route a 1:50 copy of the NMOS tail current to a test pin. A blank pin shorts the tank and mutes the LNA's outputs during a transmit pulse.
 
-Every block is transistors from the sky130A PDK. farna_core, the LNA with its CMFB, is drawn in Magic and every bench simulates its extraction. The other blocks are simulated from their schematics with estimated wire loads.
+The two-channel die, farna_dual, holds this channel for the on-chip coil beside a second channel for an off-chip coil of 4 to 6 nH with a Q of 15 to 30 (bond wires included). The second channel has the same drawn LNA and followers behind the kit's analog pads with their ESD diodes, and an 8-bit bank. One bias block serves both channels, and each can be powered down by its enable bit in the register. farna_top, the single channel, is what the specification's rows judge.
+
+Every block is transistors from the sky130A PDK. farna_core, the LNA with its CMFB, is drawn in Magic and every bench simulates its extraction. The other blocks are simulated from their schematics with estimated wire loads. The real-number model (`model/farna_model.sv`) starts at the coil's EMF, so a system team can simulate the receiver from its source.
 
 ## Block diagram
 
 ```
- coil (bench)                       farna_core                            farna_buffer (x2)
- EMF -- 6.53 nH -- 3.74 ohm --+ tankp -- Cc --> NMOS and PMOS pairs --+ lnap -- Cb --> follower --> outp -- pad, 10 nF, 50 ohm
-                              |                 drains tied, R_L      |              in own p-well
-                              + tankn -- Cc --> across the outputs ---+ lnan -- Cb --> follower --> outn -- pad, 10 nF, 50 ohm
-                              |                 mid --> CMFB --> PMOS tail (Miller Cm)
-                              |                 NMOS tail diode and 1:50 monitor copy (imon) on the tail's source strap
+ farna_dual
+ channel 1, on-chip coil              farna_core                              farna_buffer (x2)
+ EMF -- 6.53 nH -- 3.74 ohm --+ tankp1 -- Cc --> NMOS and PMOS pairs --+ lnap1 -- Cb --> follower --> outp1 -- 10 nF, 50 ohm
+                              |                  drains tied, R_L      |               in own p-well
+                              + tankn1 -- Cc --> across the outputs ---+ lnan1 -- Cb --> follower --> outn1 -- 10 nF, 50 ohm
+                              |                  mid --> CMFB --> PMOS tail (Miller Cm)
+                              |                  NMOS tail diode and 1:50 monitor copy (imon) on the tail's source strap
   farna_tank   8.65 pF fixed MIM, 20 kohm ties to vss
-  farna_bank   7 bits of 2^k x 0.101 pF, MIM -- NMOS switch -- MIM, 40 kohm ties (trim6..trim0)
-  farna_short  TG across the tank (short_on)
-  farna_inject tone -- TG (tone_on) -- inj -- 0.1 pF --> tankp, shunt on inj (tone_gnd), interlocked
-  farna_bias   iref 100 uA --> mirrors, replicas, vcm, vbuf, monitor switch imon to atest (mon_on),
-               pull-downs on rst_n clk step sdi sen
+  farna_bank   7 bits of 2^k x 0.101 pF, MIM -- NMOS switch -- MIM, 40 kohm ties (trim1_6..trim1_0)
+  farna_short  TG across the tank (short_on OR blank)
+  farna_inject tone -- TG (tone_on) -- inj -- 0.1 pF --> tankp1, shunt on inj (tone_gnd), interlocked
+  farna_mute   TG across lnap1, lnan1 (blank)
+  farna_enable en1 low: tail feed cut, tail, CMFB, sink and follower gates and outputs to vss
+
+ channel 2, off-chip coil through two bond wires
+ EMF -- coil -- 1 nH --+ pad2p -- farna_pad (ESD diodes, pad metal) --+ tankp2 -- same core, mute, followers --> outp2, outn2
+                       + pad2n -- farna_pad -------------------------+ tankn2
+  farna_bank_wide 8 bits of 2^k x 0.114 pF with its fixed part and ties (trim2_7..trim2_0)
+  farna_short, farna_inject, farna_mute and farna_enable (en2) as on channel 1, on the same pins
+
+ shared
+  farna_bias   iref 100 uA --> mirrors, a tail feed for each channel, replicas, vcm, vbuf, monitor switch to atest
+               (mon_on), pull-downs on rst_n clk step sdi sen blank
   farna_logic  farna_seq: clk rst_n step --> short_on tone_on tone_gnd mon_on state[2:0]   (SystemVerilog)
                farna_reg: clk rst_n sdi sen --> sdo trim1[6:0] trim2[7:0] en1 en2
+  about 200 pF of MOS decoupling across vdd and vss
+
+ farna_top is channel 1 with farna_bias and its enable tied on (tankp, tankn, outp, outn, trim6..trim0).
 ```
 
 ## Results
@@ -87,14 +103,14 @@ The real-number model (`model/farna_model.sv`) covers the tank-to-gate coupling,
 
 ## Control register
 
-The tester or the chip's controller sets the bank through a 24-bit serial register beside the sequencer (`rtl/farna_reg.sv`). sdi is shifted in most significant bit first on rising clk while sen is high, and sdi and sen change a few ns after a rising edge, as step does. Both pass two synchronizer flops. On the third rising edge after sen falls every output is loaded at once, so the bank never sees a partial code, and sen must stay low for at least three clocks between loads. While sen is high, sdo shifts out the previous contents two clocks behind sdi, so a second load reads back the first. rst_n loads the reset values, and with the test pins open the pull-downs hold them.
+The tester or the chip's controller sets the banks and the channel enables through a 24-bit serial register beside the sequencer (`rtl/farna_reg.sv`). sdi is shifted in most significant bit first on rising clk while sen is high, and sdi and sen change a few ns after a rising edge, as step does. Both pass two synchronizer flops. On the third rising edge after sen falls every output is loaded at once, so the bank never sees a partial code, and sen must stay low for at least three clocks between loads. While sen is high, sdo shifts out the previous contents two clocks behind sdi, so a second load reads back the first. rst_n loads the reset values, and with the test pins open the pull-downs hold them.
 
 | Bits | Name | Reset | Use |
 |---|---|---|---|
 | 6:0 | trim1 | 46 | channel 1 bank, resonance nearest 500 MHz at tt |
-| 14:7 | trim2 | 128 | channel 2 bank, not connected yet |
-| 15 | en1 | 1 | channel 1 on, not connected yet |
-| 16 | en2 | 0 | channel 2 on, not connected yet |
+| 14:7 | trim2 | 79 | channel 2 bank, resonance nearest 500 MHz at tt with the 5 nH, Q 20 coil |
+| 15 | en1 | 1 | channel 1 on (farna_dual) |
+| 16 | en2 | 0 | channel 2 on (farna_dual) |
 | 23:17 | reserved | 0 | read 0, never stored |
 
 ## Electromigration
@@ -142,7 +158,7 @@ make test    # builds, runs the tests and signs off; .ci/run calls this
 
 The tools must be on the machine: ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, Verilator 5, Magic with tclsh, Netgen and KLayout (for the layout and its checks), Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make, Python 3 with venv, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run that ends in `SIGNOFF PASS` is signed off; its last line says which. `make test` prints `signoff/pending`, the list of what is not met yet.
 
-`signoff sim signoff/farna.toml BENCH --corner tt` runs one bench at one corner while designing. `make test` ends with `make datasheet`, which draws the curves from the sign-off run, runs `make model-record` (a 41 us damped tone with noise through the model, 58 times the 700 ns that the chain bench simulates on transistors in about 160 s at tt) and writes `doc/datasheet.md`. `make flow` and `make logic` run the logic's flow and its two benches by hand into `build/`, and `make logic` exits non-zero on any failure or unknown output. `make crossings` runs the short benches at tt and the four crossings and writes doc/crossings.md; it took 3 min 12 s on 8 cores in its last run. The decks in `tests/blocks/` check single blocks by hand with plain ngspice. They were run at tt, ss 105 C and ff -40 C while the blocks were sized, and CI does not run them.
+`signoff sim signoff/farna.toml BENCH --corner tt` runs one bench at one corner while designing. `make test` ends with `make datasheet`, which draws the curves from the sign-off run, runs `make model-record` (a 41 us damped tone with noise through the model, 58 times the 700 ns that the chain bench simulates on transistors in about 160 s at tt) and writes `doc/datasheet.md`. `make flow` and `make logic` run the logic's flow and its two benches by hand into `build/`, and `make logic` exits non-zero on any failure or unknown output. `make recovery-open` runs the recovery bench without blank at every corner, with the compression bench at tt, and writes doc/recovery.md and doc/recovery.png; those runs gate nothing and take about 8 CPU-minutes a corner, so CI leaves them out. `make crossings` runs the short benches at tt and the four crossings and writes doc/crossings.md; it took 3 min 12 s on 8 cores in its last run. The decks in `tests/blocks/` check single blocks by hand with plain ngspice. They were run at tt, ss 105 C and ff -40 C while the blocks were sized, and CI does not run them.
 
 ## Benches
 
@@ -158,10 +174,17 @@ The tools must be on the machine: ngspice 45 with XSPICE and its Icarus co-simul
 | saturation | vds over vdsat of the tails, pairs, CMFB tail and follower sinks after an op, each device found by its nets in the run's netlist (`benches/saturation_post.py`) |
 | rail | the ac bench's gain with twice the drawn rail resistance in the core's vdd and vss |
 | trim | command bench (`benches/trim.tcl`): the resonance of all 128 bank codes, the largest step and the reversals, the noise figure from the EMF at the code nearest each frequency from 450 to 550 MHz, the noise with every bit on and the tone gain at both ends |
+| trim_wide | command bench (`benches/trim_wide.tcl`): trim's figures for channel 2 in farna_dual over all 256 codes, with the off-chip coil at the class corners 4 nH, Q 15 and 6 nH, Q 30 |
+| dual_ac, dual_noise, dual_s22 | channel 2's gain, noise at 105 C and S22 in farna_dual at its reset code with the 5 nH, Q 20 coil, referred to its pads, vdd and vss through bond wires |
+| dual_crosstalk | channel 2's output over channel 1's at 500 MHz with channel 1 driven by its EMF and channel 2's coil in place |
+| dual_power | idle power with channel 2 off, and its off current as farna_dual with en2 low less farna_top, from one transient |
+| dual_wakeup | supply ramp with channel 2 off, its output level while off, then en2 rising: time to a settled common mode, and the power with both on |
+| recovery | 1 us burst of 0.95 V at the tank with blank held over it, then a probe tone: time to a gain within 1 dB and 0.2 dB (`benches/recovery_post.py`) |
+| compression | 500 MHz tone in rising steps: the 1 dB compression point at the tank (`benches/compression_post.py`) |
 | chain, chain_open | damped tone through the coil with the logic in ngspice and the bank at the register's reset code through its buffers, and with the test pins open |
 | core_cmfb | Tian probe on the drawn core alone with farna_bias and both followers (signoff/farna_core.toml) |
-| model | block runs at the corner, the model's fitted parameters, its band sweep and its 500 MHz gain against the whole chain on transistors |
-| logic | Verilator bench around the sequencer, the register and the model, and the Icarus reset test (no corners) |
+| model | block runs at the corner, the model's fitted parameters, and the model from the EMF against the transistors at 450, 500 and 550 MHz, for the noise and in NOISE mode |
+| logic | the model bench's parameter decks at tt, then the Verilator bench around the sequencer, the register and the model built with those values, and the Icarus reset test |
 | flow | the stock OpenROAD flow on sky130hd for farna_logic, slack at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate, routing violations, unconstrained items, slew and capacitance violations, and the output ports of the synthesised netlist not driven straight from a flip-flop (no corners) |
 
 ## Changes from the plan
@@ -174,8 +197,11 @@ The tools must be on the machine: ngspice 45 with XSPICE and its Icarus co-simul
 - vcm comes from a replica of the CMFB pair over a resistor, not from half the supply, so that it falls with the threshold at 105 C, where the PMOS pair needs the headroom. The PMOS tail is 3600 um and the CMFB pair and tail 144 um, so that every tail stays saturated at every corner (doc/failures.md).
 - The register's sen and sdi synchronizers reset low, the level the pull-downs hold, where step's reset high. A release of reset with sen low then gives no load.
 - The followers' gate bias vbuf is 0.86 of the supply and Cb is 1.5 pF, which lifts the gain at the hot corners. The PMOS pair is 296 um wide (148 fingers), so that each device splits into four equal units.
+- blank also closes farna_mute, a transmission gate across each core's outputs, besides the tank short. With the short alone, a burst of 1.5 V at the tank left 0.15 V across it and still clipped the followers (doc/failures.md).
+- Channel 2's bank has 10.7 um units (0.114 pF a step) and 40 um switch instances, 2^k of them a bit, and its pads add 0.63 pF across the tank with their metal, not 0.23 pF. Its MIM takes about 66,000 um2.
+- farna_top contains the same farna_enable as farna_dual's channels, with its enable tied on, so the specification's rows judge the channel as it is built there.
 - The benches simulate the project's own extraction of farna_core (`make layout`): Magic's flat netlist with the parallel fingers of each device merged into one device with nf, as in the schematic, each device with the junction areas of its own strips and the dummies dropped. signoff checks it against the schematic and against Magic's wiring capacitance.
 
 ## Repository
 
-`spice/` holds one block a file, `benches/` the ngspice decks, their post scripts and the model and trim command benches, `rtl/` the sequencer, the register and their digital top, `model/` the real-number model, `tb/` the logic bench and the reset test, `flow/` the logic's co-simulation build and its OpenROAD flow, `layout/` the Magic script of farna_core, its extraction and the finger merge, `signoff/` the two sign-off configurations with their locked limits and the pending list, `tests/` the measurement tests, their cases and the planted faults (`tests/faults/`), and `doc/` the datasheet with its template, generator and plots, the design review table, the failure notes and the crossing table with its generator.
+`spice/` holds one block a file, with farna_top (one channel) and farna_dual (two) as the levels above them, `benches/` the ngspice decks, their post scripts and the model, trim and trim_wide command benches, `rtl/` the sequencer, the register and their digital top, `model/` the real-number model, `tb/` the logic bench and the reset test, `flow/` the logic's co-simulation build and its OpenROAD flow, `layout/` the Magic script of farna_core, its extraction and the finger merge, `signoff/` the two sign-off configurations with their locked limits and the pending list, `tests/` the measurement tests, their cases and the planted faults (`tests/faults/`), and `doc/` the datasheet with its template, generator and plots, the design review table, the failure notes, and the crossing and recovery tables with their generators.

@@ -1,6 +1,8 @@
 # FARNA datasheet
 
-FARNA is a differential low-noise receive front end for a 500 MHz NMR coil, on SKY130 (sky130A). The coil and an on-chip MIM capacitor form a parallel tank with a passive gain near its Q of 5.5. A complementary current-reuse LNA amplifies the tank voltage: its NMOS and PMOS input pairs are stacked on one 5 mA current, AC-coupled from the tank with their drains tied, and two series res_high_po resistors across the outputs set the gain. A CMFB amplifier holds the output common mode by steering the PMOS tail. A source follower on each side drives an AC-coupled 50 ohm cable. A 7-bit binary bank of MIM capacitors re-centres the tank on any Larmor frequency from 450 to 550 MHz at every corner, set through a 24-bit serial register. A small sequencer, clocked by a production tester, can short the input for a noise test, inject a tone through a capacitive attenuator, and route a 1:50 copy of the LNA's tail current to a test pin.
+FARNA is a differential low-noise receive front end for a 500 MHz NMR coil, on SKY130 (sky130A). The coil and an on-chip MIM capacitor form a parallel tank with a passive gain near its Q of 5.5. A complementary current-reuse LNA amplifies the tank voltage: its NMOS and PMOS input pairs are stacked on one 5 mA current, AC-coupled from the tank with their drains tied, and two series res_high_po resistors across the outputs set the gain. A CMFB amplifier holds the output common mode by steering the PMOS tail. A source follower on each side drives an AC-coupled 50 ohm cable. A 7-bit binary bank of MIM capacitors re-centres the tank on any Larmor frequency from 450 to 550 MHz at every corner, set through a 24-bit serial register. A blank pin shorts the tank and mutes the LNA's outputs during a transmit pulse. A small sequencer, clocked by a production tester, can short the input for a noise test, inject a tone through a capacitive attenuator, and route a 1:50 copy of the LNA's tail current to a test pin.
+
+The two-channel die, farna_dual, holds this channel for the on-chip coil and a second channel with the same LNA and followers behind the kit's analog pads, for an off-chip coil of 4 to 6 nH with a Q of 15 to 30, re-centred by an 8-bit bank. One bias block serves both, and each channel can be powered down from the register.
 
 ## Operating conditions
 
@@ -12,6 +14,8 @@ FARNA is a differential low-noise receive front end for a 500 MHz NMR coil, on S
 | Receive band | 450 to 550 MHz |
 | Coil | 6.53 nH with 3.74 ohm in series (Q of 5.49 at 500 MHz) |
 | Tank capacitance | 8.65 pF of fixed MIM and a bank of 127 steps of 0.101 pF (typical density), the LNA's input and the open switches' residue on top |
+| Channel 2 coil (farna_dual) | 4 to 6 nH with a Q of 15 to 30 at 500 MHz, both 1 nH, 0.1 ohm bond wires counted; 5 nH with Q 20 on the bench |
+| Channel 2 tank capacitance | 3.77 pF of fixed MIM across the tank, 4 x 1.43 pF from each node to vss, and a bank of 255 steps of 0.114 pF, the pads, the LNA's input and the residue on top |
 | Output load, each side | 0.5 pF pad, 10 nF DC block, 50 ohm cable |
 | Tester tone source | 50 ohm, DC-coupled at 0 V |
 | Tester clock on clk | 100 MHz (10 ns), the period the sequencer and the register are timed at |
@@ -31,9 +35,15 @@ FARNA is a differential low-noise receive front end for a 500 MHz NMR coil, on S
 | sdi | digital in | register data, most significant bit first, 100 kohm pull-down |
 | sen | digital in | register enable, shifts while high and loads on its fall, 100 kohm pull-down |
 | sdo | digital out | register read-back, the previous contents |
+| blank | digital in | shorts every tank and mutes the LNA outputs while high, asynchronously, 100 kohm pull-down |
 | vdd, vss | supply | 1.8 V and ground |
+| tankp1, tankn1 | analog in | farna_dual: channel 1's tank, on-chip coil |
+| pad2p, pad2n | analog in | farna_dual: channel 2's analog pads with ESD diodes, off-chip coil through bond wires |
+| outp1, outn1, outp2, outn2 | analog out | farna_dual: each channel's follower outputs |
 
-In the application clk, rst_n, step, sdi and sen are left open. Their pull-downs hold the sequencer and the register in reset, so the front end stays in NORMAL with the bank at its reset code.
+farna_dual has one set of the other pins for both channels. Its benches put vdd and vss each through a bond wire of 1 nH and 0.1 ohm, and the die carries about 200 pF of MOS decoupling.
+
+In the application clk, rst_n, step, sdi, sen and blank are left open. Their pull-downs hold the sequencer and the register in reset, so the front end stays in NORMAL with the bank at its reset code.
 
 ## Tuning bank
 
@@ -49,6 +59,12 @@ The reset code 46 centres the tank on 500 MHz at tt. Another Larmor frequency, o
 
 The figures and curves come from the trim bench of the same `signoff run` (extracted core, other blocks from their schematics). The tone gain in LOOPBACK follows the code, because the attenuator divides C_inj against the tank capacitance. Its row holds at the reset code.
 
+### Channel 2
+
+Channel 2's bank (farna_bank_wide) is built as channel 1's with one more bit. Bit k is two stacks of 2^k MIM units of 10.7 x 10.7 um in series through 2^k NMOS switches of 40 um each, which keeps each switch's body network as small as the kit's model draws it. The pads' ESD diodes, the pad metal (0.85 pF a pad, from a capacitance extraction of the kit's pad layout) and the LNA's input sit across the tank beside the fixed part. The trim_wide bench steps all 256 codes at every corner with the two class corners of the coil, and computes the noise figure from the EMF as the trim bench does, with the coil's and both bond wires' resistances as the source, at the corner's temperature.
+
+@TRIM_WIDE@
+
 ## Control register
 
 The register is 24 bits, shifted in on sdi most significant bit first while sen is high, on rising clk. sdi and sen change a few ns after a rising edge, as step does. sen and sdi pass two synchronizer flops each. On the third rising edge after sen falls, every output is loaded from the shift register at once, so a bank never sees a partial code. While sen is high, sdo shifts out the previous contents, two clocks behind sdi, so a second load reads back the first. sen must stay low for at least three clocks between loads. rst_n loads the reset values. Every output comes straight from a flip-flop.
@@ -56,9 +72,9 @@ The register is 24 bits, shifted in on sdi most significant bit first while sen 
 | Bits | Name | Reset | Use |
 |---|---|---|---|
 | 6:0 | trim1 | 46 | channel 1 bank, resonance nearest 500 MHz at tt |
-| 14:7 | trim2 | 128 | channel 2 bank, not connected yet |
-| 15 | en1 | 1 | channel 1 on, not connected yet |
-| 16 | en2 | 0 | channel 2 on, not connected yet |
+| 14:7 | trim2 | 79 | channel 2 bank, resonance nearest 500 MHz at tt with the 5 nH, Q 20 coil |
+| 15 | en1 | 1 | channel 1 on (farna_dual) |
+| 16 | en2 | 0 | channel 2 on (farna_dual) |
 | 23:17 | reserved | 0 | read 0, never stored |
 
 ## Test modes
@@ -74,6 +90,14 @@ The sequencer synchronises step with two flops and advances one state on each ri
 | GAP | 4 | none | one clock between any two states |
 
 A tester sequence is: hold rst_n low, release it with step low, then pulse step once for each state. With no coil, LOOPBACK gives the tone gain from the tone pin to the loads and NOISE gives the shorted-input noise, both in the specification's units. The tone gain's window is 1.5 dB either side of the tt figure at 27 C and 1.8 V (row tone_gain below). The process and passive corners at that temperature and supply take up at most 0.9 dB of it, so a part that has lost more than about 1 dB of gain fails. BIASMON reads a copy of the tail current, so a dead tail reads near zero. Over mismatch at tt that copy spreads by about 4.5% (row monitor_mismatch), so a 90 to 110 uA window can reject a few good parts.
+
+## Power-down and blanking
+
+In farna_dual each channel has an enable from the register (en1, en2). While en is low, farna_enable cuts the channel's tail feed and pulls its NMOS tail, CMFB tail, follower sink and follower gates and both outputs to vss, so the channel draws nothing from its core, CMFB and followers and its outputs sit at 0 V. The reference, the mirrors, the dividers and the register stay on while either channel is on. A channel that is switched on settles as at start-up: the dual_wakeup row gives the time from en2 rising to both its core's and its outputs' common mode within 10 mV of their final values. farna_top, the single channel, has the same block with its enable tied on.
+
+blank closes every channel's tank short and the transmission gate across each core's outputs (farna_mute) while it is high, whatever the sequencer holds, and releases them when it falls. It acts in the switch blocks' own gate drive, so the logic's outputs stay flop-driven and the tone interlock is unchanged. A tester or the transmitter drives it over the whole transmit pulse. The recovery bench drives a 1 us, 500 MHz burst whose EMF gives 0.95 V peak differential at the tank at tt with blank low, holds blank from 10 ns before the burst to its end, and reads a small probe tone's gain in 20 ns windows; the rows recovery_blank_1db and recovery_blank_02db below give the time from the end of the burst. Without blank the same burst clips the followers and charges the DC blocks, and the gain takes a few microseconds to return. `make recovery-open` runs that case at every corner outside CI and writes doc/recovery.md with the curve below.
+
+![Gain after the burst, with and without blank](recovery.png)
 
 ## Results
 

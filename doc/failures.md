@@ -198,3 +198,28 @@ These were met in hand ngspice runs of farna_top with the coil, with the corner 
 - Seen: the hand run of the sweep deck skipped the all-on noise run ("no data saved for Noise analysis"), and the first `signoff sim signoff/farna.toml trim --corner tt` stopped at the all-on gain ("RHS ... invalid"). Cause: the sweep saves only the tank nodes, .noise refuses to run under a save list, and the gain needs the outputs. Fix: the save list is deleted after the sweep, before the all-on gain.
 - Seen: after that fix the same run's noise file held `const.noise_code_450` where `noise_code_450` was expected, and the bench stopped with no figure. Cause: `print` prefixes each name with its plot when the vectors come from two plots. Fix: the code is copied into the noise plot before it is printed.
 - The register's reset code, 50, did not centre the tank on 500 MHz at tt. `signoff sim signoff/farna.toml trim --corner tt` on the extracted core read 492.4 MHz at code 50 and put code 45 nearest (500.28 MHz). Cause: the code was picked from a hand run whose core was wired to the wrong nets (see Tuning bank). Fix: the bank was resized from trim bench runs and the reset code is 46, which the same bench puts at 500.44 MHz on the redrawn core.
+
+## Second channel
+
+- Seen: the first farna_coil_wide wrote its resistance with `pi`, and ngspice stopped with "Undefined parameter [pi]". Cause: ngspice's parameter parser has no pi. Fix: 2 pi x 500 MHz is written as a number.
+- Seen: the first-cut pad metal of 0.3 pF a pad was low. A capacitance-only Magic extraction of the kit's pad layout gives 0.85 pF, mostly the core side's coupling to the I/O rails. Fix: farna_pad carries the extracted figures, split by rail.
+- Seen: with 40 um switch units and 10.4 um MIM units the 6 nH coil reached only 550.3 MHz at ss_hot (trim_wide bench). Cause: about 3.1 pF of non-MIM capacitance across channel 2's tank and an open-switch residue above the per-um estimate. Fix: 10.7 um units and a fixed part smaller by 1.4 pF, which leaves about 13.5 MHz at both ends at the worst corner.
+- Seen: with each bit's switch written as one wide instance, the noise figure with the 6 nH coil at 550 MHz read 4.52 dB where 2.42 dB was expected. Cause: the kit's model gives every instance one fixed body network of about 50 ohm whatever its width, and its noise reached the tank through the open junctions. Fix: each bit is 2^k instances of 40 um sharing the row's diffusion. Giving each instance its own end diffusion cost about 10 MHz at the top of the range.
+- At -40 C every operating point of farna_dual fails its first Newton attempt and falls back to gmin stepping, at every code. The trim_wide sweep skips that attempt (`.option noopiter`), which took ss_cold_low from 2 min 13 s to 1 min 23 s. Removing any one of channel 2's blocks leaves the failure in place, so its cause is not found.
+
+## Power-down
+
+- Seen: with the first farna_enable, channel 2 read 9.86 dB at ss_cold and 9.08 dB at ss_cold_low (dual_ac), farna_top's lowest in-band gain fell from 12.76 to 11.63 dB at ss_hot_low (ac bench), and the trim bench read a noise figure of 5.37 dB at 450 MHz at ss_cold_low. Cause: the tail feed's pass switch was an nfet_01v8 with its source near 0.8 V and its body at vss, which cannot carry 100 uA at the slow corners at 1.62 V, so the tail diode's gate fell and the tail current with it. 40 um was still not enough. Fix: lvt pass devices; farna_top reads 12.61 dB at ss_hot_low with the output mute below.
+- Seen: under the default trapezoidal rule, channel 2's tank in the wake-up bench pumped up to 1.77 V over microseconds and its common mode collapsed. Cause: the kit's ESD diodes in the pad have an internal series resistance under 1 nohm, which leaves the matrix ill-conditioned. Gear holds tt and the ss corners. At the ff corners the tank still wanders by some hundred mV and dual_wakeup reads 10.9 to 11.0 us, the length of the bench, against 10 us. With the diodes' series resistance set to 0 in a scratch copy, as the kit's own ESD wrappers do, the three read 2.80 to 3.10 us. The row stays in signoff/pending, because the pad is the kit's cell.
+- A `meas ... find at=` on a one-point AC sweep fails ("out of interval"), so the dual decks use `let` and `print`. A `save` line in a noise deck aborts the noise analysis.
+
+## Transmit blanking
+
+- Seen: with blank closing only the tank short, a burst whose EMF gave 1.5 V at the tank still left 0.15 V across the short, and the gain stayed 1.1 dB low 0.37 us after the burst at tt (recovery bench by hand, 1.6 us record). Cause: the EMF drives the short through the coil's 20 ohm of reactance, so the short takes the burst down by only about 20 dB, and 0.15 V at the tank is over twice the compression point. The followers clipped and charged the DC blocks as without blank. Fix: farna_mute, a transmission gate across each core's outputs on blank. The same burst then recovers to 1 dB in 17 ns. At the specification's 0.95 V burst the short alone recovers in 17 ns too, and the mute is kept for the larger bursts a probe can couple. It costs about 0.1 dB of gain at tt and 0.15 dB at ss_hot_low.
+- Seen: the first burst level was set from a tank-to-EMF ratio of 1.945, which turned out to be v(tankp, tankn) over v(emf), the EMF source's node voltage to ground and not the EMF. The burst then gave 1.5 V at the tank. Fix: the burst's EMF (0.18 V) was set from transient runs at tt, where it gives 0.95 V peak differential at the tank. The tank also compresses: 0.31 V of EMF gives only 1.26 V.
+
+## Model from the EMF
+
+- Seen: the model's core gain came from a deck of the core alone, which read 1.08 dB above the channel at ss_hot_low and hid the channel's gain there. Fix: the core's gain is measured with the core in farna_top.
+- Seen: the first tone injection left out the current's drop across the tank's series resistance, so the tone at the tank read 8% low with the short closed. The logic bench's blank check in LOOPBACK caught it, and the drop is now in the model.
+- The noise fit from two of the test sources leaves 0.24 dB of error at 500 MHz at tt (model_noise_500). A least-squares fit over all three would tighten it.
