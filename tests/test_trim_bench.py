@@ -113,7 +113,7 @@ def test_noise_figure_known_answer(tmp_path):
     ("trim_response_nan.txt", "garbled row"),
     ("trim_response_empty.txt", "code 0 missing"),
     ("trim_response_missing_code.txt", "code 77 missing"),
-    ("trim_response_edge.txt", "edge of the sweep"),
+    ("trim_response_edge.txt", "edge of the points"),
     ("trim_response_grid.txt", "other frequencies"),
     ("trim_response_out_of_band.txt", "no two adjacent codes"),
     ("trim_response_absent.txt", "no such response table"),

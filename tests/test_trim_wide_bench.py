@@ -115,7 +115,7 @@ def test_noise_figure_known_answer(tmp_path):
     ("trim_wide_response_empty.txt", "code 0 missing"),
     ("trim_wide_response_missing_code.txt", "code 77 missing"),
     ("trim_wide_response_code_256.txt", "no such code"),
-    ("trim_wide_response_edge.txt", "edge of the window"),
+    ("trim_wide_response_edge.txt", "edge of the points"),
     ("trim_wide_response_falling.txt", "code 30: frequencies do not rise"),
     ("trim_wide_response_two_points.txt", "code 40 has fewer than 3 points"),
     ("trim_wide_response_out_of_band.txt", "no two adjacent codes"),
