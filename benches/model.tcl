@@ -138,14 +138,29 @@ proc noise_fit {figures} {
 }
 
 # PARAMETERS
-set front_names {coupling_1meg coupling_50meg coupling_500meg core_50meg core_500meg default_code monitor_ua default_f default_s tank_f tank_s short_ohm mute_gain inject_f
-    noise_zero_nv noise_four_nv noise_ten_nv noise_open_nv}
-for {set bit 0} {$bit < 7} {incr bit} { lappend front_names bit${bit}_f bit${bit}_s }
+# Channel 1 has seven bank bits and the tail monitor on atest. Channel 2 has eight
+# bits, and its monitor copy is left open.
+set bank_bits {1 7 2 8}
 
-proc model_parameters {buffer_log front_log {temp_c 27}} {
-    global dc_block_f cable_ohm front_names
+proc front_names {channel} {
+    global bank_bits
+    set names {coupling_1meg coupling_50meg coupling_500meg core_50meg core_500meg default_code default_f default_s
+        tank_f tank_s short_ohm mute_gain inject_f noise_zero_nv noise_four_nv noise_ten_nv noise_open_nv}
+    if {$channel == 1} { lappend names monitor_ua }
+    for {set bit 0} {$bit < [dict get $bank_bits $channel]} {incr bit} { lappend names bit${bit}_f bit${bit}_s }
+    return $names
+}
+
+proc check_channel {channel} {
+    global bank_bits
+    if {![dict exists $bank_bits $channel]} { error "no channel $channel: 1 or 2" }
+}
+
+proc model_parameters {buffer_log front_log {temp_c 27} {channel 1}} {
+    global dc_block_f cable_ohm bank_bits
+    check_channel $channel
     set buffer [read_figures $buffer_log {follower_hp_1meg follower_hp_50meg follower_50ohm follower_100ohm}]
-    set front [read_figures $front_log $front_names]
+    set front [read_figures $front_log [front_names $channel]]
 
     dict with front {
         set coupling $coupling_500meg
@@ -159,7 +174,9 @@ proc model_parameters {buffer_log front_log {temp_c 27}} {
     set output_hp [expr {1.0 / (2.0 * acos(-1) * $dc_block_f * ($cable_ohm + $rout))}]
     lassign [noise_fit $front] noise_nv return_s return_f
     foreach name {tank_f short_ohm mute_gain inject_f monitor_ua} {
-        if {[dict get $front $name] <= 0} { error "$front_log: $name is not positive: [dict get $front $name]" }
+        if {[dict exists $front $name] && [dict get $front $name] <= 0} {
+            error "$front_log: $name is not positive: [dict get $front $name]"
+        }
     }
 
     set parameters [dict create \
@@ -167,35 +184,39 @@ proc model_parameters {buffer_log front_log {temp_c 27}} {
         BUFFER_HP_HZ $buffer_hp BUFFER_GAIN $buffer_gain BUFFER_ROUT_OHM $rout OUTPUT_HP_HZ $output_hp \
         NOISE_NV $noise_nv RETURN_S $return_s RETURN_F $return_f \
         TANK_F [dict get $front tank_f] TANK_S [dict get $front tank_s]]
-    for {set bit 0} {$bit < 7} {incr bit} {
+    for {set bit 0} {$bit < [dict get $bank_bits $channel]} {incr bit} {
         dict set parameters BIT${bit}_F [dict get $front bit${bit}_f]
         dict set parameters BIT${bit}_S [dict get $front bit${bit}_s]
     }
     dict set parameters SHORT_OHM [dict get $front short_ohm]
     dict set parameters MUTE_GAIN [dict get $front mute_gain]
     dict set parameters INJECT_F [dict get $front inject_f]
-    dict set parameters MONITOR_UA [dict get $front monitor_ua]
+    if {$channel == 1} { dict set parameters MONITOR_UA [dict get $front monitor_ua] }
     dict set parameters TEMP_C $temp_c
     dict set parameters CODE [expr {int(round([dict get $front default_code]))}]
     return $parameters
 }
 
-# the parameter list of farna_model as a macro, for every bench that builds the model
-proc write_fit {path parameters} {
+# the parameter list of farna_model as a macro, for every bench that builds the model;
+# channel 2's macros end in 2
+proc write_fit {path parameters {channel 1}} {
+    check_channel $channel
+    set suffix [expr {$channel == 1 ? "" : $channel}]
     set items {}
     dict for {name value} $parameters {
         if {$name ne "CODE"} { lappend items ".$name\([format %.10g $value]\)" }
     }
-    set channel [open $path w]
-    puts $channel "// Written by benches/model.tcl from the block runs at this corner"
-    puts $channel "`define FARNA_MODEL_FIT [join $items {, }]"
-    puts $channel "`define FARNA_MODEL_CODE [dict get $parameters CODE]"
-    close $channel
+    set file [open $path w]
+    puts $file "// Written by benches/model.tcl from the block runs at this corner"
+    puts $file "`define FARNA_MODEL_FIT$suffix [join $items {, }]"
+    puts $file "`define FARNA_MODEL_CODE$suffix [dict get $parameters CODE]"
+    close $file
 }
 
 # COMPARISON
 # The model's sweep prints "point HZ EMF_DB GAIN_DB" for each frequency, "probe HZ
-# NOISE_NV LEAK_DB SHORTED_NV" at 450, 500 and 550 MHz, then "points N".
+# NOISE_NV LEAK_DB SHORTED_NV" at 450, 500 and 550 MHz, then "points N". Channel 2's
+# adds "off OUT2_V OUT1_V", the peak of each output with en2 low and en1 high.
 proc finite_fields {path line fields} {
     foreach field $fields {
         if {![string is double -strict $field] || [string match -nocase *nan* $field]
@@ -213,6 +234,7 @@ proc model_sweep {path} {
     close $channel
     set points {}
     set probes {}
+    set off {}
     set count -1
     foreach line [split $text \n] {
         set fields [regexp -all -inline {\S+} $line]
@@ -226,6 +248,11 @@ proc model_sweep {path} {
                 if {[llength $fields] != 5} { error "$path: garbled line: $line" }
                 finite_fields $path $line [lrange $fields 1 end]
                 dict set probes [expr {round([lindex $fields 1] / 1e6)}] [lrange $fields 2 4]
+            }
+            off {
+                if {[llength $fields] != 3 || $off ne ""} { error "$path: garbled line: $line" }
+                finite_fields $path $line [lrange $fields 1 end]
+                set off [lrange $fields 1 2]
             }
             points {
                 if {[llength $fields] != 2 || ![string is integer -strict [lindex $fields 1]]} {
@@ -242,7 +269,7 @@ proc model_sweep {path} {
         if {![dict exists $points $frequency]} { error "$path: the sweep misses $frequency MHz" }
         if {![dict exists $probes $frequency]} { error "$path: no probe at $frequency MHz" }
     }
-    return [list $points $probes]
+    return [list $points $probes $off]
 }
 
 proc decibels_apart {model chain} {
@@ -250,14 +277,16 @@ proc decibels_apart {model chain} {
     return [expr {abs(20.0 * log10($model / $chain))}]
 }
 
-proc compare {sweep_log chain_log} {
-    set names chain_shorted_nv
+# Channel 2's chain has no NOISE mode figures, and its sweep must hold the off line.
+proc compare {sweep_log chain_log {channel 1}} {
+    check_channel $channel
+    set names [expr {$channel == 1 ? "chain_shorted_nv" : ""}]
     foreach frequency {450 500 550} {
-        lappend names chain_gain${frequency}_db chain_emf${frequency}_db chain_noise${frequency}_nv \
-            chain_leak${frequency}_db
+        lappend names chain_gain${frequency}_db chain_emf${frequency}_db chain_noise${frequency}_nv
+        if {$channel == 1} { lappend names chain_leak${frequency}_db }
     }
     set chain [read_figures $chain_log $names]
-    lassign [model_sweep $sweep_log] points probes
+    lassign [model_sweep $sweep_log] points probes off
 
     set lowest {}
     dict for {frequency point} $points {
@@ -278,8 +307,17 @@ proc compare {sweep_log chain_log} {
         dict set result emf_error_${frequency}_db [expr {abs($emf - [dict get $chain chain_emf${frequency}_db])}]
         dict set result model_noise${frequency}_nv $noise
         dict set result noise_error_${frequency}_db [decibels_apart $noise [dict get $chain chain_noise${frequency}_nv]]
-        set error [expr {abs($leak - [dict get $chain chain_leak${frequency}_db])}]
-        if {$leak_error eq "" || $error > $leak_error} { set leak_error $error }
+        if {$channel == 1} {
+            set error [expr {abs($leak - [dict get $chain chain_leak${frequency}_db])}]
+            if {$leak_error eq "" || $error > $leak_error} { set leak_error $error }
+        }
+    }
+    if {$channel == 2} {
+        if {$off eq ""} { error "$sweep_log: no line for channel 2 powered down" }
+        lassign $off off_v on_v
+        if {$on_v <= 0} { error "$sweep_log: channel 1 gave no output beside channel 2 powered down" }
+        dict set result off_v $off_v
+        return $result
     }
     dict set result leak_error_db $leak_error
     set shorted [lindex [dict get $probes 500] 2]
@@ -289,24 +327,37 @@ proc compare {sweep_log chain_log} {
 }
 
 # RUN
+# Channel 2 is fitted and compared on farna_dual at its own reset code, and its
+# figures are printed with the prefix channel2_.
 proc run {} {
     global root env
-    set folder [prepare_folder model {model_buffer.sp model_front.sp model_chain.sp}]
-    foreach block {buffer front chain} {
+    set folder [prepare_folder model {model_buffer.sp model_front.sp model_chain.sp model_front2.sp model_chain2.sp} \
+        {farna_top farna_dual}]
+    foreach block {buffer front chain front2 chain2} {
         set logs($block) [simulate $folder model_$block.sp]
     }
     set temp_c [expr {[info exists env(SIGNOFF_TEMP)] ? $env(SIGNOFF_TEMP) : 27}]
     set parameters [model_parameters $logs(buffer) $logs(front) $temp_c]
+    set parameters2 [model_parameters $logs(buffer) $logs(front2) $temp_c 2]
     dict for {name value} $parameters { puts "[string tolower $name] = $value" }
+    dict for {name value} $parameters2 { puts "channel2_[string tolower $name] = $value" }
 
-    # MODEL SWEEP
+    # MODEL SWEEPS
     write_fit model_fit.svh $parameters
-    exec iverilog -g2012 -o model_sweep.vvp -Pmodel_drive.CODE=[dict get $parameters CODE] \
-        model_fit.svh [file join $root model farna_model.sv] [file join $root benches model_drive.sv] >& iverilog.log
+    write_fit model_fit2.svh $parameters2 2
+    set sources [list model_fit.svh model_fit2.svh [file join $root model farna_model.sv] \
+        [file join $root model farna_dual_model.sv] [file join $root benches model_drive.sv]]
+    exec iverilog -g2012 -o model_sweep.vvp -Pmodel_drive.CODE=[dict get $parameters CODE] {*}$sources >& iverilog.log
+    exec iverilog -g2012 -o model_sweep2.vvp -Pmodel_drive.CHANNEL=2 -Pmodel_drive.CODE=[dict get $parameters2 CODE] \
+        {*}$sources >& iverilog2.log
     exec vvp -n model_sweep.vvp > model_sweep.log 2>@1
+    exec vvp -n model_sweep2.vvp > model_sweep2.log 2>@1
 
     dict for {name value} [compare [file join $folder model_sweep.log] $logs(chain)] {
         puts "$name = $value"
+    }
+    dict for {name value} [compare [file join $folder model_sweep2.log] $logs(chain2) 2] {
+        puts "channel2_$name = $value"
     }
 }
 
@@ -325,11 +376,16 @@ set command [lindex $argv 0]
 if {[catch {
     switch -- $command {
         run        { run }
-        parameters { dict for {name value} [model_parameters {*}[lrange $argv 1 3]] { puts "[string tolower $name] = $value" } }
+        parameters { dict for {name value} [model_parameters {*}[lrange $argv 1 4]] { puts "[string tolower $name] = $value" } }
         fit-run    { fit_run [file normalize [lindex $argv 1]] }
-        fit        { write_fit [lindex $argv 4] [model_parameters {*}[lrange $argv 1 3]] }
-        compare    { dict for {name value} [compare {*}[lrange $argv 1 2]] { puts "$name = $value" } }
-        default    { error "usage: model.tcl run | parameters BUFFER FRONT \[TEMP\] | fit BUFFER FRONT TEMP FILE | fit-run FILE | compare SWEEP CHAIN" }
+        fit        {
+            set channel [expr {[llength $argv] > 5 ? [lindex $argv 5] : 1}]
+            write_fit [lindex $argv 4] [model_parameters {*}[lrange $argv 1 3] $channel] $channel
+        }
+        compare    { dict for {name value} [compare {*}[lrange $argv 1 3]] { puts "$name = $value" } }
+        default    {
+            error "usage: model.tcl run | parameters BUFFER FRONT \[TEMP \[CHANNEL\]\] | fit BUFFER FRONT TEMP FILE \[CHANNEL\] | fit-run FILE | compare SWEEP CHAIN \[CHANNEL\]"
+        }
     }
 } message]} {
     puts stderr "Error: $message"

@@ -1,9 +1,11 @@
 // Drives the real-number model: a sweep over the band, or a long damped-tone record from the EMF.
 `timescale 1ps / 1fs
 
-// FARNA_MODEL_FIT is the parameter list that benches/model.tcl writes from the block runs.
+// FARNA_MODEL_FIT and FARNA_MODEL_FIT2 are the parameter lists that benches/model.tcl
+// writes from the block runs.
 module model_drive #(
   parameter int  RECORD  = 0,                  // 0 sweep, 1 record
+  parameter int  CHANNEL = 1,                  // 2: channel 2 of farna_dual_model
   parameter int  CODE    = 46,                 // bank code
   parameter real TONE_HZ = 500.2e6,            // record: Larmor line, off the band centre
   parameter real DECAY_S = 10.0e-6,            // record: T2*
@@ -47,49 +49,73 @@ module model_drive #(
   real record_out;
   real record_atest_ua;
 
-  farna_model #(`FARNA_MODEL_FIT, .SAMPLE_S(SAMPLE_S), .PROBE(1)) normal (
+  model_channel #(.CHANNEL(CHANNEL), .SAMPLE_S(SAMPLE_S), .PROBE(1)) normal (
     .clk, .trim(code), .short_on(1'b0), .tone_on(1'b0), .tone_gnd(1'b1), .mon_on(1'b0), .blank(1'b0),
     .coil_on(1'b1), .emf, .tone(zero), .probe(zero),
     .tank(tank[NORMAL]), .out(out[NORMAL]), .atest_ua(atest_ua[NORMAL])
   );
 
-  farna_model #(`FARNA_MODEL_FIT, .SAMPLE_S(SAMPLE_S), .PROBE(1)) receiver (
+  model_channel #(.CHANNEL(CHANNEL), .SAMPLE_S(SAMPLE_S), .PROBE(1)) receiver (
     .clk(probe_clk), .trim(code), .short_on(1'b0), .tone_on(1'b0), .tone_gnd(1'b1), .mon_on(1'b0), .blank(1'b0),
     .coil_on(1'b1), .emf(zero), .tone(zero), .probe,
     .tank(tank[RECEIVER]), .out(out[RECEIVER]), .atest_ua(atest_ua[RECEIVER])
   );
 
-  farna_model #(`FARNA_MODEL_FIT, .SAMPLE_S(SAMPLE_S), .PROBE(3), .COIL_NOISE(1'b1)) coil (
+  model_channel #(.CHANNEL(CHANNEL), .SAMPLE_S(SAMPLE_S), .PROBE(3), .COIL_NOISE(1'b1)) coil (
     .clk(probe_clk), .trim(code), .short_on(1'b0), .tone_on(1'b0), .tone_gnd(1'b1), .mon_on(1'b0), .blank(1'b0),
     .coil_on(1'b1), .emf(zero), .tone(zero), .probe,
     .tank(tank[COIL]), .out(out[COIL]), .atest_ua(atest_ua[COIL])
   );
 
-  farna_model #(`FARNA_MODEL_FIT, .SAMPLE_S(SAMPLE_S), .PROBE(1)) shorted (
+  model_channel #(.CHANNEL(CHANNEL), .SAMPLE_S(SAMPLE_S), .PROBE(1)) shorted (
     .clk(probe_clk), .trim(code), .short_on(1'b1), .tone_on(1'b0), .tone_gnd(1'b1), .mon_on(1'b0), .blank(1'b0),
     .coil_on(1'b1), .emf, .tone(zero), .probe(zero),
     .tank(tank[SHORTED]), .out(out[SHORTED]), .atest_ua(atest_ua[SHORTED])
   );
 
   // NOISE mode as a tester reads it, with no coil
-  farna_model #(`FARNA_MODEL_FIT, .SAMPLE_S(SAMPLE_S), .PROBE(1)) tester (
+  model_channel #(.CHANNEL(CHANNEL), .SAMPLE_S(SAMPLE_S), .PROBE(1)) tester (
     .clk(probe_clk), .trim(code), .short_on(1'b1), .tone_on(1'b0), .tone_gnd(1'b1), .mon_on(1'b0), .blank(1'b0),
     .coil_on(1'b0), .emf(zero), .tone(zero), .probe,
     .tank(tank[TESTER]), .out(out[TESTER]), .atest_ua(atest_ua[TESTER])
   );
 
-  farna_model #(`FARNA_MODEL_FIT, .SAMPLE_S(SAMPLE_S), .PROBE(2)) tester_short (
+  model_channel #(.CHANNEL(CHANNEL), .SAMPLE_S(SAMPLE_S), .PROBE(2)) tester_short (
     .clk(probe_clk), .trim(code), .short_on(1'b1), .tone_on(1'b0), .tone_gnd(1'b1), .mon_on(1'b0), .blank(1'b0),
     .coil_on(1'b0), .emf(zero), .tone(zero), .probe,
     .tank(tank[TESTER_SHORT]), .out(out[TESTER_SHORT]), .atest_ua(atest_ua[TESTER_SHORT])
   );
 
   // from the EMF with every source drawn at random, the coil's included
-  farna_model #(`FARNA_MODEL_FIT, .SAMPLE_S(SAMPLE_S), .PROBE(0), .COIL_NOISE(1'b1)) record_model (
+  model_channel #(.CHANNEL(CHANNEL), .SAMPLE_S(SAMPLE_S), .PROBE(0), .COIL_NOISE(1'b1)) record_model (
     .clk(record_clk), .trim(code), .short_on(1'b0), .tone_on(1'b0), .tone_gnd(1'b1), .mon_on(1'b0), .blank(1'b0),
     .coil_on(1'b1), .emf, .tone(zero), .probe(zero),
     .tank(record_tank), .out(record_out), .atest_ua(record_atest_ua)
   );
+
+  // CHANNEL 2 POWERED DOWN
+  // Both channels driven from the EMF with en2 low: the peak of each output over the
+  // probed points
+  real off_peak [2];
+
+  if (CHANNEL == 2) begin : powered_down
+    real tank_off [2];
+    real out_off [2];
+    real atest_off_ua;
+
+    farna_dual_model #(.SAMPLE_S(SAMPLE_S)) dual (
+      .clk(probe_clk), .trim1(8'(`FARNA_MODEL_CODE)), .trim2(code), .en1(1'b1), .en2(1'b0), .short_on(1'b0),
+      .tone_on(1'b0), .tone_gnd(1'b1), .mon_on(1'b0), .blank(1'b0), .coil1_on(1'b1), .coil2_on(1'b1),
+      .emf1(emf), .emf2(emf), .tone(zero), .probe(zero),
+      .tank1(tank_off[0]), .tank2(tank_off[1]), .out1(out_off[0]), .out2(out_off[1]), .atest_ua(atest_off_ua)
+    );
+
+    initial off_peak = '{0.0, 0.0};
+    always @(negedge probe_clk)
+      for (int k = 0; k < 2; k++)
+        if ((out_off[k] < 0.0 ? -out_off[k] : out_off[k]) > off_peak[k])
+          off_peak[k] = out_off[k] < 0.0 ? -out_off[k] : out_off[k];
+  end
 
   // One sample a period: the inputs are set half a period ahead of the edge.
   task automatic sample(input real emf_value, input real probe_value);
@@ -157,6 +183,8 @@ module model_drive #(
       count++;
     end
     $display("points %0d", count);
+    if (CHANNEL == 2)
+      $display("off %0.6e %0.6e", off_peak[1], off_peak[0]);
   endtask
 
   // The header gives the line and the noise both at the EMF, the coil's own noise
@@ -190,6 +218,50 @@ module model_drive #(
     else
       sweep();
     $finish;
+  end
+
+endmodule
+
+// The channel under test: farna_model alone for channel 1, or channel 2 of
+// farna_dual_model with channel 1 off and without its coil.
+module model_channel #(
+  parameter int  CHANNEL    = 1,
+  parameter real SAMPLE_S   = 62.5e-12,
+  parameter int  PROBE      = 0,
+  parameter bit  COIL_NOISE = 1'b0
+) (
+  input  logic       clk,
+  input  logic [7:0] trim,
+  input  logic       short_on,
+  input  logic       tone_on,
+  input  logic       tone_gnd,
+  input  logic       mon_on,
+  input  logic       blank,
+  input  logic       coil_on,
+  input  real        emf,
+  input  real        tone,
+  input  real        probe,
+  output real        tank,
+  output real        out,
+  output real        atest_ua
+);
+
+  real zero = 0.0;
+
+  if (CHANNEL == 1) begin : single
+    farna_model #(`FARNA_MODEL_FIT, .SAMPLE_S(SAMPLE_S), .PROBE(PROBE), .COIL_NOISE(COIL_NOISE)) model (
+      .clk, .trim, .short_on, .tone_on, .tone_gnd, .mon_on, .blank, .coil_on, .emf, .tone, .probe,
+      .tank, .out, .atest_ua
+    );
+  end else begin : dual
+    real idle_tank;
+    real idle_out;
+
+    farna_dual_model #(.SAMPLE_S(SAMPLE_S), .PROBE(PROBE), .COIL_NOISE(COIL_NOISE)) model (
+      .clk, .trim1(8'd0), .trim2(trim), .en1(1'b0), .en2(1'b1), .short_on, .tone_on, .tone_gnd, .mon_on,
+      .blank, .coil1_on(1'b0), .coil2_on(coil_on), .emf1(zero), .emf2(emf), .tone, .probe,
+      .tank1(idle_tank), .tank2(tank), .out1(idle_out), .out2(out), .atest_ua
+    );
   end
 
 endmodule

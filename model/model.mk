@@ -20,7 +20,8 @@ model-record: setup
 	signoff sim signoff/farna.toml model --corner tt --out $(MODEL_RECORD)/sim
 	iverilog -g2012 -o $(MODEL_RECORD)/record.vvp -Pmodel_drive.RECORD=1 \
 		-Pmodel_drive.CODE=$$(sed -n 's/^`define FARNA_MODEL_CODE //p' $(MODEL_TT)/model_fit.svh) \
-		$(MODEL_TT)/model_fit.svh $(MODEL_ROOT)/model/farna_model.sv $(MODEL_ROOT)/benches/model_drive.sv
+		$(MODEL_TT)/model_fit.svh $(MODEL_ROOT)/model/farna_model.sv $(MODEL_ROOT)/model/farna_dual_model.sv \
+		$(MODEL_ROOT)/benches/model_drive.sv
 	cd $(MODEL_RECORD) && vvp -n record.vvp > record_sim.log
 	$(PYTHON) $(MODEL_ROOT)/doc/model_record.py $(MODEL_RECORD)/model_record.txt \
 		--plot $(MODEL_ROOT)/doc/model_record.png > $(MODEL_RECORD)/record.log
