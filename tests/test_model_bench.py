@@ -138,3 +138,81 @@ def test_garbled_chain():
 
 def test_no_arguments():
     assert_rejected(*bench("parameters"))
+
+
+# CHANNEL 2
+def test_channel2_parameters_known_answer():
+    result, figures = bench("parameters", "model_buffer.log", "model_front2.log", "27", "2")
+    assert result.returncode == 0, result.stderr
+    assert figures["tank_f"] == pytest.approx(12e-12)
+    assert figures["tank_s"] == pytest.approx(0.8e-3)
+    assert figures["bit7_f"] == pytest.approx(12.8e-12)
+    assert figures["bit7_s"] == pytest.approx(1.28e-3)
+    assert figures["code"] == 79
+    assert "monitor_ua" not in figures
+    assert figures["noise_nv"] == pytest.approx(1.3, rel=1e-9)
+    assert figures["return_s"] == pytest.approx(-0.4e-3, rel=1e-4)
+    assert figures["return_f"] == pytest.approx(-0.3e-12, rel=1e-4)
+
+
+def test_channel2_fit_writes_its_own_macros(tmp_path):
+    path = tmp_path / "fit2.svh"
+    result, _ = bench("fit", "model_buffer.log", "model_front2.log", "27", str(path), "2")
+    assert result.returncode == 0, result.stderr
+    text = path.read_text()
+    assert "`define FARNA_MODEL_FIT2 .TANK_COUPLING(0.9)" in text
+    assert ".BIT7_F(1.28e-11)" in text
+    assert "MONITOR_UA" not in text
+    assert "`define FARNA_MODEL_CODE2 79" in text
+
+
+# EMF 0.4 dB over at 450 MHz and 0.1 under at 550, then the other way round
+@pytest.mark.parametrize("sweep, emf450, emf550, noise450, noise550, off", [
+    ("model_sweep2.log", 0.4, 0.1, 20 * math.log10(1.05), -20 * math.log10(0.95), 0.0),
+    ("model_sweep2_swapped.log", 0.1, 0.4, -20 * math.log10(0.95), 20 * math.log10(1.05), 1e-3),
+])
+def test_channel2_compare(sweep, emf450, emf550, noise450, noise550, off):
+    result, figures = bench("compare", sweep, "model_chain2.log", "2")
+    assert result.returncode == 0, result.stderr
+    assert figures["gain_error_450_db"] == pytest.approx(0.2, abs=1e-6)
+    assert figures["gain_error_550_db"] == pytest.approx(0.2, abs=1e-6)
+    assert figures["gain_error_db"] == pytest.approx(0.2, abs=1e-6)
+    assert figures["emf_error_450_db"] == pytest.approx(emf450, abs=1e-6)
+    assert figures["emf_error_500_db"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["emf_error_550_db"] == pytest.approx(emf550, abs=1e-6)
+    assert figures["noise_error_450_db"] == pytest.approx(noise450, abs=1e-4)
+    assert figures["noise_error_550_db"] == pytest.approx(noise550, abs=1e-4)
+    assert figures["off_v"] == pytest.approx(off, abs=1e-12)
+    assert "leak_error_db" not in figures
+
+
+@pytest.mark.parametrize("front", ["model_front2_no_bit7.log", "model_front2_nan.log", "model_front.log"])
+def test_bad_channel2_front_log(front):
+    assert_rejected(*bench("parameters", "model_buffer.log", front, "27", "2"))
+
+
+# channel 2's log has no monitor line
+def test_channel2_front_log_as_channel1():
+    assert_rejected(*parameters(front="model_front2.log"))
+
+
+@pytest.mark.parametrize("sweep", [
+    "model_sweep2_no_off.log", "model_sweep2_garbled_off.log", "model_sweep2_short_off.log",
+    "model_sweep2_twice_off.log", "model_sweep2_dead_off.log",
+])
+def test_bad_channel2_sweep(sweep):
+    assert_rejected(*bench("compare", sweep, "model_chain2.log", "2"))
+
+
+def test_garbled_channel2_chain():
+    assert_rejected(*bench("compare", "model_sweep2.log", "model_chain2_garbled.log", "2"))
+
+
+# the channel 2 chain has no NOISE mode figures for channel 1's comparison
+def test_channel2_chain_as_channel1():
+    assert_rejected(*bench("compare", "model_sweep2.log", "model_chain2.log"))
+
+
+def test_no_such_channel():
+    assert_rejected(*bench("compare", "model_sweep2.log", "model_chain2.log", "3"))
+    assert_rejected(*bench("parameters", "model_buffer.log", "model_front2.log", "27", "0"))

@@ -18,7 +18,7 @@ def figure(name, value):
     return f"{name} = {value:.12e}"
 
 
-def sweep(name, emf, gains, probes, count=None, extra=None):
+def sweep(name, emf, gains, probes, count=None, extra=None, trailer=None):
     lines = []
     for i, (emf_db, gain_db) in enumerate(zip(emf, gains)):
         frequency = 450e6 + 5e6 * i
@@ -28,6 +28,8 @@ def sweep(name, emf, gains, probes, count=None, extra=None):
     if extra:
         lines.insert(3, extra)
     lines.append(f"points {len(gains) if count is None else count}")
+    if trailer:
+        lines.append(trailer)
     (HERE / name).write_text("\n".join([NOTE] + lines) + "\n")
 
 
@@ -116,3 +118,49 @@ sweep("model_sweep_count.log", emf, base, probes, count=22)
 sweep("model_sweep_garbled.log", emf, base, probes, extra="point 465000000 nan 15.0")
 sweep("model_sweep_no_probe.log", emf, base, {450: probes[450], 500: probes[500]})
 sweep("model_sweep_garbled_probe.log", emf, base, probes, extra="probe 465000000 1.2 inf 1.3")
+
+# CHANNEL 2
+# Eight bits and no monitor line: 20 pF with 1 mS at the reset code 79, 12 pF with
+# 0.8 mS at code 0, bit k adds 0.1 pF 2^k and 0.01 mS 2^k; the core and noise as channel 1's
+tank2 = [figure("default_code", 79), figure("default_f", 20e-12), figure("default_s", 1e-3),
+         figure("tank_f", 12e-12), figure("tank_s", 0.8e-3)]
+for bit in range(8):
+    tank2 += [figure(f"bit{bit}_f", 0.1e-12 * 2 ** bit), figure(f"bit{bit}_s", 0.01e-3 * 2 ** bit)]
+tank2 += [figure("short_ohm", 5.0), figure("mute_gain", 0.05), figure("inject_f", 50e-15)]
+RECEIVER = 1 / complex(1e-3, OMEGA * 20e-12)
+noise2 = [figure("noise_zero_nv", E_NV),
+          figure("noise_four_nv", reading(complex(1.0, OMEGA * 4e-9))),
+          figure("noise_ten_nv", reading(complex(1.0, OMEGA * 10e-9))),
+          figure("noise_open_nv", reading(None))]
+front2 = core + tank2 + noise2
+log("model_front2.log", front2)
+log("model_front2_no_bit7.log", [line for line in front2 if not line.startswith("bit7_")])
+log("model_front2_nan.log", [line if not line.startswith("bit7_f") else "bit7_f = nan" for line in front2])
+
+# transistors: pad to load 15.8, 15.3 and 14.8 dB, EMF to load 33, 35 and 33 dB,
+# noise 1.40, 1.20 and 1.15 nV/rtHz; no NOISE mode figures
+chain2 = [figure("chain_gain450_db", 15.8), figure("chain_emf450_db", 33.0), figure("chain_noise450_nv", 1.40),
+          figure("chain_gain500_db", 15.3), figure("chain_emf500_db", 35.0), figure("chain_noise500_nv", 1.20),
+          figure("chain_gain550_db", 14.8), figure("chain_emf550_db", 33.0), figure("chain_noise550_nv", 1.15)]
+log("model_chain2.log", chain2)
+log("model_chain2_garbled.log", chain2[:-1] + ["chain_noise550_nv = 1.15nV"])
+
+# model: tank to load 0.2 dB under the chain, EMF to load 0.4 dB over at 450 MHz and
+# 0.1 dB under at 550, noise 5% high at 450 MHz and 5% low at 550; channel 2 off
+# reads 0 V beside 0.29 V on channel 1
+base2 = [15.8 - 0.05 * i - 0.2 for i in range(21)]
+emf2 = [35.0 - 0.02 * (i - 10) ** 2 + (0.4 if i == 0 else -0.1 if i == 20 else 0.0) for i in range(21)]
+probes2 = {450: (1.47, 5.0, 1.3), 500: (1.20, 4.0, 1.3), 550: (1.0925, 3.0, 1.3)}
+sweep("model_sweep2.log", emf2, base2, probes2, trailer="off 0.000000e+00 2.900000e-01")
+# the same the other way round: EMF 0.1 dB under at 450 MHz and 0.4 over at 550,
+# noise 5% low at 450 MHz and 5% high at 550, and 1 mV left on channel 2 while off
+emf2_swapped = [35.0 - 0.02 * (i - 10) ** 2 + (-0.1 if i == 0 else 0.4 if i == 20 else 0.0) for i in range(21)]
+sweep("model_sweep2_swapped.log", emf2_swapped, base2, {450: (1.33, 5.0, 1.3), 500: (1.20, 4.0, 1.3),
+                                                        550: (1.2075, 3.0, 1.3)},
+      trailer="off 1.000000e-03 2.900000e-01")
+sweep("model_sweep2_no_off.log", emf2, base2, probes2)
+sweep("model_sweep2_garbled_off.log", emf2, base2, probes2, trailer="off nan 2.900000e-01")
+sweep("model_sweep2_short_off.log", emf2, base2, probes2, trailer="off 0.000000e+00")
+sweep("model_sweep2_twice_off.log", emf2, base2, probes2,
+      trailer="off 0.000000e+00 2.900000e-01\noff 0.000000e+00 2.900000e-01")
+sweep("model_sweep2_dead_off.log", emf2, base2, probes2, trailer="off 0.000000e+00 0.000000e+00")
