@@ -257,24 +257,42 @@ MODEL_ERRORS = [("gain_error_450_db", "gain 450"), ("gain_error_db", "gain 500")
                 ("leak_error_db", "short's leak")]
 
 
-def model_section(run, corners):
-    names = MODEL_PARAMETERS + ["gain_min_db"] + [name for name, _ in MODEL_ERRORS]
-    parameters = ["| Corner | " + " | ".join(MODEL_PARAMETERS) + " |", "|---|" + "---|" * len(MODEL_PARAMETERS)]
-    errors = ["| Corner | lowest gain (dB) | " + " | ".join(label for _, label in MODEL_ERRORS) + " |",
-              "|---|---|" + "---|" * len(MODEL_ERRORS)]
+MODEL2_PARAMETERS = [name for name in MODEL_PARAMETERS if name != "monitor_ua"]
+MODEL2_ERRORS = [item for item in MODEL_ERRORS if item[0] not in ("shorted_error_db", "leak_error_db")]
+
+
+def model_tables(run, corners, prefix, parameter_names, error_names):
+    names = [prefix + name for name in parameter_names + ["gain_min_db"] + [name for name, _ in error_names]]
+    parameters = ["| Corner | " + " | ".join(parameter_names) + " |", "|---|" + "---|" * len(parameter_names)]
+    errors = ["| Corner | lowest gain (dB) | " + " | ".join(label for _, label in error_names) + " |",
+              "|---|---|" + "---|" * len(error_names)]
     for corner in corners:
         figures = read_figures(run / "spec" / "model" / corner / "command.log", names)
-        parameters.append(f"| {corner} | " + " | ".join(f"{figures[name]:.4g}" for name in MODEL_PARAMETERS) + " |")
-        errors.append(f"| {corner} | {fmt(figures['gain_min_db'])} | "
-                      + " | ".join(f"{figures[name]:.3f}" for name, _ in MODEL_ERRORS) + " |")
+        parameters.append(f"| {corner} | " + " | ".join(f"{figures[prefix + name]:.4g}" for name in parameter_names)
+                          + " |")
+        errors.append(f"| {corner} | {fmt(figures[prefix + 'gain_min_db'])} | "
+                      + " | ".join(f"{figures[prefix + name]:.3f}" for name, _ in error_names) + " |")
+    return "\n".join(parameters), "\n".join(errors)
+
+
+def model_section(run, corners):
+    parameters, errors = model_tables(run, corners, "", MODEL_PARAMETERS, MODEL_ERRORS)
+    parameters2, errors2 = model_tables(run, corners, "channel2_", MODEL2_PARAMETERS, MODEL2_ERRORS)
     return ("The model bench simulates the blocks at each corner and fits the model's parameters: the coupling "
             "and core gain with the core in the channel, the tank's capacitance and loss at the reset code and for "
             "each bit, the short's resistance, the output mute's gain with blank high, the receiver's noise from "
             "four source impedances, and the monitor current. It then runs the model from the EMF over the band "
             "and compares it with the transistors in the same run, at the band edges, from the EMF and for the "
-            "noise, not only at 500 MHz where the core gain was fitted.\n\n" + "\n".join(parameters)
+            "noise, not only at 500 MHz where the core gain was fitted.\n\n### Channel 1\n\n" + parameters
             + "\n\nThe model's lowest gain over 450 to 550 MHz and its errors against the transistors (dB):\n\n"
-            + "\n".join(errors))
+            + errors + "\n\n### Channel 2\n\nChannel 2 is fitted on farna_dual at its reset code 79 with both "
+            "channels on and the supplies through their bond wires. Its tank is the pad node, so the pads are in "
+            "the fit. The comparison runs through the 5 nH, Q 20 coil with its bond wires, whose noise the model "
+            "counts in the coil's source. A channel that is off gives 0 V at its loads in the model, as "
+            "farna_enable holds them, and its state holds while it is off, so the model does not show the "
+            "wake-up that the dual_wakeup row judges.\n\n" + parameters2
+            + "\n\nChannel 2's lowest gain over 450 to 550 MHz and its errors against the transistors (dB):\n\n"
+            + errors2)
 
 
 def record_section(path):
