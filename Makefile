@@ -60,7 +60,8 @@ crossings: setup
 # RECOVERY WITHOUT BLANK
 # The recovery bench with blank left low and a record 3 us longer at every corner, the blanked case at
 # tt for the curve, and the compression bench at tt. Outside CI: these gate nothing and take about
-# 8 CPU-minutes a corner.
+# 8 CPU-minutes a corner. Without blank signoff sim reports the blanked row missed and exits non-zero,
+# so its status is not taken; doc/recovery.py reads every run and fails on one missing or cut short.
 RECOVERY_RUNS := build/recovery
 RECOVERY_CORNERS := tt ss_cold ss_hot ff_cold ss_hot_low ff_hot_high ss_cold_low ff_cold_high
 
@@ -70,11 +71,11 @@ recovery-open: setup
 	rm -rf $(RECOVERY_RUNS) && mkdir -p $(RECOVERY_RUNS)
 	signoff sim signoff/farna.toml recovery --corner tt --samples 0 --out $(RECOVERY_RUNS)/blank_tt
 	signoff sim signoff/farna.toml compression --corner tt --samples 0 --out $(RECOVERY_RUNS)/compression_tt
-	@pids=""; for corner in $(RECOVERY_CORNERS); do \
+	@for corner in $(RECOVERY_CORNERS); do \
 		echo "signoff sim signoff/farna.toml recovery --corner $$corner --at blank_level=0 --at record_end=4.5u"; \
 		signoff sim signoff/farna.toml recovery --corner $$corner --samples 0 --at blank_level=0 --at record_end=4.5u \
-			--out $(RECOVERY_RUNS)/open_$$corner > $(RECOVERY_RUNS)/open_$$corner.log 2>&1 & pids="$$pids $$!"; \
-	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
+			--out $(RECOVERY_RUNS)/open_$$corner > $(RECOVERY_RUNS)/open_$$corner.log 2>&1 & \
+	done; wait
 	$(PYTHON) doc/recovery.py --runs $(RECOVERY_RUNS) --corners $(RECOVERY_CORNERS) \
 		--output doc/recovery.md --plot doc/recovery.png
 

@@ -51,7 +51,7 @@ xloadn outn farna_load
 .control
 save tankp tankn outp outn
 set wr_singlescale
-print burst_start burst_end > recovery_timing.txt
+print burst_start burst_end record_end > recovery_timing.txt
 let stop = record_end
 tran 20p $&stop 0 20p
 let tank = v(tankp) - v(tankn)

@@ -43,10 +43,21 @@ def read_values(path, names):
 
 
 def read_timing(path):
-    burst_start, burst_end = read_values(path, ("burst_start", "burst_end"))
+    burst_start, burst_end, record_end = read_values(path, ("burst_start", "burst_end", "record_end"))
     if burst_end <= burst_start:
         fail(f"{path}: the burst ends before it starts")
-    return burst_start, burst_end
+    if record_end <= burst_end:
+        fail(f"{path}: the record ends before the burst does")
+    return burst_start, burst_end, record_end
+
+
+# A run that stopped early leaves a short record, which is refused.
+def read_run(folder):
+    burst_start, burst_end, record_end = read_timing(os.path.join(folder, "recovery_timing.txt"))
+    time, tank, load = read_wave(os.path.join(folder, "recovery_wave.txt"))
+    if time[-1] < record_end - 2 * (time[1] - time[0]):
+        fail(f"the record stops at {time[-1]:g} s, before its end at {record_end:g} s")
+    return burst_start, burst_end, time, tank, load
 
 
 def read_wave(path):
@@ -121,8 +132,7 @@ def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR")
     if not folder:
         fail("SIGNOFF_DIR is not set and no folder was given")
-    burst_start, burst_end = read_timing(os.path.join(folder, "recovery_timing.txt"))
-    time, tank, load = read_wave(os.path.join(folder, "recovery_wave.txt"))
+    burst_start, burst_end, time, tank, load = read_run(folder)
     if time[-1] <= burst_end + WINDOW_S:
         fail("the record ends before one window after the burst")
     figures, starts, deviation = analyse(time, tank, load, burst_start, burst_end)

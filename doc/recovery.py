@@ -29,8 +29,7 @@ def run_folder(runs, name, bench):
 
 
 def recovery(folder):
-    burst_start, burst_end = recovery_post.read_timing(str(folder / "recovery_timing.txt"))
-    time, tank, load = recovery_post.read_wave(str(folder / "recovery_wave.txt"))
+    burst_start, burst_end, time, tank, load = recovery_post.read_run(str(folder))
     figures, starts, deviation = recovery_post.analyse(time, tank, load, burst_start, burst_end)
     return figures, (starts - burst_end) * 1e6, deviation
 

@@ -25,7 +25,8 @@ def write_record(folder, gain, length=1.5e-6, burst_peak=0.95):
     tank = np.where((time >= BURST_START) & (time <= BURST_END),
                     burst_peak * np.sin(2 * np.pi * TONE * time), 1e-3 * np.sin(2 * np.pi * TONE * time))
     np.savetxt(folder / "recovery_wave.txt", np.column_stack((time, tank, load)), fmt="%.9e")
-    (folder / "recovery_timing.txt").write_text(f"burst_start = {BURST_START:e}\nburst_end = {BURST_END:e}\n")
+    (folder / "recovery_timing.txt").write_text(
+        f"burst_start = {BURST_START:e}\nburst_end = {BURST_END:e}\nrecord_end = {length - STEP:e}\n")
     return folder
 
 
@@ -123,7 +124,7 @@ def test_missing_wave(tmp_path):
 
 def test_missing_timing(tmp_path):
     write_record(tmp_path, step_gain(0.5, BURST_END + 300e-9))
-    (tmp_path / "recovery_timing.txt").write_text(f"burst_start = {BURST_START:e}\n")
+    (tmp_path / "recovery_timing.txt").write_text(f"burst_start = {BURST_START:e}\nrecord_end = 1.4e-6\n")
     result, figures = run_folder(tmp_path)
     assert_rejected(result, figures)
     assert "no burst_end" in result.stderr
@@ -155,3 +156,13 @@ def test_no_folder():
     env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     result, figures = postscript.run(SCRIPT, env=env)
     assert_rejected(result, figures)
+
+
+def test_stopped_early(tmp_path):
+    # the deck asked for 2 us and the record stops at 1.5 us
+    write_record(tmp_path, step_gain(0.5, BURST_END + 300e-9))
+    (tmp_path / "recovery_timing.txt").write_text(
+        f"burst_start = {BURST_START:e}\nburst_end = {BURST_END:e}\nrecord_end = 2e-6\n")
+    result, figures = run_folder(tmp_path)
+    assert_rejected(result, figures)
+    assert "before its end" in result.stderr
