@@ -276,11 +276,11 @@ run that covers it now.
        switches' residue
      - serious
      - farna_pad adds 0.85 pF of pad metal a pad, from a capacitance extraction of the kit's pad
-       layout. The wide bank's unit, switch and fixed part were sized from trim_wide runs at
+       layout, and 82 fF for the diodes' sidewalls, which the kit's pad netlist loses (it passes
+       pj where the diode subcircuits take perim). The wide bank's unit, switch and fixed part were sized from trim_wide runs at
        both class corners, which measured about 3.1 pF of non-MIM capacitance across the tank.
      - ``trim_wide_reach_low``, ``trim_wide_reach_high``, ``trim_wide_step_*``,
-       ``trim_wide_reversals_*``, ``trim_wide_nf_*`` (trim_wide bench, every corner); the pad
-       diodes' lost sidewall stands in signoff/pending as ``pad_diode_perimeter``
+       ``trim_wide_reversals_*``, ``trim_wide_nf_*`` (trim_wide bench, every corner)
    * - D6. The first channel enable's NMOS pass on the tail feed starved the tail at ss, -40 C,
        1.62 V (channel 2 read 9.08 dB at ss_cold_low)
      - serious

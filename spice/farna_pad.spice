@@ -12,4 +12,10 @@ cmetal_vss core vss 373f
 cmetal_vdd core vdd 422f
 cbond_vss pad vss 41f
 cbond_vdd pad vdd 12f
+
+* DIODE SIDEWALLS
+* The kit's pad netlist passes its diodes pj, which the kit's diode subcircuits do not
+* take (theirs is perim), so ngspice drops every sidewall. This is their capacitance at
+* 0 V: one pad reads 0.420 pF of diodes with perim=102 against 0.338 pF as netlisted.
+cside core vss 82f
 .ends farna_pad
