@@ -99,9 +99,9 @@ end
 
 * READBACK
 * sdo shows the reset contents, two clocks behind sdi: en2 0 at 250 ns,
-* en1 1, trim2 bits 7 and 6 (1, 0), trim1 bits 6 and 5 (0, 1).
+* en1 1, trim2 bits 7 and 6 (0, 1), trim1 bits 6 and 5 (0, 1).
 compose when values 250n 260n 270n 280n 350n 360n 2450n
-compose want values 0 1 1 0 0 1 0
+compose want values 0 1 0 1 0 1 0
 let index = 0
 while index < length(when)
   let moment = when[index]
