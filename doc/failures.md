@@ -224,3 +224,7 @@ These were met in hand ngspice runs of farna_top with the coil, with the corner 
 - Seen: the model's core gain came from a deck of the core alone, which read 1.08 dB above the channel at ss_hot_low and hid the channel's gain there. Fix: the core's gain is measured with the core in farna_top.
 - Seen: the first tone injection left out the current's drop across the tank's series resistance, so the tone at the tank read 8% low with the short closed. The logic bench's blank check in LOOPBACK caught it, and the drop is now in the model.
 - The noise fit from two of the test sources leaves 0.24 dB of error at 500 MHz at tt (model_noise_500). A least-squares fit over all three would tighten it.
+
+## CMFB step stalled again
+
+- Seen: in the first `make test` with farna_enable and farna_mute in farna_top, mismatch sample 6 of the cmfb bench at tt ran its closed-loop step for over 8 minutes of CPU, where the others took seconds, although the bench sets rshunt. Fix: gear integration for the step. Sample 6 then takes 19 s by hand, and the nominal run at tt reads 0.936% of overshoot against 0.932% under the trapezoidal rule.
