@@ -58,9 +58,8 @@ alter @itian[acmag] = 0
 alter @vtian[pulse] = [ 0 10m 1u 100p 100p 1 2 ]
 * 1 Gohm from every node to ground and gear integration for the step. Without the shunt
 * Newton took about 27 iterations a time point in two mismatch samples at tt and the
-* transient stalled near 1 ps; with the channel enable and the output mute another sample
-* stalled under the trapezoidal rule. Gear reads the same overshoot at tt (0.936 against
-* 0.932%).
+* transient stalled near 1 ps; with the channel enable another sample stalled under the
+* trapezoidal rule. Gear reads the same overshoot at tt (0.936 against 0.932%).
 option rshunt=1e9
 option method=gear
 tran 0.1n 1.5u 0 0.1n

@@ -32,11 +32,15 @@ proc read_figures {path names} {
 }
 
 # RUN
+# ngspice buffers its output but not its messages, so the two go to files of their
+# own: a note such as "Starting dynamic gmin stepping" once split a printed figure.
 proc simulate {folder deck} {
     set log [file rootname $deck].log
-    if {[catch {exec ngspice -b $deck >& $log}]} {
-        error "ngspice failed on $deck: see [file join $folder $log]"
+    set messages [file rootname $deck].err
+    if {[catch {exec ngspice -b $deck > $log 2> $messages}]} {
+        error "ngspice failed on $deck: see [file join $folder $log] and $messages"
     }
+    check_log [file join $folder $messages]
     return [file join $folder $log]
 }
 

@@ -145,7 +145,7 @@ set bank_bits {1 7 2 8}
 proc front_names {channel} {
     global bank_bits
     set names {coupling_1meg coupling_50meg coupling_500meg core_50meg core_500meg default_code default_f default_s
-        tank_f tank_s short_ohm mute_gain inject_f noise_zero_nv noise_four_nv noise_ten_nv noise_open_nv}
+        tank_f tank_s short_ohm inject_f noise_zero_nv noise_four_nv noise_ten_nv noise_open_nv}
     if {$channel == 1} { lappend names monitor_ua }
     for {set bit 0} {$bit < [dict get $bank_bits $channel]} {incr bit} { lappend names bit${bit}_f bit${bit}_s }
     return $names
@@ -173,7 +173,7 @@ proc model_parameters {buffer_log front_log {temp_c 27} {channel 1}} {
     }
     set output_hp [expr {1.0 / (2.0 * acos(-1) * $dc_block_f * ($cable_ohm + $rout))}]
     lassign [noise_fit $front] noise_nv return_s return_f
-    foreach name {tank_f short_ohm mute_gain inject_f monitor_ua} {
+    foreach name {tank_f short_ohm inject_f monitor_ua} {
         if {[dict exists $front $name] && [dict get $front $name] <= 0} {
             error "$front_log: $name is not positive: [dict get $front $name]"
         }
@@ -189,7 +189,6 @@ proc model_parameters {buffer_log front_log {temp_c 27} {channel 1}} {
         dict set parameters BIT${bit}_S [dict get $front bit${bit}_s]
     }
     dict set parameters SHORT_OHM [dict get $front short_ohm]
-    dict set parameters MUTE_GAIN [dict get $front mute_gain]
     dict set parameters INJECT_F [dict get $front inject_f]
     if {$channel == 1} { dict set parameters MONITOR_UA [dict get $front monitor_ua] }
     dict set parameters TEMP_C $temp_c

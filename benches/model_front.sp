@@ -28,8 +28,6 @@ vmode_tone tone_drive_on 0 0
 rmode_tone tone_drive_on tone_on 1k
 vmode_mon mon_drive 0 0
 rmode_mon mon_drive mon_on 1k
-vblank blank_drive 0 0
-rblank blank_drive blank 1k
 
 * TESTER PINS
 xtester tone tone_drive farna_tester
@@ -107,17 +105,6 @@ ac lin 1 1meg 1meg
 let short_ohm = mag(v(tankp) - v(tankn))
 print short_ohm
 alter vmode_short dc = 0
-
-* OUTPUT MUTE
-* core outputs over the tank at 500 MHz with blank high, against blank low
-ac lin 1 500meg 500meg
-let core_open = mag((v(xdut.lnap) - v(xdut.lnan)) / (v(tankp) - v(tankn)))
-set core_open_value = "$&core_open"
-alter vblank dc = const.supply
-ac lin 1 500meg 500meg
-let mute_gain = mag((v(xdut.lnap) - v(xdut.lnan)) / (v(tankp) - v(tankn))) / $core_open_value
-print mute_gain
-alter vblank dc = 0
 
 * TONE PATH
 * LOOPBACK without the coil; the tone's current over the tank voltage it makes

@@ -36,8 +36,6 @@ rmode_short short_drive short_on 1k
 vmode_tone tone_drive_on 0 0
 rmode_tone tone_drive_on tone_on 1k
 rmode_mon mon_on 0 1k
-vblank blank_drive 0 0
-rblank blank_drive blank 1k
 ren1 gnd_drive en1 1k
 ven2 en2_drive 0 {vdd}
 ren2 en2_drive en2 1k
@@ -113,16 +111,6 @@ ac lin 1 1meg 1meg
 let short_ohm = mag(v(pad2p) - v(pad2n))
 print short_ohm
 alter vmode_short dc = 0
-
-* OUTPUT MUTE
-ac lin 1 500meg 500meg
-let core_open = mag((v(xdut.lnap2) - v(xdut.lnan2)) / (v(pad2p) - v(pad2n)))
-set core_open_value = "$&core_open"
-alter vblank dc = const.supply
-ac lin 1 500meg 500meg
-let mute_gain = mag((v(xdut.lnap2) - v(xdut.lnan2)) / (v(pad2p) - v(pad2n))) / $core_open_value
-print mute_gain
-alter vblank dc = 0
 
 * TONE PATH
 alter iprobe acmag = 0

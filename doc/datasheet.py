@@ -249,7 +249,7 @@ def folder_of(where):
 
 # MODEL
 MODEL_PARAMETERS = ["tank_coupling", "core_gain", "core_pole_hz", "buffer_gain", "buffer_rout_ohm", "noise_nv",
-                    "tank_f", "short_ohm", "mute_gain", "monitor_ua"]
+                    "tank_f", "short_ohm", "monitor_ua"]
 MODEL_ERRORS = [("gain_error_450_db", "gain 450"), ("gain_error_db", "gain 500"), ("gain_error_550_db", "gain 550"),
                 ("emf_error_450_db", "EMF 450"), ("emf_error_500_db", "EMF 500"), ("emf_error_550_db", "EMF 550"),
                 ("noise_error_450_db", "noise 450"), ("noise_error_500_db", "noise 500"),
@@ -280,7 +280,7 @@ def model_section(run, corners):
     parameters2, errors2 = model_tables(run, corners, "channel2_", MODEL2_PARAMETERS, MODEL2_ERRORS)
     return ("The model bench simulates the blocks at each corner and fits the model's parameters: the coupling "
             "and core gain with the core in the channel, the tank's capacitance and loss at the reset code and for "
-            "each bit, the short's resistance, the output mute's gain with blank high, the receiver's noise from "
+            "each bit, the short's resistance, the receiver's noise from "
             "four source impedances, and the monitor current. It then runs the model from the EMF over the band "
             "and compares it with the transistors in the same run, at the band edges, from the EMF and for the "
             "noise, not only at 500 MHz where the core gain was fitted.\n\n### Channel 1\n\n" + parameters

@@ -243,9 +243,10 @@ run that covers it now.
        DC blocks and left the gain within 1 dB only 0.92 us after the burst at tt
      - serious
      - A blank pin (100 kohm pull-down in farna_bias) closes every tank short through a NOR with
-       short_on in farna_short's own gate drive, with no clock in its path. farna_mute shorts
-       each core's outputs while blank is high, because with the tank short alone a 1.5 V burst
-       still left 0.15 V at the tank and clipped the followers (doc/failures.md).
+       short_on in farna_short's own gate drive, with no clock in its path. A burst of 0.95 V
+       at the tank leaves tens of mV across the short, under the 1 dB compression point. A
+       larger burst of 1.5 V leaves 0.15 V and still clips the followers; an output mute that
+       cured it cost 0.1 dB of gain and was taken out (doc/failures.md).
      - ``recovery_blank_1db`` (recovery bench at tt, ff_cold and ss_cold_low), with
        ``recovery_blank_02db`` and ``recovery_blank_tank`` printed; ``compression_tank`` at tt;
        the case without blank at every corner in ``make recovery-open`` (doc/recovery.md), outside CI
@@ -259,7 +260,7 @@ run that covers it now.
        were flat, and it started at the tank, not at the coil's EMF
      - serious
      - The model starts at the EMF with the coil, a tank whose capacitance and loss follow the
-       code bit by bit, the short as its resistance, the output mute, and a receiver noise with
+       code bit by bit, the short as its resistance, and a receiver noise with
        a correlated current into the tank, fitted from four source impedances. The model bench
        compares it where it was not fitted.
      - ``model_gain_450``, ``model_gain_550``, ``model_emf_450`` to ``model_emf_550``,

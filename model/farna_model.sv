@@ -33,7 +33,6 @@ module farna_model #(
   parameter real BIT6_S          = 0.64e-3,
   parameter real BIT7_S          = 0.0,
   parameter real SHORT_OHM       = 4.8,       // farna_short closed
-  parameter real MUTE_GAIN       = 0.20,      // core outputs with blank high, against blank low
   parameter real INJECT_F        = 50.0e-15,  // tone pin to tank through farna_inject
   parameter real TEMP_C          = 27.0,
 
@@ -182,7 +181,6 @@ module farna_model #(
   real input_last;
   real gate;
   real core;
-  real core_out;                              // after farna_mute
   real follower;
   real load;
 
@@ -196,7 +194,6 @@ module farna_model #(
     input_last  = 0.0;
     gate        = 0.0;
     core        = 0.0;
-    core_out    = 0.0;
     follower    = 0.0;
     load        = 0.0;
     tank        = 0.0;
@@ -212,7 +209,7 @@ module farna_model #(
     real receiver_v, short_a, coil_v;
     real drive, inject, charge;
     real step, rhs1, rhs2, next_current, next_capacitor;
-    real gate_next, core_next, core_out_next, follower_next, load_next;
+    real gate_next, core_next, follower_next, load_next;
 
     if (!settled || {trim, shorted, coil_on} !== settings) begin
       update();
@@ -271,15 +268,13 @@ module farna_model #(
     // RECEIVER
     gate_next     = (TANK_COUPLING * (tank + noise - input_last) + (1.0 - INPUT_K) * gate) / (1.0 + INPUT_K);
     core_next     = (CORE_GAIN * CORE_K * (gate_next + gate) - (CORE_K - 1.0) * core) / (1.0 + CORE_K);
-    core_out_next = blank ? MUTE_GAIN * core_next : core_next;
-    follower_next = (core_out_next - core_out + (1.0 - BUFFER_K) * follower) / (1.0 + BUFFER_K);
+    follower_next = (core_next - core + (1.0 - BUFFER_K) * follower) / (1.0 + BUFFER_K);
     load_next     = BUFFER_GAIN * LOAD_DIVIDER * follower_next;
 
     noise      <= receiver_v;
     input_last <= tank + noise;
     gate       <= gate_next;
     core       <= core_next;
-    core_out   <= core_out_next;
     follower   <= follower_next;
     load       <= load_next;
     out        <= (load_next - load + (1.0 - OUTPUT_K) * out) / (1.0 + OUTPUT_K);

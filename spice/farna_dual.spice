@@ -8,7 +8,6 @@
 .include farna_inject.spice
 .include farna_bias.spice
 .include farna_enable.spice
-.include farna_mute.spice
 
 .subckt farna_dual tankp1 tankn1 pad2p pad2n outp1 outn1 outp2 outn2 tone atest iref rst_n clk step sdi sen
 + short_on tone_on tone_gnd mon_on en1 en2
@@ -28,7 +27,6 @@ xen1 en1 nbias1 nbias_core1 ncmfb ncmfb_core1 vbuf vbuf1 nbuf nbuf1 outp1 outn1 
 xcore1 tankp1 tankn1 lnap1 lnan1 cmmid1 cmmid1 vbn vbp nbias_core1 ncmfb_core1 vcm imon1 core_vdd1 core_vss1 farna_core
 rcorevdd1 vdd core_vdd1 0.8
 rcorevss1 core_vss1 vss 0.5
-xmute1 lnap1 lnan1 blank vdd vss farna_mute
 xbufp1 lnap1 outp1 vbuf1 nbuf1 vdd vss farna_buffer
 xbufn1 lnan1 outn1 vbuf1 nbuf1 vdd vss farna_buffer
 cwtp1 tankp1 vss 50f
@@ -46,7 +44,6 @@ xen2 en2 nbias2 nbias_core2 ncmfb ncmfb_core2 vbuf vbuf2 nbuf nbuf2 outp2 outn2 
 xcore2 tankp2 tankn2 lnap2 lnan2 cmmid2 cmmid2 vbn vbp nbias_core2 ncmfb_core2 vcm imon2 core_vdd2 core_vss2 farna_core
 rcorevdd2 vdd core_vdd2 0.8
 rcorevss2 core_vss2 vss 0.5
-xmute2 lnap2 lnan2 blank vdd vss farna_mute
 xbufp2 lnap2 outp2 vbuf2 nbuf2 vdd vss farna_buffer
 xbufn2 lnan2 outn2 vbuf2 nbuf2 vdd vss farna_buffer
 * tank routing from the pads, estimate

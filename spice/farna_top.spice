@@ -6,7 +6,6 @@
 .include farna_inject.spice
 .include farna_bias.spice
 .include farna_enable.spice
-.include farna_mute.spice
 
 .subckt farna_top tankp tankn outp outn tone atest iref rst_n clk step sdi sen short_on tone_on tone_gnd mon_on
 + trim6 trim5 trim4 trim3 trim2 trim1 trim0 blank vdd vss
@@ -21,8 +20,6 @@ xcore tankp tankn lnap lnan cmmid cmmid vbn vbp nbias_core ncmfb_core vcm imon c
 * capacitance-only extraction leaves out; the rail bench doubles both
 rcorevdd vdd core_vdd 0.8
 rcorevss core_vss vss 0.5
-* the core's outputs are shorted while blank is high
-xmute lnap lnan blank vdd vss farna_mute
 xbufp lnap outp vbuf_buf nbuf_buf vdd vss farna_buffer
 xbufn lnan outn vbuf_buf nbuf_buf vdd vss farna_buffer
 

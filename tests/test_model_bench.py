@@ -37,7 +37,6 @@ def test_parameters_known_answer():
     assert figures["bit5_f"] == pytest.approx(3.2e-12)
     assert figures["bit6_s"] == pytest.approx(0.64e-3)
     assert figures["short_ohm"] == pytest.approx(5.0)
-    assert figures["mute_gain"] == pytest.approx(0.05)
     assert figures["inject_f"] == pytest.approx(50e-15)
     assert figures["monitor_ua"] == pytest.approx(101.5)
     assert figures["temp_c"] == pytest.approx(105)

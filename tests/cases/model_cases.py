@@ -57,7 +57,7 @@ tank = [figure("default_code", 46), figure("monitor_ua", 101.5),
         figure("tank_f", 11e-12), figure("tank_s", 0.9e-3)]
 for bit in range(7):
     tank += [figure(f"bit{bit}_f", 0.1e-12 * 2 ** bit), figure(f"bit{bit}_s", 0.01e-3 * 2 ** bit)]
-tank += [figure("short_ohm", 5.0), figure("mute_gain", 0.05), figure("inject_f", 50e-15)]
+tank += [figure("short_ohm", 5.0), figure("inject_f", 50e-15)]
 
 # NOISE PARAMETERS
 # e = 1.3 nV/rtHz and y = -0.4 mS + j omega (-0.3 pF); a source Z reads e |1 + y Z'|
@@ -126,7 +126,7 @@ tank2 = [figure("default_code", 79), figure("default_f", 20e-12), figure("defaul
          figure("tank_f", 12e-12), figure("tank_s", 0.8e-3)]
 for bit in range(8):
     tank2 += [figure(f"bit{bit}_f", 0.1e-12 * 2 ** bit), figure(f"bit{bit}_s", 0.01e-3 * 2 ** bit)]
-tank2 += [figure("short_ohm", 5.0), figure("mute_gain", 0.05), figure("inject_f", 50e-15)]
+tank2 += [figure("short_ohm", 5.0), figure("inject_f", 50e-15)]
 RECEIVER = 1 / complex(1e-3, OMEGA * 20e-12)
 noise2 = [figure("noise_zero_nv", E_NV),
           figure("noise_four_nv", reading(complex(1.0, OMEGA * 4e-9))),

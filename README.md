@@ -1,6 +1,6 @@
 # FARNA
 
-FARNA is a 450 to 550 MHz differential low-noise receive front end for a portable high-field NMR spectroscopy chip on SKY130 (sky130A). The receive coil and on-chip MIM capacitors form a parallel tank with a passive gain near its Q of 5.5. A 7-bit binary bank of switched MIM capacitors re-centres the tank on any Larmor frequency from 450 to 550 MHz at every corner, set through a 24-bit serial register. A complementary current-reuse LNA amplifies the tank voltage. Its NMOS and PMOS input pairs are stacked on one 5 mA current and AC-coupled from the tank, with their drains tied, and two series res_high_po resistors across the outputs set the gain. A CMFB amplifier senses their midpoint and steers the PMOS tail. A source follower on each side drives an AC-coupled 50 ohm cable. For production testers, which have no coil, a small sequencer can short the input for a noise test, inject a tone through a capacitive attenuator, and route a 1:50 copy of the NMOS tail current to a test pin. A blank pin shorts the tank and mutes the LNA's outputs during a transmit pulse.
+FARNA is a 450 to 550 MHz differential low-noise receive front end for a portable high-field NMR spectroscopy chip on SKY130 (sky130A). The receive coil and on-chip MIM capacitors form a parallel tank with a passive gain near its Q of 5.5. A 7-bit binary bank of switched MIM capacitors re-centres the tank on any Larmor frequency from 450 to 550 MHz at every corner, set through a 24-bit serial register. A complementary current-reuse LNA amplifies the tank voltage. Its NMOS and PMOS input pairs are stacked on one 5 mA current and AC-coupled from the tank, with their drains tied, and two series res_high_po resistors across the outputs set the gain. A CMFB amplifier senses their midpoint and steers the PMOS tail. A source follower on each side drives an AC-coupled 50 ohm cable. For production testers, which have no coil, a small sequencer can short the input for a noise test, inject a tone through a capacitive attenuator, and route a 1:50 copy of the NMOS tail current to a test pin. A blank pin shorts the tank during a transmit pulse.
 
 The two-channel die, farna_dual, holds this channel for the on-chip coil beside a second channel for an off-chip coil of 4 to 6 nH with a Q of 15 to 30 (bond wires included). The second channel has the same drawn LNA and followers behind the kit's analog pads with their ESD diodes, and an 8-bit bank. One bias block serves both channels, and each can be powered down by its enable bit in the register. farna_top, the single channel, is what the specification's rows judge.
 
@@ -20,14 +20,13 @@ Every block is transistors from the sky130A PDK. farna_core, the LNA with its CM
   farna_bank   7 bits of 2^k x 0.101 pF, MIM -- NMOS switch -- MIM, 40 kohm ties (trim1_6..trim1_0)
   farna_short  TG across the tank (short_on OR blank)
   farna_inject tone -- TG (tone_on) -- inj -- 0.1 pF --> tankp1, shunt on inj (tone_gnd), interlocked
-  farna_mute   TG across lnap1, lnan1 (blank)
   farna_enable en1 low: tail feed cut, tail, CMFB, sink and follower gates and outputs to vss
 
  channel 2, off-chip coil through two bond wires
- EMF -- coil -- 1 nH --+ pad2p -- farna_pad (ESD diodes, pad metal) --+ tankp2 -- same core, mute, followers --> outp2, outn2
+ EMF -- coil -- 1 nH --+ pad2p -- farna_pad (ESD diodes, pad metal) --+ tankp2 -- same core and followers --> outp2, outn2
                        + pad2n -- farna_pad -------------------------+ tankn2
   farna_bank_wide 8 bits of 2^k x 0.114 pF with its fixed part and ties (trim2_7..trim2_0)
-  farna_short, farna_inject, farna_mute and farna_enable (en2) as on channel 1, on the same pins
+  farna_short, farna_inject and farna_enable (en2) as on channel 1, on the same pins
 
  shared
   farna_bias   iref 100 uA --> mirrors, a tail feed for each channel, replicas, vcm, vbuf, monitor switch to atest
@@ -197,7 +196,6 @@ The tools must be on the machine: ngspice 45 with XSPICE and its Icarus co-simul
 - vcm comes from a replica of the CMFB pair over a resistor, not from half the supply, so that it falls with the threshold at 105 C, where the PMOS pair needs the headroom. The PMOS tail is 3600 um and the CMFB pair and tail 144 um, so that every tail stays saturated at every corner (doc/failures.md).
 - The register's sen and sdi synchronizers reset low, the level the pull-downs hold, where step's reset high. A release of reset with sen low then gives no load.
 - The followers' gate bias vbuf is 0.86 of the supply and Cb is 1.5 pF, which lifts the gain at the hot corners. The PMOS pair is 296 um wide (148 fingers), so that each device splits into four equal units.
-- blank also closes farna_mute, a transmission gate across each core's outputs, besides the tank short. With the short alone, a burst of 1.5 V at the tank left 0.15 V across it and still clipped the followers (doc/failures.md).
 - Channel 2's bank has 10.7 um units (0.114 pF a step) and 40 um switch instances, 2^k of them a bit, and its pads add 0.63 pF across the tank with their metal, not 0.23 pF. Its MIM takes about 66,000 um2.
 - farna_top contains the same farna_enable as farna_dual's channels, with its enable tied on, so the specification's rows judge the channel as it is built there.
 - The benches simulate the project's own extraction of farna_core (`make layout`): Magic's flat netlist with the parallel fingers of each device merged into one device with nf, as in the schematic, each device with the junction areas of its own strips and the dummies dropped. signoff checks it against the schematic and against Magic's wiring capacitance.

@@ -1,6 +1,6 @@
 # FARNA datasheet
 
-FARNA is a differential low-noise receive front end for a 500 MHz NMR coil, on SKY130 (sky130A). The coil and an on-chip MIM capacitor form a parallel tank with a passive gain near its Q of 5.5. A complementary current-reuse LNA amplifies the tank voltage: its NMOS and PMOS input pairs are stacked on one 5 mA current, AC-coupled from the tank with their drains tied, and two series res_high_po resistors across the outputs set the gain. A CMFB amplifier holds the output common mode by steering the PMOS tail. A source follower on each side drives an AC-coupled 50 ohm cable. A 7-bit binary bank of MIM capacitors re-centres the tank on any Larmor frequency from 450 to 550 MHz at every corner, set through a 24-bit serial register. A blank pin shorts the tank and mutes the LNA's outputs during a transmit pulse. A small sequencer, clocked by a production tester, can short the input for a noise test, inject a tone through a capacitive attenuator, and route a 1:50 copy of the LNA's tail current to a test pin.
+FARNA is a differential low-noise receive front end for a 500 MHz NMR coil, on SKY130 (sky130A). The coil and an on-chip MIM capacitor form a parallel tank with a passive gain near its Q of 5.5. A complementary current-reuse LNA amplifies the tank voltage: its NMOS and PMOS input pairs are stacked on one 5 mA current, AC-coupled from the tank with their drains tied, and two series res_high_po resistors across the outputs set the gain. A CMFB amplifier holds the output common mode by steering the PMOS tail. A source follower on each side drives an AC-coupled 50 ohm cable. A 7-bit binary bank of MIM capacitors re-centres the tank on any Larmor frequency from 450 to 550 MHz at every corner, set through a 24-bit serial register. A blank pin shorts the tank during a transmit pulse. A small sequencer, clocked by a production tester, can short the input for a noise test, inject a tone through a capacitive attenuator, and route a 1:50 copy of the LNA's tail current to a test pin.
 
 The two-channel die, farna_dual, holds this channel for the on-chip coil and a second channel with the same LNA and followers behind the kit's analog pads, for an off-chip coil of 4 to 6 nH with a Q of 15 to 30, re-centred by an 8-bit bank. One bias block serves both, and each channel can be powered down from the register.
 
@@ -35,7 +35,7 @@ The two-channel die, farna_dual, holds this channel for the on-chip coil and a s
 | sdi | digital in | register data, most significant bit first, 100 kohm pull-down |
 | sen | digital in | register enable, shifts while high and loads on its fall, 100 kohm pull-down |
 | sdo | digital out | register read-back, the previous contents |
-| blank | digital in | shorts every tank and mutes the LNA outputs while high, asynchronously, 100 kohm pull-down |
+| blank | digital in | shorts every tank while high, asynchronously, 100 kohm pull-down |
 | vdd, vss | supply | 1.8 V and ground |
 | tankp1, tankn1 | analog in | farna_dual: channel 1's tank, on-chip coil |
 | pad2p, pad2n | analog in | farna_dual: channel 2's analog pads with ESD diodes, off-chip coil through bond wires |
@@ -95,7 +95,7 @@ A tester sequence is: hold rst_n low, release it with step low, then pulse step 
 
 In farna_dual each channel has an enable from the register (en1, en2). While en is low, farna_enable cuts the channel's tail feed and pulls its NMOS tail, CMFB tail, follower sink and follower gates and both outputs to vss, so the channel draws nothing from its core, CMFB and followers and its outputs sit at 0 V. The reference, the mirrors, the dividers and the register stay on while either channel is on. A channel that is switched on settles as at start-up: the dual_wakeup row gives the time from en2 rising to both its core's and its outputs' common mode within 10 mV of their final values. farna_top, the single channel, has the same block with its enable tied on.
 
-blank closes every channel's tank short and the transmission gate across each core's outputs (farna_mute) while it is high, whatever the sequencer holds, and releases them when it falls. It acts in the switch blocks' own gate drive, so the logic's outputs stay flop-driven and the tone interlock is unchanged. A tester or the transmitter drives it over the whole transmit pulse. The recovery bench drives a 1 us, 500 MHz burst whose EMF gives 0.95 V peak differential at the tank at tt with blank low, holds blank from 10 ns before the burst to its end, and reads a small probe tone's gain in 20 ns windows; the rows recovery_blank_1db and recovery_blank_02db below give the time from the end of the burst. Without blank the same burst clips the followers and charges the DC blocks, and the gain takes a few microseconds to return. `make recovery-open` runs that case at every corner outside CI and writes doc/recovery.md with the curve below.
+blank closes every channel's tank short while it is high, whatever the sequencer holds, and releases it when it falls. It acts in farna_short's own gate drive, as an OR with short_on, so the logic's outputs stay flop-driven and the tone interlock is unchanged. A tester or the transmitter drives it over the whole transmit pulse. The recovery bench drives a 1 us, 500 MHz burst whose EMF gives 0.95 V peak differential at the tank at tt with blank low, holds blank from 10 ns before the burst to its end, and reads a small probe tone's gain in 20 ns windows; the rows recovery_blank_1db and recovery_blank_02db below give the time from the end of the burst. Without blank the same burst clips the followers and charges the DC blocks, and the gain takes a few microseconds to return. `make recovery-open` runs that case at every corner outside CI and writes doc/recovery.md with the curve below.
 
 ![Gain after the burst, with and without blank](recovery.png)
 

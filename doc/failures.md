@@ -210,13 +210,13 @@ These were met in hand ngspice runs of farna_top with the coil, with the corner 
 
 ## Power-down
 
-- Seen: with the first farna_enable, channel 2 read 9.86 dB at ss_cold and 9.08 dB at ss_cold_low (dual_ac), farna_top's lowest in-band gain fell from 12.76 to 11.63 dB at ss_hot_low (ac bench), and the trim bench read a noise figure of 5.37 dB at 450 MHz at ss_cold_low. Cause: the tail feed's pass switch was an nfet_01v8 with its source near 0.8 V and its body at vss, which cannot carry 100 uA at the slow corners at 1.62 V, so the tail diode's gate fell and the tail current with it. 40 um was still not enough. Fix: lvt pass devices; farna_top reads 12.61 dB at ss_hot_low with the output mute below.
+- Seen: with the first farna_enable, channel 2 read 9.86 dB at ss_cold and 9.08 dB at ss_cold_low (dual_ac), farna_top's lowest in-band gain fell from 12.76 to 11.63 dB at ss_hot_low (ac bench), and the trim bench read a noise figure of 5.37 dB at 450 MHz at ss_cold_low. Cause: the tail feed's pass switch was an nfet_01v8 with its source near 0.8 V and its body at vss, which cannot carry 100 uA at the slow corners at 1.62 V, so the tail diode's gate fell and the tail current with it. 40 um was still not enough. Fix: lvt pass devices. farna_top's 500 MHz gain at ss_hot_low is then 12.99 dB against 13.01 dB before the enable (ac bench).
 - Seen: under the default trapezoidal rule, channel 2's tank in the wake-up bench pumped up to 1.77 V over microseconds and its common mode collapsed. Cause: the kit's ESD diodes in the pad have an internal series resistance under 1 nohm, which leaves the matrix ill-conditioned. Gear holds tt and the ss corners. At the ff corners the tank still wanders by some hundred mV and dual_wakeup reads 10.9 to 11.0 us, the length of the bench, against 10 us. With the diodes' series resistance set to 0 in a scratch copy, as the kit's own ESD wrappers do, the three read 2.80 to 3.10 us. The row stays in signoff/pending, because the pad is the kit's cell.
 - A `meas ... find at=` on a one-point AC sweep fails ("out of interval"), so the dual decks use `let` and `print`. A `save` line in a noise deck aborts the noise analysis.
 
 ## Transmit blanking
 
-- Seen: with blank closing only the tank short, a burst whose EMF gave 1.5 V at the tank still left 0.15 V across the short, and the gain stayed 1.1 dB low 0.37 us after the burst at tt (recovery bench by hand, 1.6 us record). Cause: the EMF drives the short through the coil's 20 ohm of reactance, so the short takes the burst down by only about 20 dB, and 0.15 V at the tank is over twice the compression point. The followers clipped and charged the DC blocks as without blank. Fix: farna_mute, a transmission gate across each core's outputs on blank. The same burst then recovers to 1 dB in 17 ns. At the specification's 0.95 V burst the short alone recovers in 17 ns too, and the mute is kept for the larger bursts a probe can couple. It costs about 0.1 dB of gain at tt and 0.15 dB at ss_hot_low.
+- Seen: with blank closing only the tank short, a burst whose EMF gave 1.5 V at the tank still left 0.15 V across the short, and the gain stayed 1.1 dB low 0.37 us after the burst at tt (recovery bench by hand, 1.6 us record). Cause: the EMF drives the short through the coil's 20 ohm of reactance, so the short takes the burst down by only about 20 dB, and 0.15 V at the tank is over twice the compression point. The followers clipped and charged the DC blocks as without blank. A transmission gate across each core's outputs on blank (an output mute) cured it: the same burst recovered to 1 dB in 17 ns. At the 0.95 V burst the short alone recovers in 17 ns too (recovery bench at tt, blank held, mute left out). The mute cost about 0.1 dB of gain at every corner, and the mismatch spread at ss_hot_low was already at 2.55 dB against the 2.5 dB goal, so it was taken out. A burst well above 1 V at the tank is not covered.
 - Seen: the first burst level was set from a tank-to-EMF ratio of 1.945, which turned out to be v(tankp, tankn) over v(emf), the EMF source's node voltage to ground and not the EMF. The burst then gave 1.5 V at the tank. Fix: the burst's EMF (0.18 V) was set from transient runs at tt, where it gives 0.95 V peak differential at the tank. The tank also compresses: 0.31 V of EMF gives only 1.26 V.
 
 ## Model from the EMF
@@ -227,4 +227,4 @@ These were met in hand ngspice runs of farna_top with the coil, with the corner 
 
 ## CMFB step stalled again
 
-- Seen: in the first `make test` with farna_enable and farna_mute in farna_top, mismatch sample 6 of the cmfb bench at tt ran its closed-loop step for over 8 minutes of CPU, where the others took seconds, although the bench sets rshunt. Fix: gear integration for the step. Sample 6 then takes 19 s by hand, and the nominal run at tt reads 0.936% of overshoot against 0.932% under the trapezoidal rule.
+- Seen: in the first `make test` with farna_enable in farna_top, mismatch sample 6 of the cmfb bench at tt ran its closed-loop step for over 8 minutes of CPU, where the others took seconds, although the bench sets rshunt. Fix: gear integration for the step. Sample 6 then takes 19 s by hand, and the nominal run at tt reads 0.936% of overshoot against 0.932% under the trapezoidal rule.
