@@ -291,7 +291,7 @@ run that covers it now.
        wake within 10 us
      - serious
      - farna_enable cuts the channel's tail feed and pulls its tail, CMFB, sink and follower
-       gates and its outputs to vss while en is low.
+       gates to vss while en is low, and 100 kohm holds each output at 0 V.
      - ``dual_off_current``, ``dual_off_level``, ``dual_power_one``, ``dual_power_both``,
        ``dual_wakeup`` (open at the ff corners, signoff/pending); planted fault
        ``dual_buffers_always_on``

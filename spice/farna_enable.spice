@@ -28,7 +28,11 @@ xdnb nbias en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 xdnc ncmfb en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdnf nbuf en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdvf vbuf en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* outputs to 0 V, where the DC blocks discharge; 2 um adds little capacitance to a 50 ohm port
-xdop outp en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdon outn en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* OUTPUT PULL-DOWNS
+* 100 kohm holds each output at 0 V while the follower is off, and takes 7 uA from
+* it while on. A switched 2 um NMOS here stalled the chain bench's transient at ss,
+* 105 C under the trapezoidal rule, where the resistor runs as without it.
+xrop outp vss vss sky130_fd_pr__res_high_po w=0.69 l=212
+xron outn vss vss sky130_fd_pr__res_high_po w=0.69 l=212
 .ends farna_enable

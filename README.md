@@ -20,7 +20,7 @@ Every block is transistors from the sky130A PDK. farna_core, the LNA with its CM
   farna_bank   7 bits of 2^k x 0.101 pF, MIM -- NMOS switch -- MIM, 40 kohm ties (trim1_6..trim1_0)
   farna_short  TG across the tank (short_on OR blank)
   farna_inject tone -- TG (tone_on) -- inj -- 0.1 pF --> tankp1, shunt on inj (tone_gnd), interlocked
-  farna_enable en1 low: tail feed cut, tail, CMFB, sink and follower gates and outputs to vss
+  farna_enable en1 low: tail feed cut, tail, CMFB, sink and follower gates to vss; 100 kohm on each output
 
  channel 2, off-chip coil through two bond wires
  EMF -- coil -- 1 nH --+ pad2p -- farna_pad (ESD diodes, pad metal) --+ tankp2 -- same core and followers --> outp2, outn2

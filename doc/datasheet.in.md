@@ -93,7 +93,7 @@ A tester sequence is: hold rst_n low, release it with step low, then pulse step 
 
 ## Power-down and blanking
 
-In farna_dual each channel has an enable from the register (en1, en2). While en is low, farna_enable cuts the channel's tail feed and pulls its NMOS tail, CMFB tail, follower sink and follower gates and both outputs to vss, so the channel draws nothing from its core, CMFB and followers and its outputs sit at 0 V. The reference, the mirrors, the dividers and the register stay on while either channel is on. A channel that is switched on settles as at start-up: the dual_wakeup row gives the time from en2 rising to both its core's and its outputs' common mode within 10 mV of their final values. farna_top, the single channel, has the same block with its enable tied on.
+In farna_dual each channel has an enable from the register (en1, en2). While en is low, farna_enable cuts the channel's tail feed and pulls its NMOS tail, CMFB tail, follower sink and follower gates to vss, so the channel draws nothing from its core, CMFB and followers, and 100 kohm from each output to vss holds it at 0 V. The reference, the mirrors, the dividers and the register stay on while either channel is on. A channel that is switched on settles as at start-up: the dual_wakeup row gives the time from en2 rising to both its core's and its outputs' common mode within 10 mV of their final values. farna_top, the single channel, has the same block with its enable tied on.
 
 blank closes every channel's tank short while it is high, whatever the sequencer holds, and releases it when it falls. It acts in farna_short's own gate drive, as an OR with short_on, so the logic's outputs stay flop-driven and the tone interlock is unchanged. A tester or the transmitter drives it over the whole transmit pulse. The recovery bench drives a 1 us, 500 MHz burst whose EMF gives 0.95 V peak differential at the tank at tt with blank low, holds blank from 10 ns before the burst to its end, and reads a small probe tone's gain in 20 ns windows; the rows recovery_blank_1db and recovery_blank_02db below give the time from the end of the burst. Without blank the same burst clips the followers and charges the DC blocks, and the gain takes a few microseconds to return. `make recovery-open` runs that case at every corner outside CI and writes doc/recovery.md with the curve below.
 
