@@ -98,8 +98,20 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
+# farna.toml prints as it runs; the other configurations run beside it into logs of
+# their own, printed after it, since none of them needs the whole machine.
+SIGNOFF_MAIN := signoff/farna.toml
+SIGNOFF_OTHERS := $(filter-out $(SIGNOFF_MAIN),$(CONFIGS))
+
 signoff:
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build
+	@status=0; pids=""; for config in $(SIGNOFF_OTHERS); do \
+		signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run $(SIGNOFF_MAIN) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNOFF_OTHERS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -40,43 +40,43 @@ Every block is transistors from the sky130A PDK. farna_core, the LNA with its CM
 
 ## Results
 
-Every figure below comes from `signoff run signoff/farna.toml`, which `make test` runs, with farna_core simulated from its extraction (capacitance only, with the drawn strap resistance of its supplies added in farna_top) and the other blocks from their schematics, at the bank's reset code. The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ss_hot (ss, 1.62 V, 105 C, high R and C) and ff_cold (ff, 1.98 V, -40 C, low R and C). The project adds the four crossings of the specification's ranges as corners, so every row is judged there too: ss_hot_low (ss, 1.62 V, 105 C, low), ff_hot_high (ff, 1.62 V, 105 C, high), ss_cold_low (ss, 1.62 V, -40 C, low) and ff_cold_high (ff, 1.98 V, -40 C, high). Noise is simulated at 105 C at each process corner.
+Every figure below comes from `signoff run signoff/farna.toml` in the `.ci/run` of a clean clone that `make test` runs, with farna_core simulated from its extraction (capacitance only, with the drawn strap resistance of its supplies added in farna_top and farna_dual) and the other blocks from their schematics, at the banks' reset codes. The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ss_hot (ss, 1.62 V, 105 C, high R and C) and ff_cold (ff, 1.98 V, -40 C, low R and C). The project adds the four crossings of the specification's ranges as corners, so every row is judged there too: ss_hot_low (ss, 1.62 V, 105 C, low), ff_hot_high (ff, 1.62 V, 105 C, high), ss_cold_low (ss, 1.62 V, -40 C, low) and ff_cold_high (ff, 1.98 V, -40 C, high). Noise is simulated at 105 C at each process corner. The specification's rows judge farna_top, the single channel.
 
 | Figure | Limit | tt | Worst locked corner | Worst crossing |
 |---|---|---|---|---|
-| Gain, tank to 50 ohm loads, lowest over 450 to 550 MHz | at least 12 dB | 15.10 dB | 12.87 dB (ss_hot) | 12.76 dB (ss_hot_low) |
+| Gain, tank to 50 ohm loads, lowest over 450 to 550 MHz | at least 12 dB | 15.09 dB | 12.87 dB (ss_hot) | 12.76 dB (ss_hot_low) |
 | Gain spread at 500 MHz against tt | within 2.5 dB | | 2.22 dB (ss_hot) | 2.32 dB (ss_hot_low) |
-| Gain spread at ss_hot_low, lowest of 16 mismatch samples | within 2.5 dB | | | 2.44 dB |
+| Gain spread at ss_hot_low, lowest of 16 mismatch samples | within 2.5 dB | | | 2.43 dB |
 | Gain flatness over the band (stretch) | 0.5 dB | 0.22 dB | 0.23 dB (ss_hot) | 0.24 dB (ss_hot_low) |
-| Lowest gain over 16 mismatch samples at tt | at least 12 dB | 14.96 dB | | |
+| Lowest gain over 16 mismatch samples at tt | at least 12 dB | 14.97 dB | | |
 | Gain with twice the drawn rail resistance | at least 12 dB | | | 12.76 dB (ss_hot_low) |
-| Input-referred noise at 500 MHz, 105 C | at most 2.3 nV/rtHz | 1.47 | 1.56 (ff_cold) | |
+| Input-referred noise at 500 MHz, 105 C | at most 2.3 nV/rtHz | 1.47 | 1.57 (ff_cold) | |
 | Input-referred noise at 500 MHz, 27 C (stretch) | at most 1.5 nV/rtHz | 1.23 | | |
-| Output S22, worst side | at most -10 dB | -21.7 dB | -16.4 dB (ff_cold) | -14.8 dB (ff_cold_high) |
-| Output S22 over 16 mismatch samples at tt | at most -10 dB | -20.9 dB | | |
-| Loopback against normal gain | at most 1 dB | 0.001 dB | 0.003 dB (ss_hot) | 0.003 dB (ff_hot_high) |
-| Loopback over 16 mismatch samples at tt | at most 1 dB | 0.143 dB | | |
-| CMFB phase margin | at least 55 deg | 69.8 deg | 66.1 deg (ff_cold) | 67.4 deg (ss_cold_low) |
+| Output S22, worst side | at most -10 dB | -22.4 dB | -16.6 dB (ff_cold) | -15.1 dB (ff_cold_high) |
+| Output S22 over 16 mismatch samples at tt | at most -10 dB | -20.6 dB | | |
+| Loopback against normal gain | at most 1 dB | 0.001 dB | 0.003 dB (ss_hot) | 0.003 dB (ss_hot_low) |
+| Loopback over 16 mismatch samples at tt | at most 1 dB | 0.067 dB | | |
+| CMFB phase margin | at least 55 deg | 69.2 deg | 65.6 deg (ff_cold) | 66.1 deg (ss_cold_low) |
 | CMFB phase margin, drawn core alone | at least 55 deg | 70.0 deg | 66.4 deg (ff_cold) | |
 | Least vds over vdsat of the tails, pairs, CMFB tail and follower sinks | at least 50 mV | 110 mV | 71 mV (ss_hot) | 58 mV (ss_hot_low) |
 | Supply power | at most 32 mW | 20.9 mW | | |
 | Start-up to a settled output common mode | at most 10 us | 1.5 us | 1.6 us (ss_hot) | 1.6 us (ff_hot_high) |
-| Whole chain, damped 500 MHz tone | at least 12 dB | 15.55 dB | 13.35 dB (ss_hot) | 13.29 dB (ss_hot_low) |
-| Model against transistors, gain at 500 MHz (model bench) | at most 0.5 dB | 0.002 dB | 0.023 dB (ss_hot) | 0.028 dB (ff_hot_high) |
-| Model gain, lowest over 450 to 550 MHz | at least 12 dB | 15.07 dB | 12.83 dB (ss_hot) | 12.73 dB (ss_hot_low) |
+| Whole chain, damped 500 MHz tone | at least 12 dB | 15.55 dB | 13.35 dB (ss_hot) | 13.28 dB (ss_hot_low) |
+| Model against transistors, gain at 500 MHz (model bench) | at most 0.5 dB | 0.004 dB | 0.008 dB (ss_hot) | 0.008 dB (ff_cold_high) |
+| Model gain, lowest over 450 to 550 MHz | at least 12 dB | 15.07 dB | 12.85 dB (ss_hot) | 12.73 dB (ss_hot_low) |
 | Tone gain in LOOPBACK at 27 C and 1.8 V | -35.87 to -32.87 dB | -34.37 dB | -34.86 dB (ff_cold) | -35.25 dB (ss_hot_low) |
-| BIASMON current at 0.4 V | 90 to 110 uA | 103.6 uA | 93.6 uA (ss_cold) | 93.6 uA (ss_cold_low) |
+| BIASMON current at 0.4 V | 90 to 110 uA | 103.6 uA | 92.9 uA (ss_cold) | 92.9 uA (ss_cold_low) |
 
 The tuning bank is judged by the trim bench at each corner over all 128 codes, and the noise figure from the EMF at the code nearest each frequency, with the coil's own noise included and the coil at the corner's temperature.
 
 | Figure | Limit | tt | Worst locked corner | Worst crossing |
 |---|---|---|---|---|
 | Lowest resonance over the codes | at most 445 MHz | 407.2 MHz | 433.5 MHz (ff_cold) | 434.6 MHz (ss_hot_low) |
-| Highest resonance over the codes | at least 555 MHz | 592.7 MHz | 562.8 MHz (ss_hot) | 565.2 MHz (ff_cold_high) |
+| Highest resonance over the codes | at least 555 MHz | 592.7 MHz | 562.9 MHz (ss_hot) | 565.2 MHz (ff_cold_high) |
 | Largest step between codes inside 445 to 555 MHz | at most 3 MHz | 2.10 MHz | 2.39 MHz (ss_cold) | 2.43 MHz (ff_hot_high) |
 | Steps the wrong way | 0 | 0 | 0 | 0 |
-| Noise figure at 450 MHz | 3.5 dB at tt, 4.5 dB elsewhere | 3.40 dB | 3.83 dB (ss_hot) | 3.94 dB (ss_hot_low) |
-| Noise figure at 500 MHz | 3.5 dB at tt, 4.5 dB elsewhere | 2.97 dB | 3.36 dB (ss_hot) | 3.48 dB (ss_hot_low) |
+| Noise figure at 450 MHz | 3.5 dB at tt, 4.5 dB elsewhere | 3.40 dB | 3.84 dB (ss_hot) | 3.94 dB (ss_hot_low) |
+| Noise figure at 500 MHz | 3.5 dB at tt, 4.5 dB elsewhere | 2.97 dB | 3.36 dB (ss_hot) | 3.49 dB (ss_hot_low) |
 | Noise figure at 550 MHz | 3.5 dB at tt, 4.5 dB elsewhere | 2.64 dB | 2.95 dB (ss_hot) | 3.12 dB (ss_hot_low) |
 | Input-referred noise at 500 MHz, every bit on | 1.5 nV/rtHz at tt, 2.3 elsewhere | 1.24 | 1.54 (ss_hot) | 1.54 (ss_hot_low) |
 
@@ -84,9 +84,50 @@ The tuning bank is judged by the trim bench at each corner over all 128 codes, a
 
 ![Noise figure from the EMF at the trimmed code](doc/trim_nf.png)
 
-The logic has no process corner. The Verilator bench around the sequencer, the register and the model reports 0 failures and the Icarus reset test 0 unknown outputs. After the stock OpenROAD flow on sky130hd at a 10 ns clock with a 5% derate, farna_logic has a worst setup slack of 1.83 ns (the bounded rst_n path at ss_100C_1v60) and a worst hold slack of 0.147 ns (ff_n40C_1v95), with no routing violation, no unconstrained item, no slew or capacitance violation, and every output port of the synthesised netlist driven straight from a flip-flop. doc/datasheet.md lists every row with its limit, worst figure, corner and source.
+### Second channel
 
-The drawn core alone is judged by `signoff run signoff/farna_core.toml`: zero DRC errors in Magic and KLayout, an LVS match, 49,371 um2, and the CMFB margin on the core with its bias and the followers' input load. In the run of `make test` that made these figures both configurations ended in `SIGNOFF PASS`, with six planted faults caught (Cm returned to vdd by `cmfb_pm`, a follower short of a digit of width by `gain_model`, a common-centroid unit on the wrong device by LVS, step synchronizer flops resetting low and register outputs following the shift register by `logic_bench`, and a bank bit at the next bit's size by `trim_reversals`). `signoff/pending` is empty. Over 16 mismatch samples at tt the BIASMON current spreads from 96.3 to 114.6 uA (a stretch row), so a 90 to 110 uA window at test would reject a few good parts.
+farna_dual is judged with channel 2 at its reset code 79 on the 5 nH, Q 20 bench coil and channel 1 on its coil at code 46, vdd and vss each through a bond wire of 1 nH and 0.1 ohm. Channel 2's figures are referred to its pads. The trim_wide bench steps all 256 codes with the class corners of the coil, 4 nH with Q 15 and 6 nH with Q 30, bond wires included, and computes the noise figure as the trim bench does, from the coil's and both wires' resistances at the corner's temperature.
+
+| Figure | Limit | tt | Worst locked corner | Worst crossing |
+|---|---|---|---|---|
+| Channel 2 gain, pads to 50 ohm loads, lowest over 450 to 550 MHz | at least 12 dB | 15.08 dB | 12.83 dB (ss_hot) | 12.73 dB (ss_hot_low) |
+| Channel 2 gain spread at 500 MHz against tt | within 2.5 dB | | 2.25 dB | 2.33 dB |
+| Channel 2 lowest gain over 16 mismatch samples at tt | at least 12 dB | 14.91 dB | | |
+| Channel 2 input-referred noise at 500 MHz, 105 C | at most 2.3 nV/rtHz | 1.47 | 1.71 (ff_cold) | |
+| Channel 2 output S22, worst side | at most -10 dB | -24.1 dB | -17.6 dB (ff_cold) | -16.9 dB (ff_cold_high) |
+| Crosstalk, channel 2's output over channel 1's at 500 MHz | at most -40 dB | -124.9 dB | -123.3 dB (ff_cold) | -121.0 dB (ss_hot_low) |
+| Power with both channels on | at most 44 mW | 40.2 mW | | |
+| Power with channel 2 off | at most 22 mW | 20.8 mW | | |
+| Current of channel 2 while off | at most 10 uA | 0.1 uA | | |
+| Channel 2's outputs while off | at most 20 mV | 0.16 mV | 1.19 mV (ss_hot) | |
+| Wake-up of channel 2 from en2 to a settled common mode | at most 10 us | 3.1 us | 10.99 us (ff_cold), open | 10.85 us (ff_cold_high), open |
+| 4 nH coil, lowest resonance over the codes | at most 445 MHz | 402.9 MHz | 429.0 MHz (ff_cold) | 429.3 MHz (ss_hot_low) |
+| 6 nH coil, highest resonance over the codes | at least 555 MHz | 595.4 MHz | 566.2 MHz (ss_hot) | 579.6 MHz (ff_hot_high) |
+| Largest step between codes inside 445 to 555 MHz, 4 and 6 nH | at most 3 MHz | 1.45, 2.14 MHz | 1.79, 2.52 MHz (ss_cold) | 1.66, 2.48 MHz (ff_cold_high) |
+| Steps the wrong way | 0 | 0 | 0 | 0 |
+| Noise figure at 450, 500, 550 MHz, 4 nH coil | 3.5 dB at tt, 4.5 dB elsewhere | 2.70, 2.39, 2.16 dB | 3.19, 2.83, 2.53 dB (ss_hot) | 3.20, 2.87, 2.61 dB (ss_hot_low) |
+| Noise figure at 450, 500, 550 MHz, 6 nH coil | 3.5 dB at tt, 4.5 dB elsewhere | 1.71, 1.55, 1.59 dB | 1.98, 1.71, 1.49 dB (ss_hot, ss_hot, ff_cold) | 2.02, 1.86, 1.84 dB (ss_hot_low) |
+
+dual_wakeup misses at the ff corners and stands in `signoff/pending`: the kit's ESD diodes in the pads have an internal series resistance under 1 nohm, which makes channel 2's tank wander in the transient, and the ff runs do not settle inside the bench's 11 us. With that resistance set to 0 in a scratch copy the same corners read 2.80 to 3.10 us (doc/failures.md).
+
+### Blanking and the model
+
+| Figure | Limit | tt | Worst of the rows' corners |
+|---|---|---|---|
+| Recovery to 1 dB after a 1 us burst of 0.95 V at the tank, blank held | at most 0.2 us | 0.017 us | 0.017 us (tt; ff_cold 0.016, ss_cold_low 0.014) |
+| Recovery to 0.2 dB, blank held (stretch) | | 0.023 us | 0.023 us (tt) |
+| Tank voltage during the burst, blank held (stretch) | | 53 mV | 53 mV (tt) |
+| 1 dB compression point at the tank (stretch) | | 58.8 mV | |
+
+Without blank the same burst clips the followers and charges the DC blocks, and the gain returns within 1 dB 0.76 to 2.0 us after the burst and within 0.2 dB 1.6 to 2.1 us after it over the eight corners (`make recovery-open`, doc/recovery.md).
+
+The model bench compares the real-number model from the EMF with the transistors at every corner, where its parameters were not fitted too. Every row holds within 0.5 dB. The largest errors are 0.44 dB for channel 1's noise at 550 MHz (ss_cold_low), 0.13 dB for its EMF-to-load gain at 550 MHz (ff_cold), 0.22 dB for channel 2's EMF-to-load gain at 550 MHz (ff_cold) and 0.21 dB for its noise at 500 MHz (tt). doc/datasheet.md has every parameter and error at every corner.
+
+### Logic and the drawn core
+
+The logic has no process corner. The Verilator bench around the sequencer, the register and the model, built with the model bench's parameters from a tt run of the blocks, reports 0 failures, with blank checked in every state, and the Icarus reset test 0 unknown outputs. After the stock OpenROAD flow on sky130hd at a 10 ns clock with a 5% derate, farna_logic has a worst setup slack of 1.79 ns (the bounded rst_n path at ss_100C_1v60) and a worst hold slack of 0.152 ns (ff_n40C_1v95), with no routing violation, no unconstrained item, no slew or capacitance violation, and every output port of the synthesised netlist driven straight from a flip-flop. doc/datasheet.md lists every row with its limit, worst figure, corner and source.
+
+The drawn core alone is judged by `signoff run signoff/farna_core.toml`: zero DRC errors in Magic and KLayout, an LVS match, 49,371 um2, and the CMFB margin on the core with its bias and the followers' input load. In the CI run that made these figures farna_core ended in `SIGNOFF PASS` and farna in `SIGNOFF OPEN`, with dual_wakeup its only open item, and eight planted faults were caught (Cm returned to vdd by `cmfb_pm`, a follower short of a digit of width by `gain_model`, a common-centroid unit on the wrong device by LVS, step synchronizer flops resetting low and register outputs following the shift register by `logic_bench`, a bank bit at the next bit's size by `trim_reversals`, bit 5's capacitance taken for bit 6 in the model by `model_emf_500`, and channel 2's followers biased past its enable by `dual_off_current`). Over 16 mismatch samples at tt the BIASMON current spreads from 94.9 to 112.1 uA (a stretch row), so a 90 to 110 uA window at test would reject a few good parts.
 
 ![Damped tone at the tank and the loads](doc/chain_tt.png)
 

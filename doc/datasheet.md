@@ -2,7 +2,9 @@
 
 # FARNA datasheet
 
-FARNA is a differential low-noise receive front end for a 500 MHz NMR coil, on SKY130 (sky130A). The coil and an on-chip MIM capacitor form a parallel tank with a passive gain near its Q of 5.5. A complementary current-reuse LNA amplifies the tank voltage: its NMOS and PMOS input pairs are stacked on one 5 mA current, AC-coupled from the tank with their drains tied, and two series res_high_po resistors across the outputs set the gain. A CMFB amplifier holds the output common mode by steering the PMOS tail. A source follower on each side drives an AC-coupled 50 ohm cable. A 7-bit binary bank of MIM capacitors re-centres the tank on any Larmor frequency from 450 to 550 MHz at every corner, set through a 24-bit serial register. A small sequencer, clocked by a production tester, can short the input for a noise test, inject a tone through a capacitive attenuator, and route a 1:50 copy of the LNA's tail current to a test pin.
+FARNA is a differential low-noise receive front end for a 500 MHz NMR coil, on SKY130 (sky130A). The coil and an on-chip MIM capacitor form a parallel tank with a passive gain near its Q of 5.5. A complementary current-reuse LNA amplifies the tank voltage: its NMOS and PMOS input pairs are stacked on one 5 mA current, AC-coupled from the tank with their drains tied, and two series res_high_po resistors across the outputs set the gain. A CMFB amplifier holds the output common mode by steering the PMOS tail. A source follower on each side drives an AC-coupled 50 ohm cable. A 7-bit binary bank of MIM capacitors re-centres the tank on any Larmor frequency from 450 to 550 MHz at every corner, set through a 24-bit serial register. A blank pin shorts the tank during a transmit pulse. A small sequencer, clocked by a production tester, can short the input for a noise test, inject a tone through a capacitive attenuator, and route a 1:50 copy of the LNA's tail current to a test pin.
+
+The two-channel die, farna_dual, holds this channel for the on-chip coil and a second channel with the same LNA and followers behind the kit's analog pads, for an off-chip coil of 4 to 6 nH with a Q of 15 to 30, re-centred by an 8-bit bank. One bias block serves both, and each channel can be powered down from the register.
 
 ## Operating conditions
 
@@ -14,6 +16,8 @@ FARNA is a differential low-noise receive front end for a 500 MHz NMR coil, on S
 | Receive band | 450 to 550 MHz |
 | Coil | 6.53 nH with 3.74 ohm in series (Q of 5.49 at 500 MHz) |
 | Tank capacitance | 8.65 pF of fixed MIM and a bank of 127 steps of 0.101 pF (typical density), the LNA's input and the open switches' residue on top |
+| Channel 2 coil (farna_dual) | 4 to 6 nH with a Q of 15 to 30 at 500 MHz, both 1 nH, 0.1 ohm bond wires counted; 5 nH with Q 20 on the bench |
+| Channel 2 tank capacitance | 3.77 pF of fixed MIM across the tank, 4 x 1.43 pF from each node to vss, and a bank of 255 steps of 0.114 pF, the pads, the LNA's input and the residue on top |
 | Output load, each side | 0.5 pF pad, 10 nF DC block, 50 ohm cable |
 | Tester tone source | 50 ohm, DC-coupled at 0 V |
 | Tester clock on clk | 100 MHz (10 ns), the period the sequencer and the register are timed at |
@@ -33,9 +37,15 @@ FARNA is a differential low-noise receive front end for a 500 MHz NMR coil, on S
 | sdi | digital in | register data, most significant bit first, 100 kohm pull-down |
 | sen | digital in | register enable, shifts while high and loads on its fall, 100 kohm pull-down |
 | sdo | digital out | register read-back, the previous contents |
+| blank | digital in | shorts every tank while high, asynchronously, 100 kohm pull-down |
 | vdd, vss | supply | 1.8 V and ground |
+| tankp1, tankn1 | analog in | farna_dual: channel 1's tank, on-chip coil |
+| pad2p, pad2n | analog in | farna_dual: channel 2's analog pads with ESD diodes, off-chip coil through bond wires |
+| outp1, outn1, outp2, outn2 | analog out | farna_dual: each channel's follower outputs |
 
-In the application clk, rst_n, step, sdi and sen are left open. Their pull-downs hold the sequencer and the register in reset, so the front end stays in NORMAL with the bank at its reset code.
+farna_dual has one set of the other pins for both channels. Its benches put vdd and vss each through a bond wire of 1 nH and 0.1 ohm, and the die carries about 200 pF of MOS decoupling.
+
+In the application clk, rst_n, step, sdi, sen and blank are left open. Their pull-downs hold the sequencer and the register in reset, so the front end stays in NORMAL with the bank at its reset code.
 
 ## Tuning bank
 
@@ -45,13 +55,13 @@ The reset code 46 centres the tank on 500 MHz at tt. Another Larmor frequency, o
 
 | Corner | Lowest (MHz) | Highest (MHz) | Largest step (MHz) | Reversals | 450 MHz: code, NF (dB) | 500 MHz: code, NF (dB) | 550 MHz: code, NF (dB) | Noise, every bit on (nV/rtHz) | Tone gain, code 0 and 127 (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 407.2 | 592.7 | 2.10 | 0 | 84, 3.40 | 46, 2.97 | 18, 2.64 | 1.240 | -31.5, -37.9 |
-| ss_cold | 383.4 | 563.3 | 2.39 | 0 | 63, 3.14 | 30, 2.73 | 5, 2.40 | 1.044 | -30.8, -37.3 |
-| ss_hot | 383.9 | 562.8 | 2.38 | 0 | 63, 3.83 | 30, 3.36 | 5, 2.95 | 1.539 | -33.4, -39.9 |
-| ff_cold | 433.5 | 625.3 | 1.83 | 0 | 109, 3.05 | 66, 2.66 | 35, 2.34 | 0.995 | -30.5, -36.8 |
-| ss_hot_low | 434.6 | 621.5 | 1.78 | 0 | 110, 3.94 | 66, 3.48 | 34, 3.12 | 1.535 | -34.3, -40.4 |
-| ff_hot_high | 383.8 | 566.8 | 2.43 | 0 | 63, 3.78 | 31, 3.29 | 7, 2.87 | 1.530 | -33.2, -39.8 |
-| ss_cold_low | 434.2 | 622.4 | 1.80 | 0 | 110, 3.25 | 66, 2.85 | 34, 2.54 | 1.041 | -32.0, -38.1 |
+| tt | 407.2 | 592.7 | 2.10 | 0 | 84, 3.40 | 46, 2.97 | 18, 2.64 | 1.241 | -31.5, -37.9 |
+| ss_cold | 383.5 | 563.4 | 2.39 | 0 | 63, 3.15 | 30, 2.73 | 5, 2.41 | 1.046 | -30.8, -37.3 |
+| ss_hot | 383.9 | 562.9 | 2.38 | 0 | 63, 3.84 | 30, 3.36 | 5, 2.95 | 1.540 | -33.4, -39.9 |
+| ff_cold | 433.5 | 625.3 | 1.83 | 0 | 109, 3.05 | 66, 2.66 | 35, 2.34 | 0.995 | -30.6, -36.8 |
+| ss_hot_low | 434.6 | 621.5 | 1.78 | 0 | 110, 3.94 | 66, 3.49 | 34, 3.12 | 1.536 | -34.3, -40.4 |
+| ff_hot_high | 383.8 | 566.8 | 2.43 | 0 | 63, 3.78 | 31, 3.29 | 7, 2.87 | 1.531 | -33.2, -39.8 |
+| ss_cold_low | 434.2 | 622.5 | 1.80 | 0 | 110, 3.25 | 66, 2.85 | 34, 2.55 | 1.043 | -32.0, -38.2 |
 | ff_cold_high | 382.8 | 565.2 | 2.42 | 0 | 63, 2.92 | 30, 2.53 | 6, 2.23 | 0.999 | -29.0, -35.6 |
 
 ![Resonance against code at every corner](trim_resonance.png)
@@ -60,6 +70,29 @@ The reset code 46 centres the tank on 500 MHz at tt. Another Larmor frequency, o
 
 The figures and curves come from the trim bench of the same `signoff run` (extracted core, other blocks from their schematics). The tone gain in LOOPBACK follows the code, because the attenuator divides C_inj against the tank capacitance. Its row holds at the reset code.
 
+### Channel 2
+
+Channel 2's bank (farna_bank_wide) is built as channel 1's with one more bit. Bit k is two stacks of 2^k MIM units of 10.7 x 10.7 um in series through 2^k NMOS switches of 40 um each, which keeps each switch's body network as small as the kit's model draws it. The pads' ESD diodes, the pad metal (0.85 pF a pad, from a capacitance extraction of the kit's pad layout) and the LNA's input sit across the tank beside the fixed part. The trim_wide bench steps all 256 codes at every corner with the two class corners of the coil, and computes the noise figure from the EMF as the trim bench does, with the coil's and both bond wires' resistances as the source, at the corner's temperature.
+
+| Corner | Coil | Lowest (MHz) | Highest (MHz) | Largest step (MHz) | Reversals | 450 MHz: code, NF (dB) | 500 MHz: code, NF (dB) | 550 MHz: code, NF (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4 nH, Q 15 | 402.9 | 730.5 | 1.45 | 0 | 182, 2.70 | 126, 2.39 | 85, 2.16 |
+| tt | 6 nH, Q 30 | 329.3 | 595.4 | 2.14 | 0 | 84, 1.71 | 47, 1.55 | 19, 1.59 |
+| ss_cold | 4 nH, Q 15 | 379.6 | 699.3 | 1.79 | 0 | 151, 2.49 | 102, 2.20 | 66, 1.97 |
+| ss_cold | 6 nH, Q 30 | 310.3 | 570.2 | 2.51 | 0 | 65, 1.56 | 32, 1.52 | 8, 1.42 |
+| ss_hot | 4 nH, Q 15 | 379.8 | 694.3 | 1.78 | 0 | 150, 3.19 | 101, 2.83 | 65, 2.53 |
+| ss_hot | 6 nH, Q 30 | 310.5 | 566.2 | 2.45 | 0 | 64, 1.98 | 31, 1.71 | 7, 1.46 |
+| ff_cold | 4 nH, Q 15 | 429.0 | 768.3 | 1.28 | 0 | 221, 2.26 | 157, 1.98 | 110, 1.75 |
+| ff_cold | 6 nH, Q 30 | 350.5 | 626.1 | 1.85 | 0 | 109, 1.30 | 66, 1.38 | 34, 1.49 |
+| ss_hot_low | 4 nH, Q 15 | 429.3 | 746.6 | 1.27 | 0 | 221, 3.20 | 155, 2.87 | 106, 2.61 |
+| ss_hot_low | 6 nH, Q 30 | 350.8 | 608.7 | 1.92 | 0 | 105, 2.02 | 61, 1.86 | 28, 1.84 |
+| ff_hot_high | 4 nH, Q 15 | 379.9 | 710.6 | 1.65 | 0 | 152, 3.14 | 104, 2.79 | 68, 2.52 |
+| ff_hot_high | 6 nH, Q 30 | 310.6 | 579.6 | 2.46 | 0 | 68, 1.90 | 35, 1.79 | 11, 1.65 |
+| ss_cold_low | 4 nH, Q 15 | 429.2 | 752.8 | 1.25 | 0 | 221, 2.56 | 155, 2.29 | 107, 2.05 |
+| ss_cold_low | 6 nH, Q 30 | 350.7 | 613.6 | 1.95 | 0 | 106, 1.63 | 63, 1.46 | 30, 1.55 |
+| ff_cold_high | 4 nH, Q 15 | 379.4 | 712.2 | 1.66 | 0 | 152, 2.21 | 104, 1.92 | 68, 1.75 |
+| ff_cold_high | 6 nH, Q 30 | 310.1 | 580.5 | 2.48 | 0 | 67, 1.38 | 35, 1.37 | 12, 1.28 |
+
 ## Control register
 
 The register is 24 bits, shifted in on sdi most significant bit first while sen is high, on rising clk. sdi and sen change a few ns after a rising edge, as step does. sen and sdi pass two synchronizer flops each. On the third rising edge after sen falls, every output is loaded from the shift register at once, so a bank never sees a partial code. While sen is high, sdo shifts out the previous contents, two clocks behind sdi, so a second load reads back the first. sen must stay low for at least three clocks between loads. rst_n loads the reset values. Every output comes straight from a flip-flop.
@@ -67,9 +100,9 @@ The register is 24 bits, shifted in on sdi most significant bit first while sen 
 | Bits | Name | Reset | Use |
 |---|---|---|---|
 | 6:0 | trim1 | 46 | channel 1 bank, resonance nearest 500 MHz at tt |
-| 14:7 | trim2 | 128 | channel 2 bank, not connected yet |
-| 15 | en1 | 1 | channel 1 on, not connected yet |
-| 16 | en2 | 0 | channel 2 on, not connected yet |
+| 14:7 | trim2 | 79 | channel 2 bank, resonance nearest 500 MHz at tt with the 5 nH, Q 20 coil |
+| 15 | en1 | 1 | channel 1 on (farna_dual) |
+| 16 | en2 | 0 | channel 2 on (farna_dual) |
 | 23:17 | reserved | 0 | read 0, never stored |
 
 ## Test modes
@@ -86,89 +119,161 @@ The sequencer synchronises step with two flops and advances one state on each ri
 
 A tester sequence is: hold rst_n low, release it with step low, then pulse step once for each state. With no coil, LOOPBACK gives the tone gain from the tone pin to the loads and NOISE gives the shorted-input noise, both in the specification's units. The tone gain's window is 1.5 dB either side of the tt figure at 27 C and 1.8 V (row tone_gain below). The process and passive corners at that temperature and supply take up at most 0.9 dB of it, so a part that has lost more than about 1 dB of gain fails. BIASMON reads a copy of the tail current, so a dead tail reads near zero. Over mismatch at tt that copy spreads by about 4.5% (row monitor_mismatch), so a 90 to 110 uA window can reject a few good parts.
 
+## Power-down and blanking
+
+In farna_dual each channel has an enable from the register (en1, en2). While en is low, farna_enable cuts the channel's tail feed and pulls its NMOS tail, CMFB tail, follower sink and follower gates to vss, so the channel draws nothing from its core, CMFB and followers, and 100 kohm from each output to vss holds it at 0 V. The reference, the mirrors, the dividers and the register stay on while either channel is on. A channel that is switched on settles as at start-up: the dual_wakeup row gives the time from en2 rising to both its core's and its outputs' common mode within 10 mV of their final values. farna_top, the single channel, has the same block with its enable tied on.
+
+blank closes every channel's tank short while it is high, whatever the sequencer holds, and releases it when it falls. It acts in farna_short's own gate drive, as an OR with short_on, so the logic's outputs stay flop-driven and the tone interlock is unchanged. A tester or the transmitter drives it over the whole transmit pulse. The recovery bench drives a 1 us, 500 MHz burst whose EMF gives 0.95 V peak differential at the tank at tt with blank low, holds blank from 10 ns before the burst to its end, and reads a small probe tone's gain in 20 ns windows; the rows recovery_blank_1db and recovery_blank_02db below give the time from the end of the burst. Without blank the same burst clips the followers and charges the DC blocks, and the gain takes a few microseconds to return. `make recovery-open` runs that case at every corner outside CI and writes doc/recovery.md with the curve below.
+
+![Gain after the burst, with and without blank](recovery.png)
+
 ## Results
 
-`signoff run signoff/farna.toml` ended in SIGNOFF PASS and `signoff run signoff/farna_core.toml` in SIGNOFF PASS. Each row shows its worst figure over every corner and sample that it runs at (tt, ss_cold, ss_hot, ff_cold, ss_hot_low, ff_hot_high, ss_cold_low, ff_cold_high, and 16 mismatch samples at tt where a row asks for them).
+`signoff run signoff/farna.toml` ended in SIGNOFF OPEN and `signoff run signoff/farna_core.toml` in SIGNOFF PASS. Each row shows its worst figure over every corner and sample that it runs at (tt, ss_cold, ss_hot, ff_cold, ss_hot_low, ff_hot_high, ss_cold_low, ff_cold_high, and 16 mismatch samples at tt where a row asks for them).
 
 Source names where a figure comes from: "extracted core" means farna_core simulated from its Magic extraction (capacitance only) with the other blocks from their schematics, "model" the real-number model with its parameters from block runs at the same corner, "RTL" the sequencer's and the register's SystemVerilog in Verilator or Icarus, "synthesised" their netlist after Yosys in the stock OpenROAD flow, and "routed" the same after the whole flow. Stretch rows are printed and gate nothing.
 
 | Row | What | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
 | gain_band | Voltage gain, tank node to 50 ohm loads, lowest over 450 to 550 MHz | at least 12 | 12.76 | dB | ss_hot_low | extracted core | met |
-| gain500_tt | Voltage gain at 500 MHz, tt, reference for the spread | none | 15.33 | dB | tt | extracted core | measured (stretch) |
-| gain500_ss_cold | Voltage gain at 500 MHz, ss_cold | none | 15.70 | dB | ss_cold | extracted core | measured (stretch) |
-| gain500_ss_hot | Voltage gain at 500 MHz, ss_hot | none | 13.11 | dB | ss_hot | extracted core | measured (stretch) |
+| gain500_tt | Voltage gain at 500 MHz, tt, reference for the spread | none | 15.32 | dB | tt | extracted core | measured (stretch) |
+| gain500_ss_cold | Voltage gain at 500 MHz, ss_cold | none | 15.68 | dB | ss_cold | extracted core | measured (stretch) |
+| gain500_ss_hot | Voltage gain at 500 MHz, ss_hot | none | 13.10 | dB | ss_hot | extracted core | measured (stretch) |
 | gain500_ff_cold | Voltage gain at 500 MHz, ff_cold | none | 16.60 | dB | ff_cold | extracted core | measured (stretch) |
-| flatness | Half the peak-to-peak gain variation over 450 to 550 MHz | at most 0.5 | 0.2365 | dB | ss_hot_low | extracted core | met (stretch) |
-| gain_mismatch | Lowest in-band gain over fixed-seed mismatch samples at tt | at least 12 | 14.96 | dB | tt sample 8 | extracted core | met |
-| irn | Input-referred noise at 500 MHz at the tank node, coil noise excluded | at most 2.3 | 1.564 | nV/rtHz | ff_cold temp=105 | extracted core | met |
+| flatness | Half the peak-to-peak gain variation over 450 to 550 MHz | at most 0.5 | 0.2368 | dB | ss_hot_low | extracted core | met (stretch) |
+| gain_mismatch | Lowest in-band gain over fixed-seed mismatch samples at tt | at least 12 | 14.97 | dB | tt sample 5 | extracted core | met |
+| irn | Input-referred noise at 500 MHz at the tank node, coil noise excluded | at most 2.3 | 1.565 | nV/rtHz | ff_cold temp=105 | extracted core | met |
 | irn_typical | Input-referred noise at 500 MHz, typical | at most 1.5 | 1.227 | nV/rtHz | tt | extracted core | met (stretch) |
-| s22 | Output S22 in 50 ohm, worst side over 450 to 550 MHz | at most -10 | -14.76 | dB | ff_cold_high | extracted core | met |
-| s22_mismatch | Output S22 over fixed-seed mismatch samples at tt | at most -10 | -20.87 | dB | tt sample 3 | extracted core | met |
-| loopback | Tank-to-output gain in loopback against normal mode, 500 MHz | at most 1 | 0.002909 | dB | ff_hot_high | extracted core | met |
-| cmfb_pm | Phase margin of the common-mode feedback loop | at least 55 | 66.08 | deg | ff_cold | extracted core | met |
-| startup | Time from the supply ramp to a settled output common mode | at most 10 | 1.637 | us | ff_hot_high | extracted core | met |
-| power | Supply power, taken from a transient | at most 32 | 20.92 | mW | tt | extracted core | met |
+| s22 | Output S22 in 50 ohm, worst side over 450 to 550 MHz | at most -10 | -15.08 | dB | ff_cold_high | extracted core | met |
+| s22_mismatch | Output S22 over fixed-seed mismatch samples at tt | at most -10 | -20.64 | dB | tt sample 3 | extracted core | met |
+| loopback | Tank-to-output gain in loopback against normal mode, 500 MHz | at most 1 | 0.002808 | dB | ss_hot | extracted core | met |
+| cmfb_pm | Phase margin of the common-mode feedback loop | at least 55 | 65.64 | deg | ff_cold | extracted core | met |
+| startup | Time from the supply ramp to a settled output common mode | at most 10 | 1.636 | us | ff_hot_high | extracted core | met |
+| power | Supply power, taken from a transient | at most 32 | 20.91 | mW | tt | extracted core | met |
 | chain_typical | Damped 500 MHz tone, output over tank amplitude, tt | at least 12 | 15.55 | dB | tt | extracted core | met |
-| chain_corners | Damped 500 MHz tone, output over tank amplitude, every corner | at least 12 | 13.29 | dB | ss_hot_low | extracted core | met |
-| model_agreement | Real-number model against the transistors, gain at 500 MHz | at most 0.5 | 0.02798 | dB | ff_hot_high | model | met |
+| chain_corners | Damped 500 MHz tone, output over tank amplitude, every corner | at least 12 | 13.28 | dB | ss_hot_low | extracted core | met |
+| model_agreement | Real-number model against the transistors, gain at 500 MHz | at most 0.5 | 0.007895 | dB | ss_hot | model | met |
 | gain_model | Model gain, lowest over 450 to 550 MHz | at least 12 | 12.73 | dB | ss_hot_low | model | met |
-| logic_bench | Failed checks of the self-checking bench around the model | at most 0 | 0 |  | no corner | RTL | met |
-| logic_reset | Unknown outputs after reset in Icarus | at most 0 | 0 |  | no corner | RTL | met |
-| flow_setup | Worst setup slack of the routed sequencer, slow and fast corners | at least 0 | 1.826 | ns | ss_100C_1v60, ff_n40C_1v95 | routed | met |
-| flow_hold | Worst hold slack of the routed sequencer, slow and fast corners | at least 0 | 0.1469 | ns | ss_100C_1v60, ff_n40C_1v95 | routed | met |
+| logic_bench | Failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | RTL | met |
+| logic_reset | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | RTL | met |
+| flow_setup | Worst setup slack of the routed sequencer, slow and fast corners | at least 0 | 1.788 | ns | ss_100C_1v60, ff_n40C_1v95 | routed | met |
+| flow_hold | Worst hold slack of the routed sequencer, slow and fast corners | at least 0 | 0.1515 | ns | ss_100C_1v60, ff_n40C_1v95 | routed | met |
 | flow_route | DRC violations and unrouted nets after detailed routing | at most 0 | 0 |  | ss_100C_1v60, ff_n40C_1v95 | routed | met |
-| irn_shorted | Output noise in NOISE mode with no coil, over the normal tank-to-load gain | at most 2.3 | 1.646 | nV/rtHz | ss_hot_low | extracted core | met |
+| irn_shorted | Output noise in NOISE mode with no coil, over the normal tank-to-load gain | at most 2.3 | 1.647 | nV/rtHz | ss_hot_low | extracted core | met |
 | tie_noise | Noise of one 20 kohm tank tie in .noise, input-referred, so that the poly resistors are seen to make noise | at least 0.02 | 0.03248 | nV/rtHz | ff_cold_high | extracted core | met |
-| headroom | Least drain-source voltage of the tails and pairs in the core | at least 0.15 | 0.1585 | V | ss_cold_low | extracted core | met |
-| saturation_margin | Least drain-source voltage over vdsat, each from the device's own operating point, of the NMOS and PMOS tails, both input pairs, the CMFB tail and the follower sinks | at least 0.05 | 0.05760 | V | ss_hot_low | extracted core | met |
+| headroom | Least drain-source voltage of the tails and pairs in the core | at least 0.15 | 0.1590 | V | ss_cold_low | extracted core | met |
+| saturation_margin | Least drain-source voltage over vdsat, each from the device's own operating point, of the NMOS and PMOS tails, both input pairs, the CMFB tail and the follower sinks | at least 0.05 | 0.05800 | V | ss_hot_low | extracted core | met |
 | gain_rail | Lowest gain over 450 to 550 MHz with twice the drawn strap resistance of the core's vdd and vss in series with them | at least 12 | 12.76 | dB | ss_hot_low | extracted core | met |
-| cm_overshoot | Overshoot of the output common mode after a 10 mV step through the loop probe, which 55 degrees of margin bounds near 16% | at most 16 | 1.375 | % | ff_cold | extracted core | met |
+| cm_overshoot | Overshoot of the output common mode after a 10 mV step through the loop probe, which 55 degrees of margin bounds near 16% | at most 16 | 2.358 | % | ss_cold_low | extracted core | met |
 | tone_gain | Tone pin to 50 ohm loads in LOOPBACK with no coil, 500 MHz, at 27 C and 1.8 V | -35.87 to -32.87 | -35.25 | dB | ss_hot_low temp=27 vdd=1.8 | extracted core | met |
-| tone_gain_mismatch | The same over fixed-seed mismatch samples at tt | -35.87 to -32.87 | -34.01 | dB | tt sample 3 | extracted core | met |
+| tone_gain_mismatch | The same over fixed-seed mismatch samples at tt | -35.87 to -32.87 | -34.02 | dB | tt sample 3 | extracted core | met |
 | tone_gain_corners | Tone pin to 50 ohm loads in LOOPBACK with no coil, 500 MHz, at every corner's own temperature and supply | -38 to -30 | -37.00 | dB | ss_hot_low | extracted core | met |
 | tone_leak | Tone pin to 50 ohm loads in NORMAL with no coil, 500 MHz | at most -60 | -107.9 | dB | ff_hot_high | extracted core | met |
 | reset_overlap | Time the tone series switch and shunt conduct together when reset falls in LOOPBACK | at most 0 | 0 | ns | tt | extracted core | met |
 | reset_from_loopback | tone_on from the sequencer before reset falls, so that the overlap case is real | at least 1.5 | 1.620 | V | ss_cold | extracted core | met |
 | reset_series_on | Series switch conducting through the 35 ns before reset falls | at least 30 | 35.00 | ns | tt | extracted core | met |
-| monitor_on | Current sunk from atest at 0.4 V in BIASMON | 90 to 110 | 93.55 | uA | ss_cold | extracted core | met |
-| monitor_mismatch | The same over fixed-seed mismatch samples at tt, where the 1:50 copy of the tail spreads by about 4.5% | 90 to 110 | 114.6 | uA | tt sample 10 | extracted core | missed (stretch) |
+| monitor_on | Current sunk from atest at 0.4 V in BIASMON | 90 to 110 | 92.89 | uA | ss_cold | extracted core | met |
+| monitor_mismatch | The same over fixed-seed mismatch samples at tt, where the 1:50 copy of the tail spreads by about 4.5% | 90 to 110 | 112.1 | uA | tt sample 6 | extracted core | missed (stretch) |
 | monitor_off | Current sunk from atest at 0.4 V in NORMAL | at most 1 | 0.000169 | uA | ff_hot_high | extracted core | met |
 | chain_open | Whole chain with clk, step and rst_n left to their pull-downs | at least 12 | 13.29 | dB | ss_hot_low | extracted core | met |
 | chain_mode | tone_gnd from the sequencer after reset is released, NORMAL | at least 1.5 | 1.620 | V | ss_cold | extracted core | met |
 | chain_open_mode | tone_gnd held by the pull-downs alone, NORMAL | at least 1.5 | 1.620 | V | ss_cold | extracted core | met |
-| loopback_mismatch | Loopback against normal gain of one part, over fixed-seed mismatch samples at tt | at most 1 | 0.1427 | dB | tt sample 7 | extracted core | met |
-| headroom_mismatch | Least drain-source voltage in the core over fixed-seed mismatch samples at tt, where the CMFB offset moves the output common mode | at least 0.15 | 0.1970 | V | tt sample 11 | extracted core | met |
-| cmfb_pm_mismatch | CMFB phase margin over fixed-seed mismatch samples at tt | at least 55 | 69.23 | deg | tt sample 3 | extracted core | met |
+| loopback_mismatch | Loopback against normal gain of one part, over fixed-seed mismatch samples at tt | at most 1 | 0.06721 | dB | tt sample 1 | extracted core | met |
+| headroom_mismatch | Least drain-source voltage in the core over fixed-seed mismatch samples at tt, where the CMFB offset moves the output common mode | at least 0.15 | 0.1890 | V | tt sample 5 | extracted core | met |
+| cmfb_pm_mismatch | CMFB phase margin over fixed-seed mismatch samples at tt | at least 55 | 68.74 | deg | tt sample 3 | extracted core | met |
 | flow_unflopped | Output ports of the synthesised digital top not driven straight from a flip-flop's output | at most 0 | 0 |  | ss_100C_1v60, ff_n40C_1v95 | synthesised | met |
 | flow_unconstrained | Items listed by check_setup (unconstrained endpoints, ports with no delay, unclocked pins, loops), slow and fast corners added | at most 0 | 0 |  | ss_100C_1v60, ff_n40C_1v95 | routed | met |
 | flow_slew_cap | Slew, capacitance and fanout violators listed by report_check_types, slow and fast corners added | at most 0 | 0 |  | ss_100C_1v60, ff_n40C_1v95 | routed | met |
+| model_gain_450 | Model against the transistors, tank-to-load gain at 450 MHz | at most 0.5 | 0.03122 | dB | ff_cold_high | model | met |
+| model_gain_550 | Model against the transistors, tank-to-load gain at 550 MHz | at most 0.5 | 0.03033 | dB | ff_cold | model | met |
+| model_emf_450 | Model against the transistors, EMF-to-load gain through the coil at 450 MHz, reset code | at most 0.5 | 0.02847 | dB | ff_cold_high | model | met |
+| model_emf_500 | Model against the transistors, EMF-to-load gain through the coil at 500 MHz, reset code | at most 0.5 | 0.005361 | dB | ff_cold | model | met |
+| model_emf_550 | Model against the transistors, EMF-to-load gain through the coil at 550 MHz, reset code | at most 0.5 | 0.1328 | dB | ff_cold | model | met |
+| model_noise_450 | Model against the transistors, input-referred noise at the tank with the coil, coil noise excluded, 450 MHz | at most 0.5 | 0.09369 | dB | ss_hot | model | met |
+| model_noise_500 | Model against the transistors, input-referred noise at the tank with the coil, coil noise excluded, 500 MHz | at most 0.5 | 0.2444 | dB | tt | model | met |
+| model_noise_550 | Model against the transistors, input-referred noise at the tank with the coil, coil noise excluded, 550 MHz | at most 0.5 | 0.4387 | dB | ss_cold_low | model | met |
+| model_noise_mode | Model against the transistors, NOISE mode with no coil, output noise over the normal tank-to-load gain at 500 MHz | at most 0.5 | 0.07019 | dB | ff_cold | model | met |
+| model_leak | Model against the transistors, EMF-to-load gain in NOISE mode with the coil, worst of 450, 500 and 550 MHz | at most 0.5 | 0.04835 | dB | ff_cold | model | met |
+| model2_gain_450 | Model against the transistors, channel 2, pad-to-load gain at 450 MHz | at most 0.5 | 0.03786 | dB | ff_cold | model | met |
+| model2_gain_550 | Model against the transistors, channel 2, pad-to-load gain at 550 MHz | at most 0.5 | 0.03039 | dB | ff_cold_high | model | met |
+| model2_emf_450 | Model against the transistors, channel 2, EMF-to-load gain through the off-chip coil at 450 MHz, reset code | at most 0.5 | 0.06968 | dB | ff_hot_high | model | met |
+| model2_emf_500 | Model against the transistors, channel 2, EMF-to-load gain through the off-chip coil at 500 MHz, reset code | at most 0.5 | 0.06004 | dB | tt | model | met |
+| model2_emf_550 | Model against the transistors, channel 2, EMF-to-load gain through the off-chip coil at 550 MHz, reset code | at most 0.5 | 0.2231 | dB | ff_cold | model | met |
+| model2_noise_450 | Model against the transistors, channel 2, input-referred noise at the pads with the coil, coil noise excluded, 450 MHz | at most 0.5 | 0.1722 | dB | ss_cold | model | met |
+| model2_noise_500 | Model against the transistors, channel 2, input-referred noise at the pads with the coil, coil noise excluded, 500 MHz | at most 0.5 | 0.2135 | dB | tt | model | met |
+| model2_noise_550 | Model against the transistors, channel 2, input-referred noise at the pads with the coil, coil noise excluded, 550 MHz | at most 0.5 | 0.09514 | dB | ff_cold | model | met |
+| model2_off | Model, channel 2 output peak with en2 low while channel 1 is driven | at most 0 | 0 | V | tt | model | met |
 | trim_reach_low | Lowest resonance of the coil tank over the 128 bank codes | at most 445 | 434.6 | MHz | ss_hot_low | extracted core | met |
-| trim_reach_high | Highest resonance of the coil tank over the 128 bank codes | at least 555 | 562.8 | MHz | ss_hot | extracted core | met |
+| trim_reach_high | Highest resonance of the coil tank over the 128 bank codes | at least 555 | 562.9 | MHz | ss_hot | extracted core | met |
 | trim_step | Largest resonance step between adjacent codes that both resonate inside 445 to 555 MHz | at most 3 | 2.432 | MHz | ff_hot_high | extracted core | met |
 | trim_reversals | Adjacent codes where the resonance does not fall as the code rises | at most 0 | 0 |  | tt | extracted core | met |
-| trim_irn_all_on | Input-referred noise at 500 MHz at the tank node with every bank bit on, coil noise excluded | at most 2.3 | 1.539 | nV/rtHz | ss_hot | extracted core | met |
-| trim_irn_all_on_hot | Input-referred noise at 500 MHz with every bank bit on, 105 C | at most 2.3 | 1.492 | nV/rtHz | tt temp=105 | extracted core | met |
-| trim_irn_all_on_typical | Input-referred noise at 500 MHz with every bank bit on, typical | at most 1.5 | 1.240 | nV/rtHz | tt | extracted core | met |
+| trim_irn_all_on | Input-referred noise at 500 MHz at the tank node with every bank bit on, coil noise excluded | at most 2.3 | 1.540 | nV/rtHz | ss_hot | extracted core | met |
+| trim_irn_all_on_hot | Input-referred noise at 500 MHz with every bank bit on, 105 C | at most 2.3 | 1.493 | nV/rtHz | tt temp=105 | extracted core | met |
+| trim_irn_all_on_typical | Input-referred noise at 500 MHz with every bank bit on, typical | at most 1.5 | 1.241 | nV/rtHz | tt | extracted core | met |
 | trim_nf_450_typical | System noise figure from the EMF at 450 MHz, coil noise included, at the code nearest 450 MHz, typical | at most 3.5 | 3.399 | dB | tt | extracted core | met |
-| trim_nf_450 | System noise figure from the EMF at 450 MHz, coil noise included, at the code nearest 450 MHz | at most 4.5 | 3.937 | dB | ss_hot_low | extracted core | met |
-| trim_nf_500_typical | System noise figure from the EMF at 500 MHz, coil noise included, at the code nearest 500 MHz, typical | at most 3.5 | 2.969 | dB | tt | extracted core | met |
-| trim_nf_500 | System noise figure from the EMF at 500 MHz, coil noise included, at the code nearest 500 MHz | at most 4.5 | 3.484 | dB | ss_hot_low | extracted core | met |
+| trim_nf_450 | System noise figure from the EMF at 450 MHz, coil noise included, at the code nearest 450 MHz | at most 4.5 | 3.939 | dB | ss_hot_low | extracted core | met |
+| trim_nf_500_typical | System noise figure from the EMF at 500 MHz, coil noise included, at the code nearest 500 MHz, typical | at most 3.5 | 2.970 | dB | tt | extracted core | met |
+| trim_nf_500 | System noise figure from the EMF at 500 MHz, coil noise included, at the code nearest 500 MHz | at most 4.5 | 3.486 | dB | ss_hot_low | extracted core | met |
 | trim_nf_550_typical | System noise figure from the EMF at 550 MHz, coil noise included, at the code nearest 550 MHz, typical | at most 3.5 | 2.636 | dB | tt | extracted core | met |
-| trim_nf_550 | System noise figure from the EMF at 550 MHz, coil noise included, at the code nearest 550 MHz | at most 4.5 | 3.121 | dB | ss_hot_low | extracted core | met |
+| trim_nf_550 | System noise figure from the EMF at 550 MHz, coil noise included, at the code nearest 550 MHz | at most 4.5 | 3.123 | dB | ss_hot_low | extracted core | met |
+| recovery_blank_1db | Time from the end of a 1 us, 500 MHz burst of 0.95 V at the tank to a gain within 1 dB of its steady value, blank held over the burst | at most 0.2 | 0.01700 | us | tt | extracted core | met |
+| recovery_blank_02db | The same to within 0.2 dB | none | 0.01900 to 0.02300 | us | ff_cold to tt | extracted core | measured (stretch) |
+| recovery_blank_tank | Peak differential tank voltage during the burst with blank held | none | 0.03819 to 0.05319 | V | ff_cold to tt | extracted core | measured (stretch) |
+| compression_tank | Peak differential tank voltage at which the tank-to-load gain at 500 MHz falls 1 dB | none | 58.82 | mV | tt | extracted core | measured (stretch) |
+| trim_wide_reach_low | Lowest resonance of channel 2 with the 4 nH, Q 15 coil over the 256 bank codes | at most 445 | 429.3 | MHz | ss_hot_low | extracted core | met |
+| trim_wide_reach_high | Highest resonance of channel 2 with the 6 nH, Q 30 coil over the 256 bank codes | at least 555 | 566.2 | MHz | ss_hot | extracted core | met |
+| trim_wide_step_4nh | Largest resonance step of channel 2 with the 4 nH, Q 15 coil between adjacent codes that both resonate inside 445 to 555 MHz | at most 3 | 1.794 | MHz | ss_cold | extracted core | met |
+| trim_wide_reversals_4nh | Adjacent codes where channel 2's resonance with the 4 nH, Q 15 coil does not fall as the code rises | at most 0 | 0 |  | tt | extracted core | met |
+| trim_wide_step_6nh | Largest resonance step of channel 2 with the 6 nH, Q 30 coil between adjacent codes that both resonate inside 445 to 555 MHz | at most 3 | 2.515 | MHz | ss_cold | extracted core | met |
+| trim_wide_reversals_6nh | Adjacent codes where channel 2's resonance with the 6 nH, Q 30 coil does not fall as the code rises | at most 0 | 0 |  | tt | extracted core | met |
+| trim_wide_nf_450_4nh_typical | Channel 2 system noise figure from the EMF at 450 MHz with the 4 nH, Q 15 coil, coil and wire noise included, at the code nearest 450 MHz, typical | at most 3.5 | 2.701 | dB | tt | extracted core | met |
+| trim_wide_nf_450_4nh | Channel 2 system noise figure from the EMF at 450 MHz with the 4 nH, Q 15 coil, coil and wire noise included, at the code nearest 450 MHz | at most 4.5 | 3.204 | dB | ss_hot_low | extracted core | met |
+| trim_wide_nf_450_6nh_typical | Channel 2 system noise figure from the EMF at 450 MHz with the 6 nH, Q 30 coil, coil and wire noise included, at the code nearest 450 MHz, typical | at most 3.5 | 1.711 | dB | tt | extracted core | met |
+| trim_wide_nf_450_6nh | Channel 2 system noise figure from the EMF at 450 MHz with the 6 nH, Q 30 coil, coil and wire noise included, at the code nearest 450 MHz | at most 4.5 | 2.019 | dB | ss_hot_low | extracted core | met |
+| trim_wide_nf_500_4nh_typical | Channel 2 system noise figure from the EMF at 500 MHz with the 4 nH, Q 15 coil, coil and wire noise included, at the code nearest 500 MHz, typical | at most 3.5 | 2.390 | dB | tt | extracted core | met |
+| trim_wide_nf_500_4nh | Channel 2 system noise figure from the EMF at 500 MHz with the 4 nH, Q 15 coil, coil and wire noise included, at the code nearest 500 MHz | at most 4.5 | 2.871 | dB | ss_hot_low | extracted core | met |
+| trim_wide_nf_500_6nh_typical | Channel 2 system noise figure from the EMF at 500 MHz with the 6 nH, Q 30 coil, coil and wire noise included, at the code nearest 500 MHz, typical | at most 3.5 | 1.551 | dB | tt | extracted core | met |
+| trim_wide_nf_500_6nh | Channel 2 system noise figure from the EMF at 500 MHz with the 6 nH, Q 30 coil, coil and wire noise included, at the code nearest 500 MHz | at most 4.5 | 1.859 | dB | ss_hot_low | extracted core | met |
+| trim_wide_nf_550_4nh_typical | Channel 2 system noise figure from the EMF at 550 MHz with the 4 nH, Q 15 coil, coil and wire noise included, at the code nearest 550 MHz, typical | at most 3.5 | 2.159 | dB | tt | extracted core | met |
+| trim_wide_nf_550_4nh | Channel 2 system noise figure from the EMF at 550 MHz with the 4 nH, Q 15 coil, coil and wire noise included, at the code nearest 550 MHz | at most 4.5 | 2.609 | dB | ss_hot_low | extracted core | met |
+| trim_wide_nf_550_6nh_typical | Channel 2 system noise figure from the EMF at 550 MHz with the 6 nH, Q 30 coil, coil and wire noise included, at the code nearest 550 MHz, typical | at most 3.5 | 1.593 | dB | tt | extracted core | met |
+| trim_wide_nf_550_6nh | Channel 2 system noise figure from the EMF at 550 MHz with the 6 nH, Q 30 coil, coil and wire noise included, at the code nearest 550 MHz | at most 4.5 | 1.844 | dB | ss_hot_low | extracted core | met |
 | gain500_ss_hot_low | Voltage gain at 500 MHz, ss_hot_low | none | 13.00 | dB | ss_hot_low | extracted core | measured (stretch) |
-| gain500_ff_hot_high | Voltage gain at 500 MHz, ff_hot_high | none | 13.24 | dB | ff_hot_high | extracted core | measured (stretch) |
-| gain500_ss_cold_low | Voltage gain at 500 MHz, ss_cold_low | none | 15.22 | dB | ss_cold_low | extracted core | measured (stretch) |
+| gain500_ff_hot_high | Voltage gain at 500 MHz, ff_hot_high | none | 13.23 | dB | ff_hot_high | extracted core | measured (stretch) |
+| gain500_ss_cold_low | Voltage gain at 500 MHz, ss_cold_low | none | 15.21 | dB | ss_cold_low | extracted core | measured (stretch) |
 | gain500_ff_cold_high | Voltage gain at 500 MHz, ff_cold_high | none | 17.42 | dB | ff_cold_high | extracted core | measured (stretch) |
-| gain500_ss_hot_low_mismatch | Voltage gain at 500 MHz, lowest of 16 fixed-seed mismatch samples at ss_hot_low | at least 12 | 12.88 | dB | ss_hot_low sample 8 | extracted core | met (stretch) |
+| gain500_ss_hot_low_mismatch | Voltage gain at 500 MHz, lowest of 16 fixed-seed mismatch samples at ss_hot_low | at least 12 | 12.89 | dB | ss_hot_low sample 5 | extracted core | met (stretch) |
+| dual_gain_band | Channel 2 voltage gain, pads to 50 ohm loads, lowest over 450 to 550 MHz | at least 12 | 12.73 | dB | ss_hot_low | extracted core | met |
+| dual_gain500_tt | Channel 2 voltage gain at 500 MHz, tt, reference for the spread | none | 15.31 | dB | tt | extracted core | measured (stretch) |
+| dual_gain500_ss_cold | Channel 2 voltage gain at 500 MHz, ss_cold | none | 15.65 | dB | ss_cold | extracted core | measured (stretch) |
+| dual_gain500_ss_hot | Channel 2 voltage gain at 500 MHz, ss_hot | none | 13.06 | dB | ss_hot | extracted core | measured (stretch) |
+| dual_gain500_ff_cold | Channel 2 voltage gain at 500 MHz, ff_cold | none | 16.58 | dB | ff_cold | extracted core | measured (stretch) |
+| dual_gain500_ss_hot_low | Channel 2 voltage gain at 500 MHz, ss_hot_low | none | 12.97 | dB | ss_hot_low | extracted core | measured (stretch) |
+| dual_gain500_ff_hot_high | Channel 2 voltage gain at 500 MHz, ff_hot_high | none | 13.19 | dB | ff_hot_high | extracted core | measured (stretch) |
+| dual_gain500_ss_cold_low | Channel 2 voltage gain at 500 MHz, ss_cold_low | none | 15.18 | dB | ss_cold_low | extracted core | measured (stretch) |
+| dual_gain500_ff_cold_high | Channel 2 voltage gain at 500 MHz, ff_cold_high | none | 17.41 | dB | ff_cold_high | extracted core | measured (stretch) |
+| dual_flatness | Channel 2 gain, half the peak-to-peak variation over 450 to 550 MHz | at most 0.5 | 0.2365 | dB | ss_hot_low | extracted core | met (stretch) |
+| dual_gain_mismatch | Channel 2 lowest in-band gain over fixed-seed mismatch samples at tt | at least 12 | 14.91 | dB | tt sample 6 | extracted core | met |
+| dual_irn | Channel 2 input-referred noise at 500 MHz at its pads, coil noise excluded | at most 2.3 | 1.711 | nV/rtHz | ff_cold temp=105 | extracted core | met |
+| dual_irn_typical | Channel 2 input-referred noise at 500 MHz, typical | at most 1.5 | 1.236 | nV/rtHz | tt | extracted core | met (stretch) |
+| dual_s22 | Channel 2 output S22 in 50 ohm, worst side over 450 to 550 MHz | at most -10 | -16.93 | dB | ff_cold_high | extracted core | met |
+| dual_s22_mismatch | Channel 2 output S22 over fixed-seed mismatch samples at tt | at most -10 | -23.27 | dB | tt sample 15 | extracted core | met |
+| dual_crosstalk | Channel 2 differential output over channel 1 differential output at 500 MHz, channel 1 driven by its EMF, channel 2 on its coil with no EMF | at most -40 | -121.0 | dB | ss_hot_low | extracted core | met |
+| dual_power_both | Supply power at the die with both channels on, settled, from a transient | at most 44 | 40.18 | mW | tt | extracted core | met |
+| dual_power_one | Supply power at the die with channel 2 off, settled, from a transient | at most 22 | 20.79 | mW | tt | extracted core | met |
+| dual_off_current | Supply current of farna_dual with en2 low less that of farna_top, from transients side by side | at most 10 | 0.1000 | uA | tt | extracted core | met |
+| dual_wakeup | Time from en2 rising to channel 2's core and output common modes each within 10 mV of their settled values | at most 10 | 10.99 | us | ff_cold | extracted core | unmet, pending |
+| dual_off_level | Larger of channel 2's two output levels while en2 is low | at most 0.02 | 0.001192 | V | ss_hot | extracted core | met |
 
 ### Goals
 
 | Goal | Value | Status |
 |---|---|---|
-| gain_spread_db | 2.221 | 2.2209 (at most 2.5) (pass) |
-| crossing_spread_db | 2.321 | 2.3211 (at most 2.5) (pass) |
-| crossing_spread_mismatch_db | 2.442 | 2.4418 (at most 2.5) (pass) |
+| gain_spread_db | 2.224 | 2.2244 (at most 2.5) (pass) |
+| crossing_spread_db | 2.324 | 2.3241 (at most 2.5) (pass) |
+| crossing_spread_mismatch_db | 2.432 | 2.4319 (at most 2.5) (pass) |
+| dual_gain_spread_db | 2.246 | 2.2461 (at most 2.5) (pass) |
+| dual_crossing_spread_db | 2.331 | 2.3314 (at most 2.5) (pass) |
 
 ### Drawn core
 
@@ -187,15 +292,21 @@ Source names where a figure comes from: "extracted core" means farna_core simula
 | Fault | Result |
 |---|---|
 | bank_bit2_size | caught by spec:trim_reversals: 15 (at most 0) at tt; 8 values from 15 to 15, 8 outside |
-| follower_width_digit | caught by spec:gain_model: 2.323503 dB (at least 12) at ss_hot; 8 values from 2.3235 to 10.683, 8 outside |
-| miller_to_vdd | caught by spec:cmfb_pm: -31.653 deg (at least 55) at ff_cold_high; 8 values from -31.653 to -0.126, 8 outside |
+| dual_buffers_always_on | caught by spec:dual_off_current: 5524.16 uA (at most 10) at tt |
+| follower_width_digit | caught by spec:gain_model: 2.340253 dB (at least 12) at ss_hot; 8 values from 2.3403 to 10.682, 8 outside |
+| miller_to_vdd | caught by spec:cmfb_pm: -31.604 deg (at least 55) at ff_cold_high; 8 values from -31.604 to 0.345, 8 outside |
+| model_bit_capacitance | caught by spec:model_emf_500: 3.553426 dB (at most 0.5) at ff_cold; 8 values from 0.23738 to 3.5534, 6 outside |
 | register_follows_shifter | caught by spec:logic_bench: 368 (at most 0) at tt |
 | step_sync_reset_low | caught by spec:logic_bench: 4 (at most 0) at tt |
 | pair_unit_swapped | caught by lvs:farna_core: xmn1 is nfet_01v8 W=200 L=0.25 in the schematic and W=150 L=0.25 in the layout; xmn2 is nfet_01v8 W=200 L=0.25 in the schematic and W=250 L=0.25 in the layout; xmp1 is pfet_01v8_lvt W=296 L=0.35 in the schematic and W=222 L=0.35 in the layout; xmp2 is pfet_01v8_lvt W=296 L=0.35 in the schematic and W=370 L=0.35 in the layout |
 
 ### Open items
 
-Nothing is pending.
+These items stand in signoff/pending, which `make test` prints. A key without a colon is the project's own item.
+
+| Item | Reason |
+|---|---|
+| farna:spec:dual_wakeup | channel 2 reads 3.0 to 3.3 us at tt and the ss corners, 9.72 us at ff_hot_high, and 10.99 and 10.85 us at ff_cold and ff_cold_high against 10 us (10.99 is the length of the bench, so no settling), where the kit ESD diodes in farna_pad, with an internal series resistance under 1 nohm, make channel 2's tank wander by some hundred mV in the transient; with that resistance set to 0 on those diodes in a scratch copy the ff corners read 2.80 to 3.10 us |
 
 ## Curves
 
@@ -228,7 +339,7 @@ tt, 27 C: 1.227 nV/rtHz in all at 500 MHz, referred to the tank.
 | xdut.xbank.xs5 | sky130_fd_pr__nfet_01v8 |  | 0.117 | 0.9% |
 | xdut.xbufp.xsink | sky130_fd_pr__nfet_01v8 |  | 0.099 | 0.7% |
 
-ff_cold, 105 C, the worst corner of the noise row: 1.564 nV/rtHz in all at 500 MHz, referred to the tank.
+ff_cold, 105 C, the worst corner of the noise row: 1.565 nV/rtHz in all at 500 MHz, referred to the tank.
 
 | Device | Kind | Terminals | nV/rtHz at the tank | Share of the power |
 |---|---|---|---|---|
@@ -243,21 +354,64 @@ ff_cold, 105 C, the worst corner of the noise row: 1.564 nV/rtHz in all at 500 M
 
 ## Model
 
-The model bench simulates the blocks at each corner, fits the model's parameters, sweeps the model over the band and compares its 500 MHz gain with the whole chain on transistors in the same run. The table gives the fitted parameters, the model's lowest in-band gain and its error against the transistors.
+The model bench simulates the blocks at each corner and fits the model's parameters: the coupling and core gain with the core in the channel, the tank's capacitance and loss at the reset code and for each bit, the short's resistance, the receiver's noise from four source impedances, and the monitor current. It then runs the model from the EMF over the band and compares it with the transistors in the same run, at the band edges, from the EMF and for the noise, not only at 500 MHz where the core gain was fitted.
 
-| Corner | tank_coupling | core_gain | core_pole_hz | buffer_gain | buffer_rout_ohm | noise_nv | tone_gain | short_residual | gain_min_db | gain_error_db |
+### Channel 1
+
+| Corner | tank_coupling | core_gain | core_pole_hz | buffer_gain | buffer_rout_ohm | noise_nv | tank_f | short_ohm | monitor_ua |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.8865 | 15.33 | 7.71e+08 | 0.9394 | 41.76 | 1.301 | 1.091e-11 | 4.87 | 103.6 |
+| ss_cold | 0.898 | 15.08 | 8.154e+08 | 0.9416 | 39.3 | 1.083 | 1.205e-11 | 4.807 | 92.89 |
+| ss_hot | 0.9095 | 12.36 | 7.871e+08 | 0.9315 | 47.82 | 1.584 | 1.207e-11 | 7.489 | 102.6 |
+| ff_cold | 0.8611 | 16.55 | 8.654e+08 | 0.9403 | 35.81 | 1.075 | 9.823e-12 | 3.268 | 103.5 |
+| ss_hot_low | 0.8873 | 13 | 7.502e+08 | 0.9246 | 49.33 | 1.619 | 9.943e-12 | 7.489 | 102.6 |
+| ff_hot_high | 0.9056 | 11.7 | 9.013e+08 | 0.9354 | 44.46 | 1.577 | 1.191e-11 | 5.995 | 104.5 |
+| ss_cold_low | 0.8749 | 14.95 | 8.191e+08 | 0.9349 | 40.6 | 1.111 | 9.911e-12 | 4.807 | 92.9 |
+| ff_cold_high | 0.8846 | 17.58 | 8.225e+08 | 0.9471 | 34.65 | 1.044 | 1.197e-11 | 3.268 | 103.5 |
+
+The model's lowest gain over 450 to 550 MHz and its errors against the transistors (dB):
+
+| Corner | lowest gain (dB) | gain 450 | gain 500 | gain 550 | EMF 450 | EMF 500 | EMF 550 | noise 450 | noise 500 | noise 550 | NOISE mode | short's leak |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 15.07 | 0.028 | 0.004 | 0.027 | 0.010 | 0.001 | 0.127 | 0.022 | 0.244 | 0.191 | 0.051 | 0.045 |
+| ss_cold | 15.44 | 0.025 | 0.008 | 0.023 | 0.022 | 0.004 | 0.096 | 0.058 | 0.192 | 0.111 | 0.054 | 0.039 |
+| ss_hot | 12.85 | 0.021 | 0.008 | 0.019 | 0.018 | 0.004 | 0.088 | 0.094 | 0.177 | 0.076 | 0.048 | 0.036 |
+| ff_cold | 16.38 | 0.031 | 0.004 | 0.030 | 0.011 | 0.005 | 0.133 | 0.031 | 0.171 | 0.399 | 0.070 | 0.048 |
+| ss_hot_low | 12.73 | 0.025 | 0.003 | 0.023 | 0.007 | 0.005 | 0.127 | 0.036 | 0.212 | 0.353 | 0.063 | 0.045 |
+| ff_hot_high | 13.03 | 0.018 | 0.007 | 0.017 | 0.010 | 0.003 | 0.082 | 0.074 | 0.168 | 0.080 | 0.041 | 0.033 |
+| ss_cold_low | 14.97 | 0.027 | 0.003 | 0.026 | 0.008 | 0.005 | 0.129 | 0.011 | 0.235 | 0.439 | 0.068 | 0.045 |
+| ff_cold_high | 17.19 | 0.031 | 0.008 | 0.030 | 0.028 | 0.004 | 0.109 | 0.040 | 0.119 | 0.097 | 0.058 | 0.044 |
+
+### Channel 2
+
+Channel 2 is fitted on farna_dual at its reset code 79 with both channels on and the supplies through their bond wires. Its tank is the pad node, so the pads are in the fit. The comparison runs through the 5 nH, Q 20 coil with its bond wires, whose noise the model counts in the coil's source. A channel that is off gives 0 V at its loads in the model, as farna_enable holds them, and its state holds while it is off, so the model does not show the wake-up that the dual_wakeup row judges.
+
+| Corner | tank_coupling | core_gain | core_pole_hz | buffer_gain | buffer_rout_ohm | noise_nv | tank_f | short_ohm |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.8866 | 15.31 | 7.714e+08 | 0.9394 | 41.76 | 1.301 | 1.193e-11 | 4.877 |
+| ss_cold | 0.8981 | 15.03 | 8.163e+08 | 0.9416 | 39.3 | 1.084 | 1.299e-11 | 4.817 |
+| ss_hot | 0.9096 | 12.31 | 7.897e+08 | 0.9315 | 47.82 | 1.585 | 1.317e-11 | 7.5 |
+| ff_cold | 0.8611 | 16.53 | 8.654e+08 | 0.9403 | 35.81 | 1.075 | 1.08e-11 | 3.225 |
+| ss_hot_low | 0.8874 | 12.97 | 7.51e+08 | 0.9246 | 49.33 | 1.62 | 1.142e-11 | 7.504 |
+| ff_hot_high | 0.9058 | 11.63 | 9.051e+08 | 0.9354 | 44.46 | 1.578 | 1.258e-11 | 6.004 |
+| ss_cold_low | 0.875 | 14.92 | 8.19e+08 | 0.9349 | 40.6 | 1.112 | 1.124e-11 | 4.816 |
+| ff_cold_high | 0.8846 | 17.56 | 8.228e+08 | 0.9471 | 34.65 | 1.044 | 1.254e-11 | 3.272 |
+
+Channel 2's lowest gain over 450 to 550 MHz and its errors against the transistors (dB):
+
+| Corner | lowest gain (dB) | gain 450 | gain 500 | gain 550 | EMF 450 | EMF 500 | EMF 550 | noise 450 | noise 500 | noise 550 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.8865 | 15.33 | 7.72e+08 | 0.9394 | 41.76 | 1.227 | 0.003276 | 0.04486 | 15.07 | 0.0021 |
-| ss_cold | 0.8979 | 15.05 | 8.204e+08 | 0.9416 | 39.3 | 0.9883 | 0.003365 | 0.05224 | 15.44 | 0.0187 |
-| ss_hot | 0.9095 | 12.33 | 7.909e+08 | 0.9315 | 47.82 | 1.471 | 0.003359 | 0.07929 | 12.83 | 0.0232 |
-| ff_cold | 0.861 | 16.55 | 8.662e+08 | 0.9403 | 35.81 | 1.086 | 0.003184 | 0.03355 | 16.38 | 0.0010 |
-| ss_hot_low | 0.8872 | 13 | 7.522e+08 | 0.9246 | 49.33 | 1.623 | 0.003161 | 0.07382 | 12.73 | 0.0067 |
-| ff_hot_high | 0.9057 | 11.66 | 9.058e+08 | 0.9354 | 44.46 | 1.462 | 0.003384 | 0.06301 | 13.01 | 0.0280 |
-| ss_cold_low | 0.8747 | 14.96 | 8.226e+08 | 0.9349 | 40.6 | 1.119 | 0.00317 | 0.04853 | 14.98 | 0.0064 |
-| ff_cold_high | 0.8845 | 17.58 | 8.233e+08 | 0.9471 | 34.65 | 0.9268 | 0.003375 | 0.03595 | 17.19 | 0.0003 |
+| tt | 15.05 | 0.035 | 0.010 | 0.027 | 0.018 | 0.060 | 0.131 | 0.095 | 0.214 | 0.000 |
+| ss_cold | 15.41 | 0.029 | 0.011 | 0.020 | 0.067 | 0.036 | 0.087 | 0.172 | 0.068 | 0.021 |
+| ss_hot | 12.81 | 0.026 | 0.011 | 0.016 | 0.062 | 0.031 | 0.077 | 0.136 | 0.061 | 0.006 |
+| ff_cold | 16.37 | 0.038 | 0.002 | 0.027 | 0.004 | 0.027 | 0.223 | 0.090 | 0.026 | 0.095 |
+| ss_hot_low | 12.71 | 0.035 | 0.003 | 0.019 | 0.001 | 0.001 | 0.207 | 0.052 | 0.058 | 0.037 |
+| ff_hot_high | 12.98 | 0.022 | 0.011 | 0.014 | 0.070 | 0.030 | 0.083 | 0.116 | 0.082 | 0.000 |
+| ss_cold_low | 14.95 | 0.037 | 0.002 | 0.021 | 0.005 | 0.010 | 0.214 | 0.084 | 0.054 | 0.005 |
+| ff_cold_high | 17.17 | 0.032 | 0.008 | 0.030 | 0.069 | 0.032 | 0.111 | 0.164 | 0.046 | 0.032 |
 
 ## Long record
 
-`make model-record` runs a damped tone of 20 uV at the tank, 500.2 MHz with a 10 us decay, through the model for 40.96 us at 16 GS/s, with the model's seeded noise source scaled to the input-referred noise that the model bench simulated at tt. The spectrum at the loads peaks at 500.195 MHz with a signal-to-noise ratio of 25.2 dB (line over the RMS of the noise bins in 450 to 550 MHz), against 25.0 dB expected from the line's area and the noise density.
+`make model-record` runs a damped tone of 4 uV of EMF, 500.2 MHz with a 10 us decay, through the coil and the model for 40.96 us at 16 GS/s, with the coil's own noise (290 K) and the receiver's noise from the model bench's fit at tt. The spectrum at the loads peaks at 500.195 MHz with a signal-to-noise ratio from the EMF, coil noise included, of 21.5 dB (line over the RMS of the noise bins in 450 to 550 MHz), against 21.8 dB expected from the line's area and the noise density.
 
 ![Spectrum of the model record](model_record.png)
