@@ -16,27 +16,10 @@ set printed_targets_mhz {450 500 550}
 # must be there with the same rising frequencies
 proc read_response {path} {
     global code_count
-    if {![file readable $path]} { error "$path: no such response table" }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set response {}
-    foreach line $lines {
-        if {[string trim $line] eq ""} { continue }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 3} { error "$path: garbled row: $line" }
-        foreach field $fields {
-            if {![finite $field]} { error "$path: garbled row: $line" }
-        }
-        lassign $fields frequency magnitude code
-        if {$code != round($code) || $code < 0 || $code >= $code_count} { error "$path: no such code: $line" }
-        dict lappend response [expr {int(round($code))}] [list $frequency $magnitude]
-    }
+    set response [read_rows $path]
 
     set grid {}
     for {set code 0} {$code < $code_count} {incr code} {
-        if {![dict exists $response $code]} { error "$path: code $code missing" }
         set frequencies [lmap point [dict get $response $code] { lindex $point 0 }]
         if {$grid eq ""} {
             set grid $frequencies

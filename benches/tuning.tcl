@@ -3,6 +3,34 @@ proc finite {value} {
         && ![string match -nocase *inf* $value]}]
 }
 
+# RESPONSE ROWS
+# rows of frequency, magnitude and code, as the sweep decks write them, by code;
+# every code must be there
+proc read_rows {path} {
+    global code_count
+    if {![file readable $path]} { error "$path: no such response table" }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set response {}
+    foreach line $lines {
+        if {[string trim $line] eq ""} { continue }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 3} { error "$path: garbled row: $line" }
+        foreach field $fields {
+            if {![finite $field]} { error "$path: garbled row: $line" }
+        }
+        lassign $fields frequency magnitude code
+        if {$code != round($code) || $code < 0 || $code >= $code_count} { error "$path: no such code: $line" }
+        dict lappend response [expr {int(round($code))}] [list $frequency $magnitude]
+    }
+    for {set code 0} {$code < $code_count} {incr code} {
+        if {![dict exists $response $code]} { error "$path: code $code missing" }
+    }
+    return $response
+}
+
 # RESONANCE
 # Peak as the zero of the derivative: differences at the midpoints of the grid,
 # interpolated linearly between the last rising one and the first falling one
