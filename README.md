@@ -40,7 +40,7 @@ Every block is transistors from the sky130A PDK. farna_core, the LNA with its CM
 
 ## Results
 
-Every figure below comes from `signoff run signoff/farna.toml` in the `.ci/run` of a clean clone that `make test` runs, with farna_core simulated from its extraction (capacitance only, with the drawn strap resistance of its supplies added in farna_top and farna_dual) and the other blocks from their schematics, at the banks' reset codes. The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ss_hot (ss, 1.62 V, 105 C, high R and C) and ff_cold (ff, 1.98 V, -40 C, low R and C). The project adds the four crossings of the specification's ranges as corners, so every row is judged there too: ss_hot_low (ss, 1.62 V, 105 C, low), ff_hot_high (ff, 1.62 V, 105 C, high), ss_cold_low (ss, 1.62 V, -40 C, low) and ff_cold_high (ff, 1.98 V, -40 C, high). Noise is simulated at 105 C at each process corner. The specification's rows judge farna_top, the single channel.
+Every figure below comes from `signoff run signoff/farna.toml` as `make test` ran it in `.ci/run` on a clean clone of commit 7849622, with farna_core simulated from its extraction (capacitance only, with the drawn strap resistance of its supplies added in farna_top and farna_dual) and the other blocks from their schematics, at the banks' reset codes. The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ss_hot (ss, 1.62 V, 105 C, high R and C) and ff_cold (ff, 1.98 V, -40 C, low R and C). The project adds the four crossings of the specification's ranges as corners, so every row is judged there too: ss_hot_low (ss, 1.62 V, 105 C, low), ff_hot_high (ff, 1.62 V, 105 C, high), ss_cold_low (ss, 1.62 V, -40 C, low) and ff_cold_high (ff, 1.98 V, -40 C, high). Noise is simulated at 105 C at each process corner. The specification's rows judge farna_top, the single channel.
 
 | Figure | Limit | tt | Worst locked corner | Worst crossing |
 |---|---|---|---|---|
