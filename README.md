@@ -119,7 +119,7 @@ dual_wakeup misses at the ff corners and stands in `signoff/pending`: the kit's 
 | Tank voltage during the burst, blank held (stretch) | | 53 mV | 53 mV (tt) |
 | 1 dB compression point at the tank (stretch) | | 58.8 mV | |
 
-Without blank the same burst clips the followers and charges the DC blocks, and the gain returns within 1 dB 0.76 to 2.0 us after the burst and within 0.2 dB 1.6 to 2.1 us after it over the eight corners (`make recovery-open`, doc/recovery.md).
+Without blank the same burst clips the followers and charges the DC blocks, and the gain returns within 1 dB 0.75 to 2.02 us after the burst and within 0.2 dB 1.58 to 2.14 us after it over the eight corners (`make recovery-open`, doc/recovery.md).
 
 The model bench compares the real-number model from the EMF with the transistors at every corner, where its parameters were not fitted too. Every row holds within 0.5 dB. The largest errors are 0.44 dB for channel 1's noise at 550 MHz (ss_cold_low), 0.13 dB for its EMF-to-load gain at 550 MHz (ff_cold), 0.22 dB for channel 2's EMF-to-load gain at 550 MHz (ff_cold) and 0.21 dB for its noise at 500 MHz (tt). doc/datasheet.md has every parameter and error at every corner.
 

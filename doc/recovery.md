@@ -9,16 +9,16 @@ within the band of its value before the burst.
 
 | Corner | blank | Tank peak during the burst (V) | To 1 dB (us) | To 0.2 dB (us) |
 |---|---|---|---|---|
-| tt | held | 0.053 | 0.016 | 0.021 |
-| tt | low | 0.942 | 1.923 | 2.062 |
-| ss_cold | low | 0.821 | 1.430 | 2.011 |
-| ss_hot | low | 0.806 | 1.920 | 2.052 |
-| ff_cold | low | 0.851 | 0.808 | 1.933 |
-| ss_hot_low | low | 0.847 | 2.007 | 2.139 |
-| ff_hot_high | low | 0.808 | 1.602 | 1.613 |
-| ss_cold_low | low | 0.856 | 1.484 | 2.087 |
-| ff_cold_high | low | 0.838 | 0.757 | 1.870 |
+| tt | held | 0.053 | 0.017 | 0.023 |
+| tt | low | 0.943 | 1.814 | 1.932 |
+| ss_cold | low | 0.821 | 1.432 | 2.029 |
+| ss_hot | low | 0.806 | 1.918 | 2.045 |
+| ff_cold | low | 0.852 | 0.804 | 1.938 |
+| ss_hot_low | low | 0.848 | 2.022 | 2.140 |
+| ff_hot_high | low | 0.808 | 1.540 | 1.578 |
+| ss_cold_low | low | 0.857 | 1.490 | 2.104 |
+| ff_cold_high | low | 0.838 | 0.745 | 1.853 |
 
-The 1 dB compression point at the tank is 59.5 mV peak differential at tt (compression bench, the tank-to-load gain of a 500 MHz tone in rising steps).
+The 1 dB compression point at the tank is 58.8 mV peak differential at tt (compression bench, the tank-to-load gain of a 500 MHz tone in rising steps).
 
 ![Gain after the burst](recovery.png)
