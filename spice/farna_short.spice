@@ -2,8 +2,9 @@
 * Every MOS: ceil((nf+1)/2) diffusion strips of 0.29 um x W/nf per side, ad = as, pd = ps
 
 * INPUT GATE
-* NOR2 of short_on and blank, minimum size, so each pin sees one small gate. blank
-* closes the switch whatever the logic holds, with no clock in its path.
+* NOR2 of short_on and blank, so each pin sees two small gates, the series PMOS
+* four times as wide. blank closes the switch whatever the logic holds, with no
+* clock in its path.
 xnorn1 son_b short_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnorn2 son_b blank vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnorp1 norp short_on vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
