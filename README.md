@@ -40,7 +40,7 @@ Every block is transistors from the sky130A PDK. farna_core, the LNA with its CM
 
 ## Results
 
-Every figure below comes from `signoff run signoff/farna.toml` as `make test` ran it in `.ci/run` on a clean clone of commit 7849622, with farna_core simulated from its extraction (capacitance only, with the drawn strap resistance of its supplies added in farna_top and farna_dual) and the other blocks from their schematics, at the banks' reset codes. The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ss_hot (ss, 1.62 V, 105 C, high R and C) and ff_cold (ff, 1.98 V, -40 C, low R and C). The project adds the four crossings of the specification's ranges as corners, so every row is judged there too: ss_hot_low (ss, 1.62 V, 105 C, low), ff_hot_high (ff, 1.62 V, 105 C, high), ss_cold_low (ss, 1.62 V, -40 C, low) and ff_cold_high (ff, 1.98 V, -40 C, high). Noise is simulated at 105 C at each process corner. The specification's rows judge farna_top, the single channel.
+Every figure below comes from `signoff run signoff/farna.toml` as `make test` ran it in `.ci/run` on a clean clone of commit 03ee4d6, with farna_core simulated from its extraction (capacitance only, with the drawn strap resistance of its supplies added in farna_top and farna_dual) and the other blocks from their schematics, at the banks' reset codes. The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ss_hot (ss, 1.62 V, 105 C, high R and C) and ff_cold (ff, 1.98 V, -40 C, low R and C). The project adds the four crossings of the specification's ranges as corners, so every row is judged there too: ss_hot_low (ss, 1.62 V, 105 C, low), ff_hot_high (ff, 1.62 V, 105 C, high), ss_cold_low (ss, 1.62 V, -40 C, low) and ff_cold_high (ff, 1.98 V, -40 C, high). Noise is simulated at 105 C at each process corner. The specification's rows judge farna_top, the single channel.
 
 | Figure | Limit | tt | Worst locked corner | Worst crossing |
 |---|---|---|---|---|
@@ -98,9 +98,9 @@ farna_dual is judged with channel 2 at its reset code 79 on the 5 nH, Q 20 bench
 | Crosstalk, channel 2's output over channel 1's at 500 MHz | at most -40 dB | -124.9 dB | -123.3 dB (ff_cold) | -121.0 dB (ss_hot_low) |
 | Power with both channels on | at most 44 mW | 40.2 mW | | |
 | Power with channel 2 off | at most 22 mW | 20.8 mW | | |
-| Current of channel 2 while off | at most 10 uA | 0.1 uA | | |
+| Current of channel 2 while off | at most 10 uA | 0.02 uA | | |
 | Channel 2's outputs while off | at most 20 mV | 0.16 mV | 1.19 mV (ss_hot) | |
-| Wake-up of channel 2 from en2 to a settled common mode | at most 10 us | 3.1 us | 10.99 us (ff_cold), open | 10.85 us (ff_cold_high), open |
+| Wake-up of channel 2 from en2 to a settled common mode | at most 10 us | 3.0 us | 11.00 us (ff_cold), open | 10.83 us (ff_cold_high), open |
 | 4 nH coil, lowest resonance over the codes | at most 445 MHz | 402.9 MHz | 429.0 MHz (ff_cold) | 429.3 MHz (ss_hot_low) |
 | 6 nH coil, highest resonance over the codes | at least 555 MHz | 595.4 MHz | 566.2 MHz (ss_hot) | 579.6 MHz (ff_hot_high) |
 | Largest step between codes inside 445 to 555 MHz, 4 and 6 nH | at most 3 MHz | 1.45, 2.14 MHz | 1.79, 2.52 MHz (ss_cold) | 1.66, 2.48 MHz (ff_cold_high) |
@@ -108,7 +108,7 @@ farna_dual is judged with channel 2 at its reset code 79 on the 5 nH, Q 20 bench
 | Noise figure at 450, 500, 550 MHz, 4 nH coil | 3.5 dB at tt, 4.5 dB elsewhere | 2.70, 2.39, 2.16 dB | 3.19, 2.83, 2.53 dB (ss_hot) | 3.20, 2.87, 2.61 dB (ss_hot_low) |
 | Noise figure at 450, 500, 550 MHz, 6 nH coil | 3.5 dB at tt, 4.5 dB elsewhere | 1.71, 1.55, 1.59 dB | 1.98, 1.71, 1.49 dB (ss_hot, ss_hot, ff_cold) | 2.02, 1.86, 1.84 dB (ss_hot_low) |
 
-dual_wakeup misses at the ff corners and stands in `signoff/pending`: the kit's ESD diodes in the pads have an internal series resistance under 1 nohm, which makes channel 2's tank wander in the transient, and the ff runs do not settle inside the bench's 11 us. With that resistance set to 0 in a scratch copy the same corners read 2.80 to 3.10 us (doc/failures.md).
+The wake-up and off-current figures move from run to run (the previous CI run read 3.1 us at tt, 10.99 us at ff_cold and 0.1 uA), where every other figure repeats. dual_wakeup misses at the ff corners and stands in `signoff/pending`: the kit's ESD diodes in the pads have an internal series resistance under 1 nohm, which makes channel 2's tank wander in the transient, and the ff runs do not settle inside the bench's 11 us. With that resistance set to 0 in a scratch copy the same corners read 2.80 to 3.10 us (doc/failures.md).
 
 ### Blanking and the model
 

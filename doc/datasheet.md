@@ -261,9 +261,9 @@ Source names where a figure comes from: "extracted core" means farna_core simula
 | dual_crosstalk | Channel 2 differential output over channel 1 differential output at 500 MHz, channel 1 driven by its EMF, channel 2 on its coil with no EMF | at most -40 | -121.0 | dB | ss_hot_low | extracted core | met |
 | dual_power_both | Supply power at the die with both channels on, settled, from a transient | at most 44 | 40.18 | mW | tt | extracted core | met |
 | dual_power_one | Supply power at the die with channel 2 off, settled, from a transient | at most 22 | 20.79 | mW | tt | extracted core | met |
-| dual_off_current | Supply current of farna_dual with en2 low less that of farna_top, from transients side by side | at most 10 | 0.1000 | uA | tt | extracted core | met |
-| dual_wakeup | Time from en2 rising to channel 2's core and output common modes each within 10 mV of their settled values | at most 10 | 10.99 | us | ff_cold | extracted core | unmet, pending |
-| dual_off_level | Larger of channel 2's two output levels while en2 is low | at most 0.02 | 0.001192 | V | ss_hot | extracted core | met |
+| dual_off_current | Supply current of farna_dual with en2 low less that of farna_top, from transients side by side | at most 10 | 0.02000 | uA | tt | extracted core | met |
+| dual_wakeup | Time from en2 rising to channel 2's core and output common modes each within 10 mV of their settled values | at most 10 | 11.00 | us | ff_cold | extracted core | unmet, pending |
+| dual_off_level | Larger of channel 2's two output levels while en2 is low | at most 0.02 | 0.001193 | V | ss_hot | extracted core | met |
 
 ### Goals
 
@@ -292,7 +292,7 @@ Source names where a figure comes from: "extracted core" means farna_core simula
 | Fault | Result |
 |---|---|
 | bank_bit2_size | caught by spec:trim_reversals: 15 (at most 0) at tt; 8 values from 15 to 15, 8 outside |
-| dual_buffers_always_on | caught by spec:dual_off_current: 5524.16 uA (at most 10) at tt |
+| dual_buffers_always_on | caught by spec:dual_off_current: 5528.33 uA (at most 10) at tt |
 | follower_width_digit | caught by spec:gain_model: 2.340253 dB (at least 12) at ss_hot; 8 values from 2.3403 to 10.682, 8 outside |
 | miller_to_vdd | caught by spec:cmfb_pm: -31.604 deg (at least 55) at ff_cold_high; 8 values from -31.604 to 0.345, 8 outside |
 | model_bit_capacitance | caught by spec:model_emf_500: 3.553426 dB (at most 0.5) at ff_cold; 8 values from 0.23738 to 3.5534, 6 outside |
@@ -306,7 +306,7 @@ These items stand in signoff/pending, which `make test` prints. A key without a 
 
 | Item | Reason |
 |---|---|
-| farna:spec:dual_wakeup | channel 2 reads 3.0 to 3.3 us at tt and the ss corners, 9.72 us at ff_hot_high, and 10.99 and 10.85 us at ff_cold and ff_cold_high against 10 us (10.99 is the length of the bench, so no settling), where the kit ESD diodes in farna_pad, with an internal series resistance under 1 nohm, make channel 2's tank wander by some hundred mV in the transient; with that resistance set to 0 on those diodes in a scratch copy the ff corners read 2.80 to 3.10 us |
+| farna:spec:dual_wakeup | channel 2 reads 3.0 to 3.3 us at tt and the ss corners, 9.7 to 9.8 us at ff_hot_high, and 10.8 to 11.0 us at ff_cold and ff_cold_high against 10 us in two CI runs (11.0 is the length of the bench, so no settling), where the kit ESD diodes in farna_pad, with an internal series resistance under 1 nohm, make channel 2's tank wander by some hundred mV in the transient; with that resistance set to 0 on those diodes in a scratch copy the ff corners read 2.80 to 3.10 us |
 
 ## Curves
 

@@ -211,7 +211,7 @@ These were met in hand ngspice runs of farna_top with the coil, with the corner 
 ## Power-down
 
 - Seen: with the first farna_enable, channel 2 read 9.86 dB at ss_cold and 9.08 dB at ss_cold_low (dual_ac), farna_top's lowest in-band gain fell from 12.76 to 11.63 dB at ss_hot_low (ac bench), and the trim bench read a noise figure of 5.37 dB at 450 MHz at ss_cold_low. Cause: the tail feed's pass switch was an nfet_01v8 with its source near 0.8 V and its body at vss, which cannot carry 100 uA at the slow corners at 1.62 V, so the tail diode's gate fell and the tail current with it. 40 um was still not enough. Fix: lvt pass devices. farna_top's 500 MHz gain at ss_hot_low is then 12.99 dB against 13.01 dB before the enable (ac bench).
-- Seen: under the default trapezoidal rule, channel 2's tank in the wake-up bench pumped up to 1.77 V over microseconds and its common mode collapsed. Cause: the kit's ESD diodes in the pad have an internal series resistance under 1 nohm, which leaves the matrix ill-conditioned. Gear holds tt and the ss corners. At the ff corners the tank still wanders by some hundred mV, and in the CI run dual_wakeup reads 9.72 us at ff_hot_high and 10.99 and 10.85 us at ff_cold and ff_cold_high against 10 us, 10.99 us being the length of the bench. With the diodes' series resistance set to 0 in a scratch copy, as the kit's own ESD wrappers do, the three read 2.80 to 3.10 us. The row stays in signoff/pending, because the pad is the kit's cell.
+- Seen: under the default trapezoidal rule, channel 2's tank in the wake-up bench pumped up to 1.77 V over microseconds and its common mode collapsed. Cause: the kit's ESD diodes in the pad have an internal series resistance under 1 nohm, which leaves the matrix ill-conditioned. Gear holds tt and the ss corners. At the ff corners the tank still wanders by some hundred mV, and in two CI runs dual_wakeup read 9.7 to 9.8 us at ff_hot_high and 10.8 to 11.0 us at ff_cold and ff_cold_high against 10 us, 11.0 us being the length of the bench. With the diodes' series resistance set to 0 in a scratch copy, as the kit's own ESD wrappers do, the three read 2.80 to 3.10 us. The row stays in signoff/pending, because the pad is the kit's cell.
 - Seen: in the first `make test` with farna_enable in farna_top, the chain bench did not finish at ss_hot and ff_cold_high in 18 minutes, where the other corners took 2 to 4 minutes. Hand runs of the ss_hot deck: without farna_enable it took 1 min 55 s, with gear integration 1 min 52 s, and without only the enable's two output pull-down switches (2 um NMOS, off while the channel is on) 2 min 6 s, while extra decoupling on the switched bias nodes did not help. Fix: 100 kohm resistors hold the outputs at 0 V in place of the switches.
 - A `meas ... find at=` on a one-point AC sweep fails ("out of interval"), so the dual decks use `let` and `print`. A `save` line in a noise deck aborts the noise analysis.
 
