@@ -3,9 +3,9 @@
 * capacitance and tank ties as well, since channel 2 has no farna_tank.
 * Bit k: two MIM stacks of 2^k units in series through an NMOS switch. Each unit
 * is 10.7 x 10.7 um (0.229 pF), so a bit adds 2^k x 0.114 pF across the tank.
-* With that unit both ends of the class keep about 14 MHz of room at their worst
-* corners (the 4 nH coil below 445 MHz at low MIM, the 6 nH coil above 555 MHz at
-* high MIM), and the step stays under 2.6 MHz.
+* With that unit both ends of the class keep room at their worst corners, 15.7 MHz
+* for the 4 nH coil below 445 MHz (429.3 MHz at ss_hot_low) and 11.2 MHz for the
+* 6 nH coil above 555 MHz (566.2 MHz at ss_hot), and the step stays under 2.6 MHz.
 * Bottom plates face the tank, so their parasitic stays fixed whatever the code.
 * Switches are 40 um per unit, 1.6 times farna_bank's, because with 25 um the
 * 4 nH, Q 15 coil read 4.49 dB of noise figure at 450 MHz at ss_cold_low against 4.5.
