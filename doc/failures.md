@@ -229,3 +229,7 @@ These were met in hand ngspice runs of farna_top with the coil, with the corner 
 ## CMFB step stalled again
 
 - Seen: in the first `make test` with farna_enable in farna_top, mismatch sample 6 of the cmfb bench at tt ran its closed-loop step for over 8 minutes of CPU, where the others took seconds, although the bench sets rshunt. Fix: gear integration for the step. Sample 6 then takes 19 s by hand, and the nominal run at tt reads 0.936% of overshoot against 0.932% under the trapezoidal rule.
+
+## Off current read as a unit slip
+
+- Seen: one CI run failed dual_off_current with 0.01 uA against 10 uA. signoff takes a figure three decades under its limit for a figure printed in the wrong unit, and the planted fault on that row then failed as well because its row failed without the fault. The figure itself is right: channel 2 off leaks only junction and ESD-diode currents, and the two earlier runs read 0.02 and 0.1 uA. Fix: the dual_power bench declares off_current_ua as printed in its unit (`as_printed`), as the loopback bench does for atest_off_ua.
