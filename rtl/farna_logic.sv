@@ -1,10 +1,7 @@
 // Digital top of the FARNA front end: test-mode sequencer and control register.
 `timescale 1ns / 1ps
 
-module farna_logic #(
-  parameter logic [6:0] TRIM1_RESET = 7'd46,
-  parameter logic [7:0] TRIM2_RESET = 8'd79
-) (
+module farna_logic (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       step,
@@ -26,10 +23,7 @@ module farna_logic #(
     .clk, .rst_n, .step, .short_on, .tone_on, .tone_gnd, .mon_on, .state
   );
 
-  farna_reg #(
-    .TRIM1_RESET (TRIM1_RESET),
-    .TRIM2_RESET (TRIM2_RESET)
-  ) control (
+  farna_reg control (
     .clk, .rst_n, .sdi, .sen, .sdo, .trim1, .trim2, .en1, .en2
   );
 

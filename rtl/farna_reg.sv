@@ -1,10 +1,7 @@
 // Serial control register for the tuning banks and the channel enables.
 `timescale 1ns / 1ps
 
-module farna_reg #(
-  parameter logic [6:0] TRIM1_RESET = 7'd46,
-  parameter logic [7:0] TRIM2_RESET = 8'd79
-) (
+module farna_reg (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       sdi,
@@ -19,11 +16,21 @@ module farna_reg #(
   localparam int WIDTH = 24;
   localparam int STORED = 17;       // bits 23:17 are reserved
 
+  // RESET CODES
+  // The only copy in the RTL. benches/board.inc drives the banks at the same
+  // codes, and tests/test_reset_code.py holds the two and the benches together.
+  localparam logic [6:0] TRIM1_RESET = 7'd46;
+  localparam logic [7:0] TRIM2_RESET = 8'd79;
+  localparam logic       EN1_RESET = 1'b1;
+  localparam logic       EN2_RESET = 1'b0;
+  localparam logic [STORED-1:0] RESET_CONTENTS = {EN2_RESET, EN1_RESET, TRIM2_RESET, TRIM1_RESET};
+
   logic              sen_meta;
   logic              sen_sync;
   logic              sen_last;
   logic              sdi_meta;
   logic              sdi_sync;
+  logic [4:0]        count;         // bits shifted while sen is high, held at WIDTH + 1
   logic              load;
   logic [WIDTH-1:0]  shifter;
   logic [WIDTH-1:0]  shifter_next;
@@ -32,10 +39,10 @@ module farna_reg #(
 
   assign contents = {en2, en1, trim2, trim1};
 
-  // SEN AND SDI SYNCHRONIZERS
-  // These flops reset low, the level the pull-downs hold. A release with sen
-  // low then gives no falling edge, and a copy needs sen to have been seen
-  // high first. sdi passes the same two stages, so it stays aligned with sen.
+  // SEN AND SDI STAGES
+  // sdi and sen are synchronous to clk and pass the same two stages, so they
+  // stay aligned. These flops reset low, the level the pull-downs hold, so a
+  // load can start on the first edge after reset release.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       sen_meta <= 1'b0;
@@ -52,7 +59,19 @@ module farna_reg #(
     end
   end
 
-  assign load = sen_last & ~sen_sync;
+  // BIT COUNT
+  // A copy needs exactly WIDTH bits, so a glitch or a short or long pulse on
+  // sen changes no output. The count stops above WIDTH to avoid wrapping back.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      count <= 5'd0;
+    else if (!sen_sync)
+      count <= 5'd0;
+    else if (count <= 5'(WIDTH))
+      count <= count + 5'd1;
+  end
+
+  assign load = sen_last & ~sen_sync & (count == 5'(WIDTH));
 
   // SHIFT AND COPY
   // Out of a load the shifter follows the contents, with the reserved bits at
@@ -63,11 +82,8 @@ module farna_reg #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      shifter <= {{(WIDTH - STORED){1'b0}}, 1'b0, 1'b1, TRIM2_RESET, TRIM1_RESET};
-      en2     <= 1'b0;
-      en1     <= 1'b1;
-      trim2   <= TRIM2_RESET;
-      trim1   <= TRIM1_RESET;
+      shifter <= {{(WIDTH - STORED){1'b0}}, RESET_CONTENTS};
+      {en2, en1, trim2, trim1} <= RESET_CONTENTS;
     end else begin
       shifter <= shifter_next;
       {en2, en1, trim2, trim1} <= contents_next;

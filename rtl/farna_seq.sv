@@ -61,8 +61,9 @@ module farna_seq (
   end
 
   // STATE AND ENABLE REGISTERS
-  // No edge is lost in GAP because GAP lasts one cycle and two edges are
-  // always at least two cycles apart.
+  // GAP is entered on the third rising clk edge after step rises and the next
+  // state on the fourth. No edge is lost in GAP because GAP lasts one cycle
+  // and two edges are always at least two cycles apart.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state    <= NORMAL;

@@ -109,7 +109,7 @@ module farna_reset_tb;
     check("at reset release");
     for (int cycle = 0; cycle < RUN_CYCLES; cycle++) begin
       @(posedge clk);
-      #3.0;
+      #1.0;
       step = cycle >= 10 && cycle % 6 < 3;
       sen = cycle >= 4 && cycle < 28;
       sdi = cycle % 5 < 2;

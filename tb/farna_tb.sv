@@ -4,7 +4,11 @@
 module farna_tb;
 
   localparam real CLOCK_NS = 10.0;
-  localparam real STEP_SKEW_NS = 3.0;     // step, sdi and sen move this long after a clk edge
+  localparam real STEP_SKEW_NS = 1.0;     // step, sdi and sen move this long after a clk edge
+  localparam real WINDOW_EARLY_NS = 0.5;  // input window after a rising clk edge, as the SDC sets it
+  localparam real WINDOW_LATE_NS = 2.0;
+  localparam int  STEP_EDGE = 3;          // rising clk edge after step rises on which GAP is entered
+  localparam int  WORD_BITS = 24;
   localparam real PI = 3.14159265358979;
   localparam real SIGNAL_HZ = 500.0e6;
   localparam real EMF_V = 0.2e-3;         // coil EMF sine amplitude
@@ -23,6 +27,14 @@ module farna_tb;
   localparam logic [2:0] LOOPBACK = 3'd2;
   localparam logic [2:0] BIASMON  = 3'd3;
   localparam logic [2:0] GAP      = 3'd4;
+
+  // RESET CODES
+  // Typed here and not read from the RTL, so that a slip on either side fails.
+  // tests/test_reset_code.py checks them against benches/board.inc.
+  localparam logic [6:0] TRIM1_RESET = 7'd46;
+  localparam logic [7:0] TRIM2_RESET = 8'd79;
+  localparam logic       EN1_RESET = 1'b1;
+  localparam logic       EN2_RESET = 1'b0;
 
   logic       clk = 1'b0;
   logic       sample_clk = 1'b0;
@@ -59,6 +71,10 @@ module farna_tb;
   logic [3:0] previous_enables = 4'b0010;
   logic [16:0] previous_contents;
   logic [3:0] sen_samples = 4'b0000;  // sen at the last four falling clk edges, oldest first
+  int  sen_run = 0;               // falling clk edges with sen high in the present pulse
+  int  last_run = 0;              // the same for the last pulse that ended
+  int  step_edges = STEP_EDGE + 1;  // rising clk edges since step rose, held past STEP_EDGE
+  bit  step_armed = 1'b0;         // step rose with rst_n high and GAP is due
   logic [23:0] readback;
   longint sample = 0;
 
@@ -336,7 +352,7 @@ module farna_tb;
   endfunction
 
   function automatic logic [16:0] reset_contents();
-    return {1'b0, 1'b1, logic_top.TRIM2_RESET, logic_top.TRIM1_RESET};
+    return {EN2_RESET, EN1_RESET, TRIM2_RESET, TRIM1_RESET};
   endfunction
 
   task automatic check_reset_values(input string label);
@@ -361,18 +377,28 @@ module farna_tb;
 
   // Break-before-make is judged once a cycle. A rising enable must follow a
   // full cycle with every enable low. The register outputs may change only on
-  // the copy, three clocks after sen falls. Changes made by rst_n are exempt.
+  // the copy, three clocks after sen falls from a pulse of exactly 24 bits,
+  // and the sequencer may enter GAP only on the third rising edge after step
+  // rises, and must. Changes made by rst_n are exempt.
   always @(negedge clk) begin
     logic [3:0] enables;
     logic [16:0] contents;
+    bit entering;
     enables = {short_on, tone_on, tone_gnd, mon_on};
     contents = contents_now();
+    entering = previous != GAP && state == GAP;
     check_outputs();
     if (rst_n && !reset_seen && contents !== previous_contents
-        && !(sen_samples == 4'b1000 && !sen))
-      fail($sformatf("register outputs %h to %h, not on the copy after sen fell",
-                     previous_contents, contents));
+        && !(sen_samples == 4'b1000 && !sen && last_run == WORD_BITS))
+      fail($sformatf("register outputs %h to %h, not on the copy after a %0d-bit pulse",
+                     previous_contents, contents, WORD_BITS));
     if (rst_n && !reset_seen) begin
+      if (entering && step_edges != STEP_EDGE)
+        fail($sformatf("GAP entered on rising edge %0d after step rose, expected %0d",
+                       step_edges, STEP_EDGE));
+      if (step_armed && step_edges == STEP_EDGE && !entering)
+        fail($sformatf("state %0d on rising edge %0d after step rose, GAP expected",
+                       state, STEP_EDGE));
       if ((enables & ~previous_enables) != 4'b0000 && previous_enables != 4'b0000)
         fail($sformatf("enables %b rise from %b", enables, previous_enables));
       if (state != previous) begin
@@ -394,11 +420,36 @@ module farna_tb;
     previous = state;
     previous_enables = enables;
     previous_contents = contents;
+    if (step_edges >= STEP_EDGE)
+      step_armed = 1'b0;
+    if (!rst_n) begin
+      sen_run = 0;
+      last_run = 0;
+    end else if (sen) begin
+      sen_run = sen_run + (sen_run <= WORD_BITS ? 1 : 0);
+    end else begin
+      if (sen_samples[0])
+        last_run = sen_run;
+      sen_run = 0;
+    end
     sen_samples = {sen_samples[2:0], sen};
     reset_seen = !rst_n;
   end
 
-  always @(negedge rst_n) reset_seen = 1'b1;
+  always @(negedge rst_n) begin
+    reset_seen = 1'b1;
+    step_armed = 1'b0;
+  end
+
+  // STEP EDGE COUNT
+  always @(posedge step) begin
+    step_edges = 0;
+    step_armed = rst_n === 1'b1;
+  end
+
+  always @(posedge clk)
+    if (step_edges <= STEP_EDGE)
+      step_edges++;
 
   always @(tone_on, tone_gnd)
     if (rst_n && tone_on && tone_gnd)
@@ -443,32 +494,90 @@ module farna_tb;
   endtask
 
   // SERIAL LOADS
-  // sdi and sen change with step, and sdo shows the old bit n two clocks after
-  // sdi presents the new bit n. present() leaves sen high after count bits.
-  task automatic present(input logic [23:0] word, input int count);
+  // sen and sdi change sen_ns and sdi_ns after a rising clk edge, and sdo
+  // shows the old bit n two clocks after sdi presents the new bit n. sdo
+  // changes only on clk, so it is read after both inputs have moved.
+  // present() leaves sen high after count bits.
+  task automatic drive_serial(input logic enable, input logic data, input real sen_ns,
+                              input real sdi_ns);
+    @(posedge clk);
+    fork
+      #(sen_ns) sen = enable;
+      #(sdi_ns) sdi = data;
+    join
+  endtask
+
+  task automatic present_at(input logic [23:0] word, input int count, input real sen_ns,
+                            input real sdi_ns);
     for (int j = 0; j < count; j++) begin
-      @(posedge clk);
-      #(STEP_SKEW_NS);
+      drive_serial(1'b1, word[23 - j], sen_ns, sdi_ns);
       if (j >= 2)
         readback[25 - j] = sdo;
-      sen = 1'b1;
-      sdi = word[23 - j];
     end
   endtask
 
-  task automatic load(input logic [23:0] word, input string label);
-    present(word, 24);
+  task automatic present(input logic [23:0] word, input int count);
+    present_at(word, count, STEP_SKEW_NS, STEP_SKEW_NS);
+  endtask
+
+  task automatic load_at(input logic [23:0] word, input string label, input real sen_ns,
+                         input real sdi_ns);
+    present_at(word, WORD_BITS, sen_ns, sdi_ns);
     for (int j = 24; j < 26; j++) begin
-      @(posedge clk);
-      #(STEP_SKEW_NS);
+      drive_serial(1'b0, 1'b0, sen_ns, sdi_ns);
       readback[25 - j] = sdo;
-      sen = 1'b0;
-      sdi = 1'b0;
     end
     repeat (2) @(posedge clk);
     @(negedge clk);
     if (contents_now() !== word[16:0])
       fail($sformatf("%s: register outputs %h, loaded %h", label, contents_now(), word[16:0]));
+  endtask
+
+  task automatic load(input logic [23:0] word, input string label);
+    load_at(word, label, STEP_SKEW_NS, STEP_SKEW_NS);
+  endtask
+
+  // A pulse on sen of any length but 24 bits changes no output, and the next
+  // full load goes in and reads back what the outputs held through the pulse.
+  // The pattern's last 24 bits differ from every code loaded around it.
+  task automatic pulse_then_load(input int bits, input logic [23:0] word);
+    localparam logic [47:0] PATTERN = 48'h9c3a_5f1e_b72d;
+    logic [16:0] held;
+    string label;
+    label = $sformatf("%0d-bit sen pulse", bits);
+    held = contents_now();
+    for (int j = 0; j < bits; j++)
+      drive_serial(1'b1, PATTERN[bits - 1 - j], STEP_SKEW_NS, STEP_SKEW_NS);
+    drive_serial(1'b0, 1'b0, STEP_SKEW_NS, STEP_SKEW_NS);
+    repeat (4) @(posedge clk);
+    @(negedge clk);
+    if (contents_now() !== held)
+      fail($sformatf("%s: register outputs %h, held %h", label, contents_now(), held));
+    load(word, {"load after a ", label});
+    check_readback(held, {"load after a ", label});
+  endtask
+
+  // rst_n rises and the first bit goes out in the same window after an edge,
+  // so the load starts on the first rising edge after release.
+  task automatic load_from_release(input logic [23:0] word);
+    #1.0;
+    rst_n = 1'b0;
+    step = 1'b0;
+    sen = 1'b0;
+    sdi = 1'b0;
+    presses = 0;
+    entries = 0;
+    last_stable = NORMAL;
+    repeat (3) @(posedge clk);
+    fork
+      begin
+        @(posedge clk);
+        #(STEP_SKEW_NS);
+        rst_n = 1'b1;
+      end
+      load(word, "load from reset release");
+    join
+    check_readback(reset_contents(), "load from reset release");
   endtask
 
   task automatic check_readback(input logic [16:0] expected, input string label);
@@ -681,6 +790,27 @@ module farna_tb;
       fail("GAP not reached before reset");
     #2.0;
     reset_and_check("GAP, register idle");
+
+    // sen pulses of other lengths, each followed by a full load
+    pulse_then_load(1, {7'd0, 1'b1, 1'b1, 8'h3c, 7'h19});
+    pulse_then_load(23, {7'd0, 1'b0, 1'b1, 8'hd2, 7'h66});
+    pulse_then_load(25, {7'd0, 1'b1, 1'b0, 8'h07, 7'h41});
+    pulse_then_load(48, {7'd0, 1'b0, 1'b1, 8'ha9, 7'h0e});
+
+    // sen and sdi at both limits of the input window, together and apart
+    load_at({7'd0, 1'b1, 1'b1, 8'h5a, 7'h33}, "window early", WINDOW_EARLY_NS, WINDOW_EARLY_NS);
+    check_readback({1'b0, 1'b1, 8'ha9, 7'h0e}, "window early");
+    load_at({7'd0, 1'b0, 1'b0, 8'hc3, 7'h4c}, "window late", WINDOW_LATE_NS, WINDOW_LATE_NS);
+    check_readback({1'b1, 1'b1, 8'h5a, 7'h33}, "window late");
+    load_at({7'd0, 1'b1, 1'b0, 8'h96, 7'h2b}, "sen early, sdi late", WINDOW_EARLY_NS,
+            WINDOW_LATE_NS);
+    check_readback({1'b0, 1'b0, 8'hc3, 7'h4c}, "sen early, sdi late");
+    load_at({7'd0, 1'b0, 1'b1, 8'h69, 7'h54}, "sen late, sdi early", WINDOW_LATE_NS,
+            WINDOW_EARLY_NS);
+    check_readback({1'b1, 1'b0, 8'h96, 7'h2b}, "sen late, sdi early");
+
+    // A load that starts as reset is released
+    load_from_release({7'd0, 1'b1, 1'b0, 8'h1d, 7'h62});
 
     $display("failures = %0d", failures);
     $finish;

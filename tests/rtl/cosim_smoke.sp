@@ -21,12 +21,12 @@ vstep step 0 pwl(0 0 50n 0 50.5n 1.8 400n 1.8 400.5n 0
 + 2200n 0 2200.5n 1.8 2300n 1.8 2300.5n 0)
 
 * SERIAL LOAD
-* During the first press, 24 bits 3 ns after the clock edges from 158 ns:
+* During the first press, 24 bits 1 ns after the clock edges from 156 ns:
 * reserved 0, en2 1, en1 0, trim2 53 and trim1 83, most significant first.
-vsen sen 0 pwl(0 0 158n 0 158.5n 1.8 398n 1.8 398.5n 0)
-vsdi sdi 0 pwl(0 0 228n 0 228.5n 1.8 238n 1.8 238.5n 0 268n 0 268.5n 1.8 288n 1.8 288.5n 0
-+ 298n 0 298.5n 1.8 308n 1.8 308.5n 0 318n 0 318.5n 1.8 338n 1.8 338.5n 0 348n 0 348.5n 1.8
-+ 358n 1.8 358.5n 0 378n 0 378.5n 1.8 398n 1.8 398.5n 0)
+vsen sen 0 pwl(0 0 156n 0 156.5n 1.8 396n 1.8 396.5n 0)
+vsdi sdi 0 pwl(0 0 226n 0 226.5n 1.8 236n 1.8 236.5n 0 266n 0 266.5n 1.8 286n 1.8 286.5n 0
++ 296n 0 296.5n 1.8 306n 1.8 306.5n 0 316n 0 316.5n 1.8 336n 1.8 336.5n 0 346n 0 346.5n 1.8
++ 356n 1.8 356.5n 0 376n 0 376.5n 1.8 396n 1.8 396.5n 0)
 
 xlogic clk rst_n step sdi sen short_on tone_on tone_gnd mon_on sdo
 + trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd farna_logic_dig
