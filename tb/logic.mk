@@ -21,7 +21,7 @@ LOGIC_VERILATOR_FLAGS := --binary --timing --no-sched-zero-delay -j 2 --top-modu
 # Keep the default goal of an including Makefile
 logic_saved_goal := $(.DEFAULT_GOAL)
 
-.PHONY: logic logic-signoff
+.PHONY: logic logic-signoff mutants
 
 # The model's parameters come from the block runs at this corner, through
 # signoff's header and netlist, before either bench is built. Both benches are
@@ -66,5 +66,11 @@ logic:
 	$(LOGIC_FIGURE) failures $(LOGIC_HAND_LOGS)/bench.log 0 --require-zero || status=1; \
 	$(LOGIC_FIGURE) reset_unknowns $(LOGIC_HAND_LOGS)/reset.log 0 --require-zero || status=1; \
 	exit $$status
+
+# MUTANTS
+# Each patch in tests/mutants/ in its own scratch copy, through both logic
+# benches at tt and the reset-code test. Outside CI: about 12 minutes.
+mutants:
+	bash $(LOGIC_ROOT)/tb/mutants.sh $(LOGIC_ROOT)/build/mutants
 
 .DEFAULT_GOAL := $(logic_saved_goal)
