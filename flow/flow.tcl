@@ -103,6 +103,7 @@ proc setup_items {text path} {
     return $count
 }
 
+# OpenSTA prints no slack on a fanout violator that is over its limit by one.
 proc check_type_violations {text path} {
     global number
     set count 0
@@ -112,7 +113,7 @@ proc check_type_violations {text path} {
                 || [regexp {^Pin +Limit +\S+ +Slack$} $line] || [regexp {^-+$} $line]} {
             continue
         }
-        if {![regexp "^\\S+ +$number +$number +$number \\(VIOLATED\\)\$" $line]} {
+        if {![regexp "^\\S+ +$number +$number +(?:$number )?\\(VIOLATED\\)\$" $line]} {
             fail "unparsed line in $path: $line"
         }
         incr count
@@ -120,28 +121,46 @@ proc check_type_violations {text path} {
     return $count
 }
 
-# Each output port is listed once with its driver, and the outputs that reach
-# a switch, a bank or a pin must all be there.
+# Each output port is listed once with its driver, and each buffer or
+# inverter on the way once with the driver of its input. The outputs that
+# reach a switch, a bank or a pin must all be there. An output counts as
+# flopped when buffers and inverters alone lead back to a flip-flop.
 proc unflopped_outputs {path} {
     global flopped_ports
-    set seen {}
-    set count 0
+    set drivers [dict create output {} through {}]
     foreach line [section [read_log $path] $path output_drivers] {
         set line [string trimright $line]
-        if {![regexp {^output (\S+) (flop|logic|none|several) \S+ \S+$} $line -> port kind]} {
+        if {![regexp {^(output|through) (\S+) (flop|logic|buffer|inverter|none|several) (\S+) \S+$} \
+                $line -> type key kind pin]} {
             fail "unparsed line in $path: $line"
         }
-        if {[dict exists $seen $port]} {
-            fail "output $port listed twice in $path"
+        if {[dict exists $drivers $type $key]} {
+            fail "$type $key listed twice in $path"
         }
-        dict set seen $port $kind
-        if {$kind ne "flop"} {
-            incr count
-        }
+        dict set drivers $type $key [list $kind $pin]
     }
     foreach port $flopped_ports {
-        if {![dict exists $seen $port]} {
+        if {![dict exists $drivers output $port]} {
             fail "output $port missing from $path"
+        }
+    }
+
+    set count 0
+    dict for {port driver} [dict get $drivers output] {
+        lassign $driver kind pin
+        set passed {}
+        while {$kind in {buffer inverter}} {
+            if {$pin in $passed} {
+                fail "loop of buffers through $pin in $path"
+            }
+            lappend passed $pin
+            if {![dict exists $drivers through $pin]} {
+                fail "no driver of the input of $pin in $path"
+            }
+            lassign [dict get $drivers through $pin] kind pin
+        }
+        if {$kind ne "flop"} {
+            incr count
         }
     }
     return $count
@@ -224,18 +243,58 @@ proc run_flow {folder} {
 # OUTPUT DRIVERS
 # This part and the next run inside openroad, started by the flow's own run
 # target. A flop is a cell with a clock-to-output arc into the driving pin.
-proc clocked_pin {iterm} {
+# Yosys puts buffers on output ports, so buffers and inverters are told apart
+# and the driver of their input is listed too.
+proc driver_kind {iterm} {
     set cell [sta::find_liberty_cell [[[$iterm getInst] getMaster] getName]]
     if {$cell eq "" || $cell eq "NULL"} {
-        return 0
+        return logic
+    }
+    if {[$cell is_buffer]} {
+        return buffer
+    }
+    if {[$cell is_inverter]} {
+        return inverter
     }
     set pin [[$iterm getMTerm] getName]
     foreach arcs [$cell timing_arc_sets] {
         if {[$arcs role] eq "Reg Clk to Q" && [[$arcs to] name] eq $pin} {
-            return 1
+            return flop
         }
     }
-    return 0
+    return logic
+}
+
+proc pin_name {iterm} {
+    return [[$iterm getInst] getName]/[[$iterm getMTerm] getName]
+}
+
+# Prints one line for the net's driver and returns it when it is a buffer or
+# an inverter, so that its input is followed in turn.
+proc print_driver {type key net} {
+    set drivers {}
+    if {$net ne "NULL"} {
+        foreach iterm [$net getITerms] {
+            if {[$iterm isOutputSignal]} {
+                lappend drivers $iterm
+            }
+        }
+    }
+    if {[llength $drivers] == 0} {
+        puts "$type $key none - -"
+        return {}
+    }
+    set driver [lindex $drivers 0]
+    if {[llength $drivers] > 1} {
+        set kind several
+    } else {
+        set kind [driver_kind $driver]
+    }
+    puts "$type $key $kind [pin_name $driver] [[[$driver getInst] getMaster] getName]"
+    if {$kind in {buffer inverter}} {
+        return [list $driver]
+    }
+    return {}
 }
 
 proc output_drivers {} {
@@ -244,34 +303,31 @@ proc output_drivers {} {
         read_liberty $library
     }
     puts "begin output_drivers"
+    set waiting {}
     foreach bterm [[ord::get_db_block] getBTerms] {
-        if {[$bterm getIoType] ne "OUTPUT"} {
+        if {[$bterm getIoType] eq "OUTPUT"} {
+            lappend waiting {*}[print_driver output [$bterm getName] [$bterm getNet]]
+        }
+    }
+    set listed {}
+    while {[llength $waiting]} {
+        set waiting [lassign $waiting driver]
+        set pin [pin_name $driver]
+        if {[dict exists $listed $pin]} {
             continue
         }
-        set drivers {}
-        set net [$bterm getNet]
-        if {$net ne "NULL"} {
-            foreach iterm [$net getITerms] {
-                if {[$iterm isOutputSignal]} {
-                    lappend drivers $iterm
-                }
+        dict set listed $pin 1
+        set inputs {}
+        foreach iterm [[$driver getInst] getITerms] {
+            if {[$iterm isInputSignal]} {
+                lappend inputs $iterm
             }
         }
-        if {[llength $drivers] == 0} {
-            puts "output [$bterm getName] none - -"
+        if {[llength $inputs] != 1} {
+            puts "through $pin several - -"
             continue
         }
-        set driver [lindex $drivers 0]
-        set pin [[$driver getInst] getName]/[[$driver getMTerm] getName]
-        set cell [[[$driver getInst] getMaster] getName]
-        if {[llength $drivers] > 1} {
-            set kind several
-        } elseif {[clocked_pin $driver]} {
-            set kind flop
-        } else {
-            set kind logic
-        }
-        puts "output [$bterm getName] $kind $pin $cell"
+        lappend waiting {*}[print_driver through $pin [[lindex $inputs 0] getNet]]
     }
     puts "end output_drivers"
 }
@@ -289,18 +345,25 @@ proc unrouted_nets {} {
     return $count
 }
 
-# Both reports print nothing when clean, so each is captured and printed
-# between markers that the figures can tell from a report that never ran.
+# Both reports print nothing when clean, so each is printed between markers
+# that the figures can tell from a report that never ran. A report is written
+# to a file and copied a line at a time, because sta::redirect_string and a
+# puts of more than about 4 KB in one string both garble it.
 proc print_section {name command} {
-    sta::redirect_string_begin
+    set path [file join $::env(LOG_DIR) $::env(FLOW_STEP)_$name.rpt]
+    file delete -force $path
+    sta::redirect_file_begin $path
     set failed [catch {uplevel 1 $command} message]
-    set text [sta::redirect_string_end]
+    sta::redirect_file_end
     if {$failed} {
         error $message
     }
+    set text [string trimright [read_log $path]]
     puts "begin $name"
     if {[string trim $text] ne ""} {
-        puts [string trimright $text]
+        foreach line [split $text \n] {
+            puts $line
+        }
     }
     puts "end $name"
 }

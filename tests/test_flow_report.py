@@ -98,6 +98,24 @@ def test_unflopped_outputs(tmp_path):
     assert_figures(tmp_path, 2.3086, 0.1660, 0, unflopped=2)
 
 
+def test_buffers_between_flops_and_ports(tmp_path):
+    # trim2 through a port buffer, sdo through two inverters, short_on through two buffers
+    assemble(tmp_path, outputs="flow_outputs_buffered.log")
+    assert_figures(tmp_path, 2.3086, 0.1660, 0)
+
+
+def test_two_port_buffers(tmp_path):
+    # The synthesised digital top after buffer_ports was run on it twice, as openroad lists it
+    assemble(tmp_path, outputs="flow_outputs_port_buffers.log")
+    assert_figures(tmp_path, 2.3086, 0.1660, 0)
+
+
+def test_logic_behind_a_port_buffer(tmp_path):
+    # trim1[2] comes from an and2 behind its port buffer, and trim2's buffered flops do not count
+    assemble(tmp_path, outputs="flow_outputs_buffered_logic.log")
+    assert_figures(tmp_path, 2.3086, 0.1660, 0, unflopped=1)
+
+
 def test_constraint_reports_of_both_corners_add_up(tmp_path):
     # The slow corner lists an input port with no delay, an unconstrained endpoint
     # and 43 slew violators, the fast one 3 output ports with no delay, the same 3
@@ -114,6 +132,13 @@ def test_constraint_report_at_slow_corner_only(tmp_path):
 def test_constraint_report_at_fast_corner_only(tmp_path):
     assemble(tmp_path, fast="flow_sta_fast_constraints.log")
     assert_figures(tmp_path, 2.3086, 0.1574, 0, unconstrained=6, slew_cap=5)
+
+
+def test_report_longer_than_4_kb(tmp_path):
+    # The routed digital top at the slow corner with a 0.6 ns transition limit and a
+    # fanout limit of 6: 110 slew and 22 fanout violators, 9.7 KB of report
+    assemble(tmp_path, slow="flow_sta_slow_long_types.log")
+    assert_figures(tmp_path, 1.7163, 0.1660, 0, slew_cap=132)
 
 
 # MISSING OR GARBLED
@@ -159,6 +184,9 @@ def test_bad_constraint_report(tmp_path, slow, fast):
     "flow_outputs_missing_port.log",
     "flow_outputs_cut.log",
     "flow_outputs_twice.log",
+    "flow_outputs_buffer_unlisted.log",
+    "flow_outputs_buffer_loop.log",
+    "flow_outputs_through_twice.log",
 ])
 def test_bad_output_drivers(tmp_path, case):
     assert_rejected(assemble(tmp_path, outputs=case))
