@@ -539,7 +539,7 @@ module farna_tb;
 
   // A pulse on sen of any length but 24 bits changes no output, and the next
   // full load goes in and reads back what the outputs held through the pulse.
-  // The pattern's last 24 bits differ from every code loaded around it.
+  // The pulses carry a pattern unlike the codes around them, so a wrong load shows.
   task automatic pulse_then_load(input int bits, input logic [23:0] word);
     localparam logic [47:0] PATTERN = 48'h9c3a_5f1e_b72d;
     logic [16:0] held;
