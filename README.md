@@ -143,7 +143,16 @@ The real-number model (`model/farna_model.sv`) covers the tank-to-gate coupling,
 
 ## Control register
 
-The tester or the chip's controller sets the banks and the channel enables through a 24-bit serial register beside the sequencer (`rtl/farna_reg.sv`). sdi is shifted in most significant bit first on rising clk while sen is high, and sdi and sen change a few ns after a rising edge, as step does. Both pass two synchronizer flops. On the third rising edge after sen falls every output is loaded at once, so the bank never sees a partial code, and sen must stay low for at least three clocks between loads. While sen is high, sdo shifts out the previous contents two clocks behind sdi, so a second load reads back the first. rst_n loads the reset values, and with the test pins open the pull-downs hold them.
+The tester or the chip's controller sets the banks and the channel enables through a 24-bit serial register beside the sequencer (`rtl/farna_reg.sv`). sdi and sen are synchronous to rising clk and pass the same two flops, so they stay aligned. sdi is shifted in most significant bit first while sen is high. The register counts the bits, and it copies a load only when sen was high for exactly 24 of them. On the third rising edge after sen falls every output is loaded at once, so the bank never sees a partial code, and a glitch on sen or a shorter or longer pulse changes no output. sen must stay low for at least three clocks between loads. While sen is high, sdo shifts out the previous contents two clocks behind sdi, so a second load reads back the first. rst_n loads the reset values, and with the test pins open the pull-downs hold them.
+
+| Pin | Direction | Timing |
+|---|---|---|
+| clk | input | 10 ns period; the other pins are timed against its rising edge |
+| rst_n | input | asynchronous, active low, asserted and released at any time |
+| sdi, sen | input | synchronous, each changing 0.5 to 2.0 ns after a rising clk edge (setup 8 ns, hold 0.5 ns at the pins, as flow/farna_logic.sdc sets them) |
+| step | input | may be asynchronous; the sequencer enters GAP on the third rising clk edge after step rises and the next state on the fourth, one edge later when step rises inside a flop's setup time |
+| sdo | output | changes on rising clk, two clocks behind sdi |
+| blank | input | asynchronous; acts in farna_short, not in the logic |
 
 | Bits | Name | Reset | Use |
 |---|---|---|---|
@@ -235,7 +244,7 @@ The tools must be on the machine: ngspice 45 with XSPICE and its Icarus co-simul
 - farna_tank has four units from each tank node to vss beside the units across the tank. In LOOPBACK the tone enters on tankp alone, and without them the tank's common mode turned the pairs' mismatch into a gain error near 1 dB. With the bank beside it the fixed part is 8.65 pF.
 - The bank's switches are 25 um a unit (1600 um for the MSB), twice the plan's, and its switch nodes are tied by 40 kohm, not 20. With the plan's switches the noise figure at 450 MHz at tt read 3.505 dB against 3.5, and the open switches' larger residue is counted in the range (doc/failures.md).
 - vcm comes from a replica of the CMFB pair over a resistor, not from half the supply, so that it falls with the threshold at 105 C, where the PMOS pair needs the headroom. The PMOS tail is 3600 um and the CMFB pair and tail 144 um, so that every tail stays saturated at every corner (doc/failures.md).
-- The register's sen and sdi synchronizers reset low, the level the pull-downs hold, where step's reset high. A release of reset with sen low then gives no load.
+- The register's sen and sdi flops reset low, the level the pull-downs hold, where step's reset high, so a load can start with sen high on the first edge after release.
 - The followers' gate bias vbuf is 0.86 of the supply and Cb is 1.5 pF, which lifts the gain at the hot corners. The PMOS pair is 296 um wide (148 fingers), so that each device splits into four equal units.
 - Channel 2's bank has 10.7 um units (0.114 pF a step) and 40 um switch instances, 2^k of them a bit, and its pads add 0.63 pF across the tank with their metal, not 0.23 pF. Its MIM takes about 66,000 um2.
 - farna_top contains the same farna_enable as farna_dual's channels, with its enable tied on, so the specification's rows judge the channel as it is built there.

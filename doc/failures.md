@@ -233,3 +233,13 @@ These were met in hand ngspice runs of farna_top with the coil, with the corner 
 ## Off current read as a unit slip
 
 - Seen: one CI run failed dual_off_current with 0.01 uA against 10 uA. signoff takes a figure three decades under its limit for a figure printed in the wrong unit, and the planted fault on that row then failed as well because its row failed without the fault. The figure itself is right: channel 2 off leaks only junction and ESD-diode currents, and the two earlier runs read 0.02 and 0.1 uA. Fix: the dual_power bench declares off_current_ua as printed in its unit (`as_printed`), as the loopback bench does for atest_off_ua.
+
+## Register protocol
+
+- Seen: a one-clock glitch on sen after reset committed a shifted code (trim1 92, trim2 0, en2 on), and a 10-clock pulse loaded trim1 3. Cause: the copy fired on every fall of the synchronised sen. Fix: the register counts the bits shifted while sen is high and copies only at exactly 24. The logic bench drives pulses of 1, 23, 25 and 48 bits, each followed by a full load.
+- Seen: with sen rising 10 ps before a clock edge and each sdi bit 10 ps after one, a load of 0x0c014 committed 0x0600a. The README said the pins change "a few ns" after the edge and the bench drove them 3 ns after it, outside the SDC's 0.5 to 2.0 ns window. Fix: the SDC's window is the interface, given in the README's pin table, and the bench loads at both limits.
+- Seen: a step synchroniser of one flop passed both logic benches, because the bench checked the state only after the press. Fix: the bench requires GAP on exactly the third rising edge after step rises.
+- Seen: trim1's reset code changed through farna_logic's parameter passed both logic benches, because the bench read its expected value from the same parameter, and a change of farna_reg's default alone was overridden by the top. Fix: one localparam in farna_reg, typed values in the bench, and tests/test_reset_code.py holds both to benches/board.inc.
+- Seen: with the bit count in place, sen flops that reset high no longer changed any output. Fix: a bench case with a load that starts on the first edge after reset release.
+- Seen: unflopped_outputs counted the port buffers that Yosys inserts as logic. Fix: the flow traces each output through buffers and inverters to a flip-flop.
+- Seen: a report over about 4 KB came out garbled at the 4 KB boundaries ("(VIOLATED)4 (VIOLATED)"), from sta::redirect_string and from any single `puts` of that size in openroad. Fix: each report is written to a file and copied into the log a line at a time.
