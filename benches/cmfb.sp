@@ -12,7 +12,7 @@ xcoil tankp emf farna_coil
 vemf emf tankn 0
 xtank tankp tankn 0 farna_tank
 xtrim trim6 trim5 trim4 trim3 trim2 trim1 trim0 farna_trim
-xbank tankp tankn trim6 trim5 trim4 trim3 trim2 trim1 trim0 0 farna_bank
+xbank tankp tankn trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 farna_bank
 xshort tankp tankn short_on 0 vdd 0 farna_short
 xinject tone tankp tankn tone_on tone_gnd vdd 0 farna_inject
 xcore tankp tankn lnap lnan cmmid cmsense vbn vbp nbias_core ncmfb_core vcm imon core_vdd core_vss farna_core

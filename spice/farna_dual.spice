@@ -20,7 +20,7 @@ xbias iref mon_on atest rst_n clk step sdi sen blank nbias1 nbias2 vbn vbp vcm v
 
 * CHANNEL 1, ON-CHIP COIL
 xtank1 tankp1 tankn1 vss farna_tank
-xbank1 tankp1 tankn1 trim1_6 trim1_5 trim1_4 trim1_3 trim1_2 trim1_1 trim1_0 vss farna_bank
+xbank1 tankp1 tankn1 trim1_6 trim1_5 trim1_4 trim1_3 trim1_2 trim1_1 trim1_0 vdd vss farna_bank
 xshort1 tankp1 tankn1 short_on blank vdd vss farna_short
 xinject1 tone tankp1 tankn1 tone_on tone_gnd vdd vss farna_inject
 xen1 en1 nbias1 nbias_core1 ncmfb ncmfb_core1 vbuf vbuf1 nbuf nbuf1 outp1 outn1 vdd vss farna_enable
@@ -37,7 +37,7 @@ cwbn1 tankn1 vss 250f
 * CHANNEL 2, OFF-CHIP COIL THROUGH THE PADS
 xpadp pad2p tankp2 vdd vss farna_pad
 xpadn pad2n tankn2 vdd vss farna_pad
-xbank2 tankp2 tankn2 trim2_7 trim2_6 trim2_5 trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 vss farna_bank_wide
+xbank2 tankp2 tankn2 trim2_7 trim2_6 trim2_5 trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 vdd vss farna_bank_wide
 xshort2 tankp2 tankn2 short_on blank vdd vss farna_short
 xinject2 tone tankp2 tankn2 tone_on tone_gnd vdd vss farna_inject
 xen2 en2 nbias2 nbias_core2 ncmfb ncmfb_core2 vbuf vbuf2 nbuf nbuf2 outp2 outn2 vdd vss farna_enable

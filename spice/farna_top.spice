@@ -10,7 +10,7 @@
 .subckt farna_top tankp tankn outp outn tone atest iref rst_n clk step sdi sen short_on tone_on tone_gnd mon_on
 + trim6 trim5 trim4 trim3 trim2 trim1 trim0 blank vdd vss
 xtank tankp tankn vss farna_tank
-xbank tankp tankn trim6 trim5 trim4 trim3 trim2 trim1 trim0 vss farna_bank
+xbank tankp tankn trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd vss farna_bank
 xshort tankp tankn short_on blank vdd vss farna_short
 xinject tone tankp tankn tone_on tone_gnd vdd vss farna_inject
 * the CM sense wire leaves the core so that the loop can be probed without a break
