@@ -166,8 +166,51 @@ proc unflopped_outputs {path} {
     return $count
 }
 
+# The driver bench simulates the cell that drives each trim port in the final
+# netlist, so each port's cell there must be the bench's.
+proc bench_cells {path} {
+    set cells {}
+    foreach line [split [read_log $path] \n] {
+        if {[regexp {^xtrim([12])_([0-9])\s+\S+\s+0\s+0\s+vdd\s+vdd\s+\S+\s+(\S+)\s*$} $line -> bank bit cell]} {
+            if {[dict exists $cells "trim$bank\[$bit\]"]} {
+                fail "trim$bank\[$bit\] twice in $path"
+            }
+            dict set cells "trim$bank\[$bit\]" $cell
+        }
+    }
+    if {[dict size $cells] != 15} {
+        fail "[dict size $cells] trim cells in $path, 15 expected"
+    }
+    return $cells
+}
+
+proc changed_cells {path bench} {
+    set expected [bench_cells $bench]
+    set found {}
+    foreach line [section [read_log $path] $path port_cells] {
+        set line [string trimright $line]
+        if {![regexp {^port (\S+) (\S+)$} $line -> port cell]} {
+            fail "unparsed line in $path: $line"
+        }
+        if {[dict exists $found $port]} {
+            fail "port $port listed twice in $path"
+        }
+        dict set found $port $cell
+    }
+    set count 0
+    dict for {port cell} $expected {
+        if {![dict exists $found $port]} {
+            fail "port $port missing from $path"
+        }
+        if {[dict get $found $port] ne $cell} {
+            incr count
+        }
+    }
+    return $count
+}
+
 proc print_figures {folder} {
-    global corners number
+    global corners number root
     set setup {}
     set hold {}
     set open 0
@@ -190,6 +233,7 @@ proc print_figures {folder} {
     }
     set violations [expr {[route_violations [file join $folder 5_2_route.log]] + $open}]
     set unflopped [unflopped_outputs [file join $folder outputs.log]]
+    set changed [changed_cells [file join $folder cells.log] [file join $root benches drivers.sp]]
 
     puts [format "setup_slack_ns = %.4f" [tcl::mathfunc::min {*}$setup]]
     puts [format "hold_slack_ns = %.4f" [tcl::mathfunc::min {*}$hold]]
@@ -197,6 +241,7 @@ proc print_figures {folder} {
     puts "unflopped_outputs = $unflopped"
     puts "unconstrained_endpoints = $unconstrained"
     puts "slew_cap_violations = $slew_cap"
+    puts "driver_cells_changed = $changed"
 }
 
 # FLOW
@@ -229,6 +274,11 @@ proc run_flow {folder} {
     set ::env(FLOW_STEP) outputs
     if {[catch {exec {*}$make run RUN_SCRIPT=$script RUN_LOG_NAME_STEM=outputs >>& $log}]} {
         fail "the output check stopped, see $log"
+    }
+    puts "flow: output port cells in the final netlist"
+    set ::env(FLOW_STEP) cells
+    if {[catch {exec {*}$make run RUN_SCRIPT=$script RUN_LOG_NAME_STEM=cells >>& $log}]} {
+        fail "the cell listing stopped, see $log"
     }
     foreach corner $corners {
         puts "flow: timing at the $corner corner"
@@ -332,6 +382,22 @@ proc output_drivers {} {
     puts "end output_drivers"
 }
 
+proc port_cells {} {
+    read_db [file join $::env(RESULTS_DIR) 6_final.odb]
+    puts "begin port_cells"
+    foreach bterm [[ord::get_db_block] getBTerms] {
+        if {[$bterm getIoType] ne "OUTPUT" || [$bterm getNet] eq "NULL"} {
+            continue
+        }
+        foreach iterm [[$bterm getNet] getITerms] {
+            if {[$iterm isOutputSignal]} {
+                puts "port [$bterm getName] [[[$iterm getInst] getMaster] getName]"
+            }
+        }
+    }
+    puts "end port_cells"
+}
+
 # TIMING
 proc unrouted_nets {} {
     set count 0
@@ -394,6 +460,8 @@ proc time_corner {corner} {
 if {[info commands ord::get_db] ne ""} {
     if {$::env(FLOW_STEP) eq "outputs"} {
         output_drivers
+    } elseif {$::env(FLOW_STEP) eq "cells"} {
+        port_cells
     } else {
         time_corner $::env(FLOW_STEP)
     }

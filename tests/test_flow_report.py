@@ -7,12 +7,12 @@ import postscript
 ROOT = postscript.ROOT
 CASES = postscript.CASES
 SCRIPT = ROOT / "flow" / "flow.tcl"
-LOGS = ("sta_slow.log", "sta_fast.log", "5_2_route.log", "outputs.log")
+LOGS = ("sta_slow.log", "sta_fast.log", "5_2_route.log", "outputs.log", "cells.log")
 
 
 def assemble(folder, slow="flow_sta_slow.log", fast="flow_sta_fast.log", route="flow_route.log",
-             outputs="flow_outputs.log"):
-    for name, case in zip(LOGS, (slow, fast, route, outputs)):
+             outputs="flow_outputs.log", cells="flow_cells.log"):
+    for name, case in zip(LOGS, (slow, fast, route, outputs, cells)):
         shutil.copy(CASES / case, folder / name)
     return folder
 
@@ -21,17 +21,19 @@ def read_figures(folder):
     return postscript.run(SCRIPT, command=["tclsh", str(SCRIPT), "--report-only", str(folder)])
 
 
-def assert_figures(folder, setup, hold, violations, unflopped=0, unconstrained=0, slew_cap=0):
+def assert_figures(folder, setup, hold, violations, unflopped=0, unconstrained=0, slew_cap=0,
+                   changed=0):
     result, figures = read_figures(folder)
     print(result.stdout, result.stderr)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.count("\n") == 6
+    assert result.stdout.count("\n") == 7
     assert figures["setup_slack_ns"] == pytest.approx(setup, abs=1e-4)
     assert figures["hold_slack_ns"] == pytest.approx(hold, abs=1e-4)
     assert figures["violations"] == violations
     assert figures["unflopped_outputs"] == unflopped
     assert figures["unconstrained_endpoints"] == unconstrained
     assert figures["slew_cap_violations"] == slew_cap
+    assert figures["driver_cells_changed"] == changed
 
 
 def assert_rejected(folder):
@@ -139,6 +141,26 @@ def test_report_longer_than_4_kb(tmp_path):
     # fanout limit of 6: 110 slew and 22 fanout violators, 9.7 KB of report
     assemble(tmp_path, slow="flow_sta_slow_long_types.log")
     assert_figures(tmp_path, 1.7163, 0.1660, 0, slew_cap=132)
+
+
+# PORT CELLS
+# The final netlist's cell on each output port against the cells that
+# benches/drivers.sp simulates (buf_2 on every trim port)
+
+def test_port_cells_changed(tmp_path):
+    # trim1[6] on a buf_8 and trim2[0] on a buf_1
+    assemble(tmp_path, cells="flow_cells_changed.log")
+    assert_figures(tmp_path, 2.3086, 0.1660, 0, changed=2)
+
+
+@pytest.mark.parametrize("case", [
+    "flow_cells_missing_port.log",
+    "flow_cells_twice.log",
+    "flow_cells_garbled.log",
+    "flow_cells_cut.log",
+])
+def test_bad_port_cells(tmp_path, case):
+    assert_rejected(assemble(tmp_path, cells=case))
 
 
 # MISSING OR GARBLED
