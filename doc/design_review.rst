@@ -8,7 +8,9 @@ drawn core three more (R4 to R6), and the model and logic work one more (R7). A 
 on the plan of the tuning bank and the control register added B1 to B5, and a reading of the
 drawn core, its extraction and the benches added C1 to C9. The review's cases on transmit
 blanking and the model, and the faults met while the second channel and its power-down were
-built, are D1 to D7. The table keeps each finding, its severity, what was done and the test or
+built, are D1 to D7. A third round on the noise figure, the monitor, the register's protocol
+and the bank's drivers, with reviews of the landed bank, register and redrawn core, added E1 to
+E14. The table keeps each finding, its severity, what was done and the test or
 run that covers it now.
 
 .. list-table::
@@ -295,3 +297,184 @@ run that covers it now.
      - ``dual_off_current``, ``dual_off_level``, ``dual_power_one``, ``dual_power_both``,
        ``dual_wakeup`` (open at the ff corners, signoff/pending); planted fault
        ``dual_buffers_always_on``
+
+   * - E1. A glitch on sen committed a code: one clock of sen after reset set en2 and loaded
+       trim1 92 and trim2 0, and a 10-clock pulse loaded trim1 3
+     - serious
+     - The register counts the bits shifted while sen is high and copies only at exactly 24.
+     - ``logic_bench``: pulses of 1, 23, 25 and 48 bits change no output, and a full load after
+       each loads exactly; planted fault ``register_load_any_pulse``
+   * - E2. sdi and sen pass separate synchronisers a bit a clock, and with sen 10 ps before an
+       edge and sdi 10 ps after one, a load of 0x0c014 committed 0x0600a
+     - serious
+     - The pins are synchronous to rising clk inside the SDC's window (0.5 to 2.0 ns after the
+       edge, so 8 ns of setup and 0.5 ns of hold), as the README's pin table gives it, and both
+       pass the same two flops. The skew case is outside that interface.
+     - ``logic_bench``: loads with both pins at 0.5 ns, both at 2.0 ns and each way apart;
+       ``flow_setup``, ``flow_hold``
+   * - E3. A step synchroniser of one flop passed both logic benches
+     - minor
+     - The bench requires GAP on exactly the third rising edge after step rises, and the
+       README's pin table says so.
+     - ``logic_bench`` (mutant 19 below)
+   * - E4. No standard cell drives a bank's MSB gate within the flow's 1.5 ns slew limit, and
+       the SDC put 20 fF on outputs that drove up to 2.8 pF
+     - serious
+     - Each switch gate has its own two-stage driver of kit devices inside farna_bank and
+       farna_bank_wide, powered from vdd, so a trim pin presents 15.9 fF. The SDC's output
+       loads are the gates each port reaches plus 0.1 pF of route a block. The flow's cell on
+       each trim port is checked against the cell that the drivers bench simulates.
+     - ``drivers_skew``, ``drivers_edge``, ``drivers_swing`` (drivers bench, every corner),
+       ``flow_slew_cap``, ``flow_driver_cells``
+   * - E5. unflopped_outputs counted Yosys's port buffers as logic, and a captured report past
+       about 4 KB was garbled
+     - minor
+     - Each output is traced through buffers and inverters to a flip-flop. Each report is
+       written to a file and copied into the log a line at a time.
+     - ``flow_unflopped``; tests/test_flow_report.py (buffered outputs, logic behind a port
+       buffer, a 9.7 KB report)
+   * - E6. The seven trim buffer cells cost a third of the chain bench's time, and under a load
+       of twice the cores the chain bench and the flow ran past their time-outs
+     - serious
+     - The long transients take the logic's outputs from the co-simulation's bridges through
+       the output resistance and edges of the flow's buf_2. The drivers bench keeps the real
+       cells.
+     - chain, chain_open and reset benches at every corner; the README's table of bench times
+   * - E7. The aim of CI under 20 minutes did not count the long benches
+     - minor
+     - The recovery without blank runs outside CI (``make recovery-open``), as before. The
+       README lists every bench's time at tt and the CI wall time, and each bench's time-out
+       stays at three times its time at tt or more.
+     - the README's bench times, from the run they name
+   * - E8. The register's reset codes lived in farna_logic's parameter and farna_reg's default,
+       and the bench read its expected values from the same parameter
+     - minor
+     - One localparam in farna_reg, typed values in the bench.
+     - tests/test_reset_code.py against benches/board.inc; ``logic_bench`` (mutants 9 to 14)
+   * - E9. The trim benches heat the coil to the die's temperature, which flatters the hot
+       corners by up to 0.72 dB against the 290 K definition (4.66 dB at 450 MHz at ss_hot_low
+       against 4.5)
+     - serious
+     - Not built yet. The trim benches still hold the coil at the die's temperature.
+     - open
+   * - E10. Wider pairs or more current alone do not close the noise figure at ss_hot_low
+     - serious
+     - Not built yet (the coupling ratio, the PMOS pair's gm/Id, the stack current).
+     - open
+   * - E11. BIASMON copies the tail diode's gate, so a dead CMFB tail or PMOS tail reads 103.75 uA
+       against 103.64 uA, and one atest pin cannot check two channels
+     - serious
+     - Not built yet.
+     - open
+   * - E12. A 290 K source would also cool channel 2's bond wires
+     - minor
+     - Not built yet.
+     - open
+   * - E13. In the drawn core the pair gate lines have 25 to 39 ohm of metal2, the CMFB tail
+       returns through the guard rings, the R_L halves are routed differently, and two rows of
+       the EM table are understated
+     - serious
+     - Not built yet.
+     - open
+   * - E14. An off bank bit under a 1 V tank swing conducts at the negative peaks and its nodes
+       self-bias to +63 to 70 mV, detuning the tank by at most 0.3 MHz
+     - minor
+     - None: 0.3 MHz is a tenth of the bank's 3 MHz step.
+     - ``recovery_blank_tank`` (stretch)
+
+Mutants of the logic
+--------------------
+
+Twenty mutants of the register and the sequencer, each a patch in ``tests/mutants/``, run one at
+a time against both logic benches by ``make mutants`` (outside CI). The last run killed all
+twenty, where the benches before E1 to E3 and E8 killed 17 (mutants 10, 11 and 19 survived).
+tests/test_reset_code.py also fails on mutants 10, 11, 12 and 14.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 12 32
+
+   * - No.
+     - Mutant
+     - Verdict
+     - First failing check
+   * - 1
+     - sdo from the shifter's other end
+     - killed
+     - sdo readback
+   * - 2
+     - sdo one bit late
+     - killed
+     - sdo readback
+   * - 3
+     - sdo one bit early
+     - killed
+     - sdo readback
+   * - 4
+     - reserved bits stored
+     - killed
+     - reserved bits read back
+   * - 5
+     - load on sen's rise
+     - killed
+     - outputs not loaded
+   * - 6
+     - copy one edge late
+     - killed
+     - change off the copy edge
+   * - 7
+     - sen and sdi with one synchroniser flop
+     - killed
+     - change off the copy edge, readback
+   * - 8
+     - sen alone with one synchroniser flop
+     - killed
+     - wrong code loaded
+   * - 9
+     - trim1's output reset one code off
+     - killed
+     - trim1 47 at reset
+   * - 10
+     - trim1's reset changed through the digital top's parameter
+     - killed
+     - trim1 47 at reset
+   * - 11
+     - trim1's reset changed in the register's default only
+     - killed
+     - trim1 47 at reset
+   * - 12
+     - trim2's reset one code off
+     - killed
+     - trim2 78 at reset
+   * - 13
+     - en2 reset 1 on the outputs
+     - killed
+     - en2 1 at reset
+   * - 14
+     - en2 reset 1 on the outputs and the shifter
+     - killed
+     - en2 1 at reset
+   * - 15
+     - sen's synchroniser flops reset high
+     - killed
+     - load from reset release
+   * - 16
+     - NOISE to LOOPBACK with no GAP
+     - killed
+     - no GAP on the third edge
+   * - 17
+     - tone_gnd high in GAP
+     - killed
+     - enables do not match the state
+   * - 18
+     - step's edge taken on its fall
+     - killed
+     - GAP on the fourth edge
+   * - 19
+     - step with one synchroniser flop
+     - killed
+     - GAP on the second edge
+   * - 20
+     - the sequencer's state flops with a synchronous reset
+     - killed
+     - state 2 at reset
