@@ -234,7 +234,8 @@ The tools must be on the machine: ngspice 45 with XSPICE and its Icarus co-simul
 | core_cmfb | Tian probe on the drawn core alone with farna_bias and both followers (signoff/farna_core.toml) |
 | model | block runs at the corner, the model's fitted parameters, and the model from the EMF against the transistors at 450, 500 and 550 MHz, for the noise and in NOISE mode |
 | logic | the model bench's parameter decks at tt, then the Verilator bench around the sequencer, the register and the model built with those values, and the Icarus reset test |
-| flow | the stock OpenROAD flow on sky130hd for farna_logic, slack at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate, routing violations, unconstrained items, slew and capacitance violations, and the output ports of the synthesised netlist not driven straight from a flip-flop (no corners) |
+| flow | the stock OpenROAD flow on sky130hd for farna_logic, slack at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate, routing violations, unconstrained items, slew and capacitance violations, and the output ports of the synthesised netlist not driven from a flip-flop through buffers and inverters alone, and the final netlist's cell on each trim port against the drivers bench's (no corners) |
+| drivers | the flow's output cells into both banks' drivers and switch gates through a route estimate, the code stepped from 63 to 64 and back: skew between the bits, the slowest gate edge and the gate swing (`benches/drivers_post.py`) |
 
 ## Changes from the plan
 
