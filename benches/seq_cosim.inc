@@ -1,5 +1,3 @@
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-
 .subckt farna_logic_dig clk rst_n step sdi sen short_on tone_on tone_gnd mon_on sdo
 + trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd
 
@@ -26,46 +24,51 @@ alogic [clk_d rst_n_d step_d sdi_d sen_d]
 .model logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/farna_logic_cosim.vvp"] delay=5p
 
 * OUTPUT BRIDGES
-* Outputs that reach a block end at the buffer inputs, scaled by v(vdd) so that
-* A swings rail to rail at every corner. The state bits, trim2, en1 and en2
-* drive nothing yet and stay at the bridges (0 to 1 V).
+* The state bits, trim2, en1 and en2 drive nothing yet and stay at the bridges
+* (0 to 1 V).
 aout [short_d tone_d gnd_d mon_d sdo_d t1b6_d t1b5_d t1b4_d t1b3_d t1b2_d t1b1_d t1b0_d]
 + [short_rel tone_rel gnd_rel mon_rel sdo_rel t1b6_rel t1b5_rel t1b4_rel t1b3_rel t1b2_rel
-+  t1b1_rel t1b0_rel] logic_out
++  t1b1_rel t1b0_rel] logic_drive
 aidle [st2_d st1_d st0_d t2b7_d t2b6_d t2b5_d t2b4_d t2b3_d t2b2_d t2b1_d t2b0_d en1_d en2_d]
 + [st2 st1 st0 t2b7 t2b6 t2b5 t2b4 t2b3 t2b2 t2b1 t2b0 en1 en2] logic_out
 .model logic_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p
-bshort short_a 0 v = v(short_rel) * v(vdd)
-btone  tone_a  0 v = v(tone_rel) * v(vdd)
-bgnd   gnd_a   0 v = v(gnd_rel) * v(vdd)
-bmon   mon_a   0 v = v(mon_rel) * v(vdd)
-bsdo   sdo_a   0 v = v(sdo_rel) * v(vdd)
-bt1b6  t1b6_a  0 v = v(t1b6_rel) * v(vdd)
-bt1b5  t1b5_a  0 v = v(t1b5_rel) * v(vdd)
-bt1b4  t1b4_a  0 v = v(t1b4_rel) * v(vdd)
-bt1b3  t1b3_a  0 v = v(t1b3_rel) * v(vdd)
-bt1b2  t1b2_a  0 v = v(t1b2_rel) * v(vdd)
-bt1b1  t1b1_a  0 v = v(t1b1_rel) * v(vdd)
-bt1b0  t1b0_a  0 v = v(t1b0_rel) * v(vdd)
 
-* OUTPUT BUFFERS
-* buf_2 because the switch inputs are 2 to 12 fF of gate, and buf_2 keeps its
-* edges under 1 ns at tt with up to 100 fF of route from the logic. The two
-* largest bank switches have about 3 and 1.5 pF of gate, so trim6 and trim5 take
-* buf_8 and buf_4, which keep a code change from passing through codes between
-* for the 20 ns that buf_2 would take.
-xshort_buf short_a 0 0 vdd vdd short_on sky130_fd_sc_hd__buf_2
-xtone_buf  tone_a  0 0 vdd vdd tone_on  sky130_fd_sc_hd__buf_2
-xgnd_buf   gnd_a   0 0 vdd vdd tone_gnd sky130_fd_sc_hd__buf_2
-xmon_buf   mon_a   0 0 vdd vdd mon_on   sky130_fd_sc_hd__buf_2
-xsdo_buf   sdo_a   0 0 vdd vdd sdo      sky130_fd_sc_hd__buf_2
-xtrim6_buf t1b6_a  0 0 vdd vdd trim6    sky130_fd_sc_hd__buf_8
-xtrim5_buf t1b5_a  0 0 vdd vdd trim5    sky130_fd_sc_hd__buf_4
-xtrim4_buf t1b4_a  0 0 vdd vdd trim4    sky130_fd_sc_hd__buf_2
-xtrim3_buf t1b3_a  0 0 vdd vdd trim3    sky130_fd_sc_hd__buf_2
-xtrim2_buf t1b2_a  0 0 vdd vdd trim2    sky130_fd_sc_hd__buf_2
-xtrim1_buf t1b1_a  0 0 vdd vdd trim1    sky130_fd_sc_hd__buf_2
-xtrim0_buf t1b0_a  0 0 vdd vdd trim0    sky130_fd_sc_hd__buf_2
+* OUTPUT DRIVERS
+* The flow puts sky130_fd_sc_hd__clkdlybuf4s15_1 on every output port. Each
+* output here is that cell's edge and drive resistance, scaled by v(vdd) so that
+* it swings rail to rail at every corner, in place of standard cells whose
+* devices would be evaluated at every time step though they switch once.
+* From the kit's tt_025C_1v80 Liberty: 19 ps of 20-80% transition at 0.5 fF,
+* so a 30 ps ramp, and 6 kohm, the mean of the transition tables' slopes over
+* 61 to 160 fF divided by ln 4 (6.7 kohm rising, 5.2 kohm falling). With 30 fF
+* at the pin the edge is 0.25 ns, where the table gives 0.29 ns rising and
+* 0.23 ns falling.
+.model logic_drive dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=30p t_fall=30p
+.param drive_resistance = 6k
+bshort short_src 0 v = v(short_rel) * v(vdd)
+btone  tone_src  0 v = v(tone_rel) * v(vdd)
+bgnd   gnd_src   0 v = v(gnd_rel) * v(vdd)
+bmon   mon_src   0 v = v(mon_rel) * v(vdd)
+bsdo   sdo_src   0 v = v(sdo_rel) * v(vdd)
+bt1b6  t1b6_src  0 v = v(t1b6_rel) * v(vdd)
+bt1b5  t1b5_src  0 v = v(t1b5_rel) * v(vdd)
+bt1b4  t1b4_src  0 v = v(t1b4_rel) * v(vdd)
+bt1b3  t1b3_src  0 v = v(t1b3_rel) * v(vdd)
+bt1b2  t1b2_src  0 v = v(t1b2_rel) * v(vdd)
+bt1b1  t1b1_src  0 v = v(t1b1_rel) * v(vdd)
+bt1b0  t1b0_src  0 v = v(t1b0_rel) * v(vdd)
+rshort short_src short_on {drive_resistance}
+rtone  tone_src  tone_on  {drive_resistance}
+rgnd   gnd_src   tone_gnd {drive_resistance}
+rmon   mon_src   mon_on   {drive_resistance}
+rsdo   sdo_src   sdo      {drive_resistance}
+rtrim6 t1b6_src  trim6    {drive_resistance}
+rtrim5 t1b5_src  trim5    {drive_resistance}
+rtrim4 t1b4_src  trim4    {drive_resistance}
+rtrim3 t1b3_src  trim3    {drive_resistance}
+rtrim2 t1b2_src  trim2    {drive_resistance}
+rtrim1 t1b1_src  trim1    {drive_resistance}
+rtrim0 t1b0_src  trim0    {drive_resistance}
 
 * WIRE LOADS
 * route from the logic to the switch blocks and the bank beside the tank, and
