@@ -34,15 +34,17 @@ aidle [st2_d st1_d st0_d t2b7_d t2b6_d t2b5_d t2b4_d t2b3_d t2b2_d t2b1_d t2b0_d
 .model logic_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p
 
 * OUTPUT DRIVERS
-* The flow puts sky130_fd_sc_hd__clkdlybuf4s15_1 on every output port. Each
-* output here is that cell's edge and drive resistance, scaled by v(vdd) so that
-* it swings rail to rail at every corner, in place of standard cells whose
-* devices would be evaluated at every time step though they switch once.
-* From the kit's tt_025C_1v80 Liberty: 19 ps of 20-80% transition at 0.5 fF,
-* so a 30 ps ramp, and 6 kohm, the mean of the transition tables' slopes over
-* 61 to 160 fF divided by ln 4 (6.7 kohm rising, 5.2 kohm falling). With 30 fF
-* at the pin the edge is 0.25 ns, where the table gives 0.29 ns rising and
-* 0.23 ns falling.
+* Each output is a model of the cell that the flow puts on its port,
+* sky130_fd_sc_hd__clkdlybuf4s15_1: a 30 ps ramp through 6 kohm, scaled by v(vdd)
+* so that it swings rail to rail at every corner. Standard cells here would be
+* evaluated at every time step though they switch once, and took half the chain
+* bench's time. The numbers are from the kit's tt_025C_1v80 Liberty. The cell's
+* 20-80% transition is 19 ps at 0.5 fF, and the slopes of its transition tables
+* over 61 to 160 fF, divided by ln 4, give 6.7 kohm rising and 5.2 kohm falling.
+* With 30 fF at the pin the model's edge is 0.25 ns, against 0.29 ns rising and
+* 0.23 ns falling in the table and 0.32 and 0.21 ns from the cell itself in
+* ngspice. The tt values are used at every corner, although at ss_100C_1v60 the
+* cell is 1.6 to 1.8 times weaker.
 .model logic_drive dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=30p t_fall=30p
 .param drive_resistance = 6k
 bshort short_src 0 v = v(short_rel) * v(vdd)
