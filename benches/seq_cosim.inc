@@ -34,19 +34,18 @@ aidle [st2_d st1_d st0_d t2b7_d t2b6_d t2b5_d t2b4_d t2b3_d t2b2_d t2b1_d t2b0_d
 .model logic_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p
 
 * OUTPUT DRIVERS
-* Each output is a model of the cell that the flow puts on its port,
-* sky130_fd_sc_hd__clkdlybuf4s15_1: a 30 ps ramp through 6 kohm, scaled by v(vdd)
-* so that it swings rail to rail at every corner. Standard cells here would be
-* evaluated at every time step though they switch once, and took half the chain
-* bench's time. The numbers are from the kit's tt_025C_1v80 Liberty. The cell's
-* 20-80% transition is 19 ps at 0.5 fF, and the slopes of its transition tables
-* over 61 to 160 fF, divided by ln 4, give 6.7 kohm rising and 5.2 kohm falling.
-* With 30 fF at the pin the model's edge is 0.25 ns, against 0.29 ns rising and
-* 0.23 ns falling in the table and 0.32 and 0.21 ns from the cell itself in
-* ngspice. The tt values are used at every corner, although at ss_100C_1v60 the
-* cell is 1.6 to 1.8 times weaker.
+* Each output is a model of the cell that the flow puts on its port: a 30 ps ramp
+* scaled by v(vdd), so that it swings rail to rail at every corner, through the
+* cell's drive resistance. Standard cells here would be evaluated at every time
+* step though they switch once, and took half the chain bench's time; the drivers
+* bench keeps the real cells. The resistances are the slopes of the cells'
+* 20-80% transition tables over 108 to 316 fF (buf_2) and 174 to 561 fF (buf_4)
+* in the kit's tt_025C_1v80 Liberty, divided by ln 4, taken between rise and
+* fall: buf_2 3.4 and 1.6 kohm, buf_4 1.9 and 0.8 kohm. The tt values are used
+* at every corner.
 .model logic_drive dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=30p t_fall=30p
-.param drive_resistance = 6k
+.param buf2_resistance = 2.5k
+.param buf4_resistance = 1.4k
 bshort short_src 0 v = v(short_rel) * v(vdd)
 btone  tone_src  0 v = v(tone_rel) * v(vdd)
 bgnd   gnd_src   0 v = v(gnd_rel) * v(vdd)
@@ -59,33 +58,33 @@ bt1b3  t1b3_src  0 v = v(t1b3_rel) * v(vdd)
 bt1b2  t1b2_src  0 v = v(t1b2_rel) * v(vdd)
 bt1b1  t1b1_src  0 v = v(t1b1_rel) * v(vdd)
 bt1b0  t1b0_src  0 v = v(t1b0_rel) * v(vdd)
-rshort short_src short_on {drive_resistance}
-rtone  tone_src  tone_on  {drive_resistance}
-rgnd   gnd_src   tone_gnd {drive_resistance}
-rmon   mon_src   mon_on   {drive_resistance}
-rsdo   sdo_src   sdo      {drive_resistance}
-rtrim6 t1b6_src  trim6    {drive_resistance}
-rtrim5 t1b5_src  trim5    {drive_resistance}
-rtrim4 t1b4_src  trim4    {drive_resistance}
-rtrim3 t1b3_src  trim3    {drive_resistance}
-rtrim2 t1b2_src  trim2    {drive_resistance}
-rtrim1 t1b1_src  trim1    {drive_resistance}
-rtrim0 t1b0_src  trim0    {drive_resistance}
+* buf_4 on the three mode outputs, buf_2 on the rest, as in the flow's final netlist
+rshort short_src short_on {buf4_resistance}
+rtone  tone_src  tone_on  {buf4_resistance}
+rgnd   gnd_src   tone_gnd {buf4_resistance}
+rmon   mon_src   mon_on   {buf2_resistance}
+rsdo   sdo_src   sdo      {buf2_resistance}
+rtrim6 t1b6_src  trim6    {buf2_resistance}
+rtrim5 t1b5_src  trim5    {buf2_resistance}
+rtrim4 t1b4_src  trim4    {buf2_resistance}
+rtrim3 t1b3_src  trim3    {buf2_resistance}
+rtrim2 t1b2_src  trim2    {buf2_resistance}
+rtrim1 t1b1_src  trim1    {buf2_resistance}
+rtrim0 t1b0_src  trim0    {buf2_resistance}
 
 * WIRE LOADS
-* route from the logic to the switch blocks and the bank beside the tank, and
-* from the logic to the sdo pad, estimates
-cwshort short_on 0 20f
-cwtone  tone_on  0 20f
-cwgnd   tone_gnd 0 20f
-cwmon   mon_on   0 20f
-cwsdo   sdo      0 100f
-cwtrim6 trim6    0 20f
-cwtrim5 trim5    0 20f
-cwtrim4 trim4    0 20f
-cwtrim3 trim3    0 20f
-cwtrim2 trim2    0 20f
-cwtrim1 trim1    0 20f
-cwtrim0 trim0    0 20f
+* the route estimate of flow/farna_logic.sdc, 0.1 pF from the logic to each block
+cwshort  short_on 0 100f
+cwtone   tone_on  0 100f
+cwgnd    tone_gnd 0 100f
+cwmon    mon_on   0 100f
+cwsdo    sdo      0 100f
+cwtrim6  trim6    0 100f
+cwtrim5  trim5    0 100f
+cwtrim4  trim4    0 100f
+cwtrim3  trim3    0 100f
+cwtrim2  trim2    0 100f
+cwtrim1  trim1    0 100f
+cwtrim0  trim0    0 100f
 
 .ends farna_logic_dig

@@ -1,7 +1,5 @@
 FARNA test-mode sequencer and control register d_cosim smoke run
 
-* The outputs leave through the kit's buffer cells, which need its device models.
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../benches/seq_cosim.inc
 
 * SUPPLY AND CLOCK
