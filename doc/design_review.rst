@@ -66,7 +66,7 @@ run that covers it now.
      - Gate interlock in farna_inject: the series gate needs the shunt gate sensed off, the
        shunt needs the series gate low, and the shunt wins when both are asked for.
      - ``reset_overlap``, ``reset_from_loopback`` and ``reset_series_on`` (reset bench, sequencer
-       in ngspice, enables through the kit's buf_2 cells); reset in LOOPBACK in the logic bench
+       in ngspice, enables through a model of the flow's output cells); reset in LOOPBACK in the logic bench
        (``logic_bench``)
    * - Held or asynchronous step skips states
      - serious
@@ -337,7 +337,7 @@ run that covers it now.
        of twice the cores the chain bench and the flow ran past their time-outs
      - serious
      - The long transients take the logic's outputs from the co-simulation's bridges through
-       the output resistance and edges of the flow's buf_2. The drivers bench keeps the real
+       the output resistance and edges of the flow's buf_2 and buf_4. The drivers bench keeps the real
        cells.
      - chain, chain_open and reset benches at every corner; the README's table of bench times
    * - E7. The aim of CI under 20 minutes did not count the long benches

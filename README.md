@@ -207,7 +207,7 @@ make test    # builds, runs the tests and signs off; .ci/run calls this
 
 The tools must be on the machine: ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, Verilator 5, Magic with tclsh, Netgen and KLayout (for the layout and its checks), Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make, Python 3 with venv, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run that ends in `SIGNOFF PASS` is signed off; its last line says which. `make test` prints `signoff/pending`, the list of what is not met yet.
 
-`signoff sim signoff/farna.toml BENCH --corner tt` runs one bench at one corner while designing. `make test` ends with `make datasheet`, which draws the curves from the sign-off run, runs `make model-record` (a 41 us damped tone with noise through the model, 58 times the 700 ns that the chain bench simulates on transistors in about 160 s at tt) and writes `doc/datasheet.md`. `make flow` and `make logic` run the logic's flow and its two benches by hand into `build/`, and `make logic` exits non-zero on any failure or unknown output. `make recovery-open` runs the recovery bench without blank at every corner, with the compression bench at tt, and writes doc/recovery.md and doc/recovery.png; those runs gate nothing and take about 8 CPU-minutes a corner, so CI leaves them out. `make crossings` runs the short benches at tt and the four crossings and writes doc/crossings.md; it took 3 min 12 s on 8 cores in its last run. The decks in `tests/blocks/` check single blocks by hand with plain ngspice. They were run at tt, ss 105 C and ff -40 C while the blocks were sized, and CI does not run them.
+`signoff sim signoff/farna.toml BENCH --corner tt` runs one bench at one corner while designing. `make test` ends with `make datasheet`, which draws the curves from the sign-off run, runs `make model-record` (a 41 us damped tone with noise through the model, 58 times the 700 ns that the chain bench simulates on transistors in about 160 s at tt) and writes `doc/datasheet.md`. `make flow` and `make logic` run the logic's flow and its two benches by hand into `build/`, and `make logic` exits non-zero on any failure or unknown output. `make recovery-open` runs the recovery bench without blank at every corner, with the compression bench at tt, and writes doc/recovery.md and doc/recovery.png; those runs gate nothing and take about 8 CPU-minutes a corner, so CI leaves them out. `make mutants` applies each of twenty mutants of the register and the sequencer (`tests/mutants/`) to a scratch copy and runs both logic benches on it at tt, a line a mutant (killed or survived); it took about 11 minutes on two cores and CI leaves it out, and doc/design_review.rst holds the verdicts. `make crossings` runs the short benches at tt and the four crossings and writes doc/crossings.md; it took 3 min 12 s on 8 cores in its last run. The decks in `tests/blocks/` check single blocks by hand with plain ngspice. They were run at tt, ss 105 C and ff -40 C while the blocks were sized, and CI does not run them.
 
 ## Benches
 
@@ -230,7 +230,7 @@ The tools must be on the machine: ngspice 45 with XSPICE and its Icarus co-simul
 | dual_wakeup | supply ramp with channel 2 off, its output level while off, then en2 rising: time to a settled common mode, and the power with both on |
 | recovery | 1 us burst of 0.95 V at the tank with blank held over it, then a probe tone: time to a gain within 1 dB and 0.2 dB (`benches/recovery_post.py`) |
 | compression | 500 MHz tone in rising steps: the 1 dB compression point at the tank (`benches/compression_post.py`) |
-| chain, chain_open | damped tone through the coil with the logic in ngspice and the bank at the register's reset code through its buffers, and with the test pins open |
+| chain, chain_open | damped tone through the coil with the logic in ngspice and the bank at the register's reset code, the logic's outputs through the drive resistance of the flow's output cells, and with the test pins open |
 | core_cmfb | Tian probe on the drawn core alone with farna_bias and both followers (signoff/farna_core.toml) |
 | model | block runs at the corner, the model's fitted parameters, and the model from the EMF against the transistors at 450, 500 and 550 MHz, for the noise and in NOISE mode |
 | logic | the model bench's parameter decks at tt, then the Verilator bench around the sequencer, the register and the model built with those values, and the Icarus reset test |
