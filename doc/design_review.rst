@@ -10,7 +10,7 @@ drawn core, its extraction and the benches added C1 to C9. The review's cases on
 blanking and the model, and the faults met while the second channel and its power-down were
 built, are D1 to D7. A third round on the noise figure, the monitor, the register's protocol
 and the bank's drivers, with reviews of the landed bank, register and redrawn core, added E1 to
-E14. The table keeps each finding, its severity, what was done and the test or
+E15. The table keeps each finding, its severity, what was done and the test or
 run that covers it now.
 
 .. list-table::
@@ -381,6 +381,13 @@ run that covers it now.
      - minor
      - None: 0.3 MHz is a tenth of the bank's 3 MHz step.
      - ``recovery_blank_tank`` (stretch)
+   * - E15. The recovery bench's figures depend on its time step: at tt the time to 0.2 dB reads
+       0.023 us at 20 ps and 0.135 us at 10 ps under gear, and the trapezoidal rule at 10 ps never
+       settles
+     - minor
+     - None yet. The 1 dB row holds with a wide margin in every run that settles (0.017 to
+       0.045 us against 0.2 us); the 0.2 dB stretch figure is not converged (doc/failures.md).
+     - ``recovery_blank_1db`` (recovery bench at 20 ps); hand runs at 10 ps
 
 Mutants of the logic
 --------------------
