@@ -380,7 +380,7 @@ run that covers it now.
        self-bias to +63 to 70 mV, detuning the tank by at most 0.3 MHz
      - minor
      - None: 0.3 MHz is a tenth of the bank's 3 MHz step.
-     - ``recovery_blank_tank`` (stretch)
+     - no row; the trim benches find the resonance at small signal
    * - E15. The recovery bench's figures depend on its time step: at tt the time to 0.2 dB reads
        0.023 us at 20 ps and 0.135 us at 10 ps under gear, and the trapezoidal rule at 10 ps never
        settles
