@@ -30,10 +30,10 @@ xc6n b6 tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=64
 xt6a a6 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 xt6b b6 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 * driver into 1.9 pF of gate
-xdrive6n1 drive6 trim6 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xdrive6p1 drive6 trim6 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xdrive6n2 gate6 drive6 vss vss sky130_fd_pr__nfet_01v8 w=27 l=0.15 nf=6 ad=5.22 as=5.22 pd=38.32 ps=38.32
-xdrive6p2 gate6 drive6 vdd vdd sky130_fd_pr__pfet_01v8 w=60.75 l=0.15 nf=13 ad=9.486 as=9.486 pd=69.483 ps=69.483
+xin6n drive6 trim6 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xin6p drive6 trim6 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xout6n gate6 drive6 vss vss sky130_fd_pr__nfet_01v8 w=27 l=0.15 nf=6 ad=5.22 as=5.22 pd=38.32 ps=38.32
+xout6p gate6 drive6 vdd vdd sky130_fd_pr__pfet_01v8 w=60.75 l=0.15 nf=13 ad=9.486 as=9.486 pd=69.483 ps=69.483
 xpad6 drive6 vss sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3
 
 * BIT 5
@@ -43,10 +43,10 @@ xc5n b5 tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=32
 xt5a a5 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 xt5b b5 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 * driver into 0.95 pF of gate
-xdrive5n1 drive5 trim5 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xdrive5p1 drive5 trim5 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xdrive5n2 gate5 drive5 vss vss sky130_fd_pr__nfet_01v8 w=13.5 l=0.15 nf=3 ad=2.61 as=2.61 pd=19.16 ps=19.16
-xdrive5p2 gate5 drive5 vdd vdd sky130_fd_pr__pfet_01v8 w=30.4 l=0.15 nf=7 ad=5.038 as=5.038 pd=37.063 ps=37.063
+xin5n drive5 trim5 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xin5p drive5 trim5 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xout5n gate5 drive5 vss vss sky130_fd_pr__nfet_01v8 w=13.5 l=0.15 nf=3 ad=2.61 as=2.61 pd=19.16 ps=19.16
+xout5p gate5 drive5 vdd vdd sky130_fd_pr__pfet_01v8 w=30.4 l=0.15 nf=7 ad=5.038 as=5.038 pd=37.063 ps=37.063
 xpad5 drive5 vss sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
 
 * BIT 4
@@ -56,10 +56,10 @@ xc4n b4 tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=16
 xt4a a4 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 xt4b b4 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 * driver into 0.48 pF of gate
-xdrive4n1 drive4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xdrive4p1 drive4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xdrive4n2 gate4 drive4 vss vss sky130_fd_pr__nfet_01v8 w=6.75 l=0.15 nf=2 ad=1.957 as=1.957 pd=14.66 ps=14.66
-xdrive4p2 gate4 drive4 vdd vdd sky130_fd_pr__pfet_01v8 w=15.2 l=0.15 nf=4 ad=3.306 as=3.306 pd=24.54 ps=24.54
+xin4n drive4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xin4p drive4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xout4n gate4 drive4 vss vss sky130_fd_pr__nfet_01v8 w=6.75 l=0.15 nf=2 ad=1.957 as=1.957 pd=14.66 ps=14.66
+xout4p gate4 drive4 vdd vdd sky130_fd_pr__pfet_01v8 w=15.2 l=0.15 nf=4 ad=3.306 as=3.306 pd=24.54 ps=24.54
 xpad4 drive4 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * BIT 3
@@ -69,10 +69,10 @@ xc3n b3 tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=8
 xt3a a3 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 xt3b b3 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 * driver into 0.24 pF of gate
-xdrive3n1 drive3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xdrive3p1 drive3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xdrive3n2 gate3 drive3 vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
-xdrive3p2 gate3 drive3 vdd vdd sky130_fd_pr__pfet_01v8 w=7.65 l=0.15 nf=2 ad=2.219 as=2.219 pd=16.46 ps=16.46
+xin3n drive3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xin3p drive3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xout3n gate3 drive3 vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
+xout3p gate3 drive3 vdd vdd sky130_fd_pr__pfet_01v8 w=7.65 l=0.15 nf=2 ad=2.219 as=2.219 pd=16.46 ps=16.46
 xpad3 drive3 vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 
 * BIT 2
@@ -82,10 +82,10 @@ xc2n b2 tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=4
 xt2a a2 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 xt2b b2 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 * driver into 0.12 pF of gate
-xdrive2n1 drive2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xdrive2p1 drive2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xdrive2n2 gate2 drive2 vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
-xdrive2p2 gate2 drive2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.8 l=0.15 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+xin2n drive2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xin2p drive2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xout2n gate2 drive2 vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+xout2p gate2 drive2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.8 l=0.15 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
 xpad2 drive2 vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
 
 * BIT 1
@@ -95,10 +95,10 @@ xc1n b1 tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=2
 xt1a a1 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 xt1b b1 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 * driver into 0.06 pF of gate
-xdrive1n1 drive1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xdrive1p1 drive1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xdrive1n2 gate1 drive1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xdrive1p2 gate1 drive1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 nf=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
+xin1n drive1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xin1p drive1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xout1n gate1 drive1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xout1p gate1 drive1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 nf=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
 xpad1 drive1 vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
 
 * BIT 0
@@ -108,9 +108,9 @@ xc0n b0 tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=1
 xt0a a0 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 xt0b b0 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 * driver into 0.03 pF of gate
-xdrive0n1 drive0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xdrive0p1 drive0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xdrive0n2 gate0 drive0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdrive0p2 gate0 drive0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.95 l=0.15 nf=1 ad=0.275 as=0.275 pd=2.48 ps=2.48
+xin0n drive0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xin0p drive0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xout0n gate0 drive0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xout0p gate0 drive0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.95 l=0.15 nf=1 ad=0.275 as=0.275 pd=2.48 ps=2.48
 xpad0 drive0 vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 .ends farna_bank

@@ -51,10 +51,10 @@ xc7n b7 tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=128
 xt7a a7 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 xt7b b7 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 * driver into 5.95 pF of gate
-xdrive7n1 drive7 trim7 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xdrive7p1 drive7 trim7 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xdrive7n2 gate7 drive7 vss vss sky130_fd_pr__nfet_01v8 w=84 l=0.15 nf=17 ad=12.896 as=12.896 pd=94.161 ps=94.161
-xdrive7p2 gate7 drive7 vdd vdd sky130_fd_pr__pfet_01v8 w=189 l=0.15 nf=38 ad=28.847 as=28.847 pd=210.547 ps=210.547
+xin7n drive7 trim7 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xin7p drive7 trim7 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xout7n gate7 drive7 vss vss sky130_fd_pr__nfet_01v8 w=84 l=0.15 nf=17 ad=12.896 as=12.896 pd=94.161 ps=94.161
+xout7p gate7 drive7 vdd vdd sky130_fd_pr__pfet_01v8 w=189 l=0.15 nf=38 ad=28.847 as=28.847 pd=210.547 ps=210.547
 
 * BIT 6
 xc6p a6 tankp sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=64
@@ -63,10 +63,10 @@ xc6n b6 tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=64
 xt6a a6 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 xt6b b6 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 * driver into 3 pF of gate
-xdrive6n1 drive6 trim6 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xdrive6p1 drive6 trim6 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xdrive6n2 gate6 drive6 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=9 ad=6.767 as=6.767 pd=49.567 ps=49.567
-xdrive6p2 gate6 drive6 vdd vdd sky130_fd_pr__pfet_01v8 w=94.5 l=0.15 nf=19 ad=14.424 as=14.424 pd=105.274 ps=105.274
+xin6n drive6 trim6 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xin6p drive6 trim6 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xout6n gate6 drive6 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=9 ad=6.767 as=6.767 pd=49.567 ps=49.567
+xout6p gate6 drive6 vdd vdd sky130_fd_pr__pfet_01v8 w=94.5 l=0.15 nf=19 ad=14.424 as=14.424 pd=105.274 ps=105.274
 xpad6 drive6 vss sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
 
 * BIT 5
@@ -76,10 +76,10 @@ xc5n b5 tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=32
 xt5a a5 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 xt5b b5 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 * driver into 1.5 pF of gate
-xdrive5n1 drive5 trim5 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xdrive5p1 drive5 trim5 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xdrive5n2 gate5 drive5 vss vss sky130_fd_pr__nfet_01v8 w=21 l=0.15 nf=5 ad=3.654 as=3.654 pd=26.94 ps=26.94
-xdrive5p2 gate5 drive5 vdd vdd sky130_fd_pr__pfet_01v8 w=47.25 l=0.15 nf=10 ad=8.221 as=8.221 pd=60.18 ps=60.18
+xin5n drive5 trim5 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xin5p drive5 trim5 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xout5n gate5 drive5 vss vss sky130_fd_pr__nfet_01v8 w=21 l=0.15 nf=5 ad=3.654 as=3.654 pd=26.94 ps=26.94
+xout5p gate5 drive5 vdd vdd sky130_fd_pr__pfet_01v8 w=47.25 l=0.15 nf=10 ad=8.221 as=8.221 pd=60.18 ps=60.18
 xpad5 drive5 vss sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
 
 * BIT 4
@@ -89,10 +89,10 @@ xc4n b4 tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=16
 xt4a a4 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 xt4b b4 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 * driver into 0.75 pF of gate
-xdrive4n1 drive4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xdrive4p1 drive4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xdrive4n2 gate4 drive4 vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 nf=3 ad=2.03 as=2.03 pd=15.16 ps=15.16
-xdrive4p2 gate4 drive4 vdd vdd sky130_fd_pr__pfet_01v8 w=23.6 l=0.15 nf=5 ad=4.106 as=4.106 pd=30.06 ps=30.06
+xin4n drive4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xin4p drive4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xout4n gate4 drive4 vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 nf=3 ad=2.03 as=2.03 pd=15.16 ps=15.16
+xout4p gate4 drive4 vdd vdd sky130_fd_pr__pfet_01v8 w=23.6 l=0.15 nf=5 ad=4.106 as=4.106 pd=30.06 ps=30.06
 xpad4 drive4 vss sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7
 
 * BIT 3
@@ -102,10 +102,10 @@ xc3n b3 tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=8
 xt3a a3 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 xt3b b3 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 * driver into 0.38 pF of gate
-xdrive3n1 drive3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xdrive3p1 drive3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xdrive3n2 gate3 drive3 vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=0.15 nf=2 ad=1.522 as=1.522 pd=11.66 ps=11.66
-xdrive3p2 gate3 drive3 vdd vdd sky130_fd_pr__pfet_01v8 w=11.8 l=0.15 nf=3 ad=2.281 as=2.281 pd=16.893 ps=16.893
+xin3n drive3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xin3p drive3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xout3n gate3 drive3 vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=0.15 nf=2 ad=1.522 as=1.522 pd=11.66 ps=11.66
+xout3p gate3 drive3 vdd vdd sky130_fd_pr__pfet_01v8 w=11.8 l=0.15 nf=3 ad=2.281 as=2.281 pd=16.893 ps=16.893
 xpad3 drive3 vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
 * BIT 2
@@ -115,10 +115,10 @@ xc2n b2 tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=4
 xt2a a2 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 xt2b b2 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 * driver into 0.19 pF of gate
-xdrive2n1 drive2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xdrive2p1 drive2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xdrive2n2 gate2 drive2 vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdrive2p2 gate2 drive2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.85 l=0.15 nf=2 ad=1.696 as=1.696 pd=12.86 ps=12.86
+xin2n drive2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xin2p drive2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xout2n gate2 drive2 vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xout2p gate2 drive2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.85 l=0.15 nf=2 ad=1.696 as=1.696 pd=12.86 ps=12.86
 xpad2 drive2 vss sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
 
 * BIT 1
@@ -128,10 +128,10 @@ xc1n b1 tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=2
 xt1a a1 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 xt1b b1 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 * driver into 0.095 pF of gate
-xdrive1n1 drive1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xdrive1p1 drive1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xdrive1n2 gate1 drive1 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xdrive1p2 gate1 drive1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.9 l=0.15 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38
+xin1n drive1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xin1p drive1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xout1n gate1 drive1 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xout1p gate1 drive1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.9 l=0.15 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38
 xpad1 drive1 vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
 
 * BIT 0
@@ -141,9 +141,9 @@ xc0n b0 tankn sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit} m=1
 xt0a a0 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 xt0b b0 vss vss sky130_fd_pr__res_high_po w=0.35 l=38.3
 * driver into 0.047 pF of gate
-xdrive0n1 drive0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xdrive0p1 drive0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xdrive0n2 gate0 drive0 vss vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 nf=1 ad=0.191 as=0.191 pd=1.9 ps=1.9
-xdrive0p2 gate0 drive0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xin0n drive0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xin0p drive0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xout0n gate0 drive0 vss vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 nf=1 ad=0.191 as=0.191 pd=1.9 ps=1.9
+xout0p gate0 drive0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xpad0 drive0 vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
 .ends farna_bank_wide
