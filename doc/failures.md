@@ -251,10 +251,11 @@ These were met in hand ngspice runs of farna_top with the coil, with the corner 
 - Seen: without the pads the small bits, with their faster drivers, switched first and the bits spread to 0.72 ns at ss_cold. Fix: each middle node is padded to 0.9 of the capacitance that channel 2's MSB stage presents, which balanced the bits best across the corners.
 - Seen: buf_2 reaches half the supply 0.47 ns after its input when rising and 0.27 ns when falling at tt (0.85 and 0.39 ns at ss_cold), which a conventional first stage passed on as 0.56 ns of skew at ss_cold. Fix: a first stage of equal NMOS and PMOS widths, which trips low.
 
+- Seen: with the bank drivers first named xdrive6n1, xdrive6n2 and so on, the saturation bench's post script stopped with "m.xdut.xbank.xdrive0p is listed twice". Cause: ngspice's `show` cuts device names to its column width, so the two stages of a bit's driver printed the same name. Fix: the stages are named xin and xout, which stay apart in that width in farna_top and farna_dual.
+
 ## Bench time
 
 - Seen: the twelve standard cells between the co-simulated logic and the analog blocks (92 BSIM4 devices) switched once, at reset, but were evaluated at every time step, and took about half of the chain bench's time and two thirds of the reset bench's. Fix: each output is the co-simulation's bridge through a 30 ps ramp and the drive resistance of the flow's output cell, from the kit's Liberty. Side by side at tt the chain bench went from 237 to 129 s, chain_open from 212 to 111 s and reset from 68 to 25 s, with the chain gain moving by 0.0003 dB and the reset bench's figures unchanged (hand runs before the bank drivers landed).
 - Seen: the first driver model was of sky130_fd_sc_hd__clkdlybuf4s15_1 (about 6 kohm), the cell that the flow put on every port while the SDC loaded each output with 20 fF. With the SDC's loads taken from the gates each port reaches, the flow puts buf_2 and buf_4 there, and the model follows them.
 - Tried and not kept, because a figure moved: a 40 ps maximum step in the chain bench (gain 15.43 against 15.55 dB), a shorter lead-in before the chain's tone (the gain read from 350 to 650 ns still drifts by about 0.005 dB per 200 ns after the co-simulation's outputs step at t = 0), bypass (-0.26 dB), a 10 ns step in dual_wakeup (3.017 against 3.044 us), and in trim_wide a larger gminfactor (faster at tt, slower at ff_cold). The KLU solver made the chain bench 2.6 times slower.
 - Seen: the recovery figures depend on the time step. At tt, 20 and 40 ps maximum steps under the trapezoidal rule and 20 ps under gear all give 0.017 us to 1 dB and 0.023 us to 0.2 dB. At 10 ps, gear gives 0.045 and 0.135 us, with a smooth recovery of the gain from -1.06 dB 40 ns after the burst to -0.11 dB 200 ns after it, while the trapezoidal rule ends the record with the gain still more than 1 dB off, which points at the trapezoidal rule's undamped ringing rather than the circuit (hand runs of the bench's deck at tt, 10 and 18 minutes). At ff_cold the trapezoidal rule at 10, 20, 30 and 40 ps gives 0.014, 0.016, 0.032 and 0.016 us to 1 dB. The bench stays at 20 ps. The 1 dB row holds with a wide margin in every run that settles, but the stretch figure to 0.2 dB is not converged in the step, and its 0.023 us at tt may be several times too short.
-- Seen: with the bank drivers first named xdrive6n1, xdrive6n2 and so on, the saturation bench's post script stopped with "m.xdut.xbank.xdrive0p is listed twice". Cause: ngspice's `show` cuts device names to its column width, so the two stages of a bit's driver printed the same name. Fix: the stages are named xin and xout, which stay apart in that width in farna_top and farna_dual.
