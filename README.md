@@ -123,11 +123,23 @@ Without blank the same burst clips the followers and charges the DC blocks, and 
 
 The model bench compares the real-number model from the EMF with the transistors at every corner, where its parameters were not fitted too. Every row holds within 0.5 dB. The largest errors are 0.44 dB for channel 1's noise at 550 MHz (ss_cold_low), 0.13 dB for its EMF-to-load gain at 550 MHz (ff_cold), 0.22 dB for channel 2's EMF-to-load gain at 550 MHz (ff_cold) and 0.21 dB for its noise at 500 MHz (tt). doc/datasheet.md has every parameter and error at every corner.
 
+### Bank drivers
+
+Each switch gate of both banks has its own driver of two inverters from vdd inside the bank, so a trim pin presents 15.9 fF and the logic's buf_2 cells drive them within the flow's slew limit. The first stage is the same in every bit, the last has a seventeenth of its switch gate's capacitance, and a MIM pad on the node between them gives every bit about the same delay. The drivers draw only leakage (40 nA for both banks at tt, from an operating point of the two banks). The drivers bench steps both codes from 63 to 64 and back through the flow's buf_2 and a route of 0.1 pF and 450 ohm a pin. Its figures on the schematic, from `signoff sim` at each corner:
+
+| Figure | Limit | tt | Worst |
+|---|---|---|---|
+| Skew between the bits' gates at half the supply | at most 0.5 ns | 0.089 ns | 0.245 ns (ss_hot) |
+| Slowest 10-90% edge at a switch gate | at most 1.5 ns | 0.467 ns | 0.660 ns (ss_hot) |
+| Smallest settled gate swing over the supply | at least 99% | 99.96% | 99.92% (ss_hot_low) |
+
+The skew limit keeps the detuning while the code passes through other codes to about half a radian of the tank's phase, which dies away within a few of the tank's time constants.
+
 ### Logic and the drawn core
 
-The logic has no process corner. The Verilator bench around the sequencer, the register and the model, built with the model bench's parameters from a tt run of the blocks, reports 0 failures, with blank checked in every state, and the Icarus reset test 0 unknown outputs. After the stock OpenROAD flow on sky130hd at a 10 ns clock with a 5% derate, farna_logic has a worst setup slack of 1.79 ns (the bounded rst_n path at ss_100C_1v60) and a worst hold slack of 0.152 ns (ff_n40C_1v95), with no routing violation, no unconstrained item, no slew or capacitance violation, and every output port of the synthesised netlist driven straight from a flip-flop. doc/datasheet.md lists every row with its limit, worst figure, corner and source.
+The logic has no process corner. The Verilator bench around the sequencer, the register and the model, built with the model bench's parameters from a tt run of the blocks, reports 0 failures, with blank checked in every state, and the Icarus reset test 0 unknown outputs. After the stock OpenROAD flow on sky130hd at a 10 ns clock with a 5% derate, and with each output loaded by the gates it reaches plus a route estimate, farna_logic has a worst setup slack of 1.76 ns (the bounded rst_n path at ss_100C_1v60) and a worst hold slack of 0.160 ns (ff_n40C_1v95), with no routing violation, no unconstrained item, no slew or capacitance violation, every output port of the synthesised netlist driven from a flip-flop through buffers alone, and buf_2 on every trim port of the final netlist, the cell that the drivers bench simulates. doc/datasheet.md lists every row with its limit, worst figure, corner and source.
 
-The drawn core alone is judged by `signoff run signoff/farna_core.toml`: zero DRC errors in Magic and KLayout, an LVS match, 49,371 um2, and the CMFB margin on the core with its bias and the followers' input load. In the CI run that made these figures farna_core ended in `SIGNOFF PASS` and farna in `SIGNOFF OPEN`, with dual_wakeup its only open item, and eight planted faults were caught (Cm returned to vdd by `cmfb_pm`, a follower short of a digit of width by `gain_model`, a common-centroid unit on the wrong device by LVS, step synchronizer flops resetting low and register outputs following the shift register by `logic_bench`, a bank bit at the next bit's size by `trim_reversals`, bit 5's capacitance taken for bit 6 in the model by `model_emf_500`, and channel 2's followers biased past its enable by `dual_off_current`). Over 16 mismatch samples at tt the BIASMON current spreads from 94.9 to 112.1 uA (a stretch row), so a 90 to 110 uA window at test would reject a few good parts.
+The drawn core alone is judged by `signoff run signoff/farna_core.toml`: zero DRC errors in Magic and KLayout, an LVS match, 49,371 um2, and the CMFB margin on the core with its bias and the followers' input load. In the CI run that made these figures farna_core ended in `SIGNOFF PASS` and farna in `SIGNOFF OPEN`, with dual_wakeup its only open item, and nine planted faults were caught (Cm returned to vdd by `cmfb_pm`, a follower short of a digit of width by `gain_model`, a common-centroid unit on the wrong device by LVS, step synchronizer flops resetting low, register outputs following the shift register and a register that loads on every fall of sen by `logic_bench`, a bank bit at the next bit's size by `trim_reversals`, bit 5's capacitance taken for bit 6 in the model by `model_emf_500`, and channel 2's followers biased past its enable by `dual_off_current`). Over 16 mismatch samples at tt the BIASMON current spreads from 94.9 to 112.1 uA (a stretch row), so a 90 to 110 uA window at test would reject a few good parts.
 
 ![Damped tone at the tank and the loads](doc/chain_tt.png)
 
