@@ -31,9 +31,9 @@ The two-channel die, farna_dual, holds this channel for the on-chip coil and a s
 | iref | analog in | 100 uA bias reference |
 | clk | digital in | tester clock, 100 kohm pull-down |
 | rst_n | digital in | asynchronous reset, active low, 100 kohm pull-down |
-| step | digital in | one rising edge advances one state, 100 kohm pull-down |
-| sdi | digital in | register data, most significant bit first, 100 kohm pull-down |
-| sen | digital in | register enable, shifts while high and loads on its fall, 100 kohm pull-down |
+| step | digital in | one rising edge advances one state (GAP on the third rising clk edge after it), may be asynchronous, 100 kohm pull-down |
+| sdi | digital in | register data, most significant bit first, synchronous to rising clk (changes 0.5 to 2.0 ns after an edge), 100 kohm pull-down |
+| sen | digital in | register enable, synchronous as sdi; shifts while high and loads on its fall after exactly 24 bits, 100 kohm pull-down |
 | sdo | digital out | register read-back, the previous contents |
 | blank | digital in | shorts every tank while high, asynchronously, 100 kohm pull-down |
 | vdd, vss | supply | 1.8 V and ground |
@@ -67,7 +67,7 @@ Channel 2's bank (farna_bank_wide) is built as channel 1's with one more bit. Bi
 
 ## Control register
 
-The register is 24 bits, shifted in on sdi most significant bit first while sen is high, on rising clk. sdi and sen change a few ns after a rising edge, as step does. sen and sdi pass two synchronizer flops each. On the third rising edge after sen falls, every output is loaded from the shift register at once, so a bank never sees a partial code. While sen is high, sdo shifts out the previous contents, two clocks behind sdi, so a second load reads back the first. sen must stay low for at least three clocks between loads. rst_n loads the reset values. Every output comes straight from a flip-flop.
+The register is 24 bits, shifted in on sdi most significant bit first while sen is high, on rising clk. sdi and sen are synchronous to clk and change 0.5 to 2.0 ns after a rising edge (a setup time of 8 ns and a hold time of 0.5 ns), and both pass the same two flops. The register counts the bits, and a load is copied only when sen was high for exactly 24 of them, on the third rising edge after sen falls, when every output is loaded from the shift register at once. A bank never sees a partial code, and a glitch on sen or a shorter or longer pulse changes no output. While sen is high, sdo shifts out the previous contents, two clocks behind sdi, so a second load reads back the first. sen must stay low for at least three clocks between loads. rst_n loads the reset values. Every output comes from a flip-flop through buffers alone. Each trim pin drives a bank driver's 15.9 fF input, and the bank's own drivers switch its gates.
 
 | Bits | Name | Reset | Use |
 |---|---|---|---|
