@@ -78,43 +78,146 @@ proc print_coil {coil tuning codes figures} {
     dict for {target value} $figures { puts "nf_${target}_${coil}_db = $value" }
 }
 
+# STARTING POINT
+# wrnodev writes the operating point as ".ic v(NODE) = VALUE" lines under a few
+# comment lines; every node must be a finite number
+proc read_nodes {path} {
+    if {![file readable $path]} { error "$path: no operating point" }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set nodes {}
+    foreach line $lines {
+        if {[string trim $line] eq "" || [string match {\**} $line]} { continue }
+        if {![regexp {^\.ic v\(([^()\s]+)\) = (\S+)$} $line -> node value] || ![finite $value]} {
+            error "$path: garbled line: $line"
+        }
+        dict set nodes $node $value
+    }
+    if {[dict size $nodes] == 0} { error "$path: no node voltages" }
+    return $nodes
+}
+
+# Nodesets on farna_dual's nodes and its outputs. Every nodeset costs a scan of the
+# whole matrix at each iteration that holds it, so the bench's own nodes and the
+# resistors' inner taps (rb), which any solve finds at once, are left out. With
+# drivers 0 the drivers of channel 2's bank are free as well, since their levels
+# follow the code.
+proc nodesets {nodes drivers} {
+    set lines {}
+    dict for {node value} $nodes {
+        if {![string match xdut.* $node] && $node ni {outp1 outn1 outp2 outn2}} { continue }
+        if {[string match *.rb $node]} { continue }
+        if {!$drivers && [regexp {^xdut\.xbank2\.(drive|gate)[0-7]$} $node]} { continue }
+        lappend lines ".nodeset v($node)=$value"
+    }
+    return $lines
+}
+
+proc write_start {mode lines} {
+    set channel [open trim_wide_start.inc w]
+    puts $channel ".csparam sweep_mode = $mode"
+    foreach line $lines { puts $channel $line }
+    close $channel
+}
+
+# a start holds if no operating point of its trial left the direct Newton solve
+proc direct {path} {
+    set text [check_log $path]
+    return [expr {![regexp -nocase {gmin stepping|source stepping|transient op} $text]}]
+}
+
+proc write_coil {path inductance quality} {
+    set channel [open $path w]
+    puts $channel ".param coil_ltotal = $inductance\n.param coil_qtotal = $quality"
+    close $channel
+}
+
+# COILS TOGETHER
+# One ngspice run of the deck in each coil's folder, all at once and one thread
+# each. Every run is waited for before a failure is raised.
+proc simulate_coils {folders deck} {
+    set runs {}
+    foreach folder $folders {
+        set log [file join $folder [file rootname $deck].log]
+        set messages [file join $folder [file rootname $deck].err]
+        set channel [open |[list sh -c {cd "$1" && exec ngspice -b "$2"} sh $folder $deck > $log 2> $messages] w]
+        lappend runs $channel $folder $messages
+    }
+    set failed {}
+    foreach {channel folder messages} $runs {
+        if {[catch {close $channel}]} { lappend failed $folder }
+    }
+    if {[llength $failed] > 0} { error "ngspice failed on $deck in [join $failed {, }]: see their logs under [pwd]" }
+    foreach {channel folder messages} $runs { check_log $messages }
+}
+
 # RUN
 # Both coils are simulated before anything is printed, so a failure prints no figure.
 proc run {} {
     global coils
     set folder [prepare_folder trim_wide {trim_wide_sweep.sp trim_wide_noise.sp} {farna_dual}]
-    set results {}
-    dict for {coil values} $coils {
-        lassign $values inductance quality
-        foreach name [list trim_wide_response.txt trim_wide_noise.txt trim_wide_codes.inc \
-                trim_wide_response_$coil.txt trim_wide_noise_$coil.txt] {
-            file delete $name
-        }
-        set channel [open trim_wide_coil.inc w]
-        puts $channel ".param coil_ltotal = $inductance\n.param coil_qtotal = $quality"
-        close $channel
+    file delete trim_wide_start.txt trim_wide_start.inc
 
-        # RESONANCE OF EVERY CODE
+    # START OF EVERY OPERATING POINT
+    # Every code's operating point starts from code 0's node voltages, which at tt
+    # takes a direct solve of about 15 Newton iterations in place of 0.3 s of gmin
+    # stepping from scratch. A start is kept only if its trial converges directly.
+    # With the bank drivers held at code 0's levels that fails at ss, -40 C, and at
+    # ff, -40 C an NMOS that holds a node at vss converges only from a start near
+    # vss, so there the sweep steps gmin from scratch. The coil barely moves the
+    # operating point, so one start serves both coils.
+    write_coil trim_wide_coil.inc {*}[lindex $coils 1]
+    write_start 1 {}
+    check_log [simulate $folder trim_wide_sweep.sp]
+    file rename -force trim_wide_sweep.log trim_wide_start.log
+    set nodes [read_nodes trim_wide_start.txt]
+    set start [list ".option noopiter"]
+    foreach drivers {1 0} {
+        set lines [nodesets $nodes $drivers]
+        write_start 2 $lines
         check_log [simulate $folder trim_wide_sweep.sp]
-        file rename -force trim_wide_sweep.log trim_wide_sweep_$coil.log
-        if {[file exists trim_wide_response.txt]} {
-            file rename -force trim_wide_response.txt trim_wide_response_$coil.txt
+        file rename -force trim_wide_sweep.log trim_wide_trial_$drivers.log
+        file rename -force trim_wide_sweep.err trim_wide_trial_$drivers.err
+        if {[direct trim_wide_trial_$drivers.err]} {
+            set start $lines
+            break
         }
-        set frequencies [resonances trim_wide_response_$coil.txt]
-        set codes [choose_codes $frequencies]
-        write_resonances trim_wide_resonance_$coil.txt $frequencies
+    }
+    write_start 0 $start
 
-        # NOISE AT THE CHOSEN CODES
-        set channel [open trim_wide_codes.inc w]
+    # A FOLDER FOR EACH COIL
+    set shared {.spiceinit header.spice cells.spice farna_dual_wiring.spice board.inc
+        trim_wide_sweep.sp trim_wide_noise.sp trim_wide_start.inc}
+    dict for {coil values} $coils {
+        file delete -force $coil
+        file mkdir $coil
+        foreach name $shared { file copy $name $coil }
+        write_coil [file join $coil trim_wide_coil.inc] {*}$values
+    }
+    set folders [dict keys $coils]
+
+    # RESONANCE OF EVERY CODE
+    simulate_coils $folders trim_wide_sweep.sp
+    set chosen {}
+    foreach coil $folders {
+        set frequencies [resonances [file join $coil trim_wide_response.txt]]
+        set codes [choose_codes $frequencies]
+        write_resonances [file join $coil trim_wide_resonance.txt] $frequencies
+        set channel [open [file join $coil trim_wide_codes.inc] w]
         dict for {target code} $codes { puts $channel ".csparam code_$target = $code" }
         close $channel
-        check_log [simulate $folder trim_wide_noise.sp]
-        file rename -force trim_wide_noise.log trim_wide_noise_$coil.log
-        if {[file exists trim_wide_noise.txt]} {
-            file rename -force trim_wide_noise.txt trim_wide_noise_$coil.txt
-        }
-        set figures [noise_figures trim_wide_noise_$coil.txt $codes]
-        write_noise_figures trim_wide_noise_figure_$coil.txt $frequencies $codes $figures
+        dict set chosen $coil [list $frequencies $codes]
+    }
+
+    # NOISE AT THE CHOSEN CODES
+    simulate_coils $folders trim_wide_noise.sp
+    set results {}
+    dict for {coil values} $chosen {
+        lassign $values frequencies codes
+        set figures [noise_figures [file join $coil trim_wide_noise.txt] $codes]
+        write_noise_figures [file join $coil trim_wide_noise_figure.txt] $frequencies $codes $figures
         dict set results $coil [list [tuning $frequencies] $codes $figures]
     }
     dict for {coil result} $results { print_coil $coil {*}$result }
@@ -144,7 +247,18 @@ if {[catch {
             if {$argc == 5} { write_noise_figures [lindex $argv 4] $frequencies $codes $figures }
             dict for {target value} $figures { puts "nf_${target}_${coil}_db = $value" }
         }
-        default { error "usage: trim_wide.tcl run | tuning COIL RESPONSE \[TABLE\] | noise COIL RESPONSE NOISE \[TABLE\]" }
+        nodesets {
+            if {$argc != 3 || [lindex $argv 2] ni {0 1}} { error "usage: trim_wide.tcl nodesets OPERATING_POINT 0|1" }
+            foreach line [nodesets [read_nodes [lindex $argv 1]] [lindex $argv 2]] { puts $line }
+        }
+        trial {
+            if {$argc != 2} { error "usage: trim_wide.tcl trial MESSAGES" }
+            puts "direct = [direct [lindex $argv 1]]"
+        }
+        default {
+            error "usage: trim_wide.tcl run | tuning COIL RESPONSE \[TABLE\] | noise COIL RESPONSE NOISE \[TABLE\]\
+                | nodesets OPERATING_POINT 0|1 | trial MESSAGES"
+        }
     }
 } message]} {
     puts stderr "Error: $message"

@@ -56,12 +56,50 @@ xloadn1 outn1 farna_load
 xloadp2 outp2 farna_load
 xloadn2 outn2 farna_load
 
-* At -40 C the first Newton attempt of farna_dual's operating point fails at every
-* code and falls back to gmin stepping, so it is skipped. That saves a third of
-* the sweep at the cold corners and costs a little at tt.
-.option noopiter
+* STARTING POINT
+* sweep_mode and the start of every code's operating point (nodesets, or gmin
+* stepping from scratch), written by trim_wide.tcl
+.include trim_wide_start.inc
+
+* Gmin steps of at most a factor of 2, where ngspice's default is 10. At ff,
+* -40 C the larger steps fail and retry so often that gmin stepping takes
+* three times the iterations.
+.option gminfactor=2
 
 .control
+* OPERATING POINT AT CODE 0
+if const.sweep_mode = 1
+  let bit = 0
+  while bit < 8
+    set index = $&bit
+    alter @v.xtrim2.vbit{$index}[dc] = 0
+    let bit = bit + 1
+  end
+  op
+  wrnodev trim_wide_start.txt
+  quit
+end
+
+* TRIAL OF A START
+* Codes that turn every bit over. trim_wide.tcl keeps a start only if no
+* operating point here falls back from the direct Newton solve.
+if const.sweep_mode = 2
+  foreach code 255 85 170
+    let rest = $code
+    let bit = 0
+    while bit < 8
+      let level = const.supply * (rest - 2 * floor(rest / 2))
+      set index = $&bit
+      alter @v.xtrim2.vbit{$index}[dc] = $&level
+      let rest = floor(rest / 2)
+      let bit = bit + 1
+    end
+    op
+  end
+  quit
+end
+
+* SWEEP
 save pad2p pad2n
 set wr_singlescale
 set appendwrite

@@ -147,3 +147,59 @@ def test_run_outside_signoff():
 
 def test_no_arguments():
     rejected("usage", "tuning", "4nh")
+
+
+# START OF THE OPERATING POINTS
+def nodeset_lines(drivers):
+    result, _ = bench("nodesets", "trim_wide_start.txt", drivers)
+    assert result.returncode == 0, result.stderr
+    return result.stdout.splitlines()
+
+
+def test_nodesets_of_farna_dual_and_outputs():
+    # the bench's own nodes and the resistor tap rb stay free
+    assert nodeset_lines("1") == [
+        ".nodeset v(xdut.xbias.pref)=0.559578",
+        ".nodeset v(xdut.nbias1)=0.765945",
+        ".nodeset v(xdut.xbank1.gate6)=0.00224103",
+        ".nodeset v(xdut.xbank2.a7)=0.00224088",
+        ".nodeset v(xdut.xbank2.gate7)=0.00224102",
+        ".nodeset v(xdut.xbank2.drive7)=1.79776",
+        ".nodeset v(outp2)=0.694693",
+    ]
+
+
+def test_nodesets_free_channel_2_drivers_only():
+    lines = nodeset_lines("0")
+    assert ".nodeset v(xdut.xbank1.gate6)=0.00224103" in lines
+    assert not [line for line in lines if "xbank2.gate" in line or "xbank2.drive" in line]
+    assert len(lines) == 5
+
+
+@pytest.mark.parametrize("table, reason", [
+    ("trim_wide_start_garbled.txt", "garbled line"),
+    ("trim_wide_start_nan.txt", "garbled line"),
+    ("trim_wide_start_empty.txt", "no node voltages"),
+    ("trim_wide_start_absent.txt", "no operating point"),
+])
+def test_bad_operating_point(table, reason):
+    rejected(reason, "nodesets", table, "1")
+
+
+@pytest.mark.parametrize("messages, direct", [
+    ("trim_wide_trial_direct.txt", 1),
+    ("trim_wide_trial_gmin.txt", 0),
+    ("trim_wide_trial_source.txt", 0),
+])
+def test_trial(messages, direct):
+    result, figures = bench("trial", messages)
+    assert result.returncode == 0, result.stderr
+    assert figures == {"direct": direct}
+
+
+@pytest.mark.parametrize("messages, reason", [
+    ("trim_wide_trial_error.txt", "simulator error"),
+    ("trim_wide_trial_absent.txt", "no such log"),
+])
+def test_bad_trial(messages, reason):
+    rejected(reason, "trial", messages)
