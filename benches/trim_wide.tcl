@@ -143,14 +143,17 @@ proc simulate_coils {folders deck} {
         set log [file join $folder [file rootname $deck].log]
         set messages [file join $folder [file rootname $deck].err]
         set channel [open |[list sh -c {cd "$1" && exec ngspice -b "$2"} sh $folder $deck > $log 2> $messages] w]
-        lappend runs $channel $folder $messages
+        lappend runs $channel $folder $log $messages
     }
     set failed {}
-    foreach {channel folder messages} $runs {
+    foreach {channel folder log messages} $runs {
         if {[catch {close $channel}]} { lappend failed $folder }
     }
     if {[llength $failed] > 0} { error "ngspice failed on $deck in [join $failed {, }]: see their logs under [pwd]" }
-    foreach {channel folder messages} $runs { check_log $messages }
+    foreach {channel folder log messages} $runs {
+        check_log $messages
+        check_log $log
+    }
 }
 
 # RUN
