@@ -1,43 +1,14 @@
 #!/usr/bin/env python3
 import os
-import re
 import sys
 
 import numpy as np
 
+from recovery_post import fail, read_values
+
 BANKS = {"trim1": 7, "trim2": 8}
 CODES = (63, 64, 63)       # before the first step, between the steps, after the second
 SETTLED = 0.1              # share of the supply within which a gate has reached its rail
-
-
-def fail(message):
-    sys.exit(f"Error: {message}")
-
-
-# INPUTS
-# lines of "name = number" as ngspice prints them; each name asked for exactly once
-def read_values(path, names):
-    if not os.path.isfile(path):
-        fail(f"{path} not found")
-    values = {}
-    with open(path) as handle:
-        for line in handle:
-            if not line.strip():
-                continue
-            match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-            if not match:
-                fail(f"{path}: garbled line: {line.strip()}")
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                fail(f"{path}: garbled line: {line.strip()}")
-            if match.group(1) in values:
-                fail(f"{path}: {match.group(1)} given twice")
-            values[match.group(1)] = value
-    for name in names:
-        if name not in values or not np.isfinite(values[name]):
-            fail(f"{path}: no {name}")
-    return [values[name] for name in names]
 
 
 def read_timing(path):

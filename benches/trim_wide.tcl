@@ -82,10 +82,7 @@ proc print_coil {coil tuning codes figures} {
 # wrnodev writes the operating point as ".ic v(NODE) = VALUE" lines under a few
 # comment lines; every node must be a finite number
 proc read_nodes {path} {
-    if {![file readable $path]} { error "$path: no operating point" }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [read_lines $path "no operating point"]
 
     set nodes {}
     foreach line $lines {

@@ -3,15 +3,21 @@ proc finite {value} {
         && ![string match -nocase *inf* $value]}]
 }
 
+# FILES
+proc read_lines {path missing} {
+    if {![file readable $path]} { error "$path: $missing" }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    return $lines
+}
+
 # RESPONSE ROWS
 # rows of frequency, magnitude and code, as the sweep decks write them, by code;
 # every code must be there
 proc read_rows {path} {
     global code_count
-    if {![file readable $path]} { error "$path: no such response table" }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [read_lines $path "no such response table"]
 
     set response {}
     foreach line $lines {

@@ -557,17 +557,22 @@ module farna_tb;
     check_readback(held, {"load after a ", label});
   endtask
 
-  // rst_n rises and the first bit goes out in the same window after an edge,
-  // so the load starts on the first rising edge after release.
-  task automatic load_from_release(input logic [23:0] word);
-    #1.0;
-    rst_n = 1'b0;
+  // what a tester drops while rst_n is low, and the bench's count of states
+  task automatic clear_pins();
     step = 1'b0;
     sen = 1'b0;
     sdi = 1'b0;
     presses = 0;
     entries = 0;
     last_stable = NORMAL;
+  endtask
+
+  // rst_n rises and the first bit goes out in the same window after an edge,
+  // so the load starts on the first rising edge after release.
+  task automatic load_from_release(input logic [23:0] word);
+    #1.0;
+    rst_n = 1'b0;
+    clear_pins();
     repeat (3) @(posedge clk);
     fork
       begin
@@ -595,12 +600,7 @@ module farna_tb;
     rst_n = 1'b0;
     #0.1;
     check_reset_values({label, ", at reset"});
-    step = 1'b0;
-    sen = 1'b0;
-    sdi = 1'b0;
-    presses = 0;
-    entries = 0;
-    last_stable = NORMAL;
+    clear_pins();
     repeat (3) @(posedge clk);
     #(STEP_SKEW_NS);
     rst_n = 1'b1;

@@ -109,20 +109,16 @@ wait
 
 # VERDICTS
 status=0
-echo
-echo "logic benches at tt"
-for patch in "${patches[@]}"; do
-    name=$(basename "$patch" .patch)
-    verdict=$(cat "$runs/$name/verdict" 2>/dev/null || echo "error: no verdict")
-    printf '%-36s %s\n' "$name" "$verdict"
-    case $verdict in error*) status=1 ;; esac
-done
-echo
-echo "tests/test_reset_code.py"
-for patch in "${patches[@]}"; do
-    name=$(basename "$patch" .patch)
-    verdict=$(cat "$runs/$name/reset_code" 2>/dev/null || echo "error: no verdict")
-    printf '%-36s %s\n' "$name" "$verdict"
-    case $verdict in error*) status=1 ;; esac
-done
+print_verdicts() {
+    echo
+    echo "$1"
+    for patch in "${patches[@]}"; do
+        name=$(basename "$patch" .patch)
+        verdict=$(cat "$runs/$name/$2" 2>/dev/null || echo "error: no verdict")
+        printf '%-36s %s\n' "$name" "$verdict"
+        case $verdict in error*) status=1 ;; esac
+    done
+}
+print_verdicts "logic benches at tt" verdict
+print_verdicts "tests/test_reset_code.py" reset_code
 exit $status
