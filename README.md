@@ -249,6 +249,26 @@ The tools must be on the machine: ngspice 45 with XSPICE and its Icarus co-simul
 | flow | the stock OpenROAD flow on sky130hd for farna_logic, slack at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate, routing violations, unconstrained items, slew and capacitance violations, and the output ports of the synthesised netlist not driven from a flip-flop through buffers and inverters alone, and the final netlist's cell on each trim port against the drivers bench's (no corners) |
 | drivers | the flow's output cells into both banks' drivers and switch gates through a route estimate, the code stepped from 63 to 64 and back: skew between the bits, the slowest gate edge and the gate swing (`benches/drivers_post.py`) |
 
+### Bench times
+
+Each figure is the wall time of `signoff sim signoff/farna.toml BENCH --corner tt --samples 0 -j 1`, four benches at a time on the 8-core machine, set-up included, on commit c5b2ecd (trim_wide on e6595b5, after its operating points were seeded from code 0). The flow is the longest.
+
+| Bench | Time at tt | Bench | Time at tt |
+|---|---|---|---|
+| flow | 170 s | cmfb | 48 s |
+| chain | 135 s | reset | 34 s |
+| chain_open | 124 s | noise | 30 s |
+| recovery | 120 s | startup | 28 s |
+| compression | 98 s | rail | 26 s |
+| dual_power | 86 s | loopback, saturation | 25 s |
+| dual_wakeup | 83 s | ac, s22, dual_noise | 23 s |
+| trim | 71 s | dual_ac | 21 s |
+| trim_wide | 61 s | dual_crosstalk | 20 s |
+| logic | 60 s | dual_s22 | 19 s |
+| model | 53 s | drivers | 6 s |
+
+Five benches stay above 90 s. The chain benches simulate 700 ns at a 20 ps step with the logic co-simulated, and a 40 ps step moved their gain by 0.12 dB. The recovery bench needs the 1 us burst and the recovery after it at the same step, and its step is already marginal (doc/failures.md). The compression bench steps a tone through ten levels of 60 ns, and it runs at tt only. The flow is the stock OpenROAD run on three cores. The same chain bench took 97 s at tt with fewer benches beside it. Every time-out in signoff/farna.toml is at least three times the bench's time at tt.
+
 ## Changes from the plan
 
 - farna_core has two more ports, `mid` (the R_L midpoint) and `sense` (the CMFB sense gate). farna_top joins them. The wire between them is where the cmfb bench places its probe, so the loop is measured with no DC break and no source inside the core.
