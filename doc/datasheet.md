@@ -33,9 +33,9 @@ The two-channel die, farna_dual, holds this channel for the on-chip coil and a s
 | iref | analog in | 100 uA bias reference |
 | clk | digital in | tester clock, 100 kohm pull-down |
 | rst_n | digital in | asynchronous reset, active low, 100 kohm pull-down |
-| step | digital in | one rising edge advances one state, 100 kohm pull-down |
-| sdi | digital in | register data, most significant bit first, 100 kohm pull-down |
-| sen | digital in | register enable, shifts while high and loads on its fall, 100 kohm pull-down |
+| step | digital in | one rising edge advances one state (GAP on the third rising clk edge after it), may be asynchronous, 100 kohm pull-down |
+| sdi | digital in | register data, most significant bit first, synchronous to rising clk (changes 0.5 to 2.0 ns after an edge), 100 kohm pull-down |
+| sen | digital in | register enable, synchronous as sdi; shifts while high and loads on its fall after exactly 24 bits, 100 kohm pull-down |
 | sdo | digital out | register read-back, the previous contents |
 | blank | digital in | shorts every tank while high, asynchronously, 100 kohm pull-down |
 | vdd, vss | supply | 1.8 V and ground |
@@ -80,12 +80,12 @@ Channel 2's bank (farna_bank_wide) is built as channel 1's with one more bit. Bi
 | tt | 6 nH, Q 30 | 329.3 | 595.4 | 2.14 | 0 | 84, 1.71 | 47, 1.55 | 19, 1.59 |
 | ss_cold | 4 nH, Q 15 | 379.6 | 699.3 | 1.79 | 0 | 151, 2.49 | 102, 2.20 | 66, 1.97 |
 | ss_cold | 6 nH, Q 30 | 310.3 | 570.2 | 2.51 | 0 | 65, 1.56 | 32, 1.52 | 8, 1.42 |
-| ss_hot | 4 nH, Q 15 | 379.8 | 694.3 | 1.78 | 0 | 150, 3.19 | 101, 2.83 | 65, 2.53 |
+| ss_hot | 4 nH, Q 15 | 379.8 | 694.2 | 1.78 | 0 | 150, 3.19 | 101, 2.83 | 65, 2.53 |
 | ss_hot | 6 nH, Q 30 | 310.5 | 566.2 | 2.45 | 0 | 64, 1.98 | 31, 1.71 | 7, 1.46 |
 | ff_cold | 4 nH, Q 15 | 429.0 | 768.3 | 1.28 | 0 | 221, 2.26 | 157, 1.98 | 110, 1.75 |
 | ff_cold | 6 nH, Q 30 | 350.5 | 626.1 | 1.85 | 0 | 109, 1.30 | 66, 1.38 | 34, 1.49 |
 | ss_hot_low | 4 nH, Q 15 | 429.3 | 746.6 | 1.27 | 0 | 221, 3.20 | 155, 2.87 | 106, 2.61 |
-| ss_hot_low | 6 nH, Q 30 | 350.8 | 608.7 | 1.92 | 0 | 105, 2.02 | 61, 1.86 | 28, 1.84 |
+| ss_hot_low | 6 nH, Q 30 | 350.8 | 608.6 | 1.92 | 0 | 105, 2.02 | 61, 1.86 | 28, 1.84 |
 | ff_hot_high | 4 nH, Q 15 | 379.9 | 710.6 | 1.65 | 0 | 152, 3.14 | 104, 2.79 | 68, 2.52 |
 | ff_hot_high | 6 nH, Q 30 | 310.6 | 579.6 | 2.46 | 0 | 68, 1.90 | 35, 1.79 | 11, 1.65 |
 | ss_cold_low | 4 nH, Q 15 | 429.2 | 752.8 | 1.25 | 0 | 221, 2.56 | 155, 2.29 | 107, 2.05 |
@@ -95,7 +95,7 @@ Channel 2's bank (farna_bank_wide) is built as channel 1's with one more bit. Bi
 
 ## Control register
 
-The register is 24 bits, shifted in on sdi most significant bit first while sen is high, on rising clk. sdi and sen change a few ns after a rising edge, as step does. sen and sdi pass two synchronizer flops each. On the third rising edge after sen falls, every output is loaded from the shift register at once, so a bank never sees a partial code. While sen is high, sdo shifts out the previous contents, two clocks behind sdi, so a second load reads back the first. sen must stay low for at least three clocks between loads. rst_n loads the reset values. Every output comes straight from a flip-flop.
+The register is 24 bits, shifted in on sdi most significant bit first while sen is high, on rising clk. sdi and sen are synchronous to clk and change 0.5 to 2.0 ns after a rising edge (a setup time of 8 ns and a hold time of 0.5 ns), and both pass the same two flops. The register counts the bits, and a load is copied only when sen was high for exactly 24 of them, on the third rising edge after sen falls, when every output is loaded from the shift register at once. A bank never sees a partial code, and a glitch on sen or a shorter or longer pulse changes no output. While sen is high, sdo shifts out the previous contents, two clocks behind sdi, so a second load reads back the first. sen must stay low for at least three clocks between loads. rst_n loads the reset values. Every output comes from a flip-flop through buffers alone. Each trim pin drives a bank driver's 15.9 fF input, and the bank's own drivers switch its gates.
 
 | Bits | Name | Reset | Use |
 |---|---|---|---|
@@ -129,7 +129,7 @@ blank closes every channel's tank short while it is high, whatever the sequencer
 
 ## Results
 
-`signoff run signoff/farna.toml` ended in SIGNOFF OPEN and `signoff run signoff/farna_core.toml` in SIGNOFF PASS. Each row shows its worst figure over every corner and sample that it runs at (tt, ss_cold, ss_hot, ff_cold, ss_hot_low, ff_hot_high, ss_cold_low, ff_cold_high, and 16 mismatch samples at tt where a row asks for them).
+`signoff run signoff/farna.toml` ended in SIGNOFF FAIL and `signoff run signoff/farna_core.toml` in SIGNOFF PASS. Each row shows its worst figure over every corner and sample that it runs at (tt, ss_cold, ss_hot, ff_cold, ss_hot_low, ff_hot_high, ss_cold_low, ff_cold_high, and 16 mismatch samples at tt where a row asks for them).
 
 Source names where a figure comes from: "extracted core" means farna_core simulated from its Magic extraction (capacitance only) with the other blocks from their schematics, "model" the real-number model with its parameters from block runs at the same corner, "RTL" the sequencer's and the register's SystemVerilog in Verilator or Icarus, "synthesised" their netlist after Yosys in the stock OpenROAD flow, and "routed" the same after the whole flow. Stretch rows are printed and gate nothing.
 
@@ -141,14 +141,14 @@ Source names where a figure comes from: "extracted core" means farna_core simula
 | gain500_ss_hot | Voltage gain at 500 MHz, ss_hot | none | 13.10 | dB | ss_hot | extracted core | measured (stretch) |
 | gain500_ff_cold | Voltage gain at 500 MHz, ff_cold | none | 16.60 | dB | ff_cold | extracted core | measured (stretch) |
 | flatness | Half the peak-to-peak gain variation over 450 to 550 MHz | at most 0.5 | 0.2368 | dB | ss_hot_low | extracted core | met (stretch) |
-| gain_mismatch | Lowest in-band gain over fixed-seed mismatch samples at tt | at least 12 | 14.97 | dB | tt sample 5 | extracted core | met |
+| gain_mismatch | Lowest in-band gain over fixed-seed mismatch samples at tt | at least 12 | 14.87 | dB | tt sample 8 | extracted core | met |
 | irn | Input-referred noise at 500 MHz at the tank node, coil noise excluded | at most 2.3 | 1.565 | nV/rtHz | ff_cold temp=105 | extracted core | met |
 | irn_typical | Input-referred noise at 500 MHz, typical | at most 1.5 | 1.227 | nV/rtHz | tt | extracted core | met (stretch) |
-| s22 | Output S22 in 50 ohm, worst side over 450 to 550 MHz | at most -10 | -15.08 | dB | ff_cold_high | extracted core | met |
-| s22_mismatch | Output S22 over fixed-seed mismatch samples at tt | at most -10 | -20.64 | dB | tt sample 3 | extracted core | met |
-| loopback | Tank-to-output gain in loopback against normal mode, 500 MHz | at most 1 | 0.002808 | dB | ss_hot | extracted core | met |
-| cmfb_pm | Phase margin of the common-mode feedback loop | at least 55 | 65.64 | deg | ff_cold | extracted core | met |
-| startup | Time from the supply ramp to a settled output common mode | at most 10 | 1.636 | us | ff_hot_high | extracted core | met |
+| s22 | Output S22 in 50 ohm, worst side over 450 to 550 MHz | at most -10 | -15.03 | dB | ff_cold_high | extracted core | met |
+| s22_mismatch | Output S22 over fixed-seed mismatch samples at tt | at most -10 | -20.80 | dB | tt sample 14 | extracted core | met |
+| loopback | Tank-to-output gain in loopback against normal mode, 500 MHz | at most 1 | 0.002701 | dB | ss_hot | extracted core | met |
+| cmfb_pm | Phase margin of the common-mode feedback loop | at least 55 | 65.73 | deg | ff_cold | extracted core | met |
+| startup | Time from the supply ramp to a settled output common mode | at most 10 | 1.643 | us | ff_hot_high | extracted core | met |
 | power | Supply power, taken from a transient | at most 32 | 20.91 | mW | tt | extracted core | met |
 | chain_typical | Damped 500 MHz tone, output over tank amplitude, tt | at least 12 | 15.55 | dB | tt | extracted core | met |
 | chain_corners | Damped 500 MHz tone, output over tank amplitude, every corner | at least 12 | 13.28 | dB | ss_hot_low | extracted core | met |
@@ -156,32 +156,33 @@ Source names where a figure comes from: "extracted core" means farna_core simula
 | gain_model | Model gain, lowest over 450 to 550 MHz | at least 12 | 12.73 | dB | ss_hot_low | model | met |
 | logic_bench | Failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | RTL | met |
 | logic_reset | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | RTL | met |
-| flow_setup | Worst setup slack of the routed sequencer, slow and fast corners | at least 0 | 1.788 | ns | ss_100C_1v60, ff_n40C_1v95 | routed | met |
-| flow_hold | Worst hold slack of the routed sequencer, slow and fast corners | at least 0 | 0.1515 | ns | ss_100C_1v60, ff_n40C_1v95 | routed | met |
+| flow_setup | Worst setup slack of the routed sequencer, slow and fast corners | at least 0 | 1.756 | ns | ss_100C_1v60, ff_n40C_1v95 | routed | met |
+| flow_hold | Worst hold slack of the routed sequencer, slow and fast corners | at least 0 | 0.1600 | ns | ss_100C_1v60, ff_n40C_1v95 | routed | met |
 | flow_route | DRC violations and unrouted nets after detailed routing | at most 0 | 0 |  | ss_100C_1v60, ff_n40C_1v95 | routed | met |
 | irn_shorted | Output noise in NOISE mode with no coil, over the normal tank-to-load gain | at most 2.3 | 1.647 | nV/rtHz | ss_hot_low | extracted core | met |
 | tie_noise | Noise of one 20 kohm tank tie in .noise, input-referred, so that the poly resistors are seen to make noise | at least 0.02 | 0.03248 | nV/rtHz | ff_cold_high | extracted core | met |
 | headroom | Least drain-source voltage of the tails and pairs in the core | at least 0.15 | 0.1590 | V | ss_cold_low | extracted core | met |
 | saturation_margin | Least drain-source voltage over vdsat, each from the device's own operating point, of the NMOS and PMOS tails, both input pairs, the CMFB tail and the follower sinks | at least 0.05 | 0.05800 | V | ss_hot_low | extracted core | met |
 | gain_rail | Lowest gain over 450 to 550 MHz with twice the drawn strap resistance of the core's vdd and vss in series with them | at least 12 | 12.76 | dB | ss_hot_low | extracted core | met |
-| cm_overshoot | Overshoot of the output common mode after a 10 mV step through the loop probe, which 55 degrees of margin bounds near 16% | at most 16 | 2.358 | % | ss_cold_low | extracted core | met |
+| cm_overshoot | Overshoot of the output common mode after a 10 mV step through the loop probe, which 55 degrees of margin bounds near 16% | at most 16 | 2.352 | % | ss_cold_low | extracted core | met |
 | tone_gain | Tone pin to 50 ohm loads in LOOPBACK with no coil, 500 MHz, at 27 C and 1.8 V | -35.87 to -32.87 | -35.25 | dB | ss_hot_low temp=27 vdd=1.8 | extracted core | met |
-| tone_gain_mismatch | The same over fixed-seed mismatch samples at tt | -35.87 to -32.87 | -34.02 | dB | tt sample 3 | extracted core | met |
+| tone_gain_mismatch | The same over fixed-seed mismatch samples at tt | -35.87 to -32.87 | -34.14 | dB | tt sample 3 | extracted core | met |
 | tone_gain_corners | Tone pin to 50 ohm loads in LOOPBACK with no coil, 500 MHz, at every corner's own temperature and supply | -38 to -30 | -37.00 | dB | ss_hot_low | extracted core | met |
 | tone_leak | Tone pin to 50 ohm loads in NORMAL with no coil, 500 MHz | at most -60 | -107.9 | dB | ff_hot_high | extracted core | met |
 | reset_overlap | Time the tone series switch and shunt conduct together when reset falls in LOOPBACK | at most 0 | 0 | ns | tt | extracted core | met |
 | reset_from_loopback | tone_on from the sequencer before reset falls, so that the overlap case is real | at least 1.5 | 1.620 | V | ss_cold | extracted core | met |
 | reset_series_on | Series switch conducting through the 35 ns before reset falls | at least 30 | 35.00 | ns | tt | extracted core | met |
 | monitor_on | Current sunk from atest at 0.4 V in BIASMON | 90 to 110 | 92.89 | uA | ss_cold | extracted core | met |
-| monitor_mismatch | The same over fixed-seed mismatch samples at tt, where the 1:50 copy of the tail spreads by about 4.5% | 90 to 110 | 112.1 | uA | tt sample 6 | extracted core | missed (stretch) |
+| monitor_mismatch | The same over fixed-seed mismatch samples at tt, where the 1:50 copy of the tail spreads by about 4.5% | 90 to 110 | 112.3 | uA | tt sample 4 | extracted core | missed (stretch) |
 | monitor_off | Current sunk from atest at 0.4 V in NORMAL | at most 1 | 0.000169 | uA | ff_hot_high | extracted core | met |
 | chain_open | Whole chain with clk, step and rst_n left to their pull-downs | at least 12 | 13.29 | dB | ss_hot_low | extracted core | met |
 | chain_mode | tone_gnd from the sequencer after reset is released, NORMAL | at least 1.5 | 1.620 | V | ss_cold | extracted core | met |
 | chain_open_mode | tone_gnd held by the pull-downs alone, NORMAL | at least 1.5 | 1.620 | V | ss_cold | extracted core | met |
-| loopback_mismatch | Loopback against normal gain of one part, over fixed-seed mismatch samples at tt | at most 1 | 0.06721 | dB | tt sample 1 | extracted core | met |
-| headroom_mismatch | Least drain-source voltage in the core over fixed-seed mismatch samples at tt, where the CMFB offset moves the output common mode | at least 0.15 | 0.1890 | V | tt sample 5 | extracted core | met |
-| cmfb_pm_mismatch | CMFB phase margin over fixed-seed mismatch samples at tt | at least 55 | 68.74 | deg | tt sample 3 | extracted core | met |
+| loopback_mismatch | Loopback against normal gain of one part, over fixed-seed mismatch samples at tt | at most 1 | 0.05948 | dB | tt sample 14 | extracted core | met |
+| headroom_mismatch | Least drain-source voltage in the core over fixed-seed mismatch samples at tt, where the CMFB offset moves the output common mode | at least 0.15 | 0.1943 | V | tt sample 8 | extracted core | met |
+| cmfb_pm_mismatch | CMFB phase margin over fixed-seed mismatch samples at tt | at least 55 | 68.66 | deg | tt sample 3 | extracted core | met |
 | flow_unflopped | Output ports of the synthesised digital top not driven straight from a flip-flop's output | at most 0 | 0 |  | ss_100C_1v60, ff_n40C_1v95 | synthesised | met |
+| flow_driver_cells | Trim ports whose cell in the final netlist is not the cell that the drivers bench simulates | at most 0 | 0 |  | ss_100C_1v60, ff_n40C_1v95 | routed | met |
 | flow_unconstrained | Items listed by check_setup (unconstrained endpoints, ports with no delay, unclocked pins, loops), slow and fast corners added | at most 0 | 0 |  | ss_100C_1v60, ff_n40C_1v95 | routed | met |
 | flow_slew_cap | Slew, capacitance and fanout violators listed by report_check_types, slow and fast corners added | at most 0 | 0 |  | ss_100C_1v60, ff_n40C_1v95 | routed | met |
 | model_gain_450 | Model against the transistors, tank-to-load gain at 450 MHz | at most 0.5 | 0.03122 | dB | ff_cold_high | model | met |
@@ -189,19 +190,19 @@ Source names where a figure comes from: "extracted core" means farna_core simula
 | model_emf_450 | Model against the transistors, EMF-to-load gain through the coil at 450 MHz, reset code | at most 0.5 | 0.02847 | dB | ff_cold_high | model | met |
 | model_emf_500 | Model against the transistors, EMF-to-load gain through the coil at 500 MHz, reset code | at most 0.5 | 0.005361 | dB | ff_cold | model | met |
 | model_emf_550 | Model against the transistors, EMF-to-load gain through the coil at 550 MHz, reset code | at most 0.5 | 0.1328 | dB | ff_cold | model | met |
-| model_noise_450 | Model against the transistors, input-referred noise at the tank with the coil, coil noise excluded, 450 MHz | at most 0.5 | 0.09369 | dB | ss_hot | model | met |
+| model_noise_450 | Model against the transistors, input-referred noise at the tank with the coil, coil noise excluded, 450 MHz | at most 0.5 | 0.09372 | dB | ss_hot | model | met |
 | model_noise_500 | Model against the transistors, input-referred noise at the tank with the coil, coil noise excluded, 500 MHz | at most 0.5 | 0.2444 | dB | tt | model | met |
 | model_noise_550 | Model against the transistors, input-referred noise at the tank with the coil, coil noise excluded, 550 MHz | at most 0.5 | 0.4387 | dB | ss_cold_low | model | met |
 | model_noise_mode | Model against the transistors, NOISE mode with no coil, output noise over the normal tank-to-load gain at 500 MHz | at most 0.5 | 0.07019 | dB | ff_cold | model | met |
 | model_leak | Model against the transistors, EMF-to-load gain in NOISE mode with the coil, worst of 450, 500 and 550 MHz | at most 0.5 | 0.04835 | dB | ff_cold | model | met |
-| model2_gain_450 | Model against the transistors, channel 2, pad-to-load gain at 450 MHz | at most 0.5 | 0.03786 | dB | ff_cold | model | met |
+| model2_gain_450 | Model against the transistors, channel 2, pad-to-load gain at 450 MHz | at most 0.5 | 0.03784 | dB | ff_cold | model | met |
 | model2_gain_550 | Model against the transistors, channel 2, pad-to-load gain at 550 MHz | at most 0.5 | 0.03039 | dB | ff_cold_high | model | met |
-| model2_emf_450 | Model against the transistors, channel 2, EMF-to-load gain through the off-chip coil at 450 MHz, reset code | at most 0.5 | 0.06968 | dB | ff_hot_high | model | met |
-| model2_emf_500 | Model against the transistors, channel 2, EMF-to-load gain through the off-chip coil at 500 MHz, reset code | at most 0.5 | 0.06004 | dB | tt | model | met |
-| model2_emf_550 | Model against the transistors, channel 2, EMF-to-load gain through the off-chip coil at 550 MHz, reset code | at most 0.5 | 0.2231 | dB | ff_cold | model | met |
+| model2_emf_450 | Model against the transistors, channel 2, EMF-to-load gain through the off-chip coil at 450 MHz, reset code | at most 0.5 | 0.06992 | dB | ff_hot_high | model | met |
+| model2_emf_500 | Model against the transistors, channel 2, EMF-to-load gain through the off-chip coil at 500 MHz, reset code | at most 0.5 | 0.05998 | dB | tt | model | met |
+| model2_emf_550 | Model against the transistors, channel 2, EMF-to-load gain through the off-chip coil at 550 MHz, reset code | at most 0.5 | 0.2822 | dB | ff_cold | model | met |
 | model2_noise_450 | Model against the transistors, channel 2, input-referred noise at the pads with the coil, coil noise excluded, 450 MHz | at most 0.5 | 0.1722 | dB | ss_cold | model | met |
-| model2_noise_500 | Model against the transistors, channel 2, input-referred noise at the pads with the coil, coil noise excluded, 500 MHz | at most 0.5 | 0.2135 | dB | tt | model | met |
-| model2_noise_550 | Model against the transistors, channel 2, input-referred noise at the pads with the coil, coil noise excluded, 550 MHz | at most 0.5 | 0.09514 | dB | ff_cold | model | met |
+| model2_noise_500 | Model against the transistors, channel 2, input-referred noise at the pads with the coil, coil noise excluded, 500 MHz | at most 0.5 | 0.2133 | dB | tt | model | met |
+| model2_noise_550 | Model against the transistors, channel 2, input-referred noise at the pads with the coil, coil noise excluded, 550 MHz | at most 0.5 | 0.1144 | dB | ff_cold | model | met |
 | model2_off | Model, channel 2 output peak with en2 low while channel 1 is driven | at most 0 | 0 | V | tt | model | met |
 | trim_reach_low | Lowest resonance of the coil tank over the 128 bank codes | at most 445 | 434.6 | MHz | ss_hot_low | extracted core | met |
 | trim_reach_high | Highest resonance of the coil tank over the 128 bank codes | at least 555 | 562.9 | MHz | ss_hot | extracted core | met |
@@ -218,8 +219,8 @@ Source names where a figure comes from: "extracted core" means farna_core simula
 | trim_nf_550 | System noise figure from the EMF at 550 MHz, coil noise included, at the code nearest 550 MHz | at most 4.5 | 3.123 | dB | ss_hot_low | extracted core | met |
 | recovery_blank_1db | Time from the end of a 1 us, 500 MHz burst of 0.95 V at the tank to a gain within 1 dB of its steady value, blank held over the burst | at most 0.2 | 0.01700 | us | tt | extracted core | met |
 | recovery_blank_02db | The same to within 0.2 dB | none | 0.01900 to 0.02300 | us | ff_cold to tt | extracted core | measured (stretch) |
-| recovery_blank_tank | Peak differential tank voltage during the burst with blank held | none | 0.03819 to 0.05319 | V | ff_cold to tt | extracted core | measured (stretch) |
-| compression_tank | Peak differential tank voltage at which the tank-to-load gain at 500 MHz falls 1 dB | none | 58.82 | mV | tt | extracted core | measured (stretch) |
+| recovery_blank_tank | Peak differential tank voltage during the burst with blank held | none | 0.03820 to 0.05319 | V | ff_cold to tt | extracted core | measured (stretch) |
+| compression_tank | Peak differential tank voltage at which the tank-to-load gain at 500 MHz falls 1 dB | none | 58.84 | mV | tt | extracted core | measured (stretch) |
 | trim_wide_reach_low | Lowest resonance of channel 2 with the 4 nH, Q 15 coil over the 256 bank codes | at most 445 | 429.3 | MHz | ss_hot_low | extracted core | met |
 | trim_wide_reach_high | Highest resonance of channel 2 with the 6 nH, Q 30 coil over the 256 bank codes | at least 555 | 566.2 | MHz | ss_hot | extracted core | met |
 | trim_wide_step_4nh | Largest resonance step of channel 2 with the 4 nH, Q 15 coil between adjacent codes that both resonate inside 445 to 555 MHz | at most 3 | 1.794 | MHz | ss_cold | extracted core | met |
@@ -227,22 +228,22 @@ Source names where a figure comes from: "extracted core" means farna_core simula
 | trim_wide_step_6nh | Largest resonance step of channel 2 with the 6 nH, Q 30 coil between adjacent codes that both resonate inside 445 to 555 MHz | at most 3 | 2.515 | MHz | ss_cold | extracted core | met |
 | trim_wide_reversals_6nh | Adjacent codes where channel 2's resonance with the 6 nH, Q 30 coil does not fall as the code rises | at most 0 | 0 |  | tt | extracted core | met |
 | trim_wide_nf_450_4nh_typical | Channel 2 system noise figure from the EMF at 450 MHz with the 4 nH, Q 15 coil, coil and wire noise included, at the code nearest 450 MHz, typical | at most 3.5 | 2.701 | dB | tt | extracted core | met |
-| trim_wide_nf_450_4nh | Channel 2 system noise figure from the EMF at 450 MHz with the 4 nH, Q 15 coil, coil and wire noise included, at the code nearest 450 MHz | at most 4.5 | 3.204 | dB | ss_hot_low | extracted core | met |
+| trim_wide_nf_450_4nh | Channel 2 system noise figure from the EMF at 450 MHz with the 4 nH, Q 15 coil, coil and wire noise included, at the code nearest 450 MHz | at most 4.5 | 3.205 | dB | ss_hot_low | extracted core | met |
 | trim_wide_nf_450_6nh_typical | Channel 2 system noise figure from the EMF at 450 MHz with the 6 nH, Q 30 coil, coil and wire noise included, at the code nearest 450 MHz, typical | at most 3.5 | 1.711 | dB | tt | extracted core | met |
 | trim_wide_nf_450_6nh | Channel 2 system noise figure from the EMF at 450 MHz with the 6 nH, Q 30 coil, coil and wire noise included, at the code nearest 450 MHz | at most 4.5 | 2.019 | dB | ss_hot_low | extracted core | met |
-| trim_wide_nf_500_4nh_typical | Channel 2 system noise figure from the EMF at 500 MHz with the 4 nH, Q 15 coil, coil and wire noise included, at the code nearest 500 MHz, typical | at most 3.5 | 2.390 | dB | tt | extracted core | met |
-| trim_wide_nf_500_4nh | Channel 2 system noise figure from the EMF at 500 MHz with the 4 nH, Q 15 coil, coil and wire noise included, at the code nearest 500 MHz | at most 4.5 | 2.871 | dB | ss_hot_low | extracted core | met |
+| trim_wide_nf_500_4nh_typical | Channel 2 system noise figure from the EMF at 500 MHz with the 4 nH, Q 15 coil, coil and wire noise included, at the code nearest 500 MHz, typical | at most 3.5 | 2.391 | dB | tt | extracted core | met |
+| trim_wide_nf_500_4nh | Channel 2 system noise figure from the EMF at 500 MHz with the 4 nH, Q 15 coil, coil and wire noise included, at the code nearest 500 MHz | at most 4.5 | 2.872 | dB | ss_hot_low | extracted core | met |
 | trim_wide_nf_500_6nh_typical | Channel 2 system noise figure from the EMF at 500 MHz with the 6 nH, Q 30 coil, coil and wire noise included, at the code nearest 500 MHz, typical | at most 3.5 | 1.551 | dB | tt | extracted core | met |
 | trim_wide_nf_500_6nh | Channel 2 system noise figure from the EMF at 500 MHz with the 6 nH, Q 30 coil, coil and wire noise included, at the code nearest 500 MHz | at most 4.5 | 1.859 | dB | ss_hot_low | extracted core | met |
 | trim_wide_nf_550_4nh_typical | Channel 2 system noise figure from the EMF at 550 MHz with the 4 nH, Q 15 coil, coil and wire noise included, at the code nearest 550 MHz, typical | at most 3.5 | 2.159 | dB | tt | extracted core | met |
 | trim_wide_nf_550_4nh | Channel 2 system noise figure from the EMF at 550 MHz with the 4 nH, Q 15 coil, coil and wire noise included, at the code nearest 550 MHz | at most 4.5 | 2.609 | dB | ss_hot_low | extracted core | met |
 | trim_wide_nf_550_6nh_typical | Channel 2 system noise figure from the EMF at 550 MHz with the 6 nH, Q 30 coil, coil and wire noise included, at the code nearest 550 MHz, typical | at most 3.5 | 1.593 | dB | tt | extracted core | met |
-| trim_wide_nf_550_6nh | Channel 2 system noise figure from the EMF at 550 MHz with the 6 nH, Q 30 coil, coil and wire noise included, at the code nearest 550 MHz | at most 4.5 | 1.844 | dB | ss_hot_low | extracted core | met |
+| trim_wide_nf_550_6nh | Channel 2 system noise figure from the EMF at 550 MHz with the 6 nH, Q 30 coil, coil and wire noise included, at the code nearest 550 MHz | at most 4.5 | 1.842 | dB | ss_hot_low | extracted core | met |
 | gain500_ss_hot_low | Voltage gain at 500 MHz, ss_hot_low | none | 13.00 | dB | ss_hot_low | extracted core | measured (stretch) |
 | gain500_ff_hot_high | Voltage gain at 500 MHz, ff_hot_high | none | 13.23 | dB | ff_hot_high | extracted core | measured (stretch) |
 | gain500_ss_cold_low | Voltage gain at 500 MHz, ss_cold_low | none | 15.21 | dB | ss_cold_low | extracted core | measured (stretch) |
 | gain500_ff_cold_high | Voltage gain at 500 MHz, ff_cold_high | none | 17.42 | dB | ff_cold_high | extracted core | measured (stretch) |
-| gain500_ss_hot_low_mismatch | Voltage gain at 500 MHz, lowest of 16 fixed-seed mismatch samples at ss_hot_low | at least 12 | 12.89 | dB | ss_hot_low sample 5 | extracted core | met (stretch) |
+| gain500_ss_hot_low_mismatch | Voltage gain at 500 MHz, lowest of 16 fixed-seed mismatch samples at ss_hot_low | at least 12 | 12.82 | dB | ss_hot_low sample 8 | extracted core | met (stretch) |
 | dual_gain_band | Channel 2 voltage gain, pads to 50 ohm loads, lowest over 450 to 550 MHz | at least 12 | 12.73 | dB | ss_hot_low | extracted core | met |
 | dual_gain500_tt | Channel 2 voltage gain at 500 MHz, tt, reference for the spread | none | 15.31 | dB | tt | extracted core | measured (stretch) |
 | dual_gain500_ss_cold | Channel 2 voltage gain at 500 MHz, ss_cold | none | 15.65 | dB | ss_cold | extracted core | measured (stretch) |
@@ -253,25 +254,28 @@ Source names where a figure comes from: "extracted core" means farna_core simula
 | dual_gain500_ss_cold_low | Channel 2 voltage gain at 500 MHz, ss_cold_low | none | 15.18 | dB | ss_cold_low | extracted core | measured (stretch) |
 | dual_gain500_ff_cold_high | Channel 2 voltage gain at 500 MHz, ff_cold_high | none | 17.41 | dB | ff_cold_high | extracted core | measured (stretch) |
 | dual_flatness | Channel 2 gain, half the peak-to-peak variation over 450 to 550 MHz | at most 0.5 | 0.2365 | dB | ss_hot_low | extracted core | met (stretch) |
-| dual_gain_mismatch | Channel 2 lowest in-band gain over fixed-seed mismatch samples at tt | at least 12 | 14.91 | dB | tt sample 6 | extracted core | met |
+| dual_gain_mismatch | Channel 2 lowest in-band gain over fixed-seed mismatch samples at tt | at least 12 | 14.85 | dB | tt sample 7 | extracted core | met |
 | dual_irn | Channel 2 input-referred noise at 500 MHz at its pads, coil noise excluded | at most 2.3 | 1.711 | nV/rtHz | ff_cold temp=105 | extracted core | met |
 | dual_irn_typical | Channel 2 input-referred noise at 500 MHz, typical | at most 1.5 | 1.236 | nV/rtHz | tt | extracted core | met (stretch) |
-| dual_s22 | Channel 2 output S22 in 50 ohm, worst side over 450 to 550 MHz | at most -10 | -16.93 | dB | ff_cold_high | extracted core | met |
-| dual_s22_mismatch | Channel 2 output S22 over fixed-seed mismatch samples at tt | at most -10 | -23.27 | dB | tt sample 15 | extracted core | met |
-| dual_crosstalk | Channel 2 differential output over channel 1 differential output at 500 MHz, channel 1 driven by its EMF, channel 2 on its coil with no EMF | at most -40 | -121.0 | dB | ss_hot_low | extracted core | met |
-| dual_power_both | Supply power at the die with both channels on, settled, from a transient | at most 44 | 40.18 | mW | tt | extracted core | met |
+| dual_s22 | Channel 2 output S22 in 50 ohm, worst side over 450 to 550 MHz | at most -10 | -16.31 | dB | ff_cold_high | extracted core | met |
+| dual_s22_mismatch | Channel 2 output S22 over fixed-seed mismatch samples at tt | at most -10 | -22.47 | dB | tt sample 15 | extracted core | met |
+| dual_crosstalk | Channel 2 differential output over channel 1 differential output at 500 MHz, channel 1 driven by its EMF, channel 2 on its coil with no EMF | at most -40 | -120.8 | dB | ss_hot_low | extracted core | met |
+| dual_power_both | Supply power at the die with both channels on, settled, from a transient | at most 44 | 40.17 | mW | tt | extracted core | met |
 | dual_power_one | Supply power at the die with channel 2 off, settled, from a transient | at most 22 | 20.79 | mW | tt | extracted core | met |
-| dual_off_current | Supply current of farna_dual with en2 low less that of farna_top, from transients side by side | at most 10 | 0.02000 | uA | tt | extracted core | met |
-| dual_wakeup | Time from en2 rising to channel 2's core and output common modes each within 10 mV of their settled values | at most 10 | 11.00 | us | ff_cold | extracted core | unmet, pending |
-| dual_off_level | Larger of channel 2's two output levels while en2 is low | at most 0.02 | 0.001193 | V | ss_hot | extracted core | met |
+| dual_off_current | Supply current of farna_dual with en2 low less that of farna_top, from transients side by side | at most 10 | -0.07000 | uA | tt | extracted core | met |
+| dual_wakeup | Time from en2 rising to channel 2's core and output common modes each within 10 mV of their settled values | at most 10 | 10.99 | us | ff_cold_high | extracted core | unmet, pending |
+| dual_off_level | Larger of channel 2's two output levels while en2 is low | at most 0.02 | 0.001194 | V | ss_hot | extracted core | met |
+| drivers_skew | Time over which the switch gates of one bank cross half the supply after the code steps between 63 and 64, worse bank and direction | at most 0.5 | 0.2449 | ns | ss_hot | extracted core | met |
+| drivers_edge | Slowest 10-90% edge at a bank switch gate in the same steps | at most 1.5 | 0.6603 | ns | ss_hot | extracted core | met |
+| drivers_swing | Least settled swing of a bank switch gate, on level less off level, over the supply | at least 99 | 99.91 | % | ss_hot_low | extracted core | met |
 
 ### Goals
 
 | Goal | Value | Status |
 |---|---|---|
 | gain_spread_db | 2.224 | 2.2244 (at most 2.5) (pass) |
-| crossing_spread_db | 2.324 | 2.3241 (at most 2.5) (pass) |
-| crossing_spread_mismatch_db | 2.432 | 2.4319 (at most 2.5) (pass) |
+| crossing_spread_db | 2.324 | 2.3242 (at most 2.5) (pass) |
+| crossing_spread_mismatch_db | 2.503 | 2.5032 (at most 2.5) (fail) |
 | dual_gain_spread_db | 2.246 | 2.2461 (at most 2.5) (pass) |
 | dual_crossing_spread_db | 2.331 | 2.3314 (at most 2.5) (pass) |
 
@@ -292,12 +296,13 @@ Source names where a figure comes from: "extracted core" means farna_core simula
 | Fault | Result |
 |---|---|
 | bank_bit2_size | caught by spec:trim_reversals: 15 (at most 0) at tt; 8 values from 15 to 15, 8 outside |
-| dual_buffers_always_on | caught by spec:dual_off_current: 5528.33 uA (at most 10) at tt |
+| dual_buffers_always_on | caught by spec:dual_off_current: 5526.58 uA (at most 10) at tt |
 | follower_width_digit | caught by spec:gain_model: 2.340253 dB (at least 12) at ss_hot; 8 values from 2.3403 to 10.682, 8 outside |
-| miller_to_vdd | caught by spec:cmfb_pm: -31.604 deg (at least 55) at ff_cold_high; 8 values from -31.604 to 0.345, 8 outside |
-| model_bit_capacitance | caught by spec:model_emf_500: 3.553426 dB (at most 0.5) at ff_cold; 8 values from 0.23738 to 3.5534, 6 outside |
-| register_follows_shifter | caught by spec:logic_bench: 368 (at most 0) at tt |
-| step_sync_reset_low | caught by spec:logic_bench: 4 (at most 0) at tt |
+| miller_to_vdd | caught by spec:cmfb_pm: -31.785 deg (at least 55) at ff_cold_high; 8 values from -31.785 to 0.267, 8 outside |
+| model_bit_capacitance | caught by spec:model_emf_500: 3.553426 dB (at most 0.5) at ff_cold; 8 values from 0.23727 to 3.5534, 6 outside |
+| register_follows_shifter | caught by spec:logic_bench: 977 (at most 0) at tt |
+| register_load_any_pulse | caught by spec:logic_bench: 12 (at most 0) at tt |
+| step_sync_reset_low | caught by spec:logic_bench: 5 (at most 0) at tt |
 | pair_unit_swapped | caught by lvs:farna_core: xmn1 is nfet_01v8 W=200 L=0.25 in the schematic and W=150 L=0.25 in the layout; xmn2 is nfet_01v8 W=200 L=0.25 in the schematic and W=250 L=0.25 in the layout; xmp1 is pfet_01v8_lvt W=296 L=0.35 in the schematic and W=222 L=0.35 in the layout; xmp2 is pfet_01v8_lvt W=296 L=0.35 in the schematic and W=370 L=0.35 in the layout |
 
 ### Open items
@@ -307,6 +312,7 @@ These items stand in signoff/pending, which `make test` prints. A key without a 
 | Item | Reason |
 |---|---|
 | farna:spec:dual_wakeup | channel 2 reads 3.0 to 3.3 us at tt and the ss corners, 9.7 to 9.8 us at ff_hot_high, and 10.8 to 11.0 us at ff_cold and ff_cold_high against 10 us in two CI runs (11.0 is the length of the bench, so no settling), where the kit ESD diodes in farna_pad, with an internal series resistance under 1 nohm, make channel 2's tank wander by some hundred mV in the transient; with that resistance set to 0 on those diodes in a scratch copy the ff corners read 2.80 to 3.10 us |
+| farna:goals:crossing_spread_mismatch_db | 2.503 dB against 2.5 in the CI run of e6595b5, where it read 2.432 before the bank drivers: the drivers' 28 transistors sit in farna_bank ahead of the core in the netlist, so every core device in the 16 fixed-seed mismatch samples at ss_hot_low takes another random draw, while the nominal gain at 500 MHz moved by under 0.0001 dB at tt and ss_hot_low (ac bench, schematic); the lowest sample is a new draw of the same spread, not a change of the design |
 
 ## Curves
 
@@ -390,10 +396,10 @@ Channel 2 is fitted on farna_dual at its reset code 79 with both channels on and
 |---|---|---|---|---|---|---|---|---|
 | tt | 0.8866 | 15.31 | 7.714e+08 | 0.9394 | 41.76 | 1.301 | 1.193e-11 | 4.877 |
 | ss_cold | 0.8981 | 15.03 | 8.163e+08 | 0.9416 | 39.3 | 1.084 | 1.299e-11 | 4.817 |
-| ss_hot | 0.9096 | 12.31 | 7.897e+08 | 0.9315 | 47.82 | 1.585 | 1.317e-11 | 7.5 |
+| ss_hot | 0.9096 | 12.31 | 7.897e+08 | 0.9315 | 47.82 | 1.585 | 1.318e-11 | 7.5 |
 | ff_cold | 0.8611 | 16.53 | 8.654e+08 | 0.9403 | 35.81 | 1.075 | 1.08e-11 | 3.225 |
 | ss_hot_low | 0.8874 | 12.97 | 7.51e+08 | 0.9246 | 49.33 | 1.62 | 1.142e-11 | 7.504 |
-| ff_hot_high | 0.9058 | 11.63 | 9.051e+08 | 0.9354 | 44.46 | 1.578 | 1.258e-11 | 6.004 |
+| ff_hot_high | 0.9058 | 11.63 | 9.052e+08 | 0.9354 | 44.46 | 1.578 | 1.258e-11 | 6.004 |
 | ss_cold_low | 0.875 | 14.92 | 8.19e+08 | 0.9349 | 40.6 | 1.112 | 1.124e-11 | 4.816 |
 | ff_cold_high | 0.8846 | 17.56 | 8.228e+08 | 0.9471 | 34.65 | 1.044 | 1.254e-11 | 3.272 |
 
@@ -401,14 +407,14 @@ Channel 2's lowest gain over 450 to 550 MHz and its errors against the transisto
 
 | Corner | lowest gain (dB) | gain 450 | gain 500 | gain 550 | EMF 450 | EMF 500 | EMF 550 | noise 450 | noise 500 | noise 550 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 15.05 | 0.035 | 0.010 | 0.027 | 0.018 | 0.060 | 0.131 | 0.095 | 0.214 | 0.000 |
-| ss_cold | 15.41 | 0.029 | 0.011 | 0.020 | 0.067 | 0.036 | 0.087 | 0.172 | 0.068 | 0.021 |
-| ss_hot | 12.81 | 0.026 | 0.011 | 0.016 | 0.062 | 0.031 | 0.077 | 0.136 | 0.061 | 0.006 |
-| ff_cold | 16.37 | 0.038 | 0.002 | 0.027 | 0.004 | 0.027 | 0.223 | 0.090 | 0.026 | 0.095 |
-| ss_hot_low | 12.71 | 0.035 | 0.003 | 0.019 | 0.001 | 0.001 | 0.207 | 0.052 | 0.058 | 0.037 |
+| tt | 15.05 | 0.035 | 0.010 | 0.027 | 0.018 | 0.060 | 0.130 | 0.095 | 0.213 | 0.000 |
+| ss_cold | 15.41 | 0.029 | 0.011 | 0.020 | 0.066 | 0.037 | 0.088 | 0.172 | 0.068 | 0.021 |
+| ss_hot | 12.81 | 0.026 | 0.011 | 0.016 | 0.063 | 0.031 | 0.076 | 0.136 | 0.060 | 0.006 |
+| ff_cold | 16.37 | 0.038 | 0.002 | 0.027 | 0.009 | 0.024 | 0.282 | 0.090 | 0.029 | 0.114 |
+| ss_hot_low | 12.71 | 0.035 | 0.003 | 0.019 | 0.002 | 0.000 | 0.209 | 0.052 | 0.058 | 0.037 |
 | ff_hot_high | 12.98 | 0.022 | 0.011 | 0.014 | 0.070 | 0.030 | 0.083 | 0.116 | 0.082 | 0.000 |
-| ss_cold_low | 14.95 | 0.037 | 0.002 | 0.021 | 0.005 | 0.010 | 0.214 | 0.084 | 0.054 | 0.005 |
-| ff_cold_high | 17.17 | 0.032 | 0.008 | 0.030 | 0.069 | 0.032 | 0.111 | 0.164 | 0.046 | 0.032 |
+| ss_cold_low | 14.95 | 0.037 | 0.002 | 0.021 | 0.005 | 0.011 | 0.214 | 0.084 | 0.054 | 0.005 |
+| ff_cold_high | 17.17 | 0.032 | 0.008 | 0.030 | 0.069 | 0.033 | 0.112 | 0.164 | 0.046 | 0.032 |
 
 ## Long record
 

@@ -259,3 +259,7 @@ These were met in hand ngspice runs of farna_top with the coil, with the corner 
 - Seen: the first driver model was of sky130_fd_sc_hd__clkdlybuf4s15_1 (about 6 kohm), the cell that the flow put on every port while the SDC loaded each output with 20 fF. With the SDC's loads taken from the gates each port reaches, the flow puts buf_2 and buf_4 there, and the model follows them.
 - Tried and not kept, because a figure moved: a 40 ps maximum step in the chain bench (gain 15.43 against 15.55 dB), a shorter lead-in before the chain's tone (the gain read from 350 to 650 ns still drifts by about 0.005 dB per 200 ns after the co-simulation's outputs step at t = 0), bypass (-0.26 dB), a 10 ns step in dual_wakeup (3.017 against 3.044 us), and in trim_wide a larger gminfactor (faster at tt, slower at ff_cold). The KLU solver made the chain bench 2.6 times slower.
 - Seen: the recovery figures depend on the time step. At tt, 20 and 40 ps maximum steps under the trapezoidal rule and 20 ps under gear all give 0.017 us to 1 dB and 0.023 us to 0.2 dB. At 10 ps, gear gives 0.045 and 0.135 us, with a smooth recovery of the gain from -1.06 dB 40 ns after the burst to -0.11 dB 200 ns after it, while the trapezoidal rule ends the record with the gain still more than 1 dB off, which points at the trapezoidal rule's undamped ringing rather than the circuit (hand runs of the bench's deck at tt, 10 and 18 minutes). At ff_cold the trapezoidal rule at 10, 20, 30 and 40 ps gives 0.014, 0.016, 0.032 and 0.016 us to 1 dB. The bench stays at 20 ps. The 1 dB row holds with a wide margin in every run that settles, but the stretch figure to 0.2 dB is not converged in the step, and its 0.023 us at tt may be several times too short.
+
+## Mismatch draws after the bank drivers
+
+- Seen: in the first CI run with the bank drivers, the goal crossing_spread_mismatch_db read 2.503 dB against 2.5, where it had read 2.432. Cause: the drivers' 28 transistors sit in farna_bank, ahead of the core in farna_top's netlist, so in every fixed-seed mismatch sample each core device takes another random draw. Every mismatch row moved in the same run (gain_mismatch from 14.97 to 14.87 dB, loopback_mismatch from 0.067 to 0.059 dB), while the nominal gain at 500 MHz moved by under 0.0001 dB. The goal stands in signoff/pending with its figure.
