@@ -40,23 +40,23 @@ Every block is transistors from the sky130A PDK. farna_core, the LNA with its CM
 
 ## Results
 
-Every figure below comes from `signoff run signoff/farna.toml` as `make test` ran it in `.ci/run` on a clean clone of commit 03ee4d6, with farna_core simulated from its extraction (capacitance only, with the drawn strap resistance of its supplies added in farna_top and farna_dual) and the other blocks from their schematics, at the banks' reset codes. The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ss_hot (ss, 1.62 V, 105 C, high R and C) and ff_cold (ff, 1.98 V, -40 C, low R and C). The project adds the four crossings of the specification's ranges as corners, so every row is judged there too: ss_hot_low (ss, 1.62 V, 105 C, low), ff_hot_high (ff, 1.62 V, 105 C, high), ss_cold_low (ss, 1.62 V, -40 C, low) and ff_cold_high (ff, 1.98 V, -40 C, high). Noise is simulated at 105 C at each process corner. The specification's rows judge farna_top, the single channel.
+Every figure below comes from `signoff run signoff/farna.toml` as `make test` ran it in `.ci/run` on a clean clone of commit e6595b5 (the figures of ed362d8 are the same netlists), with farna_core simulated from its extraction (capacitance only, with the drawn strap resistance of its supplies added in farna_top and farna_dual) and the other blocks from their schematics, at the banks' reset codes. The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ss_hot (ss, 1.62 V, 105 C, high R and C) and ff_cold (ff, 1.98 V, -40 C, low R and C). The project adds the four crossings of the specification's ranges as corners, so every row is judged there too: ss_hot_low (ss, 1.62 V, 105 C, low), ff_hot_high (ff, 1.62 V, 105 C, high), ss_cold_low (ss, 1.62 V, -40 C, low) and ff_cold_high (ff, 1.98 V, -40 C, high). Noise is simulated at 105 C at each process corner. The specification's rows judge farna_top, the single channel.
 
 | Figure | Limit | tt | Worst locked corner | Worst crossing |
 |---|---|---|---|---|
 | Gain, tank to 50 ohm loads, lowest over 450 to 550 MHz | at least 12 dB | 15.09 dB | 12.87 dB (ss_hot) | 12.76 dB (ss_hot_low) |
 | Gain spread at 500 MHz against tt | within 2.5 dB | | 2.22 dB (ss_hot) | 2.32 dB (ss_hot_low) |
-| Gain spread at ss_hot_low, lowest of 16 mismatch samples | within 2.5 dB | | | 2.43 dB |
+| Gain spread at ss_hot_low, lowest of 16 mismatch samples | within 2.5 dB | | | 2.50 dB, missed by 0.003 dB (signoff/pending) |
 | Gain flatness over the band (stretch) | 0.5 dB | 0.22 dB | 0.23 dB (ss_hot) | 0.24 dB (ss_hot_low) |
-| Lowest gain over 16 mismatch samples at tt | at least 12 dB | 14.97 dB | | |
+| Lowest gain over 16 mismatch samples at tt | at least 12 dB | 14.87 dB | | |
 | Gain with twice the drawn rail resistance | at least 12 dB | | | 12.76 dB (ss_hot_low) |
 | Input-referred noise at 500 MHz, 105 C | at most 2.3 nV/rtHz | 1.47 | 1.57 (ff_cold) | |
 | Input-referred noise at 500 MHz, 27 C (stretch) | at most 1.5 nV/rtHz | 1.23 | | |
-| Output S22, worst side | at most -10 dB | -22.4 dB | -16.6 dB (ff_cold) | -15.1 dB (ff_cold_high) |
-| Output S22 over 16 mismatch samples at tt | at most -10 dB | -20.6 dB | | |
+| Output S22, worst side | at most -10 dB | -22.3 dB | -16.5 dB (ff_cold) | -15.0 dB (ff_cold_high) |
+| Output S22 over 16 mismatch samples at tt | at most -10 dB | -20.8 dB | | |
 | Loopback against normal gain | at most 1 dB | 0.001 dB | 0.003 dB (ss_hot) | 0.003 dB (ss_hot_low) |
-| Loopback over 16 mismatch samples at tt | at most 1 dB | 0.067 dB | | |
-| CMFB phase margin | at least 55 deg | 69.2 deg | 65.6 deg (ff_cold) | 66.1 deg (ss_cold_low) |
+| Loopback over 16 mismatch samples at tt | at most 1 dB | 0.059 dB | | |
+| CMFB phase margin | at least 55 deg | 69.2 deg | 65.7 deg (ff_cold) | 66.2 deg (ss_cold_low) |
 | CMFB phase margin, drawn core alone | at least 55 deg | 70.0 deg | 66.4 deg (ff_cold) | |
 | Least vds over vdsat of the tails, pairs, CMFB tail and follower sinks | at least 50 mV | 110 mV | 71 mV (ss_hot) | 58 mV (ss_hot_low) |
 | Supply power | at most 32 mW | 20.9 mW | | |
@@ -98,7 +98,7 @@ farna_dual is judged with channel 2 at its reset code 79 on the 5 nH, Q 20 bench
 | Crosstalk, channel 2's output over channel 1's at 500 MHz | at most -40 dB | -124.9 dB | -123.3 dB (ff_cold) | -121.0 dB (ss_hot_low) |
 | Power with both channels on | at most 44 mW | 40.2 mW | | |
 | Power with channel 2 off | at most 22 mW | 20.8 mW | | |
-| Current of channel 2 while off | at most 10 uA | 0.02 uA | | |
+| Current of channel 2 while off | at most 10 uA | 0.07 uA | | |
 | Channel 2's outputs while off | at most 20 mV | 0.16 mV | 1.19 mV (ss_hot) | |
 | Wake-up of channel 2 from en2 to a settled common mode | at most 10 us | 3.0 us | 11.00 us (ff_cold), open | 10.83 us (ff_cold_high), open |
 | 4 nH coil, lowest resonance over the codes | at most 445 MHz | 402.9 MHz | 429.0 MHz (ff_cold) | 429.3 MHz (ss_hot_low) |
@@ -108,7 +108,7 @@ farna_dual is judged with channel 2 at its reset code 79 on the 5 nH, Q 20 bench
 | Noise figure at 450, 500, 550 MHz, 4 nH coil | 3.5 dB at tt, 4.5 dB elsewhere | 2.70, 2.39, 2.16 dB | 3.19, 2.83, 2.53 dB (ss_hot) | 3.20, 2.87, 2.61 dB (ss_hot_low) |
 | Noise figure at 450, 500, 550 MHz, 6 nH coil | 3.5 dB at tt, 4.5 dB elsewhere | 1.71, 1.55, 1.59 dB | 1.98, 1.71, 1.49 dB (ss_hot, ss_hot, ff_cold) | 2.02, 1.86, 1.84 dB (ss_hot_low) |
 
-The crosstalk row sees the shared supply, bias and test nodes only: the benches give the coils and bond wires no mutual inductance and the die no substrate, so it is not a figure for coupling between the coils. The wake-up and off-current figures move from run to run (the previous CI run read 3.1 us at tt, 10.99 us at ff_cold and 0.1 uA), where every other figure repeats. dual_wakeup misses at the ff corners and stands in `signoff/pending`: the kit's ESD diodes in the pads have an internal series resistance under 1 nohm, which makes channel 2's tank wander in the transient, and the ff runs do not settle inside the bench's 11 us. With that resistance set to 0 in a scratch copy the same corners read 2.80 to 3.10 us (doc/failures.md).
+The crosstalk row sees the shared supply, bias and test nodes only: the benches give the coils and bond wires no mutual inductance and the die no substrate, so it is not a figure for coupling between the coils. The wake-up and off-current figures move from run to run, where every other figure repeats. The off current is the difference of two supply currents of about 11 mA, and it has read -0.07 to 0.1 uA in four CI runs, so its resolution is about 0.1 uA. dual_wakeup misses at the ff corners and stands in `signoff/pending`: the kit's ESD diodes in the pads have an internal series resistance under 1 nohm, which makes channel 2's tank wander in the transient, and the ff runs do not settle inside the bench's 11 us. With that resistance set to 0 in a scratch copy the same corners read 2.80 to 3.10 us (doc/failures.md).
 
 ### Blanking and the model
 
@@ -125,13 +125,13 @@ The model bench compares the real-number model from the EMF with the transistors
 
 ### Bank drivers
 
-Each switch gate of both banks has its own driver of two inverters from vdd inside the bank, so a trim pin presents 15.9 fF and the logic's buf_2 cells drive them within the flow's slew limit. The first stage is the same in every bit, the last has a seventeenth of its switch gate's capacitance, and a MIM pad on the node between them gives every bit about the same delay. The drivers draw only leakage (40 nA for both banks at tt, from an operating point of the two banks). The drivers bench steps both codes from 63 to 64 and back through the flow's buf_2 and a route of 0.1 pF and 450 ohm a pin. Its figures on the schematic, from `signoff sim` at each corner:
+Each switch gate of both banks has its own driver of two inverters from vdd inside the bank, so a trim pin presents 15.9 fF and the logic's buf_2 cells drive them within the flow's slew limit. The first stage is the same in every bit, the last has a seventeenth of its switch gate's capacitance, and a MIM pad on the node between them gives every bit about the same delay. The drivers draw only leakage (40 nA for both banks at tt, from an operating point of the two banks). The drivers bench steps both codes from 63 to 64 and back through the flow's buf_2 and a route of 0.1 pF and 450 ohm a pin. Its figures on the schematic, from the CI run of ed362d8:
 
 | Figure | Limit | tt | Worst |
 |---|---|---|---|
 | Skew between the bits' gates at half the supply | at most 0.5 ns | 0.089 ns | 0.245 ns (ss_hot) |
 | Slowest 10-90% edge at a switch gate | at most 1.5 ns | 0.467 ns | 0.660 ns (ss_hot) |
-| Smallest settled gate swing over the supply | at least 99% | 99.96% | 99.92% (ss_hot_low) |
+| Smallest settled gate swing over the supply | at least 99% | 99.96% | 99.91% (ss_hot_low) |
 
 The skew limit keeps the detuning while the code passes through other codes to about half a radian of the tank's phase, which dies away within a few of the tank's time constants.
 
@@ -139,7 +139,7 @@ The skew limit keeps the detuning while the code passes through other codes to a
 
 The logic has no process corner. The Verilator bench around the sequencer, the register and the model, built with the model bench's parameters from a tt run of the blocks, reports 0 failures, with blank checked in every state, and the Icarus reset test 0 unknown outputs. After the stock OpenROAD flow on sky130hd at a 10 ns clock with a 5% derate, and with each output loaded by the gates it reaches plus a route estimate, farna_logic has a worst setup slack of 1.76 ns (the bounded rst_n path at ss_100C_1v60) and a worst hold slack of 0.160 ns (ff_n40C_1v95), with no routing violation, no unconstrained item, no slew or capacitance violation, every output port of the synthesised netlist driven from a flip-flop through buffers alone, and buf_2 on every trim port of the final netlist, the cell that the drivers bench simulates. doc/datasheet.md lists every row with its limit, worst figure, corner and source.
 
-The drawn core alone is judged by `signoff run signoff/farna_core.toml`: zero DRC errors in Magic and KLayout, an LVS match, 49,371 um2, and the CMFB margin on the core with its bias and the followers' input load. In the CI run that made these figures farna_core ended in `SIGNOFF PASS` and farna in `SIGNOFF OPEN`, with dual_wakeup its only open item, and nine planted faults were caught (Cm returned to vdd by `cmfb_pm`, a follower short of a digit of width by `gain_model`, a common-centroid unit on the wrong device by LVS, step synchronizer flops resetting low, register outputs following the shift register and a register that loads on every fall of sen by `logic_bench`, a bank bit at the next bit's size by `trim_reversals`, bit 5's capacitance taken for bit 6 in the model by `model_emf_500`, and channel 2's followers biased past its enable by `dual_off_current`). Over 16 mismatch samples at tt the BIASMON current spreads from 94.9 to 112.1 uA (a stretch row), so a 90 to 110 uA window at test would reject a few good parts.
+The drawn core alone is judged by `signoff run signoff/farna_core.toml`: zero DRC errors in Magic and KLayout, an LVS match, 49,371 um2, and the CMFB margin on the core with its bias and the followers' input load. In the CI run of ed362d8 farna_core ended in `SIGNOFF PASS` and farna in `SIGNOFF OPEN`, with dual_wakeup and the mismatch spread goal (2.503 dB against 2.5, after the bank drivers gave every core device new random draws) open in signoff/pending, and nine planted faults were caught (Cm returned to vdd by `cmfb_pm`, a follower short of a digit of width by `gain_model`, a common-centroid unit on the wrong device by LVS, step synchronizer flops resetting low, register outputs following the shift register and a register that loads on every fall of sen by `logic_bench`, a bank bit at the next bit's size by `trim_reversals`, bit 5's capacitance taken for bit 6 in the model by `model_emf_500`, and channel 2's followers biased past its enable by `dual_off_current`). Over 16 mismatch samples at tt the BIASMON current spreads from 95.5 to 112.3 uA (a stretch row), so a 90 to 110 uA window at test would reject a few good parts.
 
 ![Damped tone at the tank and the loads](doc/chain_tt.png)
 

@@ -129,7 +129,7 @@ blank closes every channel's tank short while it is high, whatever the sequencer
 
 ## Results
 
-`signoff run signoff/farna.toml` ended in SIGNOFF FAIL and `signoff run signoff/farna_core.toml` in SIGNOFF PASS. Each row shows its worst figure over every corner and sample that it runs at (tt, ss_cold, ss_hot, ff_cold, ss_hot_low, ff_hot_high, ss_cold_low, ff_cold_high, and 16 mismatch samples at tt where a row asks for them).
+`signoff run signoff/farna.toml` ended in SIGNOFF OPEN and `signoff run signoff/farna_core.toml` in SIGNOFF PASS. Each row shows its worst figure over every corner and sample that it runs at (tt, ss_cold, ss_hot, ff_cold, ss_hot_low, ff_hot_high, ss_cold_low, ff_cold_high, and 16 mismatch samples at tt where a row asks for them).
 
 Source names where a figure comes from: "extracted core" means farna_core simulated from its Magic extraction (capacitance only) with the other blocks from their schematics, "model" the real-number model with its parameters from block runs at the same corner, "RTL" the sequencer's and the register's SystemVerilog in Verilator or Icarus, "synthesised" their netlist after Yosys in the stock OpenROAD flow, and "routed" the same after the whole flow. Stretch rows are printed and gate nothing.
 
@@ -262,8 +262,8 @@ Source names where a figure comes from: "extracted core" means farna_core simula
 | dual_crosstalk | Channel 2 differential output over channel 1 differential output at 500 MHz, channel 1 driven by its EMF, channel 2 on its coil with no EMF | at most -40 | -120.8 | dB | ss_hot_low | extracted core | met |
 | dual_power_both | Supply power at the die with both channels on, settled, from a transient | at most 44 | 40.17 | mW | tt | extracted core | met |
 | dual_power_one | Supply power at the die with channel 2 off, settled, from a transient | at most 22 | 20.79 | mW | tt | extracted core | met |
-| dual_off_current | Supply current of farna_dual with en2 low less that of farna_top, from transients side by side | at most 10 | -0.07000 | uA | tt | extracted core | met |
-| dual_wakeup | Time from en2 rising to channel 2's core and output common modes each within 10 mV of their settled values | at most 10 | 10.99 | us | ff_cold_high | extracted core | unmet, pending |
+| dual_off_current | Supply current of farna_dual with en2 low less that of farna_top, from transients side by side | at most 10 | 0.07000 | uA | tt | extracted core | met |
+| dual_wakeup | Time from en2 rising to channel 2's core and output common modes each within 10 mV of their settled values | at most 10 | 11.00 | us | ff_cold | extracted core | unmet, pending |
 | dual_off_level | Larger of channel 2's two output levels while en2 is low | at most 0.02 | 0.001194 | V | ss_hot | extracted core | met |
 | drivers_skew | Time over which the switch gates of one bank cross half the supply after the code steps between 63 and 64, worse bank and direction | at most 0.5 | 0.2449 | ns | ss_hot | extracted core | met |
 | drivers_edge | Slowest 10-90% edge at a bank switch gate in the same steps | at most 1.5 | 0.6603 | ns | ss_hot | extracted core | met |
@@ -296,7 +296,7 @@ Source names where a figure comes from: "extracted core" means farna_core simula
 | Fault | Result |
 |---|---|
 | bank_bit2_size | caught by spec:trim_reversals: 15 (at most 0) at tt; 8 values from 15 to 15, 8 outside |
-| dual_buffers_always_on | caught by spec:dual_off_current: 5526.58 uA (at most 10) at tt |
+| dual_buffers_always_on | caught by spec:dual_off_current: 5526.88 uA (at most 10) at tt |
 | follower_width_digit | caught by spec:gain_model: 2.340253 dB (at least 12) at ss_hot; 8 values from 2.3403 to 10.682, 8 outside |
 | miller_to_vdd | caught by spec:cmfb_pm: -31.785 deg (at least 55) at ff_cold_high; 8 values from -31.785 to 0.267, 8 outside |
 | model_bit_capacitance | caught by spec:model_emf_500: 3.553426 dB (at most 0.5) at ff_cold; 8 values from 0.23727 to 3.5534, 6 outside |
