@@ -108,7 +108,7 @@ farna_dual is judged with channel 2 at its reset code 79 on the 5 nH, Q 20 bench
 | Noise figure at 450, 500, 550 MHz, 4 nH coil | 3.5 dB at tt, 4.5 dB elsewhere | 2.70, 2.39, 2.16 dB | 3.19, 2.83, 2.53 dB (ss_hot) | 3.20, 2.87, 2.61 dB (ss_hot_low) |
 | Noise figure at 450, 500, 550 MHz, 6 nH coil | 3.5 dB at tt, 4.5 dB elsewhere | 1.71, 1.55, 1.59 dB | 1.98, 1.71, 1.49 dB (ss_hot, ss_hot, ff_cold) | 2.02, 1.86, 1.84 dB (ss_hot_low) |
 
-The crosstalk row sees the shared supply, bias and test nodes only: the benches give the coils and bond wires no mutual inductance and the die no substrate, so it is not a figure for coupling between the coils. The wake-up and off-current figures move from run to run, where every other figure repeats. The off current is the difference of two supply currents of about 11 mA, and it has read -0.07 to 0.1 uA in four CI runs, so its resolution is about 0.1 uA. dual_wakeup misses at the ff corners and stands in `signoff/pending`: the kit's ESD diodes in the pads have an internal series resistance under 1 nohm, which makes channel 2's tank wander in the transient, and the ff runs do not settle inside the bench's 11 us. With that resistance set to 0 in a scratch copy the same corners read 2.80 to 3.10 us (doc/failures.md).
+The crosstalk row sees the shared supply, bias and test nodes only: the benches give the coils and bond wires no mutual inductance and the die no substrate, so it is not a figure for coupling between the coils. The wake-up and off-current figures move from run to run, where every other figure repeats. The off current is the difference of two supply currents of about 11 mA, and it has read -0.07 to 0.1 uA in five CI runs, so its resolution is about 0.1 uA. dual_wakeup misses at the ff corners and stands in `signoff/pending`: the kit's ESD diodes in the pads have an internal series resistance under 1 nohm, which makes channel 2's tank wander in the transient, and the ff runs do not settle inside the bench's 11 us. With that resistance set to 0 in a scratch copy the same corners read 2.80 to 3.10 us (doc/failures.md).
 
 ### Blanking and the model
 
