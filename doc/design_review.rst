@@ -100,11 +100,10 @@ run that covers it now.
      - ``headroom``; CMFB tail margin is not printed yet
    * - CI time
      - minor
-     - Corners and samples run side by side. With the redrawn core, the bank, and the register
-       and its buffer cells in the co-simulation, ``signoff sim`` of the chain takes 158 s at
-       tt (it took about 50 s before them). The trim bench takes under 25 s a corner. ``make
-       test`` after a build took 19 min 18 s on 8 cores, and ``.ci/run`` on a clean clone
-       builds everything first.
+     - Corners and samples run side by side. The logic's outputs reach the analog blocks through
+       a model of the flow's output cells, and trim_wide seeds every operating point (E6, E7).
+       ``signoff sim`` of the chain takes 97 to 135 s at tt. ``.ci/run`` on a clean clone of
+       ed362d8 took 28 min 30 s on 8 cores, against the aim of 20 minutes.
      - CI wall time
    * - Tank detunes with the MIM corner
      - minor

@@ -219,7 +219,7 @@ make test    # builds, runs the tests and signs off; .ci/run calls this
 
 The tools must be on the machine: ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, Verilator 5, Magic with tclsh, Netgen and KLayout (for the layout and its checks), Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make, Python 3 with venv, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run that ends in `SIGNOFF PASS` is signed off; its last line says which. `make test` prints `signoff/pending`, the list of what is not met yet.
 
-`signoff sim signoff/farna.toml BENCH --corner tt` runs one bench at one corner while designing. `make test` ends with `make datasheet`, which draws the curves from the sign-off run, runs `make model-record` (a 41 us damped tone with noise through the model, 58 times the 700 ns that the chain bench simulates on transistors in about 160 s at tt) and writes `doc/datasheet.md`. `make flow` and `make logic` run the logic's flow and its two benches by hand into `build/`, and `make logic` exits non-zero on any failure or unknown output. `make recovery-open` runs the recovery bench without blank at every corner, with the compression bench at tt, and writes doc/recovery.md and doc/recovery.png; those runs gate nothing and take about 8 CPU-minutes a corner, so CI leaves them out. `make mutants` applies each of twenty mutants of the register and the sequencer (`tests/mutants/`) to a scratch copy and runs both logic benches on it at tt, a line a mutant (killed or survived); it took about 11 minutes on two cores and CI leaves it out, and doc/design_review.rst holds the verdicts. `make crossings` runs the short benches at tt and the four crossings and writes doc/crossings.md; it took 3 min 12 s on 8 cores in its last run. The decks in `tests/blocks/` check single blocks by hand with plain ngspice. They were run at tt, ss 105 C and ff -40 C while the blocks were sized, and CI does not run them.
+`signoff sim signoff/farna.toml BENCH --corner tt` runs one bench at one corner while designing. `make test` ends with `make datasheet`, which draws the curves from the sign-off run, runs `make model-record` (a 41 us damped tone with noise through the model, 58 times the 700 ns that the chain bench simulates on transistors in 97 to 135 s at tt) and writes `doc/datasheet.md`. `make flow` and `make logic` run the logic's flow and its two benches by hand into `build/`, and `make logic` exits non-zero on any failure or unknown output. `make recovery-open` runs the recovery bench without blank at every corner, with the compression bench at tt, and writes doc/recovery.md and doc/recovery.png; those runs gate nothing and take about 8 CPU-minutes a corner, so CI leaves them out. `make mutants` applies each of twenty mutants of the register and the sequencer (`tests/mutants/`) to a scratch copy and runs both logic benches on it at tt, a line a mutant (killed or survived); it took about 11 minutes on two cores and CI leaves it out, and doc/design_review.rst holds the verdicts. `make crossings` runs the short benches at tt and the four crossings and writes doc/crossings.md; it took 3 min 12 s on 8 cores in its last run. The decks in `tests/blocks/` check single blocks by hand with plain ngspice. They were run at tt, ss 105 C and ff -40 C while the blocks were sized, and CI does not run them.
 
 ## Benches
 
@@ -251,7 +251,7 @@ The tools must be on the machine: ngspice 45 with XSPICE and its Icarus co-simul
 
 ### Bench times
 
-Each figure is the wall time of `signoff sim signoff/farna.toml BENCH --corner tt --samples 0 -j 1`, four benches at a time on the 8-core machine, set-up included, on commit c5b2ecd (trim_wide on e6595b5, after its operating points were seeded from code 0). The flow is the longest.
+Each figure is the wall time of `signoff sim signoff/farna.toml BENCH --corner tt --samples 0 -j 1`, four benches at a time on the 8-core machine, set-up included, on commit c5b2ecd (trim_wide on e6595b5, after its operating points were seeded from code 0). The flow is the longest. `.ci/run` on a clean clone of ed362d8 took 28 min 30 s on 8 cores, where the aim is 20 minutes.
 
 | Bench | Time at tt | Bench | Time at tt |
 |---|---|---|---|
