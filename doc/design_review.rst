@@ -392,7 +392,8 @@ Mutants of the logic
 --------------------
 
 Twenty mutants of the register and the sequencer, each a patch in ``tests/mutants/``, run one at
-a time against both logic benches by ``make mutants`` (outside CI). The last run killed all
+a time against both logic benches by ``make mutants`` (outside CI). Its one run, on this RTL
+before the bench's reset preamble moved into one task, killed all
 twenty, where the benches before E1 to E3 and E8 killed 17 (mutants 10, 11 and 19 survived).
 tests/test_reset_code.py also fails on mutants 10, 11, 12 and 14.
 
