@@ -206,7 +206,7 @@ These were met in hand ngspice runs of farna_top with the coil, with the corner 
 - Seen: one pad at 0 V read 0.338 pF of diodes, where the diode models give 0.419 pF by hand. Cause: the kit's pad netlist passes each ESD diode pj=1.02e+08, but the kit's diode subcircuits take perim, so ngspice drops every sidewall without a warning (`show` gives a perimeter of 1 um). Fix: farna_pad adds the missing 82 fF a pad as a capacitor at 0 V; with perim=102 ngspice reads 0.420 pF.
 - Seen: with 40 um switch units and 10.4 um MIM units the 6 nH coil reached only 550.3 MHz at ss_hot (trim_wide bench). Cause: about 3.1 pF of non-MIM capacitance across channel 2's tank and an open-switch residue above the per-um estimate. Fix: 10.7 um units and a fixed part smaller by 1.4 pF. With the pad diodes' sidewalls added later, the CI run of 03ee4d6 leaves 15.7 MHz at the low end (429.3 MHz at ss_hot_low) and 11.2 MHz at the high end (566.2 MHz at ss_hot).
 - Seen: with each bit's switch written as one wide instance, the noise figure with the 6 nH coil at 550 MHz read 4.52 dB where 2.42 dB was expected. Cause: the kit's model gives every instance one fixed body network of about 50 ohm whatever its width, and its noise reached the tank through the open junctions. Fix: each bit is 2^k instances of 40 um sharing the row's diffusion. Giving each instance its own end diffusion cost about 10 MHz at the top of the range.
-- At -40 C every operating point of farna_dual fails its first Newton attempt and falls back to gmin stepping, at every code. The trim_wide sweep skips that attempt (`.option noopiter`), which took ss_cold_low from 2 min 13 s to 1 min 23 s. Removing any one of channel 2's blocks leaves the failure in place, so its cause is not found.
+- At -40 C every operating point of farna_dual fails its first Newton attempt and falls back to gmin stepping, at every code. The trim_wide sweep skips that attempt (`.option noopiter`), which took ss_cold_low from 2 min 13 s to 1 min 23 s. Removing any one of channel 2's blocks left the failure in place. Cause, found later in hand runs: at ff, -40 C an NMOS that is on and holds an otherwise open node at vss does not converge from a distant start (the node runs down to about 1e-160 V), while from within millivolts of vss it converges in 7 iterations, and every CMOS driver in farna_dual is such a node. trim_wide now starts every code from code 0's operating point as nodesets wherever a one-point trial shows the direct solve holds, and keeps `noopiter` only where it fails (ff_cold and ff_cold_high in those runs).
 
 ## Power-down
 
