@@ -322,7 +322,9 @@ run that covers it now.
      - Each switch gate has its own two-stage driver of kit devices inside farna_bank and
        farna_bank_wide, powered from vdd, so a trim pin presents 15.9 fF. The SDC's output
        loads are the gates each port reaches plus 0.1 pF of route a block. The flow's cell on
-       each trim port is checked against the cell that the drivers bench simulates.
+       each trim port is checked against the cell that the drivers bench simulates. The failing
+       case on the old design (142 slew and capacitance violators with 2 pF on the outputs) is
+       the review's run and was not repeated here.
      - ``drivers_skew``, ``drivers_edge``, ``drivers_swing`` (drivers bench, every corner),
        ``flow_slew_cap``, ``flow_driver_cells``
    * - E5. unflopped_outputs counted Yosys's port buffers as logic, and a captured report past

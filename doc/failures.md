@@ -257,6 +257,7 @@ These were met in hand ngspice runs of farna_top with the coil, with the corner 
 
 - Seen: the twelve standard cells between the co-simulated logic and the analog blocks (92 BSIM4 devices) switched once, at reset, but were evaluated at every time step, and took about half of the chain bench's time and two thirds of the reset bench's. Fix: each output is the co-simulation's bridge through a 30 ps ramp and the drive resistance of the flow's output cell, from the kit's Liberty. Side by side at tt the chain bench went from 237 to 129 s, chain_open from 212 to 111 s and reset from 68 to 25 s, with the chain gain moving by 0.0003 dB and the reset bench's figures unchanged (hand runs before the bank drivers landed).
 - Seen: the first driver model was of sky130_fd_sc_hd__clkdlybuf4s15_1 (about 6 kohm), the cell that the flow put on every port while the SDC loaded each output with 20 fF. With the SDC's loads taken from the gates each port reaches, the flow puts buf_2 and buf_4 there, and the model follows them.
+- Seen: with the bank drivers in farna_dual, the trim_wide bench took 411 s at ff_cold and 362 s at ff_cold_high (hand runs of the bench alone), against its 8-minute time-out, because every one of its 600 operating points stepped gmin from scratch. Fix: every code's operating point starts from code 0's solution as nodesets where a one-point trial converges directly, with gmin steps of a factor of 2, and the two coils sweep at once. ff_cold then took 129 s and tt 55 s. In the CI runs before and after, the datasheet's trim_wide table differs only in two top resonances by 0.1 MHz in the last printed digit (694.3 against 694.2 MHz at ss_hot with 4 nH, 608.7 against 608.6 MHz at ss_hot_low with 6 nH), which holds the bank drivers and the new start together.
 - Tried and not kept, because a figure moved: a 40 ps maximum step in the chain bench (gain 15.43 against 15.55 dB), a shorter lead-in before the chain's tone (the gain read from 350 to 650 ns still drifts by about 0.005 dB per 200 ns after the co-simulation's outputs step at t = 0), bypass (-0.26 dB), a 10 ns step in dual_wakeup (3.017 against 3.044 us), and in trim_wide a larger gminfactor (faster at tt, slower at ff_cold). The KLU solver made the chain bench 2.6 times slower.
 - Seen: the recovery figures depend on the time step. At tt, 20 and 40 ps maximum steps under the trapezoidal rule and 20 ps under gear all give 0.017 us to 1 dB and 0.023 us to 0.2 dB. At 10 ps, gear gives 0.045 and 0.135 us, with a smooth recovery of the gain from -1.06 dB 40 ns after the burst to -0.11 dB 200 ns after it, while the trapezoidal rule ends the record with the gain still more than 1 dB off, which points at the trapezoidal rule's undamped ringing rather than the circuit (hand runs of the bench's deck at tt, 10 and 18 minutes). At ff_cold the trapezoidal rule at 10, 20, 30 and 40 ps gives 0.014, 0.016, 0.032 and 0.016 us to 1 dB. The bench stays at 20 ps. The 1 dB row holds with a wide margin in every run that settles, but the stretch figure to 0.2 dB is not converged in the step, and its 0.023 us at tt may be several times too short.
 
