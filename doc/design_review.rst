@@ -322,9 +322,11 @@ run that covers it now.
      - Each switch gate has its own two-stage driver of kit devices inside farna_bank and
        farna_bank_wide, powered from vdd, so a trim pin presents 15.9 fF. The SDC's output
        loads are the gates each port reaches plus 0.1 pF of route a block. The flow's cell on
-       each trim port is checked against the cell that the drivers bench simulates. The failing
-       case on the old design (142 slew and capacitance violators with 2 pF on the outputs) is
-       the review's run and was not repeated here.
+       each trim port is checked against the cell that the drivers bench simulates. With the old
+       design's loads on the largest trim ports (2.0, 1.05, 6.05, 3.08 and 1.59 pF on trim1[6:5]
+       and trim2[7:5]) the flow stopped in global placement's repair (RSZ-2008, "wire step
+       options empty"), where with the drivers' loads it routes with no violation (hand run of
+       ``tclsh flow/flow.tcl``).
      - ``drivers_skew``, ``drivers_edge``, ``drivers_swing`` (drivers bench, every corner),
        ``flow_slew_cap``, ``flow_driver_cells``
    * - E5. unflopped_outputs counted Yosys's port buffers as logic, and a captured report past

@@ -246,7 +246,7 @@ These were met in hand ngspice runs of farna_top with the coil, with the corner 
 
 ## Bank switch drivers
 
-- Seen: no cell of sky130_fd_sc_hd meets the flow's 1.5 ns slew limit into a bank's MSB gate (1.90 pF on channel 1 and 5.95 pF on channel 2, measured as charge over a 0 to 1.8 V ramp at tt), while the SDC put 20 fF on every output. Fix: each switch gate has its own two-stage driver of kit devices from vdd inside the bank, every trim pin presents 15.9 fF, and the SDC's output loads come from the gates each port reaches plus a route estimate.
+- Seen: no cell of sky130_fd_sc_hd meets the flow's 1.5 ns slew limit into a bank's MSB gate (1.90 pF on channel 1 and 5.95 pF on channel 2, measured as charge over a 0 to 1.8 V ramp at tt), while the SDC put 20 fF on every output. Fix: each switch gate has its own two-stage driver of kit devices from vdd inside the bank, every trim pin presents 15.9 fF, and the SDC's output loads come from the gates each port reaches plus a route estimate. A hand run of the flow with the old gates as loads on the five largest trim ports (up to 6.05 pF) stopped in global placement's repair with RSZ-2008.
 - Seen: a first driver of four stages a bit (174 transistors over both banks) gave 0.20 ns of skew but made each Newton iteration of farna_dual 2.5 times as costly, and the chain bench at tt went from 258 to 370 s, over its time-out. Fix: two stages (60 transistors) with a MIM pad on each middle node.
 - Seen: without the pads the small bits, with their faster drivers, switched first and the bits spread to 0.72 ns at ss_cold. Fix: each middle node is padded to 0.9 of the capacitance that channel 2's MSB stage presents, which balanced the bits best across the corners.
 - Seen: buf_2 reaches half the supply 0.47 ns after its input when rising and 0.27 ns when falling at tt (0.85 and 0.39 ns at ss_cold), which a conventional first stage passed on as 0.56 ns of skew at ss_cold. Fix: a first stage of equal NMOS and PMOS widths, which trips low.
