@@ -40,7 +40,8 @@ xmtn sn nbias vss vss sky130_fd_pr__nfet_01v8 w=1250 l=0.25 nf=625 ad=181 as=181
 xmtd nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=10 ad=2.9 as=2.9 pd=30 ps=30
 
 * TAIL MONITOR
-* about 1/50 of the tail current, sunk from atest through the monitor switch at about 0.4 V
+* mirrors the diode xmtd, so it follows the tail's bias and not the current in the tail: about
+* 1/50 of the tail current in a working part, sunk from atest through the monitor switch at about 0.4 V
 xmtm imon nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 nf=12 ad=3.48 as=3.48 pd=36 ps=36
 
 * PMOS TAIL

@@ -1,6 +1,6 @@
 # FARNA
 
-FARNA is a 450 to 550 MHz differential low-noise receive front end for a portable high-field NMR spectroscopy chip on SKY130 (sky130A). The receive coil and on-chip MIM capacitors form a parallel tank with a passive gain near its Q of 5.5. A 7-bit binary bank of switched MIM capacitors re-centres the tank on any Larmor frequency from 450 to 550 MHz at every corner, set through a 24-bit serial register. A complementary current-reuse LNA amplifies the tank voltage. Its NMOS and PMOS input pairs are stacked on one 5 mA current and AC-coupled from the tank, with their drains tied, and two series res_high_po resistors across the outputs set the gain. A CMFB amplifier senses their midpoint and steers the PMOS tail. A source follower on each side drives an AC-coupled 50 ohm cable. For production testers, which have no coil, a small sequencer can short the input for a noise test, inject a tone through a capacitive attenuator, and route a 1:50 copy of the NMOS tail current to a test pin. A blank pin shorts the tank during a transmit pulse.
+FARNA is a 450 to 550 MHz differential low-noise receive front end for a portable high-field NMR spectroscopy chip on SKY130 (sky130A). The receive coil and on-chip MIM capacitors form a parallel tank with a passive gain near its Q of 5.5. A 7-bit binary bank of switched MIM capacitors re-centres the tank on any Larmor frequency from 450 to 550 MHz at every corner, set through a 24-bit serial register. A complementary current-reuse LNA amplifies the tank voltage. Its NMOS and PMOS input pairs are stacked on one 5 mA current and AC-coupled from the tank, with their drains tied, and two series res_high_po resistors across the outputs set the gain. A CMFB amplifier senses their midpoint and steers the PMOS tail. A source follower on each side drives an AC-coupled 50 ohm cable. For production testers, which have no coil, a small sequencer can short the input for a noise test, inject a tone through a capacitive attenuator, and route the NMOS tail's monitor current to a test pin. The monitor mirrors the NMOS tail's bias and sinks about 1/50 of the tail current in a working part, but a part whose CMFB tail or PMOS tail is dead still reads inside the 90 to 110 uA window, so BIASMON does not screen those faults. A blank pin shorts the tank during a transmit pulse.
 
 The two-channel die, farna_dual, holds this channel for the on-chip coil beside a second channel for an off-chip coil of 4 to 6 nH with a Q of 15 to 30 (bond wires included). The second channel has the same drawn LNA and followers behind the kit's analog pads with their ESD diodes, and an 8-bit bank. One bias block serves both channels, and each can be powered down by its enable bit in the register. farna_top, the single channel, is what the specification's rows judge.
 
@@ -15,7 +15,7 @@ Every block is transistors from the sky130A PDK. farna_core, the LNA with its CM
                               |                  drains tied, R_L      |               in own p-well
                               + tankn1 -- Cc --> across the outputs ---+ lnan1 -- Cb --> follower --> outn1 -- 10 nF, 50 ohm
                               |                  mid --> CMFB --> PMOS tail (Miller Cm)
-                              |                  NMOS tail diode and 1:50 monitor copy (imon) on the tail's source strap
+                              |                  NMOS tail diode and its 1:50 monitor mirror (imon) on the tail's source strap
   farna_tank   8.65 pF fixed MIM, 20 kohm ties to vss
   farna_bank   7 bits of 2^k x 0.101 pF, MIM -- NMOS switch -- MIM, 40 kohm ties (trim1_6..trim1_0)
   farna_short  TG across the tank (short_on OR blank)
@@ -60,7 +60,7 @@ Every figure below comes from `signoff run signoff/farna.toml` as `make test` ra
 | CMFB phase margin, drawn core alone | at least 55 deg | 70.0 deg | 66.4 deg (ff_cold) | |
 | Least vds over vdsat of the tails, pairs, CMFB tail and follower sinks | at least 50 mV | 110 mV | 71 mV (ss_hot) | 58 mV (ss_hot_low) |
 | Supply power | at most 32 mW | 20.9 mW | | |
-| Start-up to a settled output common mode | at most 10 us | 1.5 us | 1.6 us (ss_hot) | 1.6 us (ff_hot_high) |
+| Start-up to a settled LNA output common mode (cmmid) | at most 10 us | 1.5 us | 1.6 us (ss_hot) | 1.6 us (ff_hot_high) |
 | Whole chain, damped 500 MHz tone | at least 12 dB | 15.55 dB | 13.35 dB (ss_hot) | 13.28 dB (ss_hot_low) |
 | Model against transistors, gain at 500 MHz (model bench) | at most 0.5 dB | 0.004 dB | 0.008 dB (ss_hot) | 0.008 dB (ff_cold_high) |
 | Model gain, lowest over 450 to 550 MHz | at least 12 dB | 15.07 dB | 12.85 dB (ss_hot) | 12.73 dB (ss_hot_low) |
@@ -162,7 +162,7 @@ The tester or the chip's controller sets the banks and the channel enables throu
 | clk | input | 10 ns period; the other pins are timed against its rising edge |
 | rst_n | input | asynchronous, active low, asserted and released at any time |
 | sdi, sen | input | synchronous, each changing 0.5 to 2.0 ns after a rising clk edge (setup 8 ns, hold 0.5 ns at the pins, as flow/farna_logic.sdc sets them) |
-| step | input | may be asynchronous; the sequencer enters GAP on the third rising clk edge after step rises and the next state on the fourth, one edge later when step rises inside a flop's setup time |
+| step | input | may be asynchronous; the sequencer enters GAP on the third rising clk edge after step rises and the next state on the fourth, one edge later when step rises inside a flop's setup time. step must stay high for at least 13 ns and then low for at least 13 ns before its next rise: one 10 ns clk period plus 3 ns for the first synchronizer flop's setup and hold time, which the kit's ss_100C_1v60 Liberty puts at 2.9 ns or less together, at slews up to 5 ns, for every rising-edge sky130_fd_sc_hd flop with an asynchronous set or reset. A shorter high or low can fall between two rising clk edges and be missed |
 | sdo | output | changes on rising clk, two clocks behind sdi |
 | blank | input | asynchronous; acts in farna_short, not in the logic |
 
@@ -231,7 +231,7 @@ The tools must be on the machine: ngspice 45 with XSPICE and its Icarus co-simul
 | loopback | one instance stepped through the modes: loopback against normal gain, tone path in LOOPBACK and NORMAL, atest current |
 | reset | the logic in ngspice steps to LOOPBACK, then rst_n falls; overlap of the tone switches |
 | cmfb | Tian double injection in the sense wire, margin from `benches/tian_post.py`, closed-loop step |
-| startup | supply ramp, settling, idle power and the least drain-source voltage in the core |
+| startup | supply ramp, settling of the LNA's output common mode (cmmid), idle power and the least drain-source voltage in the core |
 | saturation | vds over vdsat of the tails, pairs, CMFB tail and follower sinks after an op, each device found by its nets in the run's netlist (`benches/saturation_post.py`) |
 | rail | the ac bench's gain with twice the drawn rail resistance in the core's vdd and vss |
 | trim | command bench (`benches/trim.tcl`): the resonance of all 128 bank codes, the largest step and the reversals, the noise figure from the EMF at the code nearest each frequency from 450 to 550 MHz, the noise with every bit on and the tone gain at both ends |

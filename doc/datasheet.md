@@ -2,7 +2,7 @@
 
 # FARNA datasheet
 
-FARNA is a differential low-noise receive front end for a 500 MHz NMR coil, on SKY130 (sky130A). The coil and an on-chip MIM capacitor form a parallel tank with a passive gain near its Q of 5.5. A complementary current-reuse LNA amplifies the tank voltage: its NMOS and PMOS input pairs are stacked on one 5 mA current, AC-coupled from the tank with their drains tied, and two series res_high_po resistors across the outputs set the gain. A CMFB amplifier holds the output common mode by steering the PMOS tail. A source follower on each side drives an AC-coupled 50 ohm cable. A 7-bit binary bank of MIM capacitors re-centres the tank on any Larmor frequency from 450 to 550 MHz at every corner, set through a 24-bit serial register. A blank pin shorts the tank during a transmit pulse. A small sequencer, clocked by a production tester, can short the input for a noise test, inject a tone through a capacitive attenuator, and route a 1:50 copy of the LNA's tail current to a test pin.
+FARNA is a differential low-noise receive front end for a 500 MHz NMR coil, on SKY130 (sky130A). The coil and an on-chip MIM capacitor form a parallel tank with a passive gain near its Q of 5.5. A complementary current-reuse LNA amplifies the tank voltage: its NMOS and PMOS input pairs are stacked on one 5 mA current, AC-coupled from the tank with their drains tied, and two series res_high_po resistors across the outputs set the gain. A CMFB amplifier holds the output common mode by steering the PMOS tail. A source follower on each side drives an AC-coupled 50 ohm cable. A 7-bit binary bank of MIM capacitors re-centres the tank on any Larmor frequency from 450 to 550 MHz at every corner, set through a 24-bit serial register. A blank pin shorts the tank during a transmit pulse. A small sequencer, clocked by a production tester, can short the input for a noise test, inject a tone through a capacitive attenuator, and route the NMOS tail's monitor current to a test pin. The monitor mirrors the NMOS tail's bias and sinks about 1/50 of the tail current in a working part, but a part whose CMFB tail or PMOS tail is dead still reads inside the 90 to 110 uA window, so BIASMON does not screen those faults.
 
 The two-channel die, farna_dual, holds this channel for the on-chip coil and a second channel with the same LNA and followers behind the kit's analog pads, for an off-chip coil of 4 to 6 nH with a Q of 15 to 30, re-centred by an 8-bit bank. One bias block serves both, and each channel can be powered down from the register.
 
@@ -29,11 +29,11 @@ The two-channel die, farna_dual, holds this channel for the on-chip coil and a s
 | tankp, tankn | analog in | tank node, coil and tuning capacitor across them |
 | outp, outn | analog out | follower outputs, to the pads and the AC-coupled 50 ohm loads |
 | tone | analog in | tester tone, reaches the tank only in LOOPBACK |
-| atest | analog out | sinks a 1:50 copy of the NMOS tail current (about 100 uA) in BIASMON, forced to 0.4 V by the tester |
+| atest | analog out | in BIASMON sinks the monitor current, forced to 0.4 V by the tester: a mirror of the NMOS tail's bias, about 1/50 of the tail current (about 100 uA) in a working part; a part whose CMFB tail or PMOS tail is dead still reads inside 90 to 110 uA, so BIASMON does not screen those faults |
 | iref | analog in | 100 uA bias reference |
 | clk | digital in | tester clock, 100 kohm pull-down |
 | rst_n | digital in | asynchronous reset, active low, 100 kohm pull-down |
-| step | digital in | one rising edge advances one state (GAP on the third rising clk edge after it), may be asynchronous, 100 kohm pull-down |
+| step | digital in | each pulse advances one state (GAP on the third rising clk edge after it rises), may be asynchronous; it must stay high for at least 13 ns and then low for at least 13 ns before its next rise (one clk period plus the first synchronizer flop's setup and hold time), and a shorter high or low can be missed; 100 kohm pull-down |
 | sdi | digital in | register data, most significant bit first, synchronous to rising clk (changes 0.5 to 2.0 ns after an edge), 100 kohm pull-down |
 | sen | digital in | register enable, synchronous as sdi; shifts while high and loads on its fall after exactly 24 bits, 100 kohm pull-down |
 | sdo | digital out | register read-back, the previous contents |
@@ -107,17 +107,17 @@ The register is 24 bits, shifted in on sdi most significant bit first while sen 
 
 ## Test modes
 
-The sequencer synchronises step with two flops and advances one state on each rising edge. Every change passes through one GAP cycle with all enables low, so a switch always opens before another closes. rst_n returns NORMAL at once, and the interlock in farna_inject keeps the tone's series switch and shunt apart even then.
+The sequencer synchronises step with two flops and advances one state on each step pulse as long as the pin table gives. Every change passes through one GAP cycle with all enables low, so a switch always opens before another closes. rst_n returns NORMAL at once, and the interlock in farna_inject keeps the tone's series switch and shunt apart even then.
 
 | State | state[2:0] | Enables high | What the tester does |
 |---|---|---|---|
 | NORMAL | 0 | tone_gnd | measures gain with a coil, or nothing |
 | NOISE | 1 | short_on, tone_gnd | reads the output noise with the tank shorted |
 | LOOPBACK | 2 | tone_on | drives a 500 MHz tone into tone and reads the outputs |
-| BIASMON | 3 | tone_gnd, mon_on | forces atest to 0.4 V and reads the tail's copy |
+| BIASMON | 3 | tone_gnd, mon_on | forces atest to 0.4 V and reads the monitor current |
 | GAP | 4 | none | one clock between any two states |
 
-A tester sequence is: hold rst_n low, release it with step low, then pulse step once for each state. With no coil, LOOPBACK gives the tone gain from the tone pin to the loads and NOISE gives the shorted-input noise, both in the specification's units. The tone gain's window is 1.5 dB either side of the tt figure at 27 C and 1.8 V (row tone_gain below). The process and passive corners at that temperature and supply take up at most 0.9 dB of it, so a part that has lost more than about 1 dB of gain fails. BIASMON reads a copy of the tail current, so a dead tail reads near zero. Over mismatch at tt that copy spreads by about 4.5% (row monitor_mismatch), so a 90 to 110 uA window can reject a few good parts.
+A tester sequence is: hold rst_n low, release it with step low, then pulse step once for each state. With no coil, LOOPBACK gives the tone gain from the tone pin to the loads and NOISE gives the shorted-input noise, both in the specification's units. The tone gain's window is 1.5 dB either side of the tt figure at 27 C and 1.8 V (row tone_gain below). The process and passive corners at that temperature and supply take up at most 0.9 dB of it, so a part that has lost more than about 1 dB of gain fails. BIASMON reads the monitor device in farna_core, which shares the gate of the NMOS tail's diode. farna_bias feeds that diode a fixed current, so the monitor follows the tail's bias and not the current that flows through the tail and the pairs: in a working part it sinks about 1/50 of the tail current, and a part whose CMFB tail or PMOS tail is dead still reads inside the 90 to 110 uA window. BIASMON therefore does not screen those faults. Over mismatch at tt the monitor current spreads by about 4.5% (row monitor_mismatch), so a 90 to 110 uA window can reject a few good parts.
 
 ## Power-down and blanking
 
@@ -173,7 +173,7 @@ Source names where a figure comes from: "extracted core" means farna_core simula
 | reset_from_loopback | tone_on from the sequencer before reset falls, so that the overlap case is real | at least 1.5 | 1.620 | V | ss_cold | extracted core | met |
 | reset_series_on | Series switch conducting through the 35 ns before reset falls | at least 30 | 35.00 | ns | tt | extracted core | met |
 | monitor_on | Current sunk from atest at 0.4 V in BIASMON | 90 to 110 | 92.89 | uA | ss_cold | extracted core | met |
-| monitor_mismatch | The same over fixed-seed mismatch samples at tt, where the 1:50 copy of the tail spreads by about 4.5% | 90 to 110 | 112.3 | uA | tt sample 4 | extracted core | missed (stretch) |
+| monitor_mismatch | The same over fixed-seed mismatch samples at tt, where the monitor's mirror of the tail's bias spreads by about 4.5% | 90 to 110 | 112.3 | uA | tt sample 4 | extracted core | missed (stretch) |
 | monitor_off | Current sunk from atest at 0.4 V in NORMAL | at most 1 | 0.000169 | uA | ff_hot_high | extracted core | met |
 | chain_open | Whole chain with clk, step and rst_n left to their pull-downs | at least 12 | 13.29 | dB | ss_hot_low | extracted core | met |
 | chain_mode | tone_gnd from the sequencer after reset is released, NORMAL | at least 1.5 | 1.620 | V | ss_cold | extracted core | met |
@@ -268,6 +268,8 @@ Source names where a figure comes from: "extracted core" means farna_core simula
 | drivers_skew | Time over which the switch gates of one bank cross half the supply after the code steps between 63 and 64, worse bank and direction | at most 0.5 | 0.2449 | ns | ss_hot | extracted core | met |
 | drivers_edge | Slowest 10-90% edge at a bank switch gate in the same steps | at most 1.5 | 0.6603 | ns | ss_hot | extracted core | met |
 | drivers_swing | Least settled swing of a bank switch gate, on level less off level, over the supply | at least 99 | 99.91 | % | ss_hot_low | extracted core | met |
+
+The startup row times the LNA's output common mode (cmmid, the CMFB's sense node) from the start of the 1 us supply and reference ramp to within 10 mV of its final value. The follower outputs (outp, outn) settle later, because they charge their 10 nF DC blocks through the followers.
 
 ### Goals
 
