@@ -391,12 +391,11 @@ run that covers it now.
      - None yet. The 1 dB row holds with a wide margin in every run that settles (0.017 to
        0.045 us against 0.2 us); the 0.2 dB stretch figure is not converged (doc/failures.md).
      - ``recovery_blank_1db`` (recovery bench at 20 ps); hand runs at 10 ps
-   * - E16. Documents said BIASMON sees a dead tail, gave step no least width and left the
-       start-up row's node unnamed
+   * - E16. Documents said BIASMON sees a dead tail, gave step no least width, named no
+       start-up node
      - minor
-     - README and datasheet: the monitor follows the tail's bias, step stays 13 ns each way,
-       node cmmid
-     - documents only
+     - README, datasheet: monitor follows tail bias, step 13 ns each way, node cmmid
+     - hand runs: dead-tail loopback, Icarus step pulses, startup outputs
 
 Mutants of the logic
 --------------------
